@@ -1,0 +1,81 @@
+# The brief's specification table as data (../shared/brief.md), one row each.
+# `limit` is the brief's figure and never changes. A revision, when one comes (once, at the first
+# milestone, from hand analysis, by a factor of 2 at most = 6 dB), is a second field:
+#   revised: {value: X, reason: "..."}   and the check prints both.
+# dir: min = figure must be >= limit, max = figure must be <= limit.
+# worst: how the band is folded to one figure per corner (min or max over 0.3-0.9 GHz).
+conditions:
+  source_ohm: 50
+  supply_v: 1.2
+  load_f: 200.0e-15
+  band_hz: [0.3e9, 0.9e9]
+  corners: [tt, ss, ff]
+  temps_c: [-40, 27, 125]
+  nf_reference_k: 290          # standard NF: the source's noise at 290 K, whatever the sim temperature
+  short_form: [[tt, 27], [ss, 125], [ff, -40]]   # what CI runs: typical and two extremes
+
+rows:
+  - id: nf_db
+    name: Noise figure, worst over band
+    unit: dB
+    dir: max
+    limit: 5.5
+    worst: max
+    stretch: false
+  - id: s11_db
+    name: Input match S11, worst over band
+    unit: dB
+    dir: max
+    limit: -10
+    worst: max
+    stretch: false
+  - id: gain_db
+    name: Voltage gain |V(OUT)/V(IN)|, worst over band
+    unit: dB
+    dir: min
+    limit: 14
+    worst: min
+    stretch: false
+  - id: idd_ma
+    name: Supply current
+    unit: mA
+    dir: max
+    limit: 3
+    stretch: false
+  - id: iip3_dbm
+    name: IIP3, two tones near 900 MHz (coherent FFT of a .tran)
+    unit: dBm
+    dir: min
+    limit: -10
+    stretch: false
+  - id: area_mm2
+    name: Cell area, guard ring and bypass capacitors included
+    unit: mm2
+    dir: max
+    limit: 0.02
+    per_corner: false          # a layout figure, one value
+    stretch: false
+  - id: f3db_hi_ghz
+    name: Upper -3 dB edge
+    unit: GHz
+    dir: min
+    limit: 1.2
+    stretch: true
+  - id: rev_iso_db
+    name: Reverse isolation |V(IN)/V(OUT)|, output driven, 0.9 GHz
+    unit: dB
+    dir: max
+    limit: null                # the brief names the row without a figure
+    stretch: true
+  - id: psrr_db
+    name: PSRR at 10 MHz, 20log(A_signal/A_supply)
+    unit: dB
+    dir: min
+    limit: null
+    stretch: true
+  - id: p1db_dbm
+    name: Input P1dB
+    unit: dBm
+    dir: min
+    limit: null
+    stretch: true

@@ -1,0 +1,70 @@
+"""Planted faults: a real edit to a copy in a run folder; each passes only when the named check
+fails for the named reason."""
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from zaslimlna import ROOT, bench, cellparams, faults, netlist, spec as speclib
+from zaslimlna.check import judge
+from conftest import CELL, built
+
+
+def _run(args, rundir) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", *map(str, args)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def _copy_gds(rundir: Path) -> Path:
+    src = built(f"{CELL}.gds")
+    dst = rundir / f"{CELL}.good.gds"
+    shutil.copyfile(src, dst)
+    return dst
+
+
+def test_licon_to_poly_spacing_cut_fails_both_drc_decks(pdk, rundir):
+    bad = rundir / f"{CELL}.gds"
+    expect = faults.cut_licon_poly_spacing(_copy_gds(rundir), bad, CELL)["expect"]
+    for tool in ("magic", "klayout"):
+        out = rundir / f"drc_{tool}.json"
+        proc = _run([f"zaslimlna.signoff.drc_{tool}", bad, CELL, out], rundir)
+        assert proc.returncode != 0, f"{tool} DRC passed a licon-to-poly spacing cut"
+        rules = json.loads(out.read_text())["rules"]
+        want = expect[f"drc_{tool}"]
+        assert any(want in r for r in rules), f"{tool}: {want} not in {list(rules)}"
+
+
+def test_opened_feedback_resistor_fails_lvs(pdk, rundir):
+    bad = rundir / f"{CELL}.gds"
+    faults.open_feedback_resistor(_copy_gds(rundir), bad, CELL)
+    schem = built(f"{CELL}.spice")
+    ext = rundir / "ext"
+    _run(["zaslimlna.signoff.extract", bad, CELL, schem, ext], rundir)
+    lay = ext / f"{CELL}.lvs.spice"
+    assert lay.is_file(), "extraction of the faulty layout wrote no netlist"
+    out = rundir / "lvs.json"
+    proc = _run(["zaslimlna.signoff.lvs", lay, schem, CELL, out], rundir)
+    assert proc.returncode != 0, "LVS passed an opened feedback resistor"
+    assert not json.loads(out.read_text())["match"]
+
+
+def test_broken_guard_ring_fails_ring_check(pdk, rundir):
+    bad = rundir / f"{CELL}.gds"
+    faults.break_guard_ring(_copy_gds(rundir), bad, CELL)
+    out = rundir / "ring.json"
+    proc = _run(["zaslimlna.signoff.ring_check", bad, CELL, out], rundir)
+    assert proc.returncode != 0, "ring check passed a broken guard ring"
+    assert not json.loads(out.read_text())["pass"]
+
+
+def test_nmos_divided_by_four_misses_gain_or_s11(pdk, rundir):
+    params = cellparams.load(CELL)
+    mn = params["devices"]["mn"]
+    mn["w"], mn["nf"] = mn["w"] / 4, mn["nf"] // 4      # the real edit: a quarter of the fingers
+    net = netlist.write(CELL, rundir / f"{CELL}.spice", params)
+    res = bench.run(CELL, net, "pre", "tt", [27], rundir / "tt.json", rundir / "sim")
+    fig = res["temps"]["27"]
+    rows = {r["id"]: r for r in speclib.load()["rows"]}
+    verdict = {k: judge(fig[k], rows[k]) for k in ("gain_db", "s11_db")}
+    assert "MISS" in verdict.values(), f"a quarter-size input NMOS still met gain and S11: {fig}"

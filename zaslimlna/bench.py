@@ -1,0 +1,171 @@
+"""Run the LNA benches for one cell, one netlist view and one model section; write figures as JSON.
+
+    python -m zaslimlna.bench --cell lna_fb --netlist build/lna_fb/lna_fb.spice --view pre \
+        --corner tt --form short --out build/lna_fb/bench-short/pre/tt.json
+
+One ngspice start per deck: the temperatures loop inside .control (the model load costs seconds).
+"""
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from . import yamlio
+
+from . import ROOT, RUNS, kit, ngspice, rf, spec as speclib
+from .errors import FlowError
+from .netlist import render_template
+
+BENCHES = ROOT / "benches"
+
+
+def load_settings(path: Path = BENCHES / "lna_benches.yaml") -> dict:
+    try:
+        return yamlio.load(path.read_text())
+    except (OSError, yaml.YAMLError) as exc:
+        raise FlowError(f"{path}: cannot read bench settings: {exc}") from None
+
+
+def stage_dut(netlist: Path, cell: str, rundir: Path) -> Path:
+    """Copy the DUT into the run folder, without `.end` (it would end the including deck)."""
+    if not netlist.is_file():
+        raise FlowError(f"{netlist}: DUT netlist is missing")
+    text = netlist.read_text()
+    if not re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\b", text, re.M | re.I):
+        raise FlowError(f"{netlist}: no `.subckt {cell}` in it")
+    text = re.sub(r"^\s*\.end\s*$", "", text, flags=re.M | re.I)
+    dut = rundir / "dut.spice"
+    dut.write_text(text)
+    return dut
+
+
+def common_params(cell, view, corner, temps, dut, rundir, cond) -> dict:
+    return dict(cell=cell, view=view, corner=corner, temps=temps, dut=dut.name, rundir=".",
+                model_lib=str(kit.model_lib()), vdd=cond["supply_v"], rs=cond["source_ohm"],
+                cload=cond["load_f"], f_lo=cond["band_hz"][0], f_hi=cond["band_hz"][1])
+
+
+def run_smallsig(p: dict, s: dict, rundir: Path) -> dict:
+    deck = rundir / "smallsig.spice"
+    deck.write_text(render_template(BENCHES / s["template"], {**p, **s}))
+    ngspice.run(deck, rundir)
+    out = {}
+    for t in p["temps"]:
+        op = ngspice.read_table(rundir / f"op_{t}.txt")
+        ac = ngspice.read_table(rundir / f"ac_{t}.txt")
+        acw = ngspice.read_table(rundir / f"acw_{t}.txt")
+        nz = ngspice.read_table(rundir / f"noise_{t}.txt")
+        psrr = ngspice.read_table(rundir / f"psrr_{t}.txt")
+        rev = ngspice.read_table(rundir / f"rev_{t}.txt")
+        f = ac["frequency"]
+        gain_db = 20 * np.log10(ac["gain"])
+        s11 = rf.s11_db(f, ac["zre"] + 1j * ac["zim"], p["rs"])
+        nf = rf.nf_db(nz["ntot"], nz["nrs"], t)
+        a_sig = float(np.interp(s["f_psrr"], acw["frequency"], acw["gainw"]))
+        out[str(t)] = {
+            "idd_ma": float(op["idd"][0] * 1e3),
+            "vout_v": float(op["vout"][0]),
+            "gain_db": float(gain_db.min()),
+            "s11_db": float(s11.max()),
+            "nf_db": float(nf.max()),
+            "f3db_hi_ghz": rf.upper_edge_hz(acw["frequency"], acw["gainw"], s["f_ref_hz"]) / 1e9,
+            "psrr_db": float(20 * np.log10(a_sig / psrr["asup"][0])),
+            "rev_iso_db": float(20 * np.log10(rev["rev"][0])),
+            "band": {"f_hz": f.tolist(), "gain_db": gain_db.tolist(), "s11_db": s11.tolist(),
+                     "nf_db": nf.tolist()},
+        }
+    return out
+
+
+def run_two_tone(p: dict, s: dict, rundir: Path) -> dict:
+    rec = 1.0 / s["fbase"]
+    vamp = rf.available_dbm_to_emf(s["pin_dbm"], p["rs"])
+    amps = [rf.available_dbm_to_emf(d, p["rs"]) for d in s["p1_dbm"]]
+    q = {**p, **s, "vamp": vamp, "tstart": s["settle"], "tstop": s["settle"] + rec,
+         "p1_amps": [f"{a:.6g}" for a in amps]}
+    deck = rundir / "two_tone.spice"
+    deck.write_text(render_template(BENCHES / s["template"], q))
+    ngspice.run(deck, rundir)
+    out = {}
+    f1, f2 = s["f1"], s["f2"]
+    im3 = (2 * f1 - f2, 2 * f2 - f1)
+    for t in p["temps"]:
+        tr = ngspice.read_table(rundir / f"tran_{t}.txt")
+        n = int(round(rec / s["tstep"]))
+        vo = tr["vo"][:n]          # drop the closing sample: exactly one record
+        if len(vo) != n:
+            raise FlowError(f"{rundir}/tran_{t}.txt: {len(vo)} samples, expected {n}")
+        amp = rf.tone_amplitudes(vo - vo.mean(), 1.0 / s["tstep"], (f1, f2) + im3)
+        a_f = (amp[f1] + amp[f2]) / 2
+        a_3 = max(amp[im3[0]], amp[im3[1]])   # the worse side
+        gains = []
+        for a in q["p1_amps"]:
+            v1 = ngspice.read_table(rundir / f"p1_{t}_{a}.txt")["vo"][:n]
+            a1 = rf.tone_amplitudes(v1 - v1.mean(), 1.0 / s["tstep"], (s["f_p1"],))[s["f_p1"]]
+            gains.append(20 * np.log10(a1 / float(a)))
+        out[str(t)] = {"iip3_dbm": float(rf.iip3_dbm(s["pin_dbm"], a_f, a_3)),
+                       "p1db_dbm": rf.p1db_dbm(s["p1_dbm"], gains),
+                       "two_tone": {"pin_dbm": s["pin_dbm"], "a_fund_v": a_f, "a_im3_v": a_3},
+                       "compression": {"pin_dbm": s["p1_dbm"], "gain_db": gains}}
+    return out
+
+
+def run(cell: str, netlist: Path, view: str, corner: str, temps: list[int], out: Path,
+        rundir: Path | None = None) -> dict:
+    kit.pdk_root()                      # nokit before anything else
+    spec = speclib.load()
+    cond = spec["conditions"]
+    settings = load_settings()
+    rundir = rundir or RUNS / f"{cell}-{view}-{corner}-{len(temps)}t"
+    rundir.mkdir(parents=True, exist_ok=True)
+    dut = stage_dut(Path(netlist), cell, rundir)
+    p = common_params(cell, view, corner, temps, dut, rundir, cond)
+    small = run_smallsig(p, settings["smallsig"], rundir)
+    tone = run_two_tone(p, settings["two_tone"], rundir)
+    figures = {t: {**small[t], **tone[t]} for t in small}
+    for t, fig in figures.items():
+        # stretch figures may be nan (no -3 dB edge, no 1 dB compression inside the sweep)
+        bad = [k for k, v in fig.items() if isinstance(v, float) and not np.isfinite(v)
+               and k not in ("f3db_hi_ghz", "p1db_dbm")]
+        if bad:
+            raise FlowError(f"{cell} {view} {corner} {t} C: measurement NaN/inf: {bad} (run folder {rundir})")
+    result = {"cell": cell, "view": view, "corner": corner, "netlist": str(netlist),
+              "temps": figures}
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text(json.dumps(result, indent=1))
+    tmp.replace(out)
+    return result
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--netlist", required=True, type=Path)
+    ap.add_argument("--view", required=True, choices=["pre", "post"])
+    ap.add_argument("--corner", required=True)
+    ap.add_argument("--form", default="short", choices=["short", "full"],
+                    help="short: the corner's CI temperature; full: every temperature")
+    ap.add_argument("--out", required=True, type=Path)
+    ap.add_argument("--rundir", type=Path)
+    a = ap.parse_args(argv)
+    try:
+        temps = [t for c, t in speclib.corner_list(speclib.load(), a.form) if c == a.corner]
+        if not temps:
+            raise FlowError(f"corner {a.corner!r} is not in the {a.form} form of spec/lna.yaml")
+        res = run(a.cell, a.netlist, a.view, a.corner, temps, a.out, a.rundir)
+    except FlowError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    for t, fig in res["temps"].items():
+        short = {k: round(v, 3) for k, v in fig.items() if isinstance(v, float)}
+        print(f"{a.cell} {a.view} {a.corner} {t}C: {short}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,29 @@
+"""Cell parameters (params/<cell>.yaml): the one source of sizes for netlist and layout."""
+from pathlib import Path
+
+import yaml
+
+from . import yamlio
+
+from . import ROOT
+from .errors import FlowError
+
+REQUIRED = {"cell", "pins", "devices"}
+
+
+def load(cell: str, path: Path | None = None) -> dict:
+    path = path or ROOT / "params" / f"{cell}.yaml"
+    if not path.is_file():
+        raise FlowError(f"{path}: no parameter file for cell `{cell}`")
+    try:
+        data = yamlio.load(path.read_text())
+    except yaml.YAMLError as exc:
+        raise FlowError(f"{path}: not valid YAML: {exc}") from None
+    if not isinstance(data, dict) or not REQUIRED <= data.keys():
+        raise FlowError(f"{path}: needs the keys {sorted(REQUIRED)}")
+    if data["cell"] != cell:
+        raise FlowError(f"{path}: cell is `{data['cell']}`, expected `{cell}`")
+    for name, dev in data["devices"].items():
+        if "model" not in dev:
+            raise FlowError(f"{path}: device `{name}` has no model")
+    return data

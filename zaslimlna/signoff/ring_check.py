@@ -1,0 +1,82 @@
+"""Guard-ring check: `python3 -m zaslimlna.signoff.ring_check GDS CELL OUT.json`.
+
+Passes when the p+ substrate ring is closed on every layer that makes it (tap & psdm, and li),
+i.e. one merged polygon with a hole, and the hole holds every NMOS gate (poly & diff & nsdm
+outside nwell): the input device sits inside an unbroken ring.
+"""
+import time
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..layout import layers
+from .common import cli, need_cell, need_file, write_json
+from ..errors import FlowError
+
+
+def region(layout: kdb.Layout, cell: kdb.Cell, name: str) -> kdb.Region:
+    lay, dt = layers.gds(name)
+    index = layout.find_layer(lay, dt)
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def enclosing_rings(ring_layer: kdb.Region, inside: kdb.Region) -> list[kdb.Polygon]:
+    """Polygons of ring_layer that have a hole and hold all of `inside` in their holes."""
+    found = []
+    for poly in ring_layer.each():
+        if poly.holes() == 0:
+            continue
+        holes = kdb.Region()
+        for h in range(poly.holes()):
+            holes.insert(kdb.SimplePolygon(list(poly.each_point_hole(h))))
+        if (inside - holes).is_empty():
+            found.append(poly)
+    return found
+
+
+def check(gds: Path, cell_name: str, out_json: Path) -> dict:
+    gds = need_cell(need_file(gds, "GDS file"), cell_name)
+    t0 = time.monotonic()
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(cell_name)
+    gates = (region(layout, cell, "poly") & region(layout, cell, "diff")
+             & region(layout, cell, "nsdm")) - region(layout, cell, "nwell")
+    if gates.is_empty():
+        raise FlowError(f"{cell_name}: no NMOS gate found to guard")
+    ptap = region(layout, cell, "tap") & region(layout, cell, "psdm")
+    li = region(layout, cell, "li")
+    tap_rings = enclosing_rings(ptap, gates)
+    # The li ring must be the one over the tap ring, not some other li loop.
+    li_rings = [p for p in enclosing_rings(li, gates)
+                if not (kdb.Region(p) & kdb.Region(tap_rings[0] if tap_rings else kdb.Polygon())).is_empty()]
+    dbu = layout.dbu
+    result = {
+        "cell": cell_name, "gds": str(gds),
+        "nmos_gates": gates.count(),
+        "ptap_polygons": ptap.count(),
+        "ptap_polygons_with_hole": sum(1 for p in ptap.each() if p.holes() > 0),
+        "tap_ring_closed_around_nmos": bool(tap_rings),
+        "li_ring_closed_around_nmos": bool(li_rings),
+        "ring_bbox_um": ([round(v * dbu, 3) for v in (tap_rings[0].bbox().left, tap_rings[0].bbox().bottom,
+                                                       tap_rings[0].bbox().right, tap_rings[0].bbox().top)]
+                         if tap_rings else None),
+        "seconds": round(time.monotonic() - t0, 2),
+    }
+    result["pass"] = result["tap_ring_closed_around_nmos"] and result["li_ring_closed_around_nmos"]
+    write_json(out_json, result)
+    return result
+
+
+def main(gds, cell, out_json):
+    r = check(Path(gds), cell, Path(out_json))
+    status = "closed" if r["pass"] else "OPEN or not around the NMOS"
+    print(f"ring_check {cell}: p+ guard ring {status} (tap {r['tap_ring_closed_around_nmos']}, "
+          f"li {r['li_ring_closed_around_nmos']}, {r['nmos_gates']} NMOS gates)")
+    return r["pass"]
+
+
+if __name__ == "__main__":
+    cli(main, "python3 -m zaslimlna.signoff.ring_check GDS CELL OUT.json", 3)
