@@ -9,14 +9,14 @@ from . import kit
 from .errors import FlowError
 
 
-def run(deck: Path, rundir: Path, timeout_s: int = 1800) -> None:
+def run(deck: Path, rundir: Path) -> None:
     """Run a deck in batch mode; the kit's spinit goes beside it as .spiceinit (nf>1 needs it)."""
     exe = kit.tool("ngspice")
     shutil.copyfile(kit.spinit(), rundir / ".spiceinit")
     log = rundir / (deck.stem + ".log")
     with open(log, "w") as fh:
         proc = subprocess.run([exe, "-b", deck.name], cwd=rundir, stdout=fh,
-                              stderr=subprocess.STDOUT, timeout=timeout_s,
+                              stderr=subprocess.STDOUT,
                               env=_one_thread_env())
     # ngspice prints harmless "Error:" lines; a failed analysis shows as a missing table later
     if proc.returncode != 0:
