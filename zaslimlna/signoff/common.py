@@ -10,18 +10,14 @@ from .. import kit
 from ..errors import FlowError, NoKit
 
 TCL_DIR = Path(__file__).resolve().parent
-TIMEOUT = 3600
 
 
 def run(cmd: list[str], cwd: Path, env: dict | None = None, log: Path | None = None) -> str:
-    """Run one tool (single-threaded), return stdout+stderr; FlowError on failure or timeout."""
+    """Run one tool (single-threaded), return stdout+stderr; FlowError on failure."""
     full_env = dict(os.environ, OMP_NUM_THREADS="1", **(env or {}))
     t0 = time.monotonic()
-    try:
-        proc = subprocess.run(cmd, cwd=cwd, env=full_env, capture_output=True, text=True,
-                              timeout=TIMEOUT, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"{cmd[0]} timed out after {TIMEOUT} s") from None
+    proc = subprocess.run(cmd, cwd=cwd, env=full_env, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
     out = proc.stdout + proc.stderr
     if log:
         log.write_text(out)
