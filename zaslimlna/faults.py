@@ -1,4 +1,4 @@
-"""Planted layout faults: real edits to a COPY of a GDS, for proving the checks catch them.
+"""Planted layout faults: real edits to a COPY of a GDS; tests/test_faults.py runs the checks on them.
 
 Each function reads gds_in, edits the flat top cell `cell`, writes gds_out and returns what
 must catch it: {"check": ..., "expect": [...rule ids / verdict words...], "edit": ...}.
@@ -149,59 +149,3 @@ def break_guard_ring(gds_in, gds_out, cell: str) -> dict:
     return {"fault": "break_guard_ring", "check": ["ring_check"],
             "expect": {"ring_check": "tap_ring_closed_around_nmos false"},
             "edit": f"{RING_GAP} um gap through tap/psdm/li/met1 at x={rx0:.3f}, y={ymid:.3f}"}
-
-
-def prove(gds: Path, cell: str, schem: Path, outdir: Path) -> dict:
-    """Plant every fault in a copy under outdir and run the check that must catch it."""
-    from .signoff import drc_klayout, drc_magic, extract, lvs, ring_check
-    outdir = Path(outdir).resolve()
-    outdir.mkdir(parents=True, exist_ok=True)
-    results = {}
-
-    bad = outdir / "cut_licon_poly_spacing.gds"
-    plan = cut_licon_poly_spacing(gds, bad, cell)
-    mag = drc_magic.check(bad, cell, outdir / "cut_licon_poly_spacing.magic.json")
-    kla = drc_klayout.check(bad, cell, outdir / "cut_licon_poly_spacing.klayout.json")
-    results["cut_licon_poly_spacing"] = dict(plan, caught=(
-        any(f"({plan['expect']['drc_magic']})" in why for why in mag["rules"])
-        and plan["expect"]["drc_klayout"] in kla["rules"]),
-        seen={"drc_magic": mag["rules"], "drc_klayout": kla["rules"]})
-
-    bad = outdir / "open_feedback_resistor.gds"
-    plan = open_feedback_resistor(gds, bad, cell)
-    ext = extract.extract(bad, cell, schem, outdir / "open_feedback_resistor")
-    lv = lvs.compare(Path(outdir / "open_feedback_resistor" / f"{cell}.lvs.spice"), schem, cell,
-                     outdir / "open_feedback_resistor.lvs.json")
-    results["open_feedback_resistor"] = dict(plan, caught=not lv["match"],
-                                             seen={"lvs": lv["verdict"],
-                                                   "extracted": ext["extracted_devices"]})
-
-    bad = outdir / "break_guard_ring.gds"
-    plan = break_guard_ring(gds, bad, cell)
-    ring = ring_check.check(bad, cell, outdir / "break_guard_ring.ring.json")
-    results["break_guard_ring"] = dict(plan, caught=not ring["tap_ring_closed_around_nmos"],
-                                       seen={"ring_check": ring})
-    return results
-
-
-def main(argv: list[str]) -> int:
-    import json
-    import sys
-    if len(argv) != 4:
-        print("usage: python3 -m zaslimlna.faults GDS CELL SCHEM.spice OUTDIR", file=sys.stderr)
-        return 2
-    try:
-        results = prove(Path(argv[0]), argv[1], Path(argv[2]), Path(argv[3]))
-    except FlowError as exc:
-        print(f"error: {exc}" if not str(exc).startswith("nokit") else str(exc), file=sys.stderr)
-        return 1
-    (Path(argv[3]) / "faults.json").write_text(json.dumps(results, indent=2, sort_keys=True) + "\n")
-    for name, r in results.items():
-        print(f"{name}: {'CAUGHT' if r['caught'] else 'MISSED'} by {', '.join(r['check'])}"
-              f" (expect {r['expect']}) -- {r['edit']}")
-    return 0 if all(r["caught"] for r in results.values()) else 1
-
-
-if __name__ == "__main__":
-    import sys
-    sys.exit(main(sys.argv[1:]))
