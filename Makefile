@@ -15,9 +15,21 @@ GDS     := $(B)/$(CELL).gds
 EXT     := $(B)/ext
 BENCH_SRC := benches/lna_benches.yaml $(wildcard benches/*.j2) spec/lna.yaml zaslimlna/bench.py zaslimlna/rf.py
 LAYOUT_SRC := $(wildcard zaslimlna/layout/*.py) params/$(CELL).yaml
+EXTRACT_SRC := zaslimlna/signoff/extract.py zaslimlna/signoff/extract.tcl
+RC_SRC  := $(addprefix zaslimlna/signoff/,rc_view.py rc_restore.py rc_reduce.py rc_network.py magic_ext.py spice_read.py)
 
-.PHONY: all install kit netlist layout drc extract lvs ring post pre signoff check test clean
+# RC_<corner> (the extraction style spec/lna.yaml pairs with each model section) and RC_STYLES
+SPEC_MK := build/spec.mk
+$(SPEC_MK): spec/lna.yaml zaslimlna/spec.py
+	@mkdir -p $(@D)
+	$(PY) -m zaslimlna.spec make > $@.tmp && mv $@.tmp $@
+-include $(SPEC_MK)
+
+.PHONY: all install kit netlist layout drc extract lvs ring squares post post_c pre signoff check test clean
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
+# keep every intermediate file (Magic's RC netlist is read again by the tests)
+.SECONDARY:
 
 all: install
 	$(MAKE) -j$(NPROC) signoff check FORM=full
@@ -53,24 +65,37 @@ ring: $(B)/ring.json
 $(B)/ring.json: $(GDS)
 	$(PY) -m zaslimlna.signoff.ring_check $< $(CELL) $@
 
-# extraction in its own Magic process (after DRC in the same process, Magic drops the res_high_po)
-extract: $(EXT)/$(CELL).pex.spice
-$(EXT)/$(CELL).lvs.spice $(EXT)/$(CELL).pex.spice &: $(GDS) $(SCHEM)
-	$(PY) -m zaslimlna.signoff.extract $(GDS) $(CELL) $(SCHEM) $(EXT)
+# Extraction in its own Magic process per RC-corner style (after DRC in the same process, Magic
+# drops the res_high_po): LVS, C-only and Magic's RC netlists; then the RC view (rc_view.py).
+extract: $(foreach s,$(RC_STYLES),$(EXT)/$(s)/$(CELL).rcx.spice)
+$(EXT)/%/$(CELL).lvs.spice $(EXT)/%/$(CELL).pex.spice $(EXT)/%/$(CELL).magic_rc.spice &: $(GDS) $(SCHEM) $(EXTRACT_SRC)
+	$(PY) -m zaslimlna.signoff.extract $(GDS) $(CELL) $(SCHEM) $(EXT) $*
+$(EXT)/%/$(CELL).rcx.spice: $(EXT)/%/$(CELL).magic_rc.spice $(RC_SRC)
+	$(PY) -m zaslimlna.signoff.rc_view $(CELL) $(EXT)/$*
 
 lvs: $(B)/lvs.json
-$(B)/lvs.json: $(EXT)/$(CELL).lvs.spice $(SCHEM)
+$(B)/lvs.json: $(EXT)/nom/$(CELL).lvs.spice $(SCHEM)
 	$(PY) -m zaslimlna.signoff.lvs $< $(SCHEM) $(CELL) $@
 
+# second route for the supply-path resistance: squares of the drawn metal x the tech's sheet R
+squares: $(B)/squares.json
+$(B)/squares.json: $(GDS) zaslimlna/signoff/squares.py zaslimlna/signoff/magic_tech.py spec/lna.yaml
+	$(PY) -m zaslimlna.signoff.squares $(GDS) $(CELL) $@
+
+# pre: schematic; post: the RC view of the corner's paired style; post_c: C-only (diagnostic)
 pre: $(foreach c,$(CORNERS),$(BENCH)/pre/$(c).json)
 post: $(foreach c,$(CORNERS),$(BENCH)/post/$(c).json)
+post_c: $(foreach c,$(CORNERS),$(BENCH)/post_c/$(c).json)
 $(BENCH)/pre/%.json: $(SCHEM) $(BENCH_SRC)
 	$(PY) -m zaslimlna.bench --cell $(CELL) --netlist $(SCHEM) --view pre --corner $* --form $(FORM) --out $@
-$(BENCH)/post/%.json: $(EXT)/$(CELL).pex.spice $(BENCH_SRC)
+$(BENCH)/post/%.json: $(EXT)/$$(RC_$$*)/$(CELL).rcx.spice $(BENCH_SRC)
 	$(PY) -m zaslimlna.bench --cell $(CELL) --netlist $< --view post --corner $* --form $(FORM) --out $@
+$(BENCH)/post_c/%.json: $(EXT)/$$(RC_$$*)/$(CELL).pex.spice $(BENCH_SRC)
+	$(PY) -m zaslimlna.bench --cell $(CELL) --netlist $< --view post_c --corner $* --form $(FORM) --out $@
 
+# the C-only view's benches run in the full form only (a diagnostic beside the RC view)
 SIGNOFF_IN := $(B)/drc_magic.json $(B)/drc_klayout.json $(B)/ring.json $(B)/lvs.json \
-              $(B)/layout.json pre post
+              $(B)/layout.json $(B)/squares.json extract pre post $(if $(filter full,$(FORM)),post_c)
 # the committed report is the full form's; the short form's stays in build/
 REPORT := $(if $(filter full,$(FORM)),reports/$(CELL)/signoff.md,$(B)/signoff-$(FORM).md)
 signoff: $(REPORT)

@@ -1,9 +1,10 @@
 * Small-signal bench for {{ cell }} ({{ view }}), model section {{ corner }}
 * .op (supply current), .ac (gain, input impedance -> S11, wide sweep for the -3 dB edge),
 * .noise (NF with the source resistor's share separated), PSRR and reverse isolation.
-* Bench elements only: 50 ohm port, supply, 200 fF load, and zero-AC probes.
+* Bench elements only: the {{ rs }} ohm port, the supply, the {{ cload }} F load, and zero-AC probes.
 .lib {{ model_lib }} {{ corner }}
 .include {{ dut }}
+* (no `.option klu` here: ngspice 45 has no .noise with KLU)
 
 VDD vdd 0 dc {{ vdd }} ac 0
 VSRC src 0 dc 0 ac 1
@@ -39,13 +40,15 @@ foreach t {{ temps | join(' ') }}
   let gainw = mag(v(out)/v(in))
   wrdata {{ rundir }}/acw_{$t}.txt gainw
 
-* noise: total output noise and the source resistor's share
+* noise: total output noise and the source resistor's share; NF's reference puts the source
+* at {{ nf_ref_k }} K whatever the simulation temperature: its share scales as sqrt(T_ref / T)
   noise v(out) VSRC lin {{ npts }} {{ f_lo }} {{ f_hi }} 1
 * the spectral-density plot is the one before the integrated-noise plot noise leaves current
   setplot previous
   let ntot = onoise_spectrum
   let nrs = onoise_rs
-  wrdata {{ rundir }}/noise_{$t}.txt ntot nrs
+  let nrs_ref = onoise_rs * sqrt({{ nf_ref_k }} / ($t + 273.15))
+  wrdata {{ rundir }}/noise_{$t}.txt ntot nrs nrs_ref
 
 * PSRR: supply drive only
   alter VSRC ac = 0

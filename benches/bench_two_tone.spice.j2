@@ -5,6 +5,8 @@
 * Then a single-tone sweep at {{ f_p1 }} Hz for the input 1 dB compression point.
 .lib {{ model_lib }} {{ corner }}
 .include {{ dut }}
+* KLU: the RC view's resistor network factors several times faster than with Sparse 1.3
+.option klu
 
 VDD vdd 0 dc {{ vdd }}
 VSRC src 0 dc 0 sin(0 {{ vamp }} {{ f1 }}) 

@@ -40,8 +40,8 @@ def test_opened_feedback_resistor_fails_lvs(pdk, rundir):
     faults.open_feedback_resistor(_copy_gds(rundir), bad, CELL)
     schem = built(f"{CELL}.spice")
     ext = rundir / "ext"
-    _run(["zaslimlna.signoff.extract", bad, CELL, schem, ext], rundir)
-    lay = ext / f"{CELL}.lvs.spice"
+    _run(["zaslimlna.signoff.extract", bad, CELL, schem, ext, "nom"], rundir)
+    lay = ext / "nom" / f"{CELL}.lvs.spice"
     assert lay.is_file(), "extraction of the faulty layout wrote no netlist"
     out = rundir / "lvs.json"
     proc = _run(["zaslimlna.signoff.lvs", lay, schem, CELL, out], rundir)
@@ -63,7 +63,8 @@ def test_nmos_divided_by_four_misses_gain_or_s11(pdk, rundir):
     mn = params["devices"]["mn"]
     mn["w"], mn["nf"] = mn["w"] / 4, mn["nf"] // 4      # the real edit: a quarter of the fingers
     net = netlist.write(CELL, rundir / f"{CELL}.spice", params)
-    res = bench.run(CELL, net, "pre", "tt", [27], rundir / "tt.json", rundir / "sim")
+    res = bench.run(CELL, net, "pre", "tt", "short", rundir / "tt.json", rundir / "sim",
+                    temps={"smallsig": [27], "two_tone": []})
     fig = res["temps"]["27"]
     rows = {r["id"]: r for r in speclib.load()["rows"]}
     verdict = {k: judge(fig[k], rows[k]) for k in ("gain_db", "s11_db")}

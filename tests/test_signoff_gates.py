@@ -22,10 +22,15 @@ def test_klayout_drc_clean():
     assert built_json("drc_klayout.json")["errors"] == 0
 
 
-def test_extraction_finds_every_device_type():
-    text = built(f"ext/{CELL}.lvs.spice").read_text()
-    for t in SCHEM_TYPES:
-        assert t in text, f"extraction dropped {t}"
+STYLES = sorted(set(speclib.load()["conditions"]["rc_corners"].values()))
+
+
+@pytest.mark.parametrize("style", STYLES)
+def test_extraction_finds_every_device_type(style):
+    for view in ("lvs", "pex", "rcx"):
+        text = built(f"ext/{style}/{CELL}.{view}.spice").read_text()
+        for t in SCHEM_TYPES:
+            assert t in text, f"{style} {view}: extraction dropped {t}"
 
 
 def test_lvs_unique_match_without_property_errors():
@@ -37,19 +42,25 @@ def test_guard_ring_closed_around_input_device():
     assert built_json("ring.json")["pass"]
 
 
+BENCH_KEYS = {"smallsig": ("idd_ma", "gain_db", "s11_db", "nf_db"), "two_tone": ("iip3_dbm",)}
+
+
 @pytest.mark.parametrize("view", ["pre", "post"])
-def test_benches_ran_at_every_short_corner(view):
+@pytest.mark.parametrize("kind", sorted(BENCH_KEYS))
+def test_benches_ran_at_every_short_corner(view, kind):
     spec = speclib.load()
-    for corner, temp in speclib.corner_list(spec, "short"):
+    for corner, temp in speclib.corner_list(spec, "short", kind):
         fig = built_json(f"bench-short/{view}/{corner}.json")["temps"][str(temp)]
-        for key in ("idd_ma", "gain_db", "s11_db", "nf_db", "iip3_dbm"):
+        for key in BENCH_KEYS[kind]:
             assert math.isfinite(fig[key]), f"{view} {corner} {temp} C: {key} = {fig[key]}"
 
 
-def test_post_layout_ran_on_the_extracted_netlist():
-    for corner in ("tt", "ss", "ff"):
+def test_post_layout_ran_on_the_rc_view_of_the_paired_style():
+    spec = speclib.load()
+    for corner in spec["conditions"]["corners"]:
+        style = speclib.rc_style(spec, corner)
         net = built_json(f"bench-short/post/{corner}.json")["netlist"]
-        assert net.endswith(f"{CELL}.pex.spice")
+        assert net.endswith(f"ext/{style}/{CELL}.rcx.spice"), (corner, net)
 
 
 def test_check_has_no_missing_figures():

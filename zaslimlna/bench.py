@@ -3,11 +3,16 @@
     python -m zaslimlna.bench --cell lna_fb --netlist build/lna_fb/lna_fb.spice --view pre \
         --corner tt --form short --out build/lna_fb/bench-short/pre/tt.json
 
-One ngspice start per deck: the temperatures loop inside .control (the model load costs seconds).
+Views: pre (schematic), post (the RC view extracted in the style spec/lna.yaml pairs with the
+model section), post_c (the C-only extraction, diagnostic). One ngspice start per deck: the
+temperatures loop inside .control (the model load costs seconds). The form says which
+temperatures each bench runs (spec/lna.yaml `forms`). The rendered decks are kept beside the
+JSON (<corner>.smallsig.spice, <corner>.two_tone.spice) for tests/test_bench_conditions.py.
 """
 import argparse
 import json
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -30,29 +35,37 @@ def load_settings(path: Path = BENCHES / "lna_benches.yaml") -> dict:
         raise FlowError(f"{path}: cannot read bench settings: {exc}") from None
 
 
-def stage_dut(netlist: Path, cell: str, rundir: Path) -> Path:
-    """Copy the DUT into the run folder, without `.end` (it would end the including deck)."""
+VIEWS = ("pre", "post", "post_c")
+
+
+def check_dut(netlist: Path, cell: str, view: str, corner: str, spec: dict) -> Path:
+    """The DUT netlist, absolute; a post view must be the RC view of the corner's paired style."""
+    netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise FlowError(f"{netlist}: DUT netlist is missing")
-    text = netlist.read_text()
-    if not re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\b", text, re.M | re.I):
+    if not re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\b", netlist.read_text(), re.M | re.I):
         raise FlowError(f"{netlist}: no `.subckt {cell}` in it")
-    text = re.sub(r"^\s*\.end\s*$", "", text, flags=re.M | re.I)
-    dut = rundir / "dut.spice"
-    dut.write_text(text)
-    return dut
+    if view in ("post", "post_c"):
+        style = speclib.rc_style(spec, corner)
+        want = f"{cell}.rcx.spice" if view == "post" else f"{cell}.pex.spice"
+        if netlist.parent.name != style or netlist.name != want:
+            raise FlowError(f"{netlist}: the {view} view of {corner} is {style}/{want} "
+                            f"(spec/lna.yaml rc_corners pairs {corner} with {style})")
+    return netlist
 
 
-def common_params(cell, view, corner, temps, dut, rundir, cond) -> dict:
-    return dict(cell=cell, view=view, corner=corner, temps=temps, dut=dut.name, rundir=".",
+def common_params(cell, view, corner, dut, cond) -> dict:
+    return dict(cell=cell, view=view, corner=corner, dut=str(dut), rundir=".",
                 model_lib=str(kit.model_lib()), vdd=cond["supply_v"], rs=cond["source_ohm"],
-                cload=cond["load_f"], f_lo=cond["band_hz"][0], f_hi=cond["band_hz"][1])
+                cload=cond["load_f"], f_lo=cond["band_hz"][0], f_hi=cond["band_hz"][1],
+                nf_ref_k=cond["nf_reference_k"])
 
 
 def run_smallsig(p: dict, s: dict, rundir: Path) -> dict:
     deck = rundir / "smallsig.spice"
     deck.write_text(render_template(BENCHES / s["template"], {**p, **s}))
-    ngspice.run(deck, rundir)
+    if p["temps"]:
+        ngspice.run(deck, rundir)
     out = {}
     for t in p["temps"]:
         op = ngspice.read_table(rundir / f"op_{t}.txt")
@@ -64,7 +77,7 @@ def run_smallsig(p: dict, s: dict, rundir: Path) -> dict:
         f = ac["frequency"]
         gain_db = 20 * np.log10(ac["gain"])
         s11 = rf.s11_db(f, ac["zre"] + 1j * ac["zim"], p["rs"])
-        nf = rf.nf_db(nz["ntot"], nz["nrs"], t)
+        nf = rf.nf_db_referred(nz["ntot"], nz["nrs"], nz["nrs_ref"])
         a_sig = float(np.interp(s["f_psrr"], acw["frequency"], acw["gainw"]))
         out[str(t)] = {
             "idd_ma": float(op["idd"][0] * 1e3),
@@ -81,15 +94,17 @@ def run_smallsig(p: dict, s: dict, rundir: Path) -> dict:
     return out
 
 
-def run_two_tone(p: dict, s: dict, rundir: Path) -> dict:
+def run_two_tone(p: dict, s: dict, rundir: Path, form: str) -> dict:
     rec = 1.0 / s["fbase"]
     vamp = rf.available_dbm_to_emf(s["pin_dbm"], p["rs"])
-    amps = [rf.available_dbm_to_emf(d, p["rs"]) for d in s["p1_dbm"]]
+    p1_dbm = s["p1_dbm"][form]
+    amps = [rf.available_dbm_to_emf(d, p["rs"]) for d in p1_dbm]
     q = {**p, **s, "vamp": vamp, "tstart": s["settle"], "tstop": s["settle"] + rec,
-         "p1_amps": [f"{a:.6g}" for a in amps]}
+         "p1_dbm": p1_dbm, "p1_amps": [f"{a:.6g}" for a in amps]}
     deck = rundir / "two_tone.spice"
     deck.write_text(render_template(BENCHES / s["template"], q))
-    ngspice.run(deck, rundir)
+    if p["temps"]:
+        ngspice.run(deck, rundir)
     out = {}
     f1, f2 = s["f1"], s["f2"]
     im3 = (2 * f1 - f2, 2 * f2 - f1)
@@ -108,34 +123,45 @@ def run_two_tone(p: dict, s: dict, rundir: Path) -> dict:
             a1 = rf.tone_amplitudes(v1 - v1.mean(), 1.0 / s["tstep"], (s["f_p1"],))[s["f_p1"]]
             gains.append(20 * np.log10(a1 / float(a)))
         out[str(t)] = {"iip3_dbm": float(rf.iip3_dbm(s["pin_dbm"], a_f, a_3)),
-                       "p1db_dbm": rf.p1db_dbm(s["p1_dbm"], gains),
+                       "p1db_dbm": rf.p1db_dbm(p1_dbm, gains),
                        "two_tone": {"pin_dbm": s["pin_dbm"], "a_fund_v": a_f, "a_im3_v": a_3},
-                       "compression": {"pin_dbm": s["p1_dbm"], "gain_db": gains}}
+                       "compression": {"pin_dbm": p1_dbm, "gain_db": gains}}
     return out
 
 
-def run(cell: str, netlist: Path, view: str, corner: str, temps: list[int], out: Path,
-        rundir: Path | None = None) -> dict:
+def run(cell: str, netlist: Path, view: str, corner: str, form: str, out: Path,
+        rundir: Path | None = None, temps: dict[str, list[int]] | None = None) -> dict:
+    """Both benches of one model section; `temps` ({bench: [temps]}) overrides the form's."""
     kit.pdk_root()                      # nokit before anything else
     spec = speclib.load()
     cond = spec["conditions"]
     settings = load_settings()
-    rundir = rundir or RUNS / f"{cell}-{view}-{corner}-{len(temps)}t"
+    if view not in VIEWS:
+        raise FlowError(f"view must be one of {VIEWS}, not {view!r}")
+    temps = temps or {b: speclib.temps(spec, form, b, corner) for b in ("smallsig", "two_tone")}
+    if not any(temps.values()):
+        raise FlowError(f"corner {corner!r} is not in the {form} form of spec/lna.yaml")
+    rundir = rundir or RUNS / f"{cell}-{form}-{view}-{corner}"
     rundir.mkdir(parents=True, exist_ok=True)
-    dut = stage_dut(Path(netlist), cell, rundir)
-    p = common_params(cell, view, corner, temps, dut, rundir, cond)
-    small = run_smallsig(p, settings["smallsig"], rundir)
-    tone = run_two_tone(p, settings["two_tone"], rundir)
-    figures = {t: {**small[t], **tone[t]} for t in small}
+    dut = check_dut(Path(netlist), cell, view, corner, spec)
+    p = common_params(cell, view, corner, dut, cond)
+    small = run_smallsig({**p, "temps": temps["smallsig"]}, settings["smallsig"], rundir)
+    tone = run_two_tone({**p, "temps": temps["two_tone"]}, settings["two_tone"], rundir, form)
+    figures = {}
+    for t in sorted({*small, *tone}, key=int):
+        figures[t] = {**small.get(t, {}), **tone.get(t, {})}
     for t, fig in figures.items():
         # stretch figures may be nan (no -3 dB edge, no 1 dB compression inside the sweep)
         bad = [k for k, v in fig.items() if isinstance(v, float) and not np.isfinite(v)
                and k not in ("f3db_hi_ghz", "p1db_dbm")]
         if bad:
             raise FlowError(f"{cell} {view} {corner} {t} C: measurement NaN/inf: {bad} (run folder {rundir})")
-    result = {"cell": cell, "view": view, "corner": corner, "netlist": str(netlist),
-              "temps": figures}
+    result = {"cell": cell, "view": view, "corner": corner, "form": form, "netlist": str(dut),
+              "rc_style": speclib.rc_style(spec, corner) if view != "pre" else None,
+              "bench_temps": temps, "temps": figures}
     out.parent.mkdir(parents=True, exist_ok=True)
+    for bench in ("smallsig", "two_tone"):   # the decks as run, for the conditions test
+        shutil.copyfile(rundir / f"{bench}.spice", out.with_name(f"{out.stem}.{bench}.spice"))
     tmp = out.with_suffix(".tmp")
     tmp.write_text(json.dumps(result, indent=1))
     tmp.replace(out)
@@ -146,18 +172,15 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--cell", required=True)
     ap.add_argument("--netlist", required=True, type=Path)
-    ap.add_argument("--view", required=True, choices=["pre", "post"])
+    ap.add_argument("--view", required=True, choices=list(VIEWS))
     ap.add_argument("--corner", required=True)
     ap.add_argument("--form", default="short", choices=["short", "full"],
-                    help="short: the corner's CI temperature; full: every temperature")
+                    help="which temperatures each bench runs (spec/lna.yaml forms)")
     ap.add_argument("--out", required=True, type=Path)
     ap.add_argument("--rundir", type=Path)
     a = ap.parse_args(argv)
     try:
-        temps = [t for c, t in speclib.corner_list(speclib.load(), a.form) if c == a.corner]
-        if not temps:
-            raise FlowError(f"corner {a.corner!r} is not in the {a.form} form of spec/lna.yaml")
-        res = run(a.cell, a.netlist, a.view, a.corner, temps, a.out, a.rundir)
+        res = run(a.cell, a.netlist, a.view, a.corner, a.form, a.out, a.rundir)
     except FlowError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1

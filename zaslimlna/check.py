@@ -2,8 +2,11 @@
 
     python -m zaslimlna.check --cell lna_fb --form short [--release]
 
-Figures: build/<cell>/bench-<form>/{pre,post}/<corner>.json (benches) and build/<cell>/layout.json (area).
-A binding row is open when it is missed at any corner of either view, or not measured.
+Figures: build/<cell>/bench-<form>/{pre,post}/<corner>.json (benches; post = the RC view) and
+build/<cell>/layout.json (area). Each row is judged at the (model section, temperature) pairs
+its bench runs in the form (spec/lna.yaml `forms`). A binding row is open when it is missed at
+any corner-temperature of either view, or not measured; the open-rows list names its worst
+corner-temperature and value.
 Stretch rows are printed and gate nothing. Until the first release open rows do not fail the
 check; from the first release on (a file RELEASE at the top, or --release) they do. A figure that is NaN, or a
 bench file that is absent for a corner of the form, always fails.
@@ -25,12 +28,16 @@ def load_figures(cell: str, form: str, spec: dict, build: Path = BUILD) -> tuple
     figs, missing = {}, []
     for view in VIEWS:
         figs[view] = {}
-        for corner, temp in speclib.corner_list(spec, form):
+        for corner, temp in speclib.all_pairs(spec, form):
             path = build / cell / f"bench-{form}" / view / f"{corner}.json"
             try:
                 data = json.loads(path.read_text())
+            except (OSError, ValueError):
+                missing.append(f"{path} ({corner} {temp} C)")
+                continue
+            if str(temp) in data.get("temps", {}):
                 figs[view][(corner, temp)] = data["temps"][str(temp)]
-            except (OSError, KeyError, ValueError):
+            else:
                 missing.append(f"{path} ({corner} {temp} C)")
     lay = build / cell / "layout.json"
     layout = json.loads(lay.read_text()) if lay.is_file() else None
@@ -52,28 +59,39 @@ def judge(value, row) -> str:
     return "pass" if ok else "MISS"
 
 
+def worst(values: list[tuple[str, float]], row) -> tuple[str, float] | None:
+    """The (where, value) farthest on the failing side of the row's limit."""
+    vals = [(w, v) for w, v in values if v is not None and not (isinstance(v, float) and math.isnan(v))]
+    if not vals:
+        return None
+    return (min if row["dir"] == "min" else max)(vals, key=lambda wv: wv[1])
+
+
 def evaluate(cell: str, form: str, spec: dict, build: Path = BUILD) -> dict:
     figs, missing = load_figures(cell, form, spec, build)
     lines, open_rows, nans = [], [], []
     for row in spec["rows"]:
         rid = row["id"]
-        statuses = []
-        if row.get("per_corner", True):
-            for corner, temp in speclib.corner_list(spec, form):
+        statuses, seen = [], []
+        if row["bench"] != "layout":
+            for corner, temp in speclib.corner_list(spec, form, row["bench"]):
                 vals = {v: figs[v].get((corner, temp), {}).get(rid) for v in VIEWS}
                 st = {v: judge(vals[v], row) for v in VIEWS}
                 statuses += st.values()
-                lines.append((rid, f"{corner} {temp:+d}C", vals["pre"], vals["post"], row, st))
+                where = f"{corner} {temp:+d}C"
+                seen += [(f"{where} {v}", vals[v]) for v in VIEWS]
+                lines.append((rid, where, vals["pre"], vals["post"], row, st))
         else:
             val = (figs["layout"] or {}).get(rid)
             st = judge(val, row)
             statuses.append(st)
+            seen.append(("layout", val))
             lines.append((rid, "layout", val, val, row, {"pre": st, "post": st}))
         if "nan" in statuses:
             nans.append(rid)
         if not row["stretch"] and any(s != "pass" for s in statuses):
             why = sorted({s for s in statuses if s != "pass"})
-            open_rows.append((rid, row["name"], ", ".join(why)))
+            open_rows.append((rid, row["name"], ", ".join(why), worst(seen, row)))
     return {"lines": lines, "open_rows": open_rows, "missing": missing, "nans": nans}
 
 
@@ -101,8 +119,14 @@ def report(res: dict, cell: str, form: str) -> str:
         kind = "stretch" if row["stretch"] else "binding"
         out.append(f"{rid:<12} {where:<10} {fmt(pre):>9} {fmt(post):>9} {row['unit']:<4} "
                    f"{limit_text(row):<22} {st['pre']:<10} {st['post']:<10} {kind}")
-    out += ["", f"Open rows ({len(res['open_rows'])}): binding rows missed or not yet measured"]
-    out += [f"  - {rid}: {name} [{why}]" for rid, name, why in res["open_rows"]] or ["  (none)"]
+    out += ["", f"Open rows ({len(res['open_rows'])}): binding rows missed or not yet measured "
+                "(post = RC view), with the worst corner-temperature"]
+    rows = {line[4]["id"]: line[4] for line in res["lines"]}
+    for rid, name, why, w in res["open_rows"]:
+        at = f"; worst {fmt(w[1])} {rows[rid]['unit']} at {w[0]}, limit {limit_text(rows[rid])}" if w else ""
+        out.append(f"  - {rid}: {name} [{why}{at}]")
+    if not res["open_rows"]:
+        out.append("  (none)")
     if res["missing"]:
         out += ["", "Missing figures (a bench that did not run):"] + [f"  - {m}" for m in res["missing"]]
     if res["nans"]:

@@ -20,10 +20,17 @@ def nf_db(onoise_total, onoise_source, temp_c: float) -> np.ndarray:
     puts the source at 290 K. Replace its share with the 290 K share, and divide by it:
         F = (N_tot - N_rs(T) + N_rs(290)) / N_rs(290),  N_rs(290) = N_rs(T) * 290 / T.
     """
+    nrs = np.asarray(onoise_source, float)
+    return nf_db_referred(onoise_total, nrs, nrs * np.sqrt(T0 / (temp_c + KELVIN)))
+
+
+def nf_db_referred(onoise_total, onoise_source, onoise_source_ref) -> np.ndarray:
+    """The same with the source's share at the reference temperature given as a density (the
+    bench deck computes it, so the deck shows the reference temperature it used)."""
     ntot = np.asarray(onoise_total, float) ** 2
     nrs_t = np.asarray(onoise_source, float) ** 2
-    nrs_290 = nrs_t * T0 / (temp_c + KELVIN)
-    return 10 * np.log10((ntot - nrs_t + nrs_290) / nrs_290)
+    nrs_ref = np.asarray(onoise_source_ref, float) ** 2
+    return 10 * np.log10((ntot - nrs_t + nrs_ref) / nrs_ref)
 
 
 def available_dbm_to_emf(p_dbm: float, r: float = 50.0) -> float:

@@ -20,12 +20,19 @@ def _read(path: Path) -> dict:
         raise FlowError(f"{path}: cannot read sign-off result: {exc}") from None
 
 
+VIEW_NAMES = {"pre": "pre", "post_c": "post C-only", "post": "post RC"}
+
+
 def render(cell: str, form: str, build: Path = BUILD) -> str:
     b = build / cell
     spec = speclib.load()
     dm, dk = _read(b / "drc_magic.json"), _read(b / "drc_klayout.json")
     lvs, ring, lay = _read(b / "lvs.json"), _read(b / "ring.json"), _read(b / "layout.json")
-    devs = _read(b / "ext" / f"{cell}.devices.json") if (b / "ext" / f"{cell}.devices.json").is_file() else {}
+    squares = _read(b / "squares.json")
+    rc_corners = spec["conditions"]["rc_corners"]
+    styles = sorted(set(rc_corners.values()))
+    rc = {st: _read(b / "ext" / st / f"{cell}.rc.json") for st in styles}
+    devs = _read(b / "ext" / "nom" / f"{cell}.devices.json")
     out = [f"# {cell}: sign-off report ({form} form)", "",
            f"Made by `make signoff CELL={cell} FORM={form}`; figures from the JSON files in build/{cell}/.", "",
            "## Layout", "",
@@ -36,23 +43,59 @@ def render(cell: str, form: str, build: Path = BUILD) -> str:
            f"- Guard ring closed around the input device: {'yes' if ring.get('pass') else 'NO'}",
            f"- LVS (netgen, extracted vs schematic): {lvs.get('verdict', '?')}; "
            f"property errors: {'YES' if lvs.get('property_errors') else 'none'}; "
-           f"pins: {'matched' if lvs.get('pins_ok') else 'NOT matched'}", ""]
-    if devs:
-        out += ["Extracted devices (fingers extract as nf=1 devices; netgen merges them):", "",
-                "| device | extracted | schematic |", "|---|---|---|"]
-        items = devs.get("extracted_devices", {})
-        for k, v in items.items():
-            out.append(f"| {k} | {v} | {devs.get('schematic_devices', {}).get(k, '-')} |")
-        out.append("")
-    out += ["## Pre- and post-layout figures", "",
-            "Post = the benches re-run on Magic's C-extracted netlist. Worst over 0.3-0.9 GHz.", ""]
+           f"pins: {'matched' if lvs.get('pins_ok') else 'NOT matched'}", "",
+           "Extracted devices (fingers extract as nf=1 devices; netgen merges them):", "",
+           "| device | extracted | schematic |", "|---|---|---|"]
+    for k, v in devs.get("extracted_devices", {}).items():
+        out.append(f"| {k} | {v} | {devs.get('schematic_devices', {}).get(k, '-')} |")
+    out += ["", "## Extraction: RC view", "",
+            "Post-layout = Magic's RC extraction (extresist, substrate left out) with Magic's own "
+            "capacitances put back (rc_restore.py) and quick internal nodes eliminated, exact at DC "
+            "(rc_reduce.py). Each model section is simulated with the extraction style "
+            "spec/lna.yaml pairs with it: " + ", ".join(f"{c} with {st}" for c, st in rc_corners.items())
+            + ".", ""]
+    out += ["| style | nodes (Magic -> view) | resistors | capacitors | RC view devices = C-only view's |",
+            "|---|---|---|---|---|"]
+    for st in styles:
+        r = rc[st]["reduction"]
+        d = rc[st]["devices"]
+        same = "yes" if not d["differences"] else f"NO ({len(d['differences'])} differ)"
+        out.append(f"| {st} | {r['nodes_in']} -> {r['nodes_out']} | {r['resistors_in']} -> "
+                   f"{r['resistors_out']} | {r['capacitors_in']} -> {r['capacitors_out']} | {same} |")
+    out += ["", "Supply paths of the input devices (sources shorted, to the pin): the DC resistance "
+            "read from the RC netlist against squares x sheet resistance counted on the layout "
+            "(squares.py, the tech file's values; gate: within 30%).", "",
+            "| style | path | RC netlist (ohm) | squares (ohm) | difference |", "|---|---|---|---|---|"]
+    for st in styles:
+        for name, sp in rc[st]["supply_paths"].items():
+            sq = squares["styles"][st][sp["port"]]["ohm"]
+            out.append(f"| {st} | {name.split(':')[0]} sources -> {sp['port']} | {sp['ohm']:.2f} | "
+                       f"{sq:.2f} | {100 * (sp['ohm'] - sq) / sq:+.1f}% |")
+    nom = rc.get("nom") or rc[styles[0]]
+    nets = sorted(nom["per_net_f"]["c_only"])
+    out += ["", f"Capacitance per net ({nom['style']}, fF): the C-only extraction, Magic's RC netlist "
+            "as written (coupling moved to ground and partly counted twice, see docs/tool-notes.md), "
+            "and the RC view (gate: within 10% of C-only).", "",
+            "| net | C-only | Magic RC as written | RC view | RC view vs C-only |", "|---|---|---|---|---|"]
+    for n in nets:
+        c0 = nom["per_net_f"]["c_only"][n]
+        raw = nom["per_net_f"]["magic_rc"].get(n, 0.0)
+        rcv = nom["per_net_f"]["rc"].get(n, 0.0)
+        out.append(f"| {n} | {c0 * 1e15:.1f} | {raw * 1e15:.1f} | {rcv * 1e15:.1f} | "
+                   f"{100 * (rcv - c0) / c0:+.1f}% |")
+    views = [v for v in ("pre", "post_c", "post")
+             if all((b / f"bench-{form}" / v / f"{c}.json").is_file() for c in spec["conditions"]["corners"])]
+    out += ["", "## Pre- and post-layout figures", "",
+            "Worst over 0.3-0.9 GHz. post C-only = the benches on Magic's C-only netlist (diagnostic); "
+            "post RC = on the RC view above (the view the check holds). A `-` is a figure the form "
+            "does not run there (spec/lna.yaml forms).", ""]
     hdr = "| corner | view | " + " | ".join(FIGS) + " |"
     out += [hdr, "|" + "---|" * (len(FIGS) + 2)]
-    for corner, temp in speclib.corner_list(spec, form):
-        for view in ("pre", "post"):
-            data = _read(b / f"bench-{form}" / view / f"{corner}.json")["temps"][str(temp)]
+    for corner, temp in speclib.all_pairs(spec, form):
+        for view in views:
+            data = _read(b / f"bench-{form}" / view / f"{corner}.json")["temps"].get(str(temp), {})
             cells = [f"{data[k]:.2f}" if k in data else "-" for k in FIGS]
-            out.append(f"| {corner} {temp:+d} C | {view} | " + " | ".join(cells) + " |")
+            out.append(f"| {corner} {temp:+d} C | {VIEW_NAMES[view]} | " + " | ".join(cells) + " |")
     out += ["", "Units: mA, dB, dB, dB, dBm, GHz, dB, dB, dBm. The check against spec/lna.yaml: "
             f"`make check CELL={cell} FORM={form}`.", ""]
     return "\n".join(out)

@@ -9,7 +9,10 @@ from . import ROOT
 from .errors import FlowError
 
 SPEC = ROOT / "spec" / "lna.yaml"
-ROW_KEYS = {"id", "name", "unit", "dir", "limit", "stretch"}
+ROW_KEYS = {"id", "bench", "name", "unit", "dir", "limit", "stretch"}
+BENCHES = ("smallsig", "two_tone", "layout")      # layout rows have one value, not one per corner
+FORMS = ("short", "full")
+RC_STYLES = ("nom", "hrhc", "lrlc", "hrlc", "lrhc")
 # The brief's table, by id: a row missing from the YAML is an error, not a silent pass.
 BRIEF_ROWS = ("nf_db", "s11_db", "gain_db", "idd_ma", "iip3_dbm", "area_mm2",
               "f3db_hi_ghz", "rev_iso_db", "psrr_db", "p1db_dbm")
@@ -29,6 +32,8 @@ def load(path: Path = SPEC) -> dict:
         missing = ROW_KEYS - set(row)
         if missing:
             raise FlowError(f"{path}: row {i} ({row.get('id', '?')}) lacks {sorted(missing)}")
+        if row["bench"] not in BENCHES:
+            raise FlowError(f"{path}: row {row['id']}: bench must be one of {BENCHES}, not {row['bench']!r}")
         if row["dir"] not in ("min", "max"):
             raise FlowError(f"{path}: row {row['id']}: dir must be min or max, not {row['dir']!r}")
         if row["limit"] is None and not row["stretch"]:
@@ -40,7 +45,36 @@ def load(path: Path = SPEC) -> dict:
     absent = [r for r in BRIEF_ROWS if r not in ids]
     if absent:
         raise FlowError(f"{path}: rows of the brief's table are missing: {absent}")
+    _check_conditions(path, data["conditions"])
     return data
+
+
+def _check_conditions(path, c) -> None:
+    need = {"source_ohm", "supply_v", "load_f", "band_hz", "corners", "temps_c", "nf_reference_k",
+            "rc_corners", "forms"}
+    missing = sorted(need - set(c))
+    if missing:
+        raise FlowError(f"{path}: conditions lack {missing}")
+    rc = c["rc_corners"]
+    for corner in c["corners"]:
+        if rc.get(corner) not in RC_STYLES:
+            raise FlowError(f"{path}: rc_corners: model section {corner!r} needs an extraction "
+                            f"style from {RC_STYLES}, not {rc.get(corner)!r}")
+    every = {(k, int(t)) for k in c["corners"] for t in c["temps_c"]}
+    for form in FORMS:
+        benches = c["forms"].get(form)
+        if not isinstance(benches, dict):
+            raise FlowError(f"{path}: forms: no {form!r} form")
+        for bench in ("smallsig", "two_tone"):
+            pairs = benches.get(bench)
+            if pairs == "all":
+                continue
+            if not isinstance(pairs, list) or not pairs:
+                raise FlowError(f"{path}: forms.{form}.{bench}: `all` or a list of [corner, temp]")
+            for pair in pairs:
+                if not (isinstance(pair, list) and len(pair) == 2 and (pair[0], int(pair[1])) in every):
+                    raise FlowError(f"{path}: forms.{form}.{bench}: {pair!r} is not a "
+                                    f"(corner, temperature) of the table")
 
 
 def _check_revision(path, row, rev) -> None:
@@ -62,10 +96,55 @@ def limit(row: dict) -> float | None:
     return rev["value"] if rev else row["limit"]
 
 
-def corner_list(spec: dict, form: str) -> list[tuple[str, int]]:
+def corner_list(spec: dict, form: str, bench: str = "smallsig") -> list[tuple[str, int]]:
+    """The (model section, temperature) pairs that `bench` runs in `form`, in table order."""
     c = spec["conditions"]
-    if form == "short":
-        return [(k, int(t)) for k, t in c["short_form"]]
-    if form == "full":
-        return [(k, int(t)) for k in c["corners"] for t in c["temps_c"]]
-    raise FlowError(f"form must be short or full, not {form!r}")
+    if form not in FORMS:
+        raise FlowError(f"form must be short or full, not {form!r}")
+    if bench not in ("smallsig", "two_tone"):
+        raise FlowError(f"bench must be smallsig or two_tone, not {bench!r}")
+    every = [(k, int(t)) for k in c["corners"] for t in c["temps_c"]]
+    pairs = c["forms"][form][bench]
+    if pairs == "all":
+        return every
+    chosen = {(k, int(t)) for k, t in pairs}
+    return [p for p in every if p in chosen]
+
+
+def all_pairs(spec: dict, form: str) -> list[tuple[str, int]]:
+    """Every pair any bench runs in `form`."""
+    both = set(corner_list(spec, form, "smallsig")) | set(corner_list(spec, form, "two_tone"))
+    return [p for p in corner_list(spec, "full") if p in both]
+
+
+def temps(spec: dict, form: str, bench: str, corner: str) -> list[int]:
+    return [t for k, t in corner_list(spec, form, bench) if k == corner]
+
+
+def rc_style(spec: dict, corner: str) -> str:
+    """The extraction style the post view of model section `corner` is simulated with."""
+    try:
+        return spec["conditions"]["rc_corners"][corner]
+    except KeyError:
+        raise FlowError(f"spec/lna.yaml: rc_corners has no model section {corner!r}") from None
+
+
+def make_vars(spec: dict) -> str:
+    """Make variables from the table: RC_<corner> (its extraction style) and RC_STYLES."""
+    rc = spec["conditions"]["rc_corners"]
+    lines = [f"RC_{corner} := {style}" for corner, style in rc.items()]
+    lines.append(f"RC_STYLES := {' '.join(sorted(set(rc.values())))}")
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    import sys
+    if sys.argv[1:] != ["make"]:
+        print("usage: python -m zaslimlna.spec make   (Make variables from spec/lna.yaml)",
+              file=sys.stderr)
+        sys.exit(2)
+    try:
+        print(make_vars(load()), end="")
+    except FlowError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        sys.exit(1)

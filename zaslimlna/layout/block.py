@@ -129,6 +129,13 @@ class Block:
                 lay, tt = layers.gds(f"{layer}.{purpose}")
                 self.cell.add(gdstk.Label(name, (rect.cx, rect.cy), layer=lay, texttype=tt))
 
+    def label(self, name: str, layer: str, rect: Rect):
+        """A net name (text on the label datatype only, no pin shape): names an internal net in
+        the extraction, so its resistive subnodes read G.n1 ... rather than a_21073_261.n1."""
+        rect = rect.snapped()
+        lay, tt = layers.gds(f"{layer}.label")
+        self.cell.add(gdstk.Label(name, (rect.cx, rect.cy), layer=lay, texttype=tt))
+
     # -- composition -----------------------------------------------------------------------
     def place(self, child: "Block", dx=0.0, dy=0.0, mirror_y=False) -> dict[str, Pin]:
         """Copy a child's shapes in flat (optionally mirrored about y=0 first, then moved).

@@ -80,6 +80,7 @@ def build(params: dict | None = None) -> Block:
     _via1(top, Rect(g_trunk.x0, mpp["G"].rect.y1 + 1.0, g_trunk.x1, mpp["G_top"].rect.y0 - 1.0))
     g_stack = Rect(g_trunk.cx - STACK / 2, g_island_y, g_trunk.cx + STACK / 2, g_island_y + STACK)
     top.stack("met2", "met4", g_stack)
+    top.label("G", "met2", g_trunk)
     cin_top = cin_pins["C0"].rect
     top.add("met4", Rect(cin_top.x1 - ARM, g_stack.y0, g_stack.x1, g_stack.y1))
 

@@ -1,8 +1,13 @@
-"""Magic extraction: `python3 -m zaslimlna.signoff.extract GDS CELL SCHEM.spice OUTDIR`.
+"""Magic extraction in one RC-corner style: `python3 -m zaslimlna.signoff.extract GDS CELL SCHEM.spice OUTDIR STYLE`.
 
-Writes OUTDIR/CELL.lvs.spice (devices), OUTDIR/CELL.pex.spice (devices + C parasitics, a
-subckt CELL with the schematic's ports in order) and OUTDIR/CELL.devices.json. Fails when a
-device type of the schematic is missing from the extraction (e.g. a dropped resistor).
+STYLE is a name from spec/lna.yaml `rc_corners` (nom, hrhc, lrlc, hrlc, lrhc); nom is Magic's
+`ngspice()`, the others `ngspice(<style>)`. Writes into OUTDIR/STYLE/:
+  CELL.lvs.spice       devices only (netgen)
+  CELL.pex.spice       devices + capacitances (the C-only view, diagnostic)
+  CELL.magic_rc.spice  Magic's RC netlist as written (input of rc_view.py, not simulated)
+  CELL.c.ext, CELL.rc.ext, CELL.res.ext   Magic's extraction files that rc_view.py reads
+  CELL.devices.json    device types against the schematic's
+Fails when a device type of the schematic is missing from the extraction (e.g. a dropped resistor).
 """
 import re
 import tempfile
@@ -46,46 +51,73 @@ def device_types(lines: list[str]) -> dict[str, int]:
     return counts
 
 
-def extract(gds: Path, cell: str, schem: Path, outdir: Path) -> dict:
+STYLES = ("nom", "hrhc", "lrlc", "hrlc", "lrhc")
+
+
+def magic_style(style: str) -> str:
+    """Our RC-corner name -> the variant inside Magic's `ngspice(...)` extraction style."""
+    if style not in STYLES:
+        raise FlowError(f"unknown RC extraction style `{style}` (have {', '.join(STYLES)})")
+    return "" if style == "nom" else style
+
+
+def outputs(outdir: Path, cell: str, style: str) -> dict[str, Path]:
+    d = Path(outdir) / style
+    return {"dir": d, "lvs": d / f"{cell}.lvs.spice", "pex": d / f"{cell}.pex.spice",
+            "raw": d / f"{cell}.magic_rc.spice", "c_ext": d / f"{cell}.c.ext",
+            "rc_ext": d / f"{cell}.rc.ext", "res_ext": d / f"{cell}.res.ext",
+            "devices": d / f"{cell}.devices.json"}
+
+
+def extract(gds: Path, cell: str, schem: Path, outdir: Path, style: str = "nom") -> dict:
     gds = need_cell(need_file(gds, "GDS file"), cell)
     schem = need_file(schem, "schematic netlist")
-    outdir = Path(outdir).resolve()
-    outdir.mkdir(parents=True, exist_ok=True)
-    lvs, pex = outdir / f"{cell}.lvs.spice", outdir / f"{cell}.pex.spice"
-    for old in (lvs, pex):
-        old.unlink(missing_ok=True)
+    variant = magic_style(style)
+    out = outputs(Path(outdir).resolve(), cell, style)
+    out["dir"].mkdir(parents=True, exist_ok=True)
+    for key, old in out.items():
+        if key != "dir":
+            old.unlink(missing_ok=True)
     t0 = time.monotonic()
     with tempfile.TemporaryDirectory(prefix="extract_") as tmp:
-        magic("extract.tcl", Path(tmp), {"ZL_GDS": str(gds), "ZL_CELL": cell,
-                                          "ZL_SCHEM": str(schem), "ZL_LVS": str(lvs),
-                                          "ZL_PEX": str(pex)}, log=outdir / f"{cell}.extract.log")
-    for f in (lvs, pex):
-        if not f.is_file():
-            raise FlowError(f"magic wrote no {f}")
+        log = magic("extract.tcl", Path(tmp), {
+            "ZL_GDS": str(gds), "ZL_CELL": cell, "ZL_SCHEM": str(schem), "ZL_STYLE": variant,
+            "ZL_OUTDIR": str(out["dir"]), "ZL_LVS": str(out["lvs"]), "ZL_PEX": str(out["pex"]),
+            "ZL_RAW": str(out["raw"])}, log=out["dir"] / f"{cell}.extract.log")
+    if f'Extraction style is now "ngspice({variant})"' not in log:
+        raise FlowError(f"{cell}: magic did not switch to extraction style ngspice({variant})")
+    for key in ("lvs", "pex", "raw", "c_ext", "rc_ext", "res_ext"):
+        if not out[key].is_file():
+            raise FlowError(f"magic wrote no {out[key]}")
     schem_ports, schem_body = subckt(schem.read_text(), cell)
-    lay_ports, lay_body = subckt(lvs.read_text(), cell)
-    pex_ports, _ = subckt(pex.read_text(), cell)
+    lay_ports, lay_body = subckt(out["lvs"].read_text(), cell)
+    pex_ports, _ = subckt(out["pex"].read_text(), cell)
+    raw_ports, raw_body = subckt(out["raw"].read_text(), cell)
     want, got = device_types(schem_body), device_types(lay_body)
     missing = sorted(set(want) - set(got))
-    report = {"cell": cell, "gds": str(gds), "schematic": str(schem),
+    report = {"cell": cell, "gds": str(gds), "schematic": str(schem), "style": style,
+              "magic_style": f"ngspice({variant})",
               "schematic_ports": schem_ports, "layout_ports": lay_ports, "pex_ports": pex_ports,
+              "rc_ports": raw_ports,
               "schematic_devices": want, "extracted_devices": got, "missing_types": missing,
-              "extra_types": sorted(set(got) - set(want)),
+              "extra_types": sorted(set(got) - set(want) - {"R", "C"}),
               "seconds": round(time.monotonic() - t0, 2)}
-    write_json(outdir / f"{cell}.devices.json", report)
+    write_json(out["devices"], report)
     if missing:
         raise FlowError(f"{cell}: extraction lost device type(s) {', '.join(missing)} "
                         f"(extracted {got})")
-    if pex_ports != schem_ports:
-        raise FlowError(f"{cell}: pex ports {pex_ports} differ from schematic {schem_ports}")
+    for name, ports in (("pex", pex_ports), ("RC", raw_ports)):
+        if ports != schem_ports:
+            raise FlowError(f"{cell}: {name} ports {ports} differ from schematic {schem_ports}")
     return report
 
 
-def main(gds, cell, schem, outdir):
-    report = extract(Path(gds), cell, Path(schem), Path(outdir))
-    print(f"extract {cell}: {report['extracted_devices']} in {report['seconds']} s")
+def main(gds, cell, schem, outdir, style):
+    report = extract(Path(gds), cell, Path(schem), Path(outdir), style)
+    print(f"extract {cell} [{report['magic_style']}]: {report['extracted_devices']} "
+          f"in {report['seconds']} s")
     return True
 
 
 if __name__ == "__main__":
-    cli(main, "python3 -m zaslimlna.signoff.extract GDS CELL SCHEM.spice OUTDIR", 4)
+    cli(main, "python3 -m zaslimlna.signoff.extract GDS CELL SCHEM.spice OUTDIR STYLE", 5)

@@ -22,15 +22,20 @@ the flow stops with `nokit: <why>` and a non-zero exit.
 | `make netlist CELL=lna_fb` | `build/lna_fb/lna_fb.spice` from `netlists/lna_fb.spice.j2` and `params/lna_fb.yaml` |
 | `make layout CELL=lna_fb` | `build/lna_fb/lna_fb.gds` (top cell `lna_fb`) from `zaslimlna/layout/` and the same params |
 | `make drc` | Magic full DRC and KLayout `sky130A_mr.drc` (feol, beol, offgrid): `build/lna_fb/drc_*.json` |
-| `make extract` | Magic extraction in its own process: LVS and C-parasitic netlists in `build/lna_fb/ext/` |
+| `make extract` | Magic extraction, one process per RC-corner style (nom, hrhc, lrlc): in `build/lna_fb/ext/<style>/` the LVS netlist, the C-only view `lna_fb.pex.spice` (diagnostic) and the RC view `lna_fb.rcx.spice` (the post view: Magic's resistor network with Magic's capacitances put back, quick nodes eliminated exactly at DC; `zaslimlna/signoff/rc_view.py`, why in `docs/tool-notes.md`) |
 | `make lvs` | netgen, extracted vs schematic: `build/lna_fb/lvs.json` |
 | `make ring` | guard-ring closure around the input device: `build/lna_fb/ring.json` |
-| `make pre post FORM=short` | benches (.op, .ac, S11 via scikit-rf, .noise NF, two-tone IIP3) pre and post layout |
+| `make squares` | supply-path resistance counted on the layout (squares x the tech file's sheet R), the second route for the RC view's |
+| `make pre post FORM=short` | benches (.op, .ac, S11 via scikit-rf, .noise NF, two-tone IIP3, P1dB) pre layout and on the RC view; `make post_c` on the C-only view |
 | `make signoff` | all of the above and `reports/lna_fb/signoff.md` (full form; short form stays in build/) |
-| `make check` | every figure against `spec/lna.yaml`: the table, then the open-rows list |
+| `make check` | every figure against `spec/lna.yaml`: the table, then the open-rows list with each row's worst corner-temperature |
 
-`FORM=short` runs TT 27 C, SS 125 C, FF -40 C (CI); `FORM=full` (the default of `make`) runs
-TT/SS/FF at -40/27/125 C.
+`spec/lna.yaml` says what each form runs (`forms`) and which extraction style each model section
+is simulated with post-layout (`rc_corners`: tt with nominal RC, ss with high-R high-C, ff with
+low-R low-C). `FORM=short` (CI) runs the small-signal benches at all nine corner-temperatures
+(TT/SS/FF x -40/27/125 C) and the slow two-tone/P1dB bench at TT 27 C and the pairs where the
+committed full form is worst (a test holds this); `FORM=full` (the default of `make`) runs
+everything everywhere, plus the C-only view for the report.
 
 NF uses the standard definition: the 50 ohm source's noise at 290 K whatever the simulation
 temperature (`zaslimlna/rf.py`).

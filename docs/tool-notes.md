@@ -6,3 +6,14 @@ Additions to `../shared/kit-notes.md`, measured here.
 - The KLayout `sky130A_mr.drc` has no licon-to-gate spacing rule (Magic's licon.11); a contact moved toward a gate is caught by KLayout only once it touches the poly (licon.5).
 - Schematic FETs without ad/as/pd/ps have no junction caps in ngspice; the extracted netlist has them. On lna_fb at TT, 0.9 GHz (pre 17.3 dB gain / -12.1 dB S11, post 16.0 / -9.7): the extracted devices alone (wiring caps stripped) give 16.9 / -11.2, so junctions cost about 0.4 dB gain and 1 dB S11, the wiring caps (IN-VSS 155 fF under the CIN bottom plate, ~80 fF on OUT, ~60 fF on G) the rest.
 - Magic reports ~0.85 pF IN-G beside the 20 pF MiM (met4 strap over the plate): harmless, in parallel with CIN.
+- Magic tech `extract` resistances are milliohm (per square / per cut); `(hrlc)` has the same R values as `(hrhc)` and `(lrhc)` as `(lrlc)` (the second letter is C). licon costs 185 ohm/cut on n-diff, 585 on p-diff (nominal); via1 is 4.5 nominal but 15 ohm/cut at hrhc.
+- Squares count (`zaslimlna.signoff.squares`) on lna_fb: VSS 20.9 ohm nominal, 18.9 of it in the 0.41 um met1 substrate ring (hand count on its centre line: short leg 22.7 ohm in parallel with 118 ohm the long way = 19.1); VDD 7.8 ohm, of which 1.5 (5.0 at hrhc) in the only 3 via1 cuts from the n-ring to the 1 um VDD riser.
+
+## RC extraction (issue 5)
+- Magic 8.3.629's `extresist` moves coupling capacitance to ground: each net's coupling caps are added to its capacitance to the substrate before that is spread over the net's subnodes (resis/ResReadExt.c; RTimothyEdwards/magic issue 550). `ext2spice extresist on` then drops the coupling caps of a net whose node was replaced (`killnode`) and keeps, on top of the lumped share, those of a net whose node kept its name. On lna_fb: the 0.84 pF IN-G plate coupling came out as IN-to-ground (S11!), OUT's total rose from 98 to 171 fF. `zaslimlna/signoff/rc_restore.py` keeps Magic's resistor network and per-subnode shares and rebuilds the capacitances from the same run's `.ext` (`node` substrate caps, `cap` couplings); `tests/test_rc_view.py` holds it within 10% per net and per pair of the C-only view, and checks that the same comparison rejects Magic's netlist as written.
+- `extresist` on a ring of p+ substrate taps: it makes the pwell inside the ring one tile row of nodes (4.4 kohm/sq across a 100 um tall tile gives 15 ohm links sideways and none up/down) and joins the tap contacts of the ring's bottom side to those of its top side through it: ~2.5 ohm across lna_fb, where the substrate path is kohm. It took the NMOS source-to-VSS resistance from 21.2 to 16.4 ohm. `extresist skip pwell` removes it (21.24 ohm, against 21.26 ohm with the p+ tap ring deleted from a scratch copy and 20.9 ohm by squares.py). A comma list (`skip pwell,psd`) is silently ignored.
+- `extract do resistance` alone (no `ext2sim`/`extresist all`) extracts only the nets over its default tolerance: lna_fb's gate net G was left lumped. `extresist tolerance 1; extresist all` after `ext2sim labels on; ext2sim` takes every net.
+- A net label without a pin (text on the `.label` datatype only) names an internal net for Magic without making it a port: G's subnodes read `G.n12` instead of `a_21073_261.n12`, and LVS is unchanged.
+- Magic's RC netlist of lna_fb: ~8,600 nodes, 13,000 resistors; a 10,000-step .tran takes minutes (Sparse 1.3 factor time). `rc_reduce.py` eliminates internal nodes of degree <= 20 and time constant <= 1 ps (exact at DC): 440 nodes, 3,400 resistors. With couplings spread over many node pairs the matrix filled in (27 s per 2,000 steps); lumped whole at one node pair each, 4 s. `.option klu` roughly halves the .tran factor time again, but ngspice 45 has no `.noise` with KLU ("Noise simulation is not (yet) supported"): the small-signal deck stays on Sparse.
+- `.end` inside an `.include`d file does not end the including deck in ngspice 45: the benches include the extracted netlist by absolute path, as written.
+- Extraction-style positions in `.ext`/`.res.ext` are Magic internal units (0.005 um here: x = 28286 is 141.43 um).
