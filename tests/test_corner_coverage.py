@@ -57,8 +57,9 @@ def test_c_only_view_is_not_held(report, spec):
     """A worst figure on the C-only rows (a diagnostic) does not count; new labels are read."""
     post = post_label(report)
     text = report.replace(f"| {post} |", "| post RC |")
-    row = next(ln for ln in text.splitlines() if ln.startswith("| ss +27 C | post RC |"))
-    text = text.replace(row, row + "\n" + row.replace("| post RC |", "| post C-only |"))
+    if "| ss +27 C | post C-only |" not in text:   # a report of the old format has no such row
+        row = next(ln for ln in text.splitlines() if ln.startswith("| ss +27 C | post RC |"))
+        text = text.replace(row, row + "\n" + row.replace("| post RC |", "| post C-only |"))
     text = set_figure(text, "ss +27 C", "post C-only", "iip3_dbm", "-50.00")
     assert missed(text, spec) == []
     assert worst_pairs(text, spec) == worst_pairs(report, spec)
