@@ -63,23 +63,15 @@ def test_spice_numbers():
         spice_number("{rs}")
 
 
-def test_source_25_ohm(rundir, spec):
-    rs = spec["conditions"]["source_ohm"]
-    path, problems = planted(rundir, spec, "pre/tt.smallsig.spice", f"RS src in {rs}\n", "RS src in 25\n")
-    assert_names(path, problems, "source resistance", "25 ohm")
-
-
-def test_supply_1p8_v(rundir, spec):
-    v = spec["conditions"]["supply_v"]
-    path, problems = planted(rundir, spec, "post/ff.two_tone.spice", f"VDD vdd 0 dc {v}\n",
-                             "VDD vdd 0 dc 1.8\n")
-    assert_names(path, problems, "supply voltage", "1.8 V")
-
-
-def test_load_2_pf(rundir, spec):
-    c = spec["conditions"]["load_f"]
-    path, problems = planted(rundir, spec, "pre/ss.smallsig.spice", f"CL out 0 {c}\n", "CL out 0 2p\n")
-    assert_names(path, problems, "load capacitance", "2e-12 F")
+@pytest.mark.parametrize("deck, element, key, edited, words", [
+    ("pre/tt.smallsig.spice", "RS src in", "source_ohm", "25", ("source resistance", "25 ohm")),
+    ("post/ff.two_tone.spice", "VDD vdd 0 dc", "supply_v", "1.8", ("supply voltage", "1.8 V")),
+    ("pre/ss.smallsig.spice", "CL out 0", "load_f", "2p", ("load capacitance", "2e-12 F")),
+], ids=["source_25_ohm", "supply_1p8_v", "load_2_pf"])
+def test_bench_element_edited(rundir, spec, deck, element, key, edited, words):
+    value = spec["conditions"][key]
+    path, problems = planted(rundir, spec, deck, f"{element} {value}\n", f"{element} {edited}\n")
+    assert_names(path, problems, *words)
 
 
 def test_load_with_suffix_is_read_as_a_number(rundir, spec):

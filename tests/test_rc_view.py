@@ -13,7 +13,7 @@ from zaslimlna import bench, spec as speclib
 from zaslimlna.signoff import rc_network, spice_read, squares
 from conftest import CELL, built, built_json
 
-STYLES = sorted(set(speclib.load()["conditions"]["rc_corners"].values()))
+STYLES = speclib.rc_styles(speclib.load())
 
 
 def _tables(style: str, which: str) -> dict:

@@ -22,7 +22,7 @@ def test_klayout_drc_clean():
     assert built_json("drc_klayout.json")["errors"] == 0
 
 
-STYLES = sorted(set(speclib.load()["conditions"]["rc_corners"].values()))
+STYLES = speclib.rc_styles(speclib.load())
 
 
 @pytest.mark.parametrize("style", STYLES)

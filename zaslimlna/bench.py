@@ -36,6 +36,13 @@ def load_settings(path: Path = BENCHES / "lna_benches.yaml") -> dict:
 
 
 VIEWS = ("pre", "post", "post_c")
+VIEW_NETLIST = {"post": "rcx", "post_c": "pex"}   # the RC view; the C-only view (diagnostic)
+
+
+def extracted_netlist(cell: str, view: str, corner: str, spec: dict) -> Path:
+    """The netlist a post view of a model section simulates, under build/<cell>/ext/: the
+    extraction style spec/lna.yaml pairs with the section."""
+    return Path(speclib.rc_style(spec, corner)) / f"{cell}.{VIEW_NETLIST[view]}.spice"
 
 
 def check_dut(netlist: Path, cell: str, view: str, corner: str, spec: dict) -> Path:
@@ -45,12 +52,11 @@ def check_dut(netlist: Path, cell: str, view: str, corner: str, spec: dict) -> P
         raise FlowError(f"{netlist}: DUT netlist is missing")
     if not re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\b", netlist.read_text(), re.M | re.I):
         raise FlowError(f"{netlist}: no `.subckt {cell}` in it")
-    if view in ("post", "post_c"):
-        style = speclib.rc_style(spec, corner)
-        want = f"{cell}.rcx.spice" if view == "post" else f"{cell}.pex.spice"
-        if netlist.parent.name != style or netlist.name != want:
-            raise FlowError(f"{netlist}: the {view} view of {corner} is {style}/{want} "
-                            f"(spec/lna.yaml rc_corners pairs {corner} with {style})")
+    if view in VIEW_NETLIST:
+        want = extracted_netlist(cell, view, corner, spec)
+        if netlist.parts[-2:] != want.parts:
+            raise FlowError(f"{netlist}: the {view} view of {corner} is {want} "
+                            f"(spec/lna.yaml rc_corners pairs {corner} with {want.parent})")
     return netlist
 
 

@@ -16,7 +16,7 @@ import sys
 from pathlib import Path
 
 from . import BUILD, rf, spec as speclib
-from .bench import VIEWS, load_settings
+from .bench import VIEWS, extracted_netlist, load_settings
 from .errors import FlowError
 from .spice_number import spice_number
 
@@ -340,9 +340,7 @@ def expected_dut(view: str, section: str, spec: dict, cell: str, build: Path) ->
     """The netlist a view of a model section must simulate (bench.py check_dut, by path)."""
     if view == "pre":
         return build / cell / f"{cell}.spice"
-    style = speclib.rc_style(spec, section)
-    name = f"{cell}.rcx.spice" if view == "post" else f"{cell}.pex.spice"
-    return build / cell / "ext" / style / name
+    return build / cell / "ext" / extracted_netlist(cell, view, section, spec)
 
 
 def _dut_checks(deck: Deck, view: str, section: str | None, spec: dict, cell: str,

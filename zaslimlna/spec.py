@@ -121,6 +121,11 @@ def temps(spec: dict, form: str, bench: str, corner: str) -> list[int]:
     return [t for k, t in corner_list(spec, form, bench) if k == corner]
 
 
+def rc_styles(spec: dict) -> list[str]:
+    """The distinct extraction styles the table pairs with its model sections, sorted."""
+    return sorted(set(spec["conditions"]["rc_corners"].values()))
+
+
 def rc_style(spec: dict, corner: str) -> str:
     """The extraction style the post view of model section `corner` is simulated with."""
     try:
@@ -133,7 +138,7 @@ def make_vars(spec: dict) -> str:
     """Make variables from the table: RC_<corner> (its extraction style) and RC_STYLES."""
     rc = spec["conditions"]["rc_corners"]
     lines = [f"RC_{corner} := {style}" for corner, style in rc.items()]
-    lines.append(f"RC_STYLES := {' '.join(sorted(set(rc.values())))}")
+    lines.append(f"RC_STYLES := {' '.join(rc_styles(spec))}")
     return "\n".join(lines) + "\n"
 
 

@@ -9,56 +9,23 @@ STYLE is a name from spec/lna.yaml `rc_corners` (nom, hrhc, lrlc, hrlc, lrhc); n
   CELL.devices.json    device types against the schematic's
 Fails when a device type of the schematic is missing from the extraction (e.g. a dropped resistor).
 """
-import re
 import tempfile
 import time
+from collections import Counter
 from pathlib import Path
 
+from . import magic_tech, spice_read
 from .common import cli, magic, need_cell, need_file, write_json
 from ..errors import FlowError
 
 
-def subckt(text: str, cell: str) -> tuple[list[str], list[str]]:
-    """(ports, instance lines) of subckt `cell` in a SPICE text, continuation lines joined."""
-    text = re.sub(r"\n\+", " ", text)
-    ports, body, inside = None, [], False
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        key = words[0].lower()
-        if key == ".subckt" and len(words) > 1 and words[1] == cell:
-            ports, inside = [w for w in words[2:] if "=" not in w], True
-        elif key == ".ends" and inside:
-            break
-        elif inside:
-            body.append(line)
-    if ports is None:
-        raise FlowError(f"no .subckt {cell}")
-    return ports, body
-
-
-def device_types(lines: list[str]) -> dict[str, int]:
-    """Model name -> instance count for X (subcircuit) devices; other elements by letter."""
-    counts = {}
-    for line in lines:
-        words = line.split()
-        if words[0][0] in "xX":
-            model = next(w for w in reversed(words[1:]) if "=" not in w)
-        else:
-            model = words[0][0].upper()
-        counts[model] = counts.get(model, 0) + 1
-    return counts
-
-
-STYLES = ("nom", "hrhc", "lrlc", "hrlc", "lrhc")
-
-
-def magic_style(style: str) -> str:
-    """Our RC-corner name -> the variant inside Magic's `ngspice(...)` extraction style."""
-    if style not in STYLES:
-        raise FlowError(f"unknown RC extraction style `{style}` (have {', '.join(STYLES)})")
-    return "" if style == "nom" else style
+def device_types(net: spice_read.Netlist) -> dict[str, int]:
+    """Model name -> instance count of the X devices; R and C elements by letter."""
+    counts = Counter(d.model for d in net.devices)
+    for letter, elements in (("R", net.resistors), ("C", net.capacitors)):
+        if elements:
+            counts[letter] = len(elements)
+    return dict(counts)
 
 
 def outputs(outdir: Path, cell: str, style: str) -> dict[str, Path]:
@@ -72,7 +39,7 @@ def outputs(outdir: Path, cell: str, style: str) -> dict[str, Path]:
 def extract(gds: Path, cell: str, schem: Path, outdir: Path, style: str = "nom") -> dict:
     gds = need_cell(need_file(gds, "GDS file"), cell)
     schem = need_file(schem, "schematic netlist")
-    variant = magic_style(style)
+    variant = magic_tech.variant(style)
     out = outputs(Path(outdir).resolve(), cell, style)
     out["dir"].mkdir(parents=True, exist_ok=True)
     for key, old in out.items():
@@ -89,11 +56,12 @@ def extract(gds: Path, cell: str, schem: Path, outdir: Path, style: str = "nom")
     for key in ("lvs", "pex", "raw", "c_ext", "rc_ext", "res_ext"):
         if not out[key].is_file():
             raise FlowError(f"magic wrote no {out[key]}")
-    schem_ports, schem_body = subckt(schem.read_text(), cell)
-    lay_ports, lay_body = subckt(out["lvs"].read_text(), cell)
-    pex_ports, _ = subckt(out["pex"].read_text(), cell)
-    raw_ports, raw_body = subckt(out["raw"].read_text(), cell)
-    want, got = device_types(schem_body), device_types(lay_body)
+    schem_net = spice_read.read(schem, cell)
+    lay_net = spice_read.read(out["lvs"], cell)
+    schem_ports, lay_ports = schem_net.ports, lay_net.ports
+    pex_ports = spice_read.read(out["pex"], cell).ports
+    raw_ports = spice_read.read(out["raw"], cell).ports
+    want, got = device_types(schem_net), device_types(lay_net)
     missing = sorted(set(want) - set(got))
     report = {"cell": cell, "gds": str(gds), "schematic": str(schem), "style": style,
               "magic_style": f"ngspice({variant})",

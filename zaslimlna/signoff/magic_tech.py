@@ -9,8 +9,18 @@ from pathlib import Path
 
 from .. import kit
 from ..errors import FlowError
+from ..spec import RC_STYLES
 
-VARIANTS = ("", "hrhc", "lrlc", "hrlc", "lrhc")
+
+def variant(style: str) -> str:
+    """Our RC-corner name (spec/lna.yaml rc_corners) -> the variant of Magic's `ngspice(...)`
+    extraction style and of the tech file's `variants (...)` lines: nom is `()`."""
+    if style not in RC_STYLES:
+        raise FlowError(f"unknown RC extraction style `{style}` (have {', '.join(RC_STYLES)})")
+    return "" if style == "nom" else style
+
+
+VARIANTS = tuple(variant(s) for s in RC_STYLES)
 
 # Our name -> the Magic type that must appear in the `resist` line's type list.
 SHEET = {

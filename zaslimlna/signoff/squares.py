@@ -375,11 +375,9 @@ def main(gds, cell, out_json):
     """Both supply paths in every RC-corner style that spec/lna.yaml pairs with a model section."""
     from .. import spec as speclib
     t0 = time.monotonic()
-    styles = sorted(set(speclib.load()["conditions"]["rc_corners"].values()))
     result = {"gds": str(Path(gds).resolve()), "cell": cell, "styles": {}}
-    for style in styles:
-        variant = "" if style == "nom" else style
-        paths = lna_paths(gds, cell, variant)
+    for style in speclib.rc_styles(speclib.load()):
+        paths = lna_paths(gds, cell, magic_tech.variant(style))
         result["styles"][style] = paths
         for pin, r in paths.items():
             print(f"squares {cell} [{style}]: {r['device']} sources -> {pin}: "
