@@ -3,6 +3,7 @@
 #   make test            the tests: short-form sign-off and check (what CI runs), then pytest
 #   make netlist layout CELL=lna_fb
 #   make signoff CELL=lna_fb [FORM=short|full]
+#   make gamma devices [FORM=short|full]   channel-noise gamma and gm/Id tables of the kit devices
 CELL    ?= lna_fb
 FORM    ?= full
 PY      ?= python3
@@ -13,26 +14,27 @@ BENCH   := $(B)/bench-$(FORM)
 SCHEM   := $(B)/$(CELL).spice
 GDS     := $(B)/$(CELL).gds
 EXT     := $(B)/ext
-BENCH_SRC := benches/lna_benches.yaml $(wildcard benches/*.j2) spec/lna.yaml zaslimlna/bench.py zaslimlna/rf.py
+BENCH_SRC := benches/lna_benches.yaml $(wildcard benches/bench_*.j2) spec/lna.yaml zaslimlna/bench.py zaslimlna/rf.py zaslimlna/noise.py
 LAYOUT_SRC := $(wildcard zaslimlna/layout/*.py) params/$(CELL).yaml
 EXTRACT_SRC := zaslimlna/signoff/extract.py zaslimlna/signoff/extract.tcl
 RC_SRC  := $(addprefix zaslimlna/signoff/,rc_view.py rc_restore.py rc_reduce.py rc_network.py magic_ext.py spice_read.py)
 
-# RC_<corner> (the extraction style spec/lna.yaml pairs with each model section) and RC_STYLES
-SPEC_MK := build/spec.mk
-$(SPEC_MK): spec/lna.yaml zaslimlna/spec.py
+# RC_<corner> (the extraction style spec/lna.yaml pairs with each model section), RC_STYLES,
+# DEV_CORNERS_<form> and DEVICES (the single-device benches)
+VARS_MK := build/vars.mk
+$(VARS_MK): spec/lna.yaml benches/devices.yaml zaslimlna/spec.py zaslimlna/device_bench.py zaslimlna/make_vars.py
 	@mkdir -p $(@D)
-	$(PY) -m zaslimlna.spec make > $@.tmp && mv $@.tmp $@
--include $(SPEC_MK)
+	$(PY) -m zaslimlna.make_vars > $@.tmp && mv $@.tmp $@
+-include $(VARS_MK)
 
-.PHONY: all install kit netlist layout drc extract lvs ring squares post post_c pre signoff check test clean
+.PHONY: all install kit netlist layout drc extract lvs ring squares post post_c pre signoff check gamma devices test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 # keep every intermediate file (Magic's RC netlist is read again by the tests)
 .SECONDARY:
 
 all: install
-	$(MAKE) -j$(NPROC) signoff check FORM=full
+	$(MAKE) -j$(NPROC) signoff check gamma devices FORM=full
 
 install: build/.installed
 build/.installed: pyproject.toml
@@ -106,9 +108,33 @@ $(REPORT): $(SIGNOFF_IN)
 check: $(B)/layout.json pre post
 	$(PY) -m zaslimlna.check --cell $(CELL) --form $(FORM)
 
+# Single-device benches, one ngspice start per device and model section of the form
+# (spec/lna.yaml forms.<form>.devices). The full form writes the committed data (params/devices/,
+# reports/devices/gamma.md); the short form (CI: typical) writes under build/ for the tests to
+# hold against it. A gamma outside its window fails the merge; the data stays for a look.
+DEVDIR      := build/devices/$(FORM)
+DEV_CORNERS := $(DEV_CORNERS_$(FORM))
+DEV_PAIRS   := $(foreach d,$(DEVICES),$(foreach c,$(DEV_CORNERS),$(d).$(c)))
+DEV_SRC     := benches/devices.yaml spec/lna.yaml zaslimlna/device_bench.py
+GAMMA_YAML  := $(if $(filter full,$(FORM)),params/devices/gamma.yaml,$(DEVDIR)/gamma.yaml)
+GAMMA_MD    := $(if $(filter full,$(FORM)),reports/devices/gamma.md,$(DEVDIR)/gamma.md)
+TABLE_DIR   := $(if $(filter full,$(FORM)),params/devices,$(DEVDIR)/tables)
+.PRECIOUS: $(GAMMA_YAML) $(GAMMA_MD)
+
+gamma: $(GAMMA_YAML)
+$(DEVDIR)/gamma/%.json: benches/device_gamma.spice.j2 zaslimlna/gamma.py zaslimlna/noise.py $(DEV_SRC) | kit
+	$(PY) -m zaslimlna.gamma run --device $(basename $*) --corner $(subst .,,$(suffix $*)) --form $(FORM) --out $@
+$(GAMMA_YAML) $(GAMMA_MD) &: $(foreach p,$(DEV_PAIRS),$(DEVDIR)/gamma/$(p).json)
+	$(PY) -m zaslimlna.gamma merge --form $(FORM) --yaml $(GAMMA_YAML) --md $(GAMMA_MD) $^
+
+# the JSON beside each device-corner run lists the tables it wrote
+devices: $(foreach p,$(DEV_PAIRS),$(DEVDIR)/tables/$(p).json)
+$(DEVDIR)/tables/%.json: benches/device_table.spice.j2 zaslimlna/device_table.py $(DEV_SRC) | kit
+	$(PY) -m zaslimlna.device_table --device $(basename $*) --corner $(subst .,,$(suffix $*)) --form $(FORM) --outdir $(TABLE_DIR) --stamp $@
+
 test: install
 	$(MAKE) kit
-	$(MAKE) -j$(NPROC) signoff check FORM=short
+	$(MAKE) -j$(NPROC) signoff check gamma devices FORM=short
 	$(PY) -m pytest -q tests
 
 clean:

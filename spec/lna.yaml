@@ -24,13 +24,18 @@ conditions:
   # x every temperature. CI runs `short`: every pair for the small-signal rows (.op/.ac/.noise),
   # and for the slow two-tone/P1dB bench typical plus the pairs where the last committed full
   # form (reports/lna_fb/signoff.md) is worst (a test holds this: tests/test_corner_coverage.py).
+  # devices: the single-device benches (make gamma, make devices): the channel-noise fit and the
+  # gm/Id tables at every pair in full (they are committed), typical only in CI (a test holds
+  # the committed typical ones to a fresh run).
   forms:
     full:
       smallsig: all
       two_tone: all
+      devices: all
     short:
       smallsig: all
       two_tone: [[tt, 27], [ff, 125], [ss, -40]]
+      devices: [[tt, 27]]
 
 rows:
   - id: nf_db

@@ -49,3 +49,11 @@ def env_without_kit(tmp: Path) -> dict:
     env = dict(os.environ)
     env["PDK_ROOT"] = str(tmp)
     return env
+
+
+def built_devices(relpath: str) -> Path:
+    """A file the short-form device benches (`make gamma devices FORM=short`) must have made."""
+    p = BUILD / "devices" / "short" / relpath
+    if not p.exists():
+        pytest.fail(f"{p} is missing: run `make gamma devices FORM=short` before pytest")
+    return p

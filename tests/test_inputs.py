@@ -50,6 +50,10 @@ def test_template_missing_parameter_names_file_and_keeps_old_netlist(rundir):
     ["zaslimlna.kitcheck"],
     ["zaslimlna.bench", "--cell", "lna_fb", "--netlist", "build/lna_fb/lna_fb.spice",
      "--view", "pre", "--corner", "tt", "--out", "runs/nokit/tt.json"],
+    ["zaslimlna.gamma", "run", "--device", "nfet_01v8_lvt", "--corner", "tt", "--form", "short",
+     "--out", "runs/nokit/gamma.json"],
+    ["zaslimlna.device_table", "--device", "nfet_01v8_lvt", "--corner", "tt", "--form", "short",
+     "--outdir", "runs/nokit/tables", "--stamp", "runs/nokit/tables.json"],
 ])
 def test_empty_pdk_root_is_nokit(tmp_path, module):
     proc = subprocess.run([sys.executable, "-m", *module], cwd=ROOT, capture_output=True,

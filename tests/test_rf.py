@@ -1,23 +1,15 @@
-"""The noise and RF library against closed form (to 0.1 dB), and a matched pad in ngspice."""
+"""The RF library against closed form: S11, IIP3, P1dB (the noise figures are in test_noise.py)."""
 import math
 
 import numpy as np
 import pytest
 
-from zaslimlna import ngspice, rf
-from zaslimlna.netlist import render_template
-from conftest import CASES
+from zaslimlna import rf
 
 
 def test_s11_closed_form():
     s = rf.s11_db([1e9, 2e9], [100.0, 25.0 + 0j])
     assert s == pytest.approx([20 * math.log10(1 / 3)] * 2, abs=1e-6)
-
-
-def test_nf_of_source_alone_is_zero_db_at_any_temperature():
-    for t in (-40, 16.85, 27, 125):
-        n = math.sqrt(4 * 1.38e-23 * (t + 273.15) * 50)
-        assert rf.nf_db([n], [n], t)[0] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_iip3_of_a_cubic():
@@ -38,29 +30,6 @@ def test_iip3_of_a_cubic():
 def test_incoherent_record_is_refused():
     with pytest.raises(ValueError):
         rf.tone_amplitudes(np.zeros(1000), 1e9, (100.5e6,))
-
-
-def _tpad(loss_db):
-    k = 10 ** (loss_db / 20)
-    return 50 * (k - 1) / (k + 1), 2 * 50 * k / (k * k - 1)
-
-
-@pytest.mark.parametrize("loss_db", [3.0, 6.0, 10.0])
-def test_matched_pad_nf_equals_loss(pdk, rundir, loss_db):
-    rser, rsh = _tpad(loss_db)
-    temps = [16.85, 125]            # 290 K, and hot: F = 1 + (L-1) T/290
-    deck = rundir / "pad.spice"
-    deck.write_text(render_template(CASES / "pad_noise.spice.j2",
-                                    dict(loss_db=loss_db, r_series=rser, r_shunt=rsh, temps=temps)))
-    ngspice.run(deck, rundir)
-    for t in temps:
-        nz = ngspice.read_table(rundir / f"noise_{t}.txt")
-        nf = rf.nf_db(nz["ntot"], nz["nrs"], t)
-        lin = 10 ** (loss_db / 10)
-        want = 10 * math.log10(1 + (lin - 1) * (t + 273.15) / 290)
-        assert nf == pytest.approx([want] * len(nf), abs=0.1), f"{t} C"
-        if t == 16.85:
-            assert nf == pytest.approx([loss_db] * len(nf), abs=0.1)
 
 
 def test_p1db_interpolates_the_one_db_drop():

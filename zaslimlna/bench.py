@@ -17,11 +17,10 @@ import sys
 from pathlib import Path
 
 import numpy as np
-import yaml
 
 from . import yamlio
 
-from . import ROOT, RUNS, kit, ngspice, rf, spec as speclib
+from . import ROOT, RUNS, kit, ngspice, noise, rf, spec as speclib
 from .errors import FlowError
 from .netlist import render_template
 
@@ -29,10 +28,7 @@ BENCHES = ROOT / "benches"
 
 
 def load_settings(path: Path = BENCHES / "lna_benches.yaml") -> dict:
-    try:
-        return yamlio.load(path.read_text())
-    except (OSError, yaml.YAMLError) as exc:
-        raise FlowError(f"{path}: cannot read bench settings: {exc}") from None
+    return yamlio.load_file(path, "bench settings")
 
 
 VIEWS = ("pre", "post", "post_c")
@@ -83,7 +79,7 @@ def run_smallsig(p: dict, s: dict, rundir: Path) -> dict:
         f = ac["frequency"]
         gain_db = 20 * np.log10(ac["gain"])
         s11 = rf.s11_db(f, ac["zre"] + 1j * ac["zim"], p["rs"])
-        nf = rf.nf_db_referred(nz["ntot"], nz["nrs"], nz["nrs_ref"])
+        nf = noise.nf_db_referred(nz["ntot"], nz["nrs"], nz["nrs_ref"])
         a_sig = float(np.interp(s["f_psrr"], acw["frequency"], acw["gainw"]))
         out[str(t)] = {
             "idd_ma": float(op["idd"][0] * 1e3),

@@ -1,9 +1,6 @@
-"""RF figures from simulator vectors: S11 (scikit-rf), NF (standard definition), IIP3 (coherent FFT)."""
+"""RF figures from simulator vectors: S11 (scikit-rf), IIP3 and P1dB (coherent FFT); NF is in noise.py."""
 import numpy as np
 import skrf
-
-T0 = 290.0  # K, the standard noise temperature of the source
-KELVIN = 273.15
 
 
 def s11_db(freq_hz, zin, z0: float = 50.0) -> np.ndarray:
@@ -11,26 +8,6 @@ def s11_db(freq_hz, zin, z0: float = 50.0) -> np.ndarray:
     f = skrf.Frequency.from_f(np.asarray(freq_hz, float), unit="hz")
     net = skrf.Network(frequency=f, z=np.asarray(zin, complex).reshape(-1, 1, 1), z0=z0)
     return net.s_db[:, 0, 0]
-
-
-def nf_db(onoise_total, onoise_source, temp_c: float) -> np.ndarray:
-    """NF from .noise output densities (V/sqrt(Hz)) with the source resistor's share separated.
-
-    The simulator's source resistor is at the circuit temperature; the standard definition
-    puts the source at 290 K. Replace its share with the 290 K share, and divide by it:
-        F = (N_tot - N_rs(T) + N_rs(290)) / N_rs(290),  N_rs(290) = N_rs(T) * 290 / T.
-    """
-    nrs = np.asarray(onoise_source, float)
-    return nf_db_referred(onoise_total, nrs, nrs * np.sqrt(T0 / (temp_c + KELVIN)))
-
-
-def nf_db_referred(onoise_total, onoise_source, onoise_source_ref) -> np.ndarray:
-    """The same with the source's share at the reference temperature given as a density (the
-    bench deck computes it, so the deck shows the reference temperature it used)."""
-    ntot = np.asarray(onoise_total, float) ** 2
-    nrs_t = np.asarray(onoise_source, float) ** 2
-    nrs_ref = np.asarray(onoise_source_ref, float) ** 2
-    return 10 * np.log10((ntot - nrs_t + nrs_ref) / nrs_ref)
 
 
 def available_dbm_to_emf(p_dbm: float, r: float = 50.0) -> float:

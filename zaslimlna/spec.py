@@ -1,7 +1,6 @@
 """The specification table (spec/lna.yaml): load it and refuse a malformed one."""
 from pathlib import Path
 
-import yaml
 
 from . import yamlio
 
@@ -11,6 +10,8 @@ from .errors import FlowError
 SPEC = ROOT / "spec" / "lna.yaml"
 ROW_KEYS = {"id", "bench", "name", "unit", "dir", "limit", "stretch"}
 BENCHES = ("smallsig", "two_tone", "layout")      # layout rows have one value, not one per corner
+# what a form names the corner-temperature pairs of: the LNA benches and the single-device benches
+FORM_BENCHES = ("smallsig", "two_tone", "devices")
 FORMS = ("short", "full")
 RC_STYLES = ("nom", "hrhc", "lrlc", "hrlc", "lrhc")
 # The brief's table, by id: a row missing from the YAML is an error, not a silent pass.
@@ -19,12 +20,7 @@ BRIEF_ROWS = ("nf_db", "s11_db", "gain_db", "idd_ma", "iip3_dbm", "area_mm2",
 
 
 def load(path: Path = SPEC) -> dict:
-    try:
-        data = yamlio.load(Path(path).read_text())
-    except FileNotFoundError:
-        raise FlowError(f"{path}: specification file is missing") from None
-    except yaml.YAMLError as exc:
-        raise FlowError(f"{path}: not valid YAML: {exc}") from None
+    data = yamlio.load_file(path, "specification file")
     if not isinstance(data, dict) or "rows" not in data or "conditions" not in data:
         raise FlowError(f"{path}: needs `conditions` and `rows`")
     ids = []
@@ -65,7 +61,7 @@ def _check_conditions(path, c) -> None:
         benches = c["forms"].get(form)
         if not isinstance(benches, dict):
             raise FlowError(f"{path}: forms: no {form!r} form")
-        for bench in ("smallsig", "two_tone"):
+        for bench in FORM_BENCHES:
             pairs = benches.get(bench)
             if pairs == "all":
                 continue
@@ -101,8 +97,8 @@ def corner_list(spec: dict, form: str, bench: str = "smallsig") -> list[tuple[st
     c = spec["conditions"]
     if form not in FORMS:
         raise FlowError(f"form must be short or full, not {form!r}")
-    if bench not in ("smallsig", "two_tone"):
-        raise FlowError(f"bench must be smallsig or two_tone, not {bench!r}")
+    if bench not in FORM_BENCHES:
+        raise FlowError(f"bench must be one of {FORM_BENCHES}, not {bench!r}")
     every = [(k, int(t)) for k in c["corners"] for t in c["temps_c"]]
     pairs = c["forms"][form][bench]
     if pairs == "all":
@@ -135,21 +131,12 @@ def rc_style(spec: dict, corner: str) -> str:
 
 
 def make_vars(spec: dict) -> str:
-    """Make variables from the table: RC_<corner> (its extraction style) and RC_STYLES."""
+    """Make variables from the table: RC_<corner> (its extraction style), RC_STYLES, and
+    DEV_CORNERS_<form> (the model sections the single-device benches start ngspice for)."""
     rc = spec["conditions"]["rc_corners"]
     lines = [f"RC_{corner} := {style}" for corner, style in rc.items()]
     lines.append(f"RC_STYLES := {' '.join(rc_styles(spec))}")
+    for form in FORMS:
+        corners = dict.fromkeys(k for k, _ in corner_list(spec, form, "devices"))
+        lines.append(f"DEV_CORNERS_{form} := {' '.join(corners)}")
     return "\n".join(lines) + "\n"
-
-
-if __name__ == "__main__":
-    import sys
-    if sys.argv[1:] != ["make"]:
-        print("usage: python -m zaslimlna.spec make   (Make variables from spec/lna.yaml)",
-              file=sys.stderr)
-        sys.exit(2)
-    try:
-        print(make_vars(load()), end="")
-    except FlowError as exc:
-        print(f"error: {exc}", file=sys.stderr)
-        sys.exit(1)

@@ -1,5 +1,6 @@
 """YAML loading with YAML 1.2 floats: PyYAML (YAML 1.1) reads `1.0e9` as a string."""
 import re
+from pathlib import Path
 
 import yaml
 
@@ -20,3 +21,18 @@ Loader.add_implicit_resolver(
 
 def load(text: str):
     return yaml.load(text, Loader=Loader)
+
+
+def load_file(path, what: str, hint: str = ""):
+    """A project YAML file; a missing or unreadable one is a FlowError naming the file and what
+    it should hold (and, where given, how to make it)."""
+    from .errors import FlowError
+    path = Path(path)
+    try:
+        return load(path.read_text())
+    except FileNotFoundError:
+        raise FlowError(f"{path}: {what} is missing{hint}") from None
+    except OSError as exc:
+        raise FlowError(f"{path}: cannot read {what}: {exc}") from None
+    except yaml.YAMLError as exc:
+        raise FlowError(f"{path}: {what}: not valid YAML: {exc}") from None

@@ -1,0 +1,25 @@
+"""Make variables from the data files: `python -m zaslimlna.make_vars > build/vars.mk`.
+
+RC_<corner>, RC_STYLES, DEV_CORNERS_<form> from spec/lna.yaml; DEVICES from benches/devices.yaml.
+"""
+import sys
+
+from . import device_bench, spec
+from .errors import FlowError
+
+
+def main(argv=None) -> int:
+    if argv if argv is not None else sys.argv[1:]:
+        print("usage: python -m zaslimlna.make_vars   (Make variables from spec/lna.yaml and "
+              "benches/devices.yaml)", file=sys.stderr)
+        return 2
+    try:
+        print(spec.make_vars(spec.load()) + device_bench.make_vars(device_bench.settings()), end="")
+    except FlowError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

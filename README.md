@@ -29,16 +29,20 @@ the flow stops with `nokit: <why>` and a non-zero exit.
 | `make pre post FORM=short` | benches (.op, .ac, S11 via scikit-rf, .noise NF, two-tone IIP3, P1dB) pre layout and on the RC view; `make post_c` on the C-only view |
 | `make signoff` | all of the above and `reports/lna_fb/signoff.md` (full form; short form stays in build/) |
 | `make check` | every figure against `spec/lna.yaml`: the table, then the open-rows list with each row's worst corner-temperature |
+| `make gamma` | channel-noise gamma (vs gm and gd0), alpha and 1/f corner of nfet/pfet_01v8_lvt at L = 0.35, 0.7 um over gm/Id 5-20 S/A: `params/devices/gamma.yaml`, `reports/devices/gamma.md`; prints the typical table |
+| `make devices` | gm/Id tables (Id/W, gm/Id, gm/gds, fT, Vdsat vs Vgs) of the same devices at every corner-temperature: `params/devices/*.csv`, read by `zaslimlna/devices.py` (width for a gm at a gm/Id) |
 
 `spec/lna.yaml` says what each form runs (`forms`) and which extraction style each model section
 is simulated with post-layout (`rc_corners`: tt with nominal RC, ss with high-R high-C, ff with
 low-R low-C). `FORM=short` (CI) runs the small-signal benches at all nine corner-temperatures
 (TT/SS/FF x -40/27/125 C) and the slow two-tone/P1dB bench at TT 27 C and the pairs where the
 committed full form is worst (a test holds this); `FORM=full` (the default of `make`) runs
-everything everywhere, plus the C-only view for the report.
+everything everywhere, plus the C-only view for the report. The device benches (`make gamma
+devices`) run typical 27 C in the short form, into `build/devices/short/`, and a test holds the
+committed full-form data to it.
 
 NF uses the standard definition: the 50 ohm source's noise at 290 K whatever the simulation
-temperature (`zaslimlna/rf.py`).
+temperature (`zaslimlna/noise.py`: also kT, noise bandwidth, Friis, pads, shot noise).
 
 ## Layout
 - `params/` sizes (one source for netlist and layout), `netlists/` Jinja2 netlists,

@@ -17,3 +17,12 @@ Additions to `../shared/kit-notes.md`, measured here.
 - Magic's RC netlist of lna_fb: ~8,600 nodes, 13,000 resistors; a 10,000-step .tran takes minutes (Sparse 1.3 factor time). `rc_reduce.py` eliminates internal nodes of degree <= 20 and time constant <= 1 ps (exact at DC): 440 nodes, 3,400 resistors. With couplings spread over many node pairs the matrix filled in (27 s per 2,000 steps); lumped whole at one node pair each, 4 s. `.option klu` roughly halves the .tran factor time again, but ngspice 45 has no `.noise` with KLU ("Noise simulation is not (yet) supported"): the small-signal deck stays on Sparse.
 - `.end` inside an `.include`d file does not end the including deck in ngspice 45: the benches include the extracted netlist by absolute path, as written.
 - Extraction-style positions in `.ext`/`.res.ext` are Magic internal units (0.005 um here: x = 28286 is 141.43 um).
+
+## Single-device noise and gm/Id benches (issue 6)
+- ngspice 45 resistor temperature for noise: `dtemp=D` (kelvin above the circuit temperature) is honoured exactly; `temp=T` gave the noise of T + 27 C whatever `option temp` was (a 6 dB pad at `temp=125` behaved as 425 K). Use `dtemp`.
+- BSIM4 `.noise` per-device contributions of a kit FET: `onoise.m.xm1.m<model>.id` (channel thermal), `.1overf`, `.rd`, `.rs`, `.rbpb`... (rbodymod = 1 body resistors), `.igs`/`.igd`/`.igb`; all densities (V/sqrt(Hz)), summed in squares. The nfet_01v8_lvt uses tnoimod = 0 (charge-based), the pfet_01v8_lvt tnoimod = 1; flicker exponent EF = 1.2 (nfet).
+- The kit pfet's drain noise in moderate and weak inversion is about q Id, half the shot noise 2 q Id that the long-channel floor gamma_gm = n/2 assumes: gamma_gm 0.44-0.50 at gm/Id = 20. The nfet's is about 1.5 x 2 q Id there.
+- `save <@device params>` alone drops node voltages and the noise vectors (`onoise_spectrum` "invalid"): write `save all @m...[gm] ...`.
+- `meas dc X when vec=val fall=last` on a vector made by `let` in the DC plot works; a failed meas leaves a preset `let X = 999` alone (test it with `if X < 900`). After `op`/`noise` the current plot changes: keep the DC plot name (`set dcplot = $curplot`) and `setplot $dcplot` before the next meas. After `noise`, `setplot previous` is the spectral-density plot.
+- BSIM4's `@m[gm]`, `[gds]` are intrinsic (inside the source/drain resistances, rdsmod): finite differences of the terminal current give 1-1.5% less at W = 10 um, L = 0.35 um.
+- The FF pfet_01v8_lvt at 125 C conducts at Vsg = 0 (2.5 uA at W = 10 um): a gm/Id sweep must start below zero (here -0.3 V) to contain the subthreshold peak, which is 19.7 S/A there (gm/Id = 20 unreachable).
