@@ -19,7 +19,28 @@ conditions:
   # fast devices with low-R low-C wiring (the bound on current, IIP3 headroom and peaking: the
   # least degeneration and loading), typical with nominal. nom = Magic's ngspice(), the others
   # ngspice(hrhc) and ngspice(lrlc) of the kit's sky130A.tech.
-  rc_corners: {tt: nom, ss: hrhc, ff: lrlc}
+  # The skewed sections (below) with nominal wiring: their skew is one of the devices against
+  # the other, a front-end effect with no wiring counterpart to stack it with, and the kit's own
+  # sf and fs sections load nominal resistor and capacitor models (parameters_res_nom,
+  # parameters_cap_nom in sky130.lib.spice), so nominal RC keeps the skew the only change from tt.
+  rc_corners: {tt: nom, ss: hrhc, ff: lrlc, sf: nom, fs: nom}
+  # Skewed model sections: informative, they gate nothing (the check holds `corners` only). An
+  # inverter-based stage shares one current between its NMOS and PMOS, so a section that speeds
+  # one and slows the other moves its output bias and its gm split; the full form runs them at
+  # every temperature of temps_c (forms.<form>.skewed), the report shows them in a table of their
+  # own. `slow` is the device the section slows (the other it speeds up), read from the model,
+  # not from the section's comment: sky130.lib.spice calls sf "Slow N/Fast P" and fs "Fast N/Slow
+  # P", but continuous/parameters_fet_sf.spice shifts nfet_01v8_lvt by vth0 -0.027 V, u0 +5 %
+  # (fast) and pfet_01v8_lvt by vth0 -0.149 V (|Vth| up, the pfet's vth0 is negative), u0 -10 %
+  # (slow); parameters_fet_fs.spice the reverse (nfet +0.027 V, -5 %; pfet +0.155 V, +10 %).
+  # So in this kit sf = fast NMOS / slow PMOS and fs = slow NMOS / fast PMOS. Measured drain
+  # current, W = 10 L = 0.35 um, |Vgs| 0.7 V, |Vds| 0.6 V, 27 C (tests/cases/skew_sections.spice.j2):
+  #   nfet_01v8_lvt  tt 130.9 uA, sf 186.5 uA (fast), fs  85.2 uA (slow)
+  #   pfet_01v8_lvt  tt 110.0 uA, sf  48.1 uA (slow), fs 185.1 uA (fast)
+  # tests/test_skew_sections.py re-measures it against `slow` below at every test run.
+  skewed_corners:
+    sf: {slow: pfet}
+    fs: {slow: nfet}
   # Which (model section, temperature) pairs each form runs, per bench; `all` = every corner
   # x every temperature. CI runs `short`: every pair for the small-signal rows (.op/.ac/.noise),
   # and for the slow two-tone/P1dB bench typical plus the pairs where the last committed full
@@ -27,15 +48,19 @@ conditions:
   # devices: the single-device benches (make gamma, make devices): the channel-noise fit and the
   # gm/Id tables at every pair in full (they are committed), typical only in CI (a test holds
   # the committed typical ones to a fresh run).
+  # skewed: `all` runs both LNA benches (pre and post RC) at each skewed section x every
+  # temperature, `none` runs no skewed section; CI's short form runs none (they gate nothing).
   forms:
     full:
       smallsig: all
       two_tone: all
       devices: all
+      skewed: all
     short:
       smallsig: all
       two_tone: [[tt, 27], [ff, 125], [ss, -40]]
       devices: [[tt, 27]]
+      skewed: none
 
 rows:
   - id: nf_db

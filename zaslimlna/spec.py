@@ -14,6 +14,11 @@ BENCHES = ("smallsig", "two_tone", "layout")      # layout rows have one value, 
 FORM_BENCHES = ("smallsig", "two_tone", "devices")
 FORMS = ("short", "full")
 RC_STYLES = ("nom", "hrhc", "lrlc", "hrlc", "lrhc")
+# the process sections of the kit's sky130.lib.spice (mismatch and Monte Carlo ones aside)
+KIT_SECTIONS = ("tt", "ss", "ff", "sf", "fs")
+DEVICE_KINDS = ("nfet", "pfet")
+# forms.<form>.skewed: whether the form runs the skewed sections (both benches, every temperature)
+SKEWED_RUNS = ("all", "none")
 # The brief's table, by id: a row missing from the YAML is an error, not a silent pass.
 BRIEF_ROWS = ("nf_db", "s11_db", "gain_db", "idd_ma", "iip3_dbm", "area_mm2",
               "f3db_hi_ghz", "rev_iso_db", "psrr_db", "p1db_dbm")
@@ -47,20 +52,35 @@ def load(path: Path = SPEC) -> dict:
 
 def _check_conditions(path, c) -> None:
     need = {"source_ohm", "supply_v", "load_f", "band_hz", "corners", "temps_c", "nf_reference_k",
-            "rc_corners", "forms"}
+            "rc_corners", "skewed_corners", "forms"}
     missing = sorted(need - set(c))
     if missing:
         raise FlowError(f"{path}: conditions lack {missing}")
+    _check_skewed(path, c)
     rc = c["rc_corners"]
-    for corner in c["corners"]:
+    if not isinstance(rc, dict):
+        raise FlowError(f"{path}: rc_corners must map each model section to an extraction style")
+    sections = [*c["corners"], *c["skewed_corners"]]
+    for corner in sections:
         if rc.get(corner) not in RC_STYLES:
             raise FlowError(f"{path}: rc_corners: model section {corner!r} needs an extraction "
                             f"style from {RC_STYLES}, not {rc.get(corner)!r}")
+    extra = sorted(set(rc) - set(sections))
+    if extra:
+        raise FlowError(f"{path}: rc_corners: {extra} are not model sections of the table "
+                        f"(corners {c['corners']}, skewed_corners {list(c['skewed_corners'])})")
     every = {(k, int(t)) for k in c["corners"] for t in c["temps_c"]}
     for form in FORMS:
         benches = c["forms"].get(form)
         if not isinstance(benches, dict):
             raise FlowError(f"{path}: forms: no {form!r} form")
+        unknown = sorted(set(benches) - {*FORM_BENCHES, "skewed"})
+        if unknown:
+            raise FlowError(f"{path}: forms.{form}: unknown key(s) {unknown} "
+                            f"(known: {[*FORM_BENCHES, 'skewed']})")
+        if benches.get("skewed") not in SKEWED_RUNS:
+            raise FlowError(f"{path}: forms.{form}.skewed: `all` (the skewed sections at every "
+                            f"temperature) or `none`, not {benches.get('skewed')!r}")
         for bench in FORM_BENCHES:
             pairs = benches.get(bench)
             if pairs == "all":
@@ -71,6 +91,27 @@ def _check_conditions(path, c) -> None:
                 if not (isinstance(pair, list) and len(pair) == 2 and (pair[0], int(pair[1])) in every):
                     raise FlowError(f"{path}: forms.{form}.{bench}: {pair!r} is not a "
                                     f"(corner, temperature) of the table")
+
+
+def _check_skewed(path, c) -> None:
+    """skewed_corners: {section: {slow: nfet|pfet}}, kit sections apart from the binding ones."""
+    sk = c["skewed_corners"]
+    if not isinstance(sk, dict):
+        raise FlowError(f"{path}: skewed_corners must map each skewed model section to "
+                        f"{{slow: nfet|pfet}}, not {sk!r}")
+    for section, what in sk.items():
+        if section in c["corners"]:
+            raise FlowError(f"{path}: skewed_corners: {section!r} is a binding corner (corners); "
+                            "a section is one or the other")
+        if section not in KIT_SECTIONS:
+            raise FlowError(f"{path}: skewed_corners: {section!r} is not a process section of the "
+                            f"kit's sky130.lib.spice {KIT_SECTIONS}")
+        if not isinstance(what, dict) or set(what) != {"slow"}:
+            raise FlowError(f"{path}: skewed_corners.{section}: needs exactly `slow: nfet|pfet` "
+                            f"(the device the section slows), not {what!r}")
+        if what["slow"] not in DEVICE_KINDS:
+            raise FlowError(f"{path}: skewed_corners.{section}.slow: one of {DEVICE_KINDS}, "
+                            f"not {what['slow']!r}")
 
 
 def _check_revision(path, row, rev) -> None:
@@ -113,7 +154,45 @@ def all_pairs(spec: dict, form: str) -> list[tuple[str, int]]:
     return [p for p in corner_list(spec, "full") if p in both]
 
 
+def skewed_sections(spec: dict, form: str | None = None) -> list[str]:
+    """The skewed model sections of the table; with `form`, those the form runs."""
+    c = spec["conditions"]
+    if form is not None:
+        if form not in FORMS:
+            raise FlowError(f"form must be short or full, not {form!r}")
+        if c["forms"][form]["skewed"] == "none":
+            return []
+    return list(c["skewed_corners"])
+
+
+def skewed_pairs(spec: dict, form: str) -> list[tuple[str, int]]:
+    """The (skewed section, temperature) pairs `form` runs: both benches, every temperature.
+    Informative: they are never among corner_list/all_pairs, the pairs the check holds."""
+    return [(k, int(t)) for k in skewed_sections(spec, form) for t in spec["conditions"]["temps_c"]]
+
+
+def slow_device(spec: dict, section: str) -> str:
+    """nfet or pfet: the device a skewed section slows (the other it speeds up)."""
+    try:
+        return spec["conditions"]["skewed_corners"][section]["slow"]
+    except KeyError:
+        raise FlowError(f"spec/lna.yaml: skewed_corners has no model section {section!r}") from None
+
+
+def skew_text(spec: dict, section: str) -> str:
+    """e.g. `sf: fast NMOS, slow PMOS`."""
+    slow = slow_device(spec, section)
+    fast = "pfet" if slow == "nfet" else "nfet"
+    mos = {"nfet": "NMOS", "pfet": "PMOS"}
+    first, second = sorted([(fast, "fast"), (slow, "slow")])   # NMOS first
+    return f"{section}: {first[1]} {mos[first[0]]}, {second[1]} {mos[second[0]]}"
+
+
 def temps(spec: dict, form: str, bench: str, corner: str) -> list[int]:
+    """The temperatures `bench` runs model section `corner` at in `form` (a skewed section: every
+    temperature of the table if the form runs skewed sections, else none)."""
+    if corner in spec["conditions"]["skewed_corners"]:
+        return [t for k, t in skewed_pairs(spec, form) if k == corner]
     return [t for k, t in corner_list(spec, form, bench) if k == corner]
 
 
@@ -131,12 +210,16 @@ def rc_style(spec: dict, corner: str) -> str:
 
 
 def make_vars(spec: dict) -> str:
-    """Make variables from the table: RC_<corner> (its extraction style), RC_STYLES, and
-    DEV_CORNERS_<form> (the model sections the single-device benches start ngspice for)."""
+    """Make variables from the table: RC_<corner> (its extraction style), RC_STYLES,
+    DEV_CORNERS_<form> (the model sections the single-device benches start ngspice for),
+    SKEWED (the skewed model sections) and SKEWED_<form> (those the form's LNA benches run)."""
     rc = spec["conditions"]["rc_corners"]
     lines = [f"RC_{corner} := {style}" for corner, style in rc.items()]
     lines.append(f"RC_STYLES := {' '.join(rc_styles(spec))}")
     for form in FORMS:
         corners = dict.fromkeys(k for k, _ in corner_list(spec, form, "devices"))
         lines.append(f"DEV_CORNERS_{form} := {' '.join(corners)}")
+    lines.append(f"SKEWED := {' '.join(skewed_sections(spec))}")
+    for form in FORMS:
+        lines.append(f"SKEWED_{form} := {' '.join(skewed_sections(spec, form))}")
     return "\n".join(lines) + "\n"
