@@ -20,7 +20,8 @@ EXTRACT_SRC := zaslimlna/signoff/extract.py zaslimlna/signoff/extract.tcl
 RC_SRC  := $(addprefix zaslimlna/signoff/,rc_view.py rc_restore.py rc_reduce.py rc_network.py magic_ext.py spice_read.py)
 
 # RC_<corner> (the extraction style spec/lna.yaml pairs with each model section), RC_STYLES,
-# DEV_CORNERS_<form> and DEVICES (the single-device benches)
+# DEV_CORNERS_<form> and DEVICES (the single-device benches), SKEWED_<form> (the skewed model
+# sections the form's LNA benches run: sf fs in full, none in short)
 VARS_MK := build/vars.mk
 $(VARS_MK): spec/lna.yaml benches/devices.yaml zaslimlna/spec.py zaslimlna/device_bench.py zaslimlna/make_vars.py
 	@mkdir -p $(@D)
@@ -84,9 +85,11 @@ squares: $(B)/squares.json
 $(B)/squares.json: $(GDS) zaslimlna/signoff/squares.py zaslimlna/signoff/magic_tech.py spec/lna.yaml
 	$(PY) -m zaslimlna.signoff.squares $(GDS) $(CELL) $@
 
-# pre: schematic; post: the RC view of the corner's paired style; post_c: C-only (diagnostic)
-pre: $(foreach c,$(CORNERS),$(BENCH)/pre/$(c).json)
-post: $(foreach c,$(CORNERS),$(BENCH)/post/$(c).json)
+# pre: schematic; post: the RC view of the corner's paired style; post_c: C-only (diagnostic).
+# pre and post also run the form's skewed sections (informative, gate nothing; C-only view none).
+SKEW := $(SKEWED_$(FORM))
+pre: $(foreach c,$(CORNERS) $(SKEW),$(BENCH)/pre/$(c).json)
+post: $(foreach c,$(CORNERS) $(SKEW),$(BENCH)/post/$(c).json)
 post_c: $(foreach c,$(CORNERS),$(BENCH)/post_c/$(c).json)
 $(BENCH)/pre/%.json: $(SCHEM) $(BENCH_SRC)
 	$(PY) -m zaslimlna.bench --cell $(CELL) --netlist $(SCHEM) --view pre --corner $* --form $(FORM) --out $@

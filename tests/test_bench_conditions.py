@@ -124,3 +124,20 @@ def test_missing_line_is_a_problem_not_an_exception(rundir, spec):
     path, problems = planted(rundir, spec, "post/ss.smallsig.spice", f"CL out 0 {c}\n", "")
     assert_names(path, problems, "load capacitance", "no `CL` element line")
     assert main([str(path.parent.parent), "short", "--cell", CELL]) == 1
+
+
+def test_skewed_deck_in_the_short_form(rundir, spec):
+    """The short form runs no skewed section (spec/lna.yaml forms.short.skewed): the tt decks
+    copied as sf ones, loading sf, are named."""
+    run = rundir / "bench-short"
+    shutil.copytree(real_run(), run)
+    for bench in ("smallsig", "two_tone"):
+        text = (run / "pre" / f"tt.{bench}.spice").read_text()
+        lib = next(ln for ln in text.splitlines() if ln.lower().startswith(".lib "))
+        (run / "pre" / f"sf.{bench}.spice").write_text(text.replace(lib, lib.rsplit(" ", 1)[0] + " sf"))
+    problems = check(run, spec, "short", CELL, BUILD)
+    assert problems, "an sf deck in the short form went unnoticed"
+    assert all(f"{run / 'pre'}/sf." in p for p in problems), "\n".join(problems)
+    for bench in ("smallsig", "two_tone"):
+        assert any(f"sf.{bench}.spice" in p and "model section sf" in p and "tt, ss, ff" in p
+                   for p in problems), "\n".join(problems)

@@ -6,7 +6,9 @@
 Views: pre (schematic), post (the RC view extracted in the style spec/lna.yaml pairs with the
 model section), post_c (the C-only extraction, diagnostic). One ngspice start per deck: the
 temperatures loop inside .control (the model load costs seconds). The form says which
-temperatures each bench runs (spec/lna.yaml `forms`). The rendered decks are kept beside the
+temperatures each bench runs (spec/lna.yaml `forms`). A skewed section (spec/lna.yaml
+skewed_corners: sf, fs; informative) runs both benches at every temperature, in a form that runs
+skewed sections only (the full one). The rendered decks are kept beside the
 JSON (<corner>.smallsig.spice, <corner>.two_tone.spice) for tests/test_bench_conditions.py.
 """
 import argparse
@@ -140,6 +142,11 @@ def run(cell: str, netlist: Path, view: str, corner: str, form: str, out: Path,
     settings = load_settings()
     if view not in VIEWS:
         raise FlowError(f"view must be one of {VIEWS}, not {view!r}")
+    skewed = corner in speclib.skewed_sections(spec)
+    if skewed and corner not in speclib.skewed_sections(spec, form):
+        raise FlowError(f"model section {corner!r} is a skewed section (spec/lna.yaml "
+                        f"skewed_corners); the {form} form runs none (forms.{form}.skewed): "
+                        "run it with --form full")
     temps = temps or {b: speclib.temps(spec, form, b, corner) for b in ("smallsig", "two_tone")}
     if not any(temps.values()):
         raise FlowError(f"corner {corner!r} is not in the {form} form of spec/lna.yaml")
@@ -160,6 +167,7 @@ def run(cell: str, netlist: Path, view: str, corner: str, form: str, out: Path,
             raise FlowError(f"{cell} {view} {corner} {t} C: measurement NaN/inf: {bad} (run folder {rundir})")
     result = {"cell": cell, "view": view, "corner": corner, "form": form, "netlist": str(dut),
               "rc_style": speclib.rc_style(spec, corner) if view != "pre" else None,
+              "skewed": skewed,                 # informative: the check never holds it
               "bench_temps": temps, "temps": figures}
     out.parent.mkdir(parents=True, exist_ok=True)
     for bench in ("smallsig", "two_tone"):   # the decks as run, for the conditions test

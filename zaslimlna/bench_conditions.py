@@ -7,7 +7,8 @@ bench.py keeps every deck as run beside its figures (<view>/<corner>.smallsig.sp
 a rendering slip or a stale deck all show. Per deck: source resistance, supply, load, the band and
 point count of .ac and .noise, the two-tone and P1dB tones (near 900 MHz, on FFT bins of the
 record), the NF reference temperature and the DUT netlist; per view and bench: the (model section,
-temperature) pairs run are exactly the form's. Every problem is one sentence naming the deck.
+temperature) pairs run are exactly the form's (in pre and post, with the skewed sections the form
+runs, spec/lna.yaml skewed_corners). Every problem is one sentence naming the deck.
 """
 import argparse
 import math
@@ -371,10 +372,19 @@ def _dut_checks(deck: Deck, view: str, section: str | None, spec: dict, cell: st
     return out
 
 
+def view_pairs(spec: dict, form: str, bench: str, view: str) -> list[tuple[str, int]]:
+    """The (model section, temperature) pairs a view's decks of `bench` must run in `form`: the
+    binding ones, and in pre and post the form's skewed ones (the C-only view runs none)."""
+    skew = speclib.skewed_pairs(spec, form) if view in ("pre", "post") else []
+    return speclib.corner_list(spec, form, bench) + skew
+
+
 def check_deck(path: Path, view: str, bench: str, spec: dict, settings: dict, cell: str,
-               build: Path) -> tuple[list[str], str | None, list]:
-    """Problems of one deck, its model section (None if unreadable) and its temperatures."""
+               build: Path, sections: list[str] | None = None) -> tuple[list[str], str | None, list]:
+    """Problems of one deck, its model section (None if unreadable) and its temperatures.
+    sections: the model sections a deck of this view may load (default: the binding corners)."""
     cond = spec["conditions"]
+    sections = list(cond["corners"]) if sections is None else sections
     try:
         deck = read_deck(path)
     except (OSError, UnicodeDecodeError) as exc:
@@ -382,9 +392,10 @@ def check_deck(path: Path, view: str, bench: str, spec: dict, settings: dict, ce
     out, section, temps = [], None, []
     try:
         section = model_section(deck)
-        if section not in cond["corners"]:
-            out.append(f"`.lib` loads model section {section}, not one of spec/lna.yaml corners "
-                       f"{cond['corners']}")
+        if section not in sections:
+            out.append(f"`.lib` loads model section {section}, not one of the sections this view "
+                       f"runs in the form ({', '.join(sections)}; spec/lna.yaml corners, "
+                       "skewed_corners)")
             section = None
     except Unreadable as exc:
         out.append(f"cannot read the model section: {exc}")
@@ -426,23 +437,25 @@ def check_view(vdir: Path, view: str, spec: dict, form: str, settings: dict, cel
     for bench in BENCH_KINDS:
         ran: dict[tuple, list[Path]] = {}
         by_section: dict[str, Path] = {}
+        claimed = view_pairs(spec, form, bench, view)
+        sections = list(dict.fromkeys([*spec["conditions"]["corners"], *(k for k, _ in claimed)]))
         for (stem, b), path in sorted(decks.items()):
             if b != bench:
                 continue
-            problems, section, temps = check_deck(path, view, bench, spec, settings, cell, build)
+            problems, section, temps = check_deck(path, view, bench, spec, settings, cell, build,
+                                                  sections)
             out += problems
             if section is None:
                 continue
             by_section.setdefault(section, path)
             for t in temps:
                 ran.setdefault((section, t), []).append(path)
-        claimed = speclib.corner_list(spec, form, bench)
         for (section, t), paths in ran.items():
             if len(paths) > 1:
                 out.append(f"{paths[1]}: runs {bench} at {_pair(section, t)} again "
                            f"(also {paths[0].name})")
             if (section, t) not in claimed:
-                want = ", ".join(f"{w:+d}" for w in speclib.temps(spec, form, bench, section))
+                want = ", ".join(f"{w:+d}" for k, w in claimed if k == section)
                 out.append(f"{paths[0]}: runs {bench} at {_pair(section, t)}, which the {form} form "
                            f"does not claim (it claims {section} at {want or 'no temperature'} C)")
         for section, t in claimed:
