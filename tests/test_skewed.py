@@ -1,14 +1,21 @@
 """The skewed model sections (spec/lna.yaml skewed_corners): run in the full form only, at every
 temperature, reported in a table of their own beside the binding one, and gating nothing."""
+import json
+import shutil
 import subprocess
 
 import pytest
 import yaml
 
-from zaslimlna import ROOT, bench, spec as speclib
+from zaslimlna import ROOT, bench, check, corner_coverage, signoff_report, spec as speclib
 from zaslimlna.bench_conditions import view_pairs
 from zaslimlna.errors import FlowError
-from conftest import CASES, CELL
+from conftest import CASES, CELL, built
+
+# figures well inside every limit of spec/lna.yaml, and a set missing every one of them
+GOOD = dict(idd_ma=2.0, vout_v=0.6, gain_db=20.0, s11_db=-15.0, nf_db=3.0, f3db_hi_ghz=2.0,
+            psrr_db=20.0, rev_iso_db=-30.0, iip3_dbm=0.0, p1db_dbm=-10.0)
+BAD = dict(GOOD, idd_ma=9.0, gain_db=2.0, s11_db=-1.0, nf_db=20.0, iip3_dbm=-40.0)
 
 
 @pytest.fixture(scope="module")
@@ -118,3 +125,85 @@ def test_decks_of_a_view_claim_skewed_pairs_in_pre_and_post_of_the_full_form(spe
             assert set(skew) <= set(view_pairs(spec, "full", bench_kind, view))
             assert not {k for k, _ in view_pairs(spec, "short", bench_kind, view)} & {"sf", "fs"}
         assert not {k for k, _ in view_pairs(spec, "full", bench_kind, "post_c")} & {"sf", "fs"}
+
+
+# ---- synthetic full-form results: the report and the check --------------------------------------
+
+def write_bench(bench_dir, view, section, temps, figures):
+    path = bench_dir / view / f"{section}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"cell": CELL, "view": view, "corner": section, "form": "full",
+                                "temps": {str(t): figures(t) for t in temps}}))
+
+
+def full_form_results(build, spec, skewed_figures):
+    """build/<cell>/bench-full with passing binding corners and the given skewed figures."""
+    b = build / CELL / "bench-full"
+    temps = spec["conditions"]["temps_c"]
+    for view in ("pre", "post"):
+        for corner in spec["conditions"]["corners"]:
+            write_bench(b, view, corner, temps, lambda t: GOOD)
+        for section in speclib.skewed_sections(spec):
+            write_bench(b, view, section, temps, lambda t, v=view, s=section: skewed_figures(v, s, t))
+    lay = build / CELL / "layout.json"
+    if not lay.is_file():          # the check needs only the area
+        lay.write_text(json.dumps({"area_mm2": 0.01}))
+    return b
+
+
+def planted_worst(view, section, temp):
+    """Good everywhere but fs at 125 C post: NF 9 dB, gain 8 dB."""
+    if (view, section, temp) == ("post", "fs", 125):
+        return dict(GOOD, nf_db=9.0, gain_db=8.0)
+    return dict(GOOD, nf_db=4.0)
+
+
+def test_report_has_the_skewed_table_beside_the_binding_one(tmp_path, spec):
+    (tmp_path / CELL).mkdir()
+    for name in ("drc_magic.json", "drc_klayout.json", "lvs.json", "ring.json", "layout.json",
+                 "squares.json"):
+        shutil.copy(built(name), tmp_path / CELL / name)
+    for style in speclib.rc_styles(spec):
+        (tmp_path / CELL / "ext" / style).mkdir(parents=True)
+        shutil.copy(built(f"ext/{style}/{CELL}.rc.json"), tmp_path / CELL / "ext" / style)
+    shutil.copy(built(f"ext/nom/{CELL}.devices.json"), tmp_path / CELL / "ext" / "nom")
+    full_form_results(tmp_path, spec, planted_worst)
+    text = signoff_report.render(CELL, "full", tmp_path)
+    lines = text.splitlines()
+    head = ("## Skewed sections (informative, gate nothing): sf: fast NMOS, slow PMOS; "
+            "fs: slow NMOS, fast PMOS")
+    assert head in lines
+    binding = next(i for i, ln in enumerate(lines) if ln.startswith("| corner | view |"))
+    assert lines.index(head) > binding
+    rows = {ln.split("|")[1].strip(): [c.strip() for c in ln.strip("|").split("|")]
+            for ln in lines[lines.index(head):] if ln.startswith("| ") and "---" not in ln}
+    assert rows["nf_db"][3:] == ["3.00 (tt -40 C pre)", "4.00 (sf -40 C)", "9.00 (fs +125 C)"]
+    assert rows["gain_db"][3:] == ["20.00 (tt -40 C pre)", "20.00 (sf -40 C)", "8.00 (fs +125 C)"]
+    assert rows["nf_db"][2] == "<= 5.5"
+    # the binding table is read as before: the skewed sections are not in it
+    table = corner_coverage.figures(text)
+    assert {k for k, _, _ in table} == set(spec["conditions"]["corners"])
+    assert corner_coverage.worst_pairs(text, spec)["nf_db"][2] == 3.0
+
+
+def test_short_form_report_says_the_skewed_sections_are_not_run(tmp_path, spec):
+    lines = signoff_report.skewed_section(tmp_path / "bench-short", spec, "short")
+    assert lines[0].startswith("## Skewed sections (informative, gate nothing): sf: fast NMOS")
+    assert "Not run in the short form" in lines[2] and "forms.short.skewed" in lines[2]
+
+
+def test_skewed_figures_open_no_row(tmp_path, spec, capsys):
+    full_form_results(tmp_path, spec, lambda v, s, t: BAD)
+    res = check.evaluate(CELL, "full", spec, tmp_path)
+    assert res["open_rows"] == [] and res["missing"] == [] and res["nans"] == []
+    nf = next(r for r in res["skewed"]["rows"] if r[0]["id"] == "nf_db")
+    assert nf[2]["post"] == (20.0, "sf -40 C")
+    text = check.report(res, CELL, "full")
+    assert "Skewed sections, informative, gate nothing (sf: fast NMOS, slow PMOS" in text
+    assert check.main(["--cell", CELL, "--form", "full", "--build", str(tmp_path), "--release"]) == 0
+    # nor does a skewed result that did not run: it is named, the check passes
+    (tmp_path / CELL / "bench-full" / "post" / "fs.json").unlink()
+    res = check.evaluate(CELL, "full", spec, tmp_path)
+    assert res["missing"] == [] and any("post/fs.json" in m for m in res["skewed"]["missing"])
+    assert check.main(["--cell", CELL, "--form", "full", "--build", str(tmp_path), "--release"]) == 0
+    capsys.readouterr()

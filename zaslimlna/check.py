@@ -10,6 +10,8 @@ corner-temperature and value.
 Stretch rows are printed and gate nothing. Until the first release open rows do not fail the
 check; from the first release on (a file RELEASE at the top, or --release) they do. A figure that is NaN, or a
 bench file that is absent for a corner of the form, always fails.
+The skewed model sections (spec/lna.yaml skewed_corners; the full form runs them) are printed
+after the open rows, worst per figure, as information: they never open a row nor fail the check.
 """
 import argparse
 import json
@@ -17,7 +19,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import BUILD, ROOT, spec as speclib
+from . import BUILD, ROOT, skewed, spec as speclib
 from .errors import FlowError
 
 VIEWS = ("pre", "post")
@@ -92,7 +94,10 @@ def evaluate(cell: str, form: str, spec: dict, build: Path = BUILD) -> dict:
         if not row["stretch"] and any(s != "pass" for s in statuses):
             why = sorted({s for s in statuses if s != "pass"})
             open_rows.append((rid, row["name"], ", ".join(why), worst(seen, row)))
-    return {"lines": lines, "open_rows": open_rows, "missing": missing, "nans": nans}
+    # information only: kept apart from lines/open_rows/missing/nans, which decide the exit
+    skew = skewed.table(build / cell / f"bench-{form}", spec, form, strict=False)
+    return {"lines": lines, "open_rows": open_rows, "missing": missing, "nans": nans,
+            "skewed": skew}
 
 
 def fmt(v) -> str:
@@ -131,7 +136,30 @@ def report(res: dict, cell: str, form: str) -> str:
         out += ["", "Missing figures (a bench that did not run):"] + [f"  - {m}" for m in res["missing"]]
     if res["nans"]:
         out += ["", f"NaN figures: {res['nans']}"]
+    out += ["", *skewed_report(res["skewed"], form)]
     return "\n".join(out)
+
+
+def _at(w) -> str:
+    return f"{fmt(w[0])} ({w[1]})" if w else "-"
+
+
+def skewed_report(skew: dict, form: str) -> list[str]:
+    """The skewed sections' worst figures: information, never a row of the open-rows list."""
+    if not skew["heading"]:
+        return []                      # the table names no skewed section
+    head = f"Skewed sections, informative, gate nothing ({skew['heading']})"
+    if not skew["sections"]:
+        return [f"{head}: the {form} form runs none (spec/lna.yaml forms.{form}.skewed)"]
+    out = [f"{head}: worst over sections x temperatures, beside the binding corners' worst"]
+    hdr = f"  {'row':<12} {'binding worst':<28} {'skewed pre':<24} {'skewed post':<24}"
+    out += [hdr, "  " + "-" * (len(hdr) - 2)]
+    for row, bind, views in skew["rows"]:
+        out.append(f"  {row['id']:<12} {_at(bind):<28} {_at(views['pre']):<24} {_at(views['post']):<24}")
+    if skew["missing"]:
+        out += ["  not run (information only, the check does not fail for it):"]
+        out += [f"    - {m}" for m in skew["missing"]]
+    return out
 
 
 def main(argv=None) -> int:

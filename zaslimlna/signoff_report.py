@@ -6,7 +6,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import BUILD, spec as speclib
+from . import BUILD, skewed, spec as speclib
 from .errors import FlowError
 
 FIGS = ("idd_ma", "gain_db", "s11_db", "nf_db", "iip3_dbm", "f3db_hi_ghz", "psrr_db", "rev_iso_db",
@@ -98,7 +98,43 @@ def render(cell: str, form: str, build: Path = BUILD) -> str:
             out.append(f"| {corner} {temp:+d} C | {VIEW_NAMES[view]} | " + " | ".join(cells) + " |")
     out += ["", "Units: mA, dB, dB, dB, dBm, GHz, dB, dB, dBm. The check against spec/lna.yaml: "
             f"`make check CELL={cell} FORM={form}`.", ""]
+    out += skewed_section(b / f"bench-{form}", spec, form)
     return "\n".join(out)
+
+
+def _at(w) -> str:
+    return f"{w[0]:.2f} ({w[1]})" if w else "-"
+
+
+def skewed_section(bench_dir: Path, spec: dict, form: str) -> list[str]:
+    """The skewed sections' table, beside the binding one: per figure, the worst over the
+    sections x temperatures for pre and post RC, and the binding corners' worst to compare."""
+    sections = speclib.skewed_sections(spec)
+    if not sections:
+        return []
+    head = f"## Skewed sections (informative, gate nothing): {skewed.heading(spec)}"
+    names = ", ".join(sections)
+    if not speclib.skewed_sections(spec, form):
+        return [head, "", f"Not run in the {form} form (spec/lna.yaml forms.{form}.skewed: none); "
+                f"`make signoff FORM=full` runs {names} at every temperature.", ""]
+    temps = ", ".join(f"{int(t):+d}" for t in spec["conditions"]["temps_c"])
+    res = skewed.table(bench_dir, spec, form)
+    styles = ", ".join(f"{k} with {speclib.rc_style(spec, k)}" for k in sections)
+    out = [head, "",
+           f"The kit's skewed model sections {names} at {temps} C, both benches, pre and post RC "
+           f"(extraction style {styles}); which device each slows is read from the model "
+           "(spec/lna.yaml skewed_corners, re-measured by tests/test_skew_sections.py). Worst = "
+           "the failing side of the figure's row, over the sections x temperatures; the binding "
+           "worst is the table above's, over its corners, pre and post RC. These figures gate "
+           "nothing: `make check` holds the binding corners only.", "",
+           "| figure | unit | limit | binding worst | skewed worst, pre | skewed worst, post RC |",
+           "|---|---|---|---|---|---|"]
+    for row, bind, views in res["rows"]:
+        lim = speclib.limit(row)
+        lim_text = "-" if lim is None else f"{'>=' if row['dir'] == 'min' else '<='} {lim:g}"
+        out.append(f"| {row['id']} | {row['unit']} | {lim_text} | {_at(bind)} | "
+                   f"{_at(views['pre'])} | {_at(views['post'])} |")
+    return out + [""]
 
 
 def main(argv=None) -> int:

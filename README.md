@@ -41,6 +41,14 @@ everything everywhere, plus the C-only view for the report. The device benches (
 devices`) run typical 27 C in the short form, into `build/devices/short/`, and a test holds the
 committed full-form data to it.
 
+The full form also runs the kit's skewed model sections (`skewed_corners` in `spec/lna.yaml`),
+informative and gating nothing: `sf` = fast NMOS / slow PMOS and `fs` = slow NMOS / fast PMOS in
+this kit (read from the model's parameters, the opposite of the comment in `sky130.lib.spice`;
+`tests/test_skew_sections.py` re-measures it), both benches at -40/27/125 C, pre and post layout
+(nominal RC). `make pre post FORM=full` makes `build/lna_fb/bench-full/{pre,post}/{sf,fs}.json`
+beside the binding ones; the report puts their worst figures in a table of their own after the
+binding table, `make check` prints them after the open rows. The short form (CI) runs none.
+
 NF uses the standard definition: the 50 ohm source's noise at 290 K whatever the simulation
 temperature (`zaslimlna/noise.py`: also kT, noise bandwidth, Friis, pads, shot noise).
 
