@@ -28,7 +28,7 @@ $(VARS_MK): spec/lna.yaml benches/devices.yaml zaslimlna/spec.py zaslimlna/devic
 	$(PY) -m zaslimlna.make_vars > $@.tmp && mv $@.tmp $@
 -include $(VARS_MK)
 
-.PHONY: all install kit netlist layout drc extract lvs ring squares post post_c pre signoff check gamma devices test clean
+.PHONY: all install kit sizing netlist layout drc extract lvs ring squares post post_c pre signoff check gamma devices test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 # keep every intermediate file (Magic's RC netlist is read again by the tests)
@@ -46,6 +46,15 @@ build/.installed: pyproject.toml
 # `nokit` and a non-zero exit when PDK_ROOT/sky130A or a tool is missing
 kit:
 	@$(PY) -m zaslimlna.kitcheck
+
+# Sizing from theory (cells with params/sizing/<cell>.yaml): `make sizing` rewrites params/<cell>.yaml
+# (a source: only when asked); the design record beside it is a build product
+SIZING_SRC := params/sizing/$(CELL).yaml $(wildcard zaslimlna/sizing/*.py) spec/lna.yaml \
+              $(wildcard params/devices/*.csv) params/devices/gamma.yaml
+sizing: | kit
+	$(PY) -m zaslimlna.sizing.$(CELL)
+$(B)/sizing.json: $(SIZING_SRC) | kit
+	$(PY) -m zaslimlna.sizing.$(CELL) --record $@
 
 netlist: $(SCHEM)
 $(SCHEM): netlists/$(CELL).spice.j2 params/$(CELL).yaml | kit
@@ -103,7 +112,11 @@ SIGNOFF_IN := $(B)/drc_magic.json $(B)/drc_klayout.json $(B)/ring.json $(B)/lvs.
               $(B)/layout.json $(B)/squares.json extract pre post $(if $(filter full,$(FORM)),post_c)
 # the committed report is the full form's; the short form's stays in build/
 REPORT := $(if $(filter full,$(FORM)),reports/$(CELL)/signoff.md,$(B)/signoff-$(FORM).md)
-signoff: $(REPORT)
+# the sizing report: the hand design beside what the flow measured (cells sized as code)
+SIZING_MD := $(if $(wildcard params/sizing/$(CELL).yaml),$(if $(filter full,$(FORM)),reports/$(CELL)/sizing.md,$(B)/sizing-$(FORM).md))
+signoff: $(REPORT) $(SIZING_MD)
+$(SIZING_MD): $(B)/sizing.json $(SIGNOFF_IN) zaslimlna/sizing/report_$(CELL).py
+	$(PY) -m zaslimlna.sizing.report_$(CELL) $(FORM) $@
 $(REPORT): $(SIGNOFF_IN)
 	$(PY) -m zaslimlna.signoff_report $(CELL) $(FORM) $@
 
@@ -130,8 +143,10 @@ $(DEVDIR)/gamma/%.json: benches/device_gamma.spice.j2 zaslimlna/gamma.py zasliml
 $(GAMMA_YAML) $(GAMMA_MD) &: $(foreach p,$(DEV_PAIRS),$(DEVDIR)/gamma/$(p).json)
 	$(PY) -m zaslimlna.gamma merge --form $(FORM) --yaml $(GAMMA_YAML) --md $(GAMMA_MD) $^
 
-# the JSON beside each device-corner run lists the tables it wrote
-devices: $(foreach p,$(DEV_PAIRS),$(DEVDIR)/tables/$(p).json)
+# the JSON beside each device-corner run lists the tables it wrote; res.<corner>: the poly resistors
+devices: $(foreach p,$(DEV_PAIRS),$(DEVDIR)/tables/$(p).json) $(foreach c,$(DEV_CORNERS),$(DEVDIR)/tables/res.$(c).json)
+$(DEVDIR)/tables/res.%.json: benches/res_table.spice.j2 zaslimlna/res_table.py $(DEV_SRC) | kit
+	$(PY) -m zaslimlna.res_table --corner $* --form $(FORM) --outdir $(TABLE_DIR) --stamp $@
 $(DEVDIR)/tables/%.json: benches/device_table.spice.j2 zaslimlna/device_table.py $(DEV_SRC) | kit
 	$(PY) -m zaslimlna.device_table --device $(basename $*) --corner $(subst .,,$(suffix $*)) --form $(FORM) --outdir $(TABLE_DIR) --stamp $@
 

@@ -16,7 +16,7 @@ GATES = SETTINGS["gates"]
 
 
 def fresh_tables() -> list:
-    tables = sorted(built_devices("tables").glob("*.csv"))
+    tables = sorted(p for p in built_devices("tables").glob("*.csv") if not p.name.startswith("res_"))
     assert tables, "the short form made no tables"
     return tables
 
@@ -26,6 +26,13 @@ def test_committed_tables_match_a_fresh_typical_run():
     # the short form is typical at 27 C: both devices at every length
     assert names == {f"{d}_{db.length_tag(l)}_tt27.csv" for d in SETTINGS["devices"]
                      for l in SETTINGS["lengths_um"]}
+    # and every poly resistor the sizing reads
+    from zaslimlna.res_table import table_name
+    for model in SETTINGS["resistors"]["models"]:
+        fresh = devices.res_table(model, where=built_devices("tables"))
+        committed = devices.res_table(model)
+        assert column_mismatches(fresh, committed, ("l_um", "r_ohm"), GATES["fresh_rel"]) == [], model
+        assert (built_devices("tables") / table_name(model, "tt", 27)).is_file()
     for path in fresh_tables():
         fresh, committed = devices.load_table(path), devices.load_table(devices.PARAMS / path.name)
         assert fresh["meta"] == committed["meta"], path.name
@@ -107,8 +114,9 @@ def test_rendered_device_decks_hold_the_spec_conditions():
         assert db.deck_problems(deck, spec, SETTINGS, "short") == [], deck.name
         run.add((deck.parent.name, deck.stem))
     # every device and model section of the form, for both benches
-    want = {(b, f"{d}.{c}") for b in ("gamma", "tables") for d in SETTINGS["devices"]
-            for c in dict.fromkeys(k for k, _ in speclib.corner_list(spec, "short", "devices"))}
+    corners = dict.fromkeys(k for k, _ in speclib.corner_list(spec, "short", "devices"))
+    want = {(b, f"{d}.{c}") for b in ("gamma", "tables") for d in SETTINGS["devices"] for c in corners}
+    want |= {("tables", f"res.{c}") for c in corners}
     assert run == want
 
 

@@ -63,9 +63,11 @@ def test_nmos_divided_by_four_misses_gain_or_s11(pdk, rundir):
     mn = params["devices"]["mn"]
     mn["w"], mn["nf"] = mn["w"] / 4, mn["nf"] // 4      # the real edit: a quarter of the fingers
     net = netlist.write(CELL, rundir / f"{CELL}.spice", params)
+    # judged as the check judges: at every temperature of the corner (the bias holds the current,
+    # so a quarter of MN shows where gm/Id is lowest, hot)
     res = bench.run(CELL, net, "pre", "tt", "short", rundir / "tt.json", rundir / "sim",
-                    temps={"smallsig": [27], "two_tone": []})
-    fig = res["temps"]["27"]
+                    temps={"smallsig": [27, 125], "two_tone": []})
     rows = {r["id"]: r for r in speclib.load()["rows"]}
-    verdict = {k: judge(fig[k], rows[k]) for k in ("gain_db", "s11_db")}
-    assert "MISS" in verdict.values(), f"a quarter-size input NMOS still met gain and S11: {fig}"
+    verdict = {(t, k): judge(f[k], rows[k]) for t, f in res["temps"].items()
+               for k in ("gain_db", "s11_db", "nf_db")}
+    assert "MISS" in verdict.values(), f"a quarter-size input NMOS still met gain, S11 and NF: {verdict}"

@@ -2,6 +2,7 @@
 
 `make test` runs `make signoff FORM=short` first; a missing result file fails here (never skips).
 """
+import re
 import math
 
 import pytest
@@ -10,8 +11,11 @@ from zaslimlna import spec as speclib
 from zaslimlna.check import evaluate
 from conftest import CELL, built, built_json
 
-SCHEM_TYPES = {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt",
-               "sky130_fd_pr__res_high_po_1p41", "sky130_fd_pr__cap_mim_m3_1"}
+
+def _schem_types() -> set:
+    """Every device model the schematic instantiates (X lines' model names)."""
+    text = built(f"{CELL}.spice").read_text()
+    return {m for m in re.findall(r"^X\S*(?:\s+\S+)+?\s+(sky130_fd_pr__\S+)", text, re.M)}
 
 
 def test_magic_drc_clean():
@@ -29,7 +33,7 @@ STYLES = speclib.rc_styles(speclib.load())
 def test_extraction_finds_every_device_type(style):
     for view in ("lvs", "pex", "rcx"):
         text = built(f"ext/{style}/{CELL}.{view}.spice").read_text()
-        for t in SCHEM_TYPES:
+        for t in _schem_types():
             assert t in text, f"{style} {view}: extraction dropped {t}"
 
 

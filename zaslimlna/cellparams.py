@@ -9,6 +9,8 @@ from . import ROOT
 from .errors import FlowError
 
 REQUIRED = {"cell", "pins", "devices"}
+# the devices each cell's netlist template and layout generator place
+DEVICES = {"lna_fb": {"mn", "mp", "mpr", "mnr", "mn2", "rf", "rref", "rbp", "cin", "cp", "cbyp"}}
 
 
 def load(cell: str, path: Path | None = None) -> dict:
@@ -26,4 +28,7 @@ def load(cell: str, path: Path | None = None) -> dict:
     for name, dev in data["devices"].items():
         if "model" not in dev:
             raise FlowError(f"{path}: device `{name}` has no model")
+    missing = sorted(DEVICES.get(cell, set()) - set(data["devices"]))
+    if missing:
+        raise FlowError(f"{path}: devices {missing} missing (the {cell} netlist and layout place them)")
     return data

@@ -83,6 +83,8 @@ def deck_problems(path: Path, spec: dict, s: dict, form: str) -> list[str]:
     got = re.findall(r"^\s*foreach t (.+)$", text, re.M)
     if len(got) != 1 or [int(t) for t in got[0].split()] != want:
         bad.append(f"{path}: {corner} runs temperatures {got}, the {form} form has {want}")
+    if "Poly resistor table bench" in text.split("\n", 1)[0]:
+        return bad            # no drains or FETs in the resistor deck
     vd = [float(v) for v in re.findall(r"^VD\d+ \S+ 0 dc (\S+)", text, re.M)]
     if not vd or any(not math.isclose(abs(v), vds(spec), rel_tol=1e-9) for v in vd):
         bad.append(f"{path}: drains at {vd} V, not +-{vds(spec)} V (VDD/2)")

@@ -9,6 +9,7 @@ falls monotonically with Vgs (on the plateau a gm/Id fixes no current density).
 A target outside the table is refused with the table's file and range named, never extrapolated.
 """
 import math
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -26,8 +27,22 @@ def table_path(device: str, l_um: float, corner: str = "tt", temp_c: int = 27,
 
 
 def load_table(path: Path) -> dict:
-    """A table with its metadata line; a missing file, column or key is an error naming the file."""
+    """A table with its metadata line; a missing file, column or key is an error naming the file.
+    Read once per file version (the sizing search asks for the same tables thousands of times)."""
     path = Path(path)
+    return _load_table(path, _version(path, "device table", "make devices"))
+
+
+def _version(path: Path, what: str, make: str) -> int:
+    """The file's modification stamp: the cache key of a data file read many times."""
+    try:
+        return path.stat().st_mtime_ns
+    except OSError:
+        raise FlowError(f"{path}: {what} is missing (run `{make}`)") from None
+
+
+@lru_cache(maxsize=256)
+def _load_table(path: Path, stamp: int) -> dict:
     try:
         lines = path.read_text().splitlines()
     except OSError:
@@ -95,6 +110,12 @@ def size_for(device: str, l_um: float, gm_s: float, gm_id: float, corner: str = 
 
 
 def load_gamma(path: Path = PARAMS / "gamma.yaml") -> dict:
+    path = Path(path)
+    return _load_gamma(path, _version(path, "gamma data", "make gamma"))
+
+
+@lru_cache(maxsize=8)
+def _load_gamma(path: Path, stamp: int) -> dict:
     data = yamlio.load_file(path, "gamma data", " (run `make gamma`)")
     if not isinstance(data, dict) or "points" not in data:
         raise FlowError(f"{path}: no `points`")
@@ -116,3 +137,63 @@ def gamma(device: str, l_um: float, gm_id: float, corner: str = "tt", temp_c: in
                         f"L = {l_um} um ({x[0]:.3g} to {x[-1]:.3g} S/A)")
     return {k: float(np.interp(gm_id, x, [p[k] for p in pts]))
             for k in ("gamma_gd0", "gamma_gm", "alpha")}
+
+
+def at_density(device: str, l_um: float, id_per_w: float, corner: str = "tt", temp_c: int = 27,
+               where: Path = PARAMS) -> dict:
+    """The table's operating point at a current density |Id|/W (A/um): Vgs, gm/Id, gm/gds, fT,
+    Vdsat, interpolated in log(Id/W), which rises monotonically with Vgs over the whole table."""
+    path = table_path(device, l_um, corner, temp_c, where)
+    t = load_table(path)
+    x = np.log(t["id_per_w_a_um"])
+    if np.any(np.diff(x) <= 0):
+        raise FlowError(f"{path}: Id/W does not rise monotonically with Vgs")
+    if not (x[0] <= math.log(id_per_w) <= x[-1]):
+        raise FlowError(f"{path}: Id/W = {id_per_w:.3g} A/um is outside the table "
+                        f"({t['id_per_w_a_um'][0]:.3g} to {t['id_per_w_a_um'][-1]:.3g} A/um)")
+    q = math.log(id_per_w)
+    out = {c: float(np.interp(q, x, t[c])) for c in ("vgs_v", "gm_id_s_a", "gm_gds", "vdsat_v")}
+    out["ft_hz"] = math.exp(float(np.interp(q, x, np.log(t["ft_hz"]))))
+    out["id_per_w_a_um"] = id_per_w
+    return out
+
+
+def res_table(model: str, corner: str = "tt", temp_c: int = 27, where: Path = PARAMS) -> dict:
+    from .res_table import COLUMNS as RCOLS, table_name as rname
+    path = Path(where) / rname(model, corner, temp_c)
+    return _load_res(path, _version(path, "resistor table", "make devices"), RCOLS)
+
+
+@lru_cache(maxsize=64)
+def _load_res(path: Path, stamp: int, cols: tuple) -> dict:
+    lines = [ln for ln in path.read_text().splitlines() if ln.strip() and not ln.startswith("#")]
+    header = [h.strip() for h in lines[0].split(",")]
+    if header != list(cols):
+        raise FlowError(f"{path}: columns {header}, expected {list(cols)}")
+    try:
+        data = np.array([[float(x) for x in ln.split(",")] for ln in lines[1:]])
+    except ValueError as exc:
+        raise FlowError(f"{path}: a value is not a number: {exc}") from None
+    return {"path": path, "l_um": data[:, 0], "r_ohm": data[:, 1]}
+
+
+def resistance(model: str, l_um: float, corner: str = "tt", temp_c: int = 27,
+               where: Path = PARAMS) -> float:
+    """R of a drawn length, linear between the table's lengths (R is linear in l); refused
+    outside them."""
+    t = res_table(model, corner, temp_c, where)
+    if not (t["l_um"][0] <= l_um <= t["l_um"][-1]):
+        raise FlowError(f"{t['path']}: l = {l_um:g} um is outside the table "
+                        f"({t['l_um'][0]:g} to {t['l_um'][-1]:g} um)")
+    return float(np.interp(l_um, t["l_um"], t["r_ohm"]))
+
+
+def res_length(model: str, r_ohm: float, corner: str = "tt", temp_c: int = 27,
+               where: Path = PARAMS, grid: float = 0.01) -> float:
+    """Drawn length for a resistance, on the layout grid; refused outside the table."""
+    t = res_table(model, corner, temp_c, where)
+    if not (t["r_ohm"][0] <= r_ohm <= t["r_ohm"][-1]):
+        raise FlowError(f"{t['path']}: R = {r_ohm:.0f} ohm is outside the table "
+                        f"({t['r_ohm'][0]:.0f} to {t['r_ohm'][-1]:.0f} ohm)")
+    l = float(np.interp(r_ohm, t["r_ohm"], t["l_um"]))
+    return round(round(l / grid) * grid, 6)

@@ -100,9 +100,14 @@ def cut_licon_poly_spacing(gds_in, gds_out, cell: str) -> dict:
 def open_feedback_resistor(gds_in, gds_out, cell: str) -> dict:
     """Cut a moat through the met1 round the resistor's upper head: the head floats."""
     lib, top = _load(gds_in, cell)
-    bodies = [_box(p) for p in _on(top, "poly_res_marker")]
+    # the feedback resistor is the one of RF's width (params/<cell>.yaml); bias resistors are narrower
+    from . import cellparams
+    from .layout.res_high_po import width_of
+    w_rf = width_of(cellparams.load(cell)["devices"]["rf"]["model"])
+    bodies = [_box(p) for p in _on(top, "poly_res_marker")
+              if abs((_box(p)[2] - _box(p)[0]) - w_rf) < 1e-3]
     if len(bodies) != 1:
-        raise FlowError(f"{cell}: expected one poly resistor, found {len(bodies)}")
+        raise FlowError(f"{cell}: expected one poly resistor {w_rf} um wide (RF), found {len(bodies)}")
     body = bodies[0]
     heads = [_box(p) for p in _on(top, "licon") if _box(p)[1] >= body[3] - 1e-6
              and _overlap(_box(p), (body[0], body[3], body[2], body[3] + 3.0))]
@@ -111,7 +116,7 @@ def open_feedback_resistor(gds_in, gds_out, cell: str) -> dict:
     head = (min(h[0] for h in heads), min(h[1] for h in heads),
             max(h[2] for h in heads), max(h[3] for h in heads))
     m1_head = next(_box(p) for p in _on(top, "met1") if _overlap(_box(p), head)
-                   and _inside(head, _box(p)) and (_box(p)[2] - _box(p)[0]) < 3.0)
+                   and _inside(head, _box(p)) and (_box(p)[2] - _box(p)[0]) < w_rf + 0.5)
     inner, outer = RES_HEAD_MOAT
     x0, y0, x1, y1 = m1_head
     for box in ((x0 - outer, y0 - outer, x0 - inner, y1 + outer),  # left

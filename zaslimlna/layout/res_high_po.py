@@ -36,7 +36,7 @@ def res_high_po(model: str, l: float, name: str | None = None) -> Block:
     blk.add("poly_res_marker", Rect(0, head, w, head + l))
 
     space = rules.space("res_licon")
-    n = int((w - 2 * end + space) // (slot_w + space) + 1e-9)
+    n = int((w - 2 * end + space) / (slot_w + space) + 1e-9)  # float floor: 0.35 fits one slot
     if n < 1:
         raise FlowError(f"res_high_po: width {w} leaves no room for a contact slot")
     span = n * slot_w + (n - 1) * space

@@ -3,7 +3,9 @@
 The smallest inductor-free sub-GHz LNA on SKY130 (sky130A) at 1.2 V, found by building three
 classic rivals to one specification table (`spec/lna.yaml`, from the user's brief in
 `../shared/brief.md`) and comparing them on area against NF, gain and current:
-CS with a 50 ohm shunt termination, inverter-based resistive shunt feedback (`lna_fb`), and
+CS with a 50 ohm shunt termination, inverter-based resistive shunt feedback (`lna_fb`: split
+gates, NMOS self-biased through the feedback resistor, PMOS current from a resistor-referenced
+mirror, so the current holds over PVT), and
 common gate with 1/gm = 50 ohm. Every cell is drawn here (gdstk), signed off with Magic and the
 kit's KLayout deck, matched in netgen LVS, extracted, and re-simulated in ngspice.
 
@@ -19,6 +21,7 @@ the flow stops with `nokit: <why>` and a non-zero exit.
 
 | target | makes |
 |---|---|
+| `make sizing CELL=lna_fb` | `params/lna_fb.yaml` from theory (`zaslimlna/sizing/lna_fb.py`: spec conditions, the design choices in `params/sizing/lna_fb.yaml`, the device tables and fitted gamma); `reports/lna_fb/sizing.md` comes with the full-form sign-off (hand design beside the measured current, NF, source-path R and area) |
 | `make netlist CELL=lna_fb` | `build/lna_fb/lna_fb.spice` from `netlists/lna_fb.spice.j2` and `params/lna_fb.yaml` |
 | `make layout CELL=lna_fb` | `build/lna_fb/lna_fb.gds` (top cell `lna_fb`) from `zaslimlna/layout/` and the same params |
 | `make drc` | Magic full DRC and KLayout `sky130A_mr.drc` (feol, beol, offgrid): `build/lna_fb/drc_*.json` |

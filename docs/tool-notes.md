@@ -26,3 +26,9 @@ Additions to `../shared/kit-notes.md`, measured here.
 - `meas dc X when vec=val fall=last` on a vector made by `let` in the DC plot works; a failed meas leaves a preset `let X = 999` alone (test it with `if X < 900`). After `op`/`noise` the current plot changes: keep the DC plot name (`set dcplot = $curplot`) and `setplot $dcplot` before the next meas. After `noise`, `setplot previous` is the spectral-density plot.
 - BSIM4's `@m[gm]`, `[gds]` are intrinsic (inside the source/drain resistances, rdsmod): finite differences of the terminal current give 1-1.5% less at W = 10 um, L = 0.35 um.
 - The FF pfet_01v8_lvt at 125 C conducts at Vsg = 0 (2.5 uA at W = 10 um): a gm/Id sweep must start below zero (here -0.3 V) to contain the subthreshold peak, which is 19.7 S/A there (gm/Id = 20 unreachable).
+
+## lna_fb redesign (issue 7)
+- Magic's `extresist` lumps a continuous met2 strap that is fed through a via row (the strap on a MOS source bus) into one end-to-end resistor: on MP's 28 um source bus it gave 2.41 ohm where the distributed strap is ~0.7 (VDD path 3.87 against the squares count's 2.77; VSS 0.90 against 0.47). `extresist tolerance 0.01` and `simplify off` change nothing. Drawn instead as a wide met1 bus (MP) or as separate via1/via2 pads every 2 um (MN's sources up into the VSS band), the two routes agree within 4% at every RC corner.
+- The sky130 FET subcircuits default to ad = as = pd = ps = 0: a pre-layout netlist without them has no drain junction capacitance at all (on lna_fb ~130 fF at OUT, the output pole moved from 1.4 to ~1.0 GHz after extraction). netlists/lna_fb.spice.j2 gives them from the finger geometry (half of each shared 0.28 um strip per finger, as Magic splits it); netgen's sky130 setup does not compare them.
+- res_high_po: the subcircuit's end and voltage terms make rcon + l * rsheet 5-25% off the simulated R (0p35 at l = 6.23 um: 7520 against 7162 ohm); the sizing reads simulated R(l) tables (params/devices/res_high_po_*).
+- Gate resistance: 5 um poly fingers contacted at one end (48 ohm/sq) plus the end-fed met1 gate buses cost ~0.25 dB of NF on the RC view at 27 C (noise of the GN net's resistors, 0.15 of the source's share); met2 straps on the gate buses halve the bus part.

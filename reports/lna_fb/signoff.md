@@ -4,7 +4,7 @@ Made by `make signoff CELL=lna_fb FORM=full`; figures from the JSON files in bui
 
 ## Layout
 
-- Bounding box 141.76 x 100.28 um = 14216 um2 = 0.01422 mm2 (guard ring and bypass capacitor included)
+- Bounding box 165.56 x 107.78 um = 17844 um2 = 0.01784 mm2 (guard ring and bypass capacitor included)
 - Magic DRC, full deck: 0 errors
 - KLayout sky130A_mr.drc (feol, beol, offgrid): 0 errors
 - Guard ring closed around the input device: yes
@@ -14,41 +14,45 @@ Extracted devices (fingers extract as nf=1 devices; netgen merges them):
 
 | device | extracted | schematic |
 |---|---|---|
-| sky130_fd_pr__cap_mim_m3_1 | 2 | 2 |
-| sky130_fd_pr__nfet_01v8_lvt | 32 | 1 |
-| sky130_fd_pr__pfet_01v8_lvt | 64 | 1 |
-| sky130_fd_pr__res_high_po_1p41 | 1 | 1 |
+| sky130_fd_pr__cap_mim_m3_1 | 3 | 3 |
+| sky130_fd_pr__nfet_01v8_lvt | 76 | 3 |
+| sky130_fd_pr__pfet_01v8_lvt | 92 | 2 |
+| sky130_fd_pr__res_high_po_0p35 | 2 | 2 |
+| sky130_fd_pr__res_high_po_2p85 | 1 | 1 |
 
 ## Extraction: RC view
 
-Post-layout = Magic's RC extraction (extresist, substrate left out) with Magic's own capacitances put back (rc_restore.py) and quick internal nodes eliminated, exact at DC (rc_reduce.py). Each model section is simulated with the extraction style spec/lna.yaml pairs with it: tt with nom, ss with hrhc, ff with lrlc.
+Post-layout = Magic's RC extraction (extresist, substrate left out) with Magic's own capacitances put back (rc_restore.py) and quick internal nodes eliminated, exact at DC (rc_reduce.py). Each model section is simulated with the extraction style spec/lna.yaml pairs with it: tt with nom, ss with hrhc, ff with lrlc, sf with nom, fs with nom.
 
 | style | nodes (Magic -> view) | resistors | capacitors | RC view devices = C-only view's |
 |---|---|---|---|---|
-| hrhc | 8594 -> 444 | 13243 -> 3419 | 2862 -> 421 | yes |
-| lrlc | 8594 -> 441 | 13243 -> 3385 | 2771 -> 443 | yes |
-| nom | 8594 -> 442 | 13243 -> 3386 | 2858 -> 433 | yes |
+| hrhc | 12106 -> 818 | 18835 -> 6993 | 5358 -> 1139 | yes |
+| lrlc | 12106 -> 817 | 18835 -> 6978 | 5278 -> 1152 | yes |
+| nom | 12106 -> 817 | 18835 -> 6978 | 5349 -> 1152 | yes |
 
 Supply paths of the input devices (sources shorted, to the pin): the DC resistance read from the RC netlist against squares x sheet resistance counted on the layout (squares.py, the tech file's values; gate: within 30%).
 
 | style | path | RC netlist (ohm) | squares (ohm) | difference |
 |---|---|---|---|---|
-| hrhc | nfet_01v8_lvt sources -> VSS | 26.65 | 26.27 | +1.5% |
-| hrhc | pfet_01v8_lvt sources -> VDD | 13.13 | 13.08 | +0.4% |
-| lrlc | nfet_01v8_lvt sources -> VSS | 17.24 | 16.74 | +3.0% |
-| lrlc | pfet_01v8_lvt sources -> VDD | 5.37 | 5.40 | -0.7% |
-| nom | nfet_01v8_lvt sources -> VSS | 21.24 | 20.89 | +1.7% |
-| nom | pfet_01v8_lvt sources -> VDD | 7.84 | 7.84 | +0.1% |
+| hrhc | nfet_01v8_lvt sources -> VSS | 0.89 | 0.87 | +2.2% |
+| hrhc | pfet_01v8_lvt sources -> VDD | 4.41 | 4.24 | +4.1% |
+| lrlc | nfet_01v8_lvt sources -> VSS | 0.29 | 0.29 | -0.1% |
+| lrlc | pfet_01v8_lvt sources -> VDD | 2.03 | 1.95 | +4.0% |
+| nom | nfet_01v8_lvt sources -> VSS | 0.54 | 0.53 | +1.6% |
+| nom | pfet_01v8_lvt sources -> VDD | 2.95 | 2.83 | +4.1% |
 
 Capacitance per net (nom, fF): the C-only extraction, Magic's RC netlist as written (coupling moved to ground and partly counted twice, see docs/tool-notes.md), and the RC view (gate: within 10% of C-only).
 
 | net | C-only | Magic RC as written | RC view | RC view vs C-only |
 |---|---|---|---|---|
-| G | 923.4 | 1820.5 | 923.7 | +0.0% |
-| IN | 1000.2 | 1845.3 | 1000.2 | +0.0% |
-| OUT | 97.7 | 171.0 | 98.6 | +0.9% |
-| VDD | 275.5 | 360.1 | 275.5 | -0.0% |
-| VSS | 397.9 | 2298.0 | 399.2 | +0.3% |
+| BN | 6.5 | 9.1 | 6.6 | +1.7% |
+| BP | 15.1 | 27.0 | 15.2 | +0.5% |
+| GN | 1333.7 | 2572.6 | 1334.5 | +0.1% |
+| GP | 331.3 | 630.8 | 331.4 | +0.0% |
+| IN | 1165.4 | 2156.7 | 1165.4 | +0.0% |
+| OUT | 197.8 | 306.6 | 199.8 | +1.1% |
+| VDD | 468.3 | 599.9 | 468.3 | +0.0% |
+| VSS | 736.2 | 3521.0 | 739.4 | +0.4% |
 
 ## Pre- and post-layout figures
 
@@ -56,32 +60,48 @@ Worst over 0.3-0.9 GHz. post C-only = the benches on Magic's C-only netlist (dia
 
 | corner | view | idd_ma | gain_db | s11_db | nf_db | iip3_dbm | f3db_hi_ghz | psrr_db | rev_iso_db | p1db_dbm |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt -40 C | pre | 0.58 | 14.83 | -8.81 | 4.89 | -1.81 | 1.39 | 2.23 | -22.77 | -13.50 |
-| tt -40 C | post C-only | 0.58 | 13.31 | -6.91 | 4.94 | -0.83 | 1.13 | 2.45 | -22.75 | -13.08 |
-| tt -40 C | post RC | 0.51 | 10.76 | -4.95 | 6.08 | 1.14 | 1.10 | 1.55 | -23.09 | -11.38 |
-| tt +27 C | pre | 1.27 | 17.29 | -12.15 | 4.82 | -4.82 | 1.56 | 2.84 | -23.03 | -16.09 |
-| tt +27 C | post C-only | 1.27 | 16.03 | -9.68 | 4.88 | -3.93 | 1.22 | 3.05 | -23.02 | -15.79 |
-| tt +27 C | post RC | 1.06 | 12.92 | -6.27 | 6.19 | -1.67 | 1.16 | 1.83 | -23.33 | -13.95 |
-| tt +125 C | pre | 2.31 | 17.24 | -11.30 | 5.37 | -9.02 | 1.85 | 2.94 | -23.40 | -18.11 |
-| tt +125 C | post C-only | 2.31 | 16.28 | -9.82 | 5.44 | -8.25 | 1.39 | 3.14 | -23.40 | -17.81 |
-| tt +125 C | post RC | 1.86 | 13.12 | -6.50 | 6.92 | -6.73 | 1.27 | 1.81 | -23.65 | -16.53 |
-| ss -40 C | pre | 0.20 | 7.24 | -3.90 | 8.25 | -5.79 | 1.27 | 0.71 | -22.64 | -5.90 |
-| ss -40 C | post C-only | 0.19 | 4.66 | -2.91 | 8.45 | -7.17 | 1.04 | 1.11 | -22.55 | -4.00 |
-| ss -40 C | post RC | 0.18 | 2.83 | -2.40 | 9.66 | -4.96 | 1.03 | 0.73 | -23.18 | -2.93 |
-| ss +27 C | pre | 0.65 | 14.22 | -7.93 | 6.21 | -1.65 | 1.36 | 2.24 | -22.89 | -13.58 |
-| ss +27 C | post C-only | 0.64 | 12.08 | -5.86 | 6.36 | -0.24 | 1.07 | 2.68 | -22.81 | -12.83 |
-| ss +27 C | post RC | 0.54 | 8.90 | -3.93 | 7.92 | 2.29 | 1.06 | 1.83 | -23.39 | -10.63 |
-| ss +125 C | pre | 1.53 | 16.63 | -10.51 | 6.13 | -6.86 | 1.54 | 2.76 | -23.30 | -16.86 |
-| ss +125 C | post C-only | 1.51 | 14.93 | -8.06 | 6.25 | -5.26 | 1.16 | 3.19 | -23.24 | -16.39 |
-| ss +125 C | post RC | 1.20 | 11.09 | -4.90 | 8.07 | -2.63 | 1.11 | 2.05 | -23.74 | -14.24 |
-| ff -40 C | pre | 1.28 | 18.35 | -12.96 | 3.54 | -4.57 | 1.66 | 3.03 | -22.93 | -16.08 |
-| ff -40 C | post C-only | 1.31 | 17.46 | -12.31 | 3.55 | -4.10 | 1.31 | 3.19 | -22.94 | -15.96 |
-| ff -40 C | post RC | 1.10 | 14.67 | -8.07 | 4.56 | -2.07 | 1.24 | 1.89 | -23.14 | -14.46 |
-| ff +27 C | pre | 2.13 | 18.54 | -12.26 | 4.01 | -7.76 | 1.87 | 3.16 | -23.15 | -17.47 |
-| ff +27 C | post C-only | 2.16 | 17.77 | -12.69 | 4.04 | -7.20 | 1.44 | 3.31 | -23.17 | -17.29 |
-| ff +27 C | post RC | 1.78 | 14.94 | -8.40 | 5.17 | -5.77 | 1.32 | 1.91 | -23.34 | -16.30 |
-| ff +125 C | pre | 3.22 | 16.73 | -10.06 | 4.86 | -9.44 | 2.36 | 2.91 | -23.48 | -18.08 |
-| ff +125 C | post C-only | 3.25 | 16.17 | -9.65 | 4.90 | -9.02 | 1.77 | 3.04 | -23.49 | -17.89 |
-| ff +125 C | post RC | 2.64 | 13.49 | -7.15 | 6.17 | -7.95 | 1.57 | 1.65 | -23.62 | -16.76 |
+| tt -40 C | pre | 2.13 | 18.47 | -11.25 | 3.13 | -2.77 | 1.59 | 2.93 | -20.02 | -14.02 |
+| tt -40 C | post C-only | 2.13 | 17.43 | -11.94 | 3.23 | -2.89 | 1.29 | 3.14 | -20.12 | -13.84 |
+| tt -40 C | post RC | 2.10 | 16.99 | -12.94 | 3.63 | -2.93 | 1.22 | 3.78 | -20.43 | -13.95 |
+| tt +27 C | pre | 2.37 | 17.87 | -12.00 | 4.12 | -3.18 | 1.55 | 3.24 | -20.20 | -14.31 |
+| tt +27 C | post C-only | 2.37 | 16.79 | -12.75 | 4.26 | -2.96 | 1.26 | 3.45 | -20.30 | -13.95 |
+| tt +27 C | post RC | 2.32 | 16.34 | -13.79 | 4.69 | -2.99 | 1.20 | 4.05 | -20.60 | -14.11 |
+| tt +125 C | pre | 2.64 | 17.11 | -12.92 | 5.42 | -4.19 | 1.49 | 3.53 | -20.54 | -15.07 |
+| tt +125 C | post C-only | 2.64 | 15.97 | -13.70 | 5.59 | -3.62 | 1.23 | 3.73 | -20.63 | -14.66 |
+| tt +125 C | post RC | 2.58 | 15.52 | -13.88 | 6.04 | -3.61 | 1.17 | 4.26 | -20.91 | -14.77 |
+| ss -40 C | pre | 1.91 | 17.99 | -11.82 | 3.25 | -2.84 | 1.50 | 2.53 | -19.98 | -14.07 |
+| ss -40 C | post C-only | 1.90 | 16.40 | -13.13 | 3.41 | -2.93 | 1.18 | 2.99 | -20.05 | -13.73 |
+| ss -40 C | post RC | 1.84 | 15.67 | -14.85 | 3.95 | -2.86 | 1.11 | 3.76 | -20.41 | -13.84 |
+| ss +27 C | pre | 2.16 | 17.43 | -12.54 | 4.27 | -3.17 | 1.46 | 2.88 | -20.16 | -14.25 |
+| ss +27 C | post C-only | 2.14 | 15.81 | -13.92 | 4.47 | -2.78 | 1.16 | 3.34 | -20.23 | -13.78 |
+| ss +27 C | post RC | 2.07 | 15.08 | -13.83 | 5.05 | -2.70 | 1.10 | 4.05 | -20.58 | -13.87 |
+| ss +125 C | pre | 2.41 | 16.68 | -13.46 | 5.60 | -4.03 | 1.41 | 3.19 | -20.51 | -14.87 |
+| ss +125 C | post C-only | 2.39 | 15.00 | -12.49 | 5.84 | -3.13 | 1.14 | 3.63 | -20.57 | -14.13 |
+| ss +125 C | post RC | 2.30 | 14.28 | -11.46 | 6.45 | -2.98 | 1.08 | 4.27 | -20.89 | -14.20 |
+| ff -40 C | pre | 2.37 | 18.88 | -10.78 | 3.02 | -2.75 | 1.70 | 3.38 | -20.07 | -14.04 |
+| ff -40 C | post C-only | 2.39 | 18.12 | -11.24 | 3.09 | -2.81 | 1.40 | 3.54 | -20.17 | -13.91 |
+| ff -40 C | post RC | 2.36 | 17.87 | -11.86 | 3.38 | -2.89 | 1.32 | 4.10 | -20.43 | -14.04 |
+| ff +27 C | pre | 2.61 | 18.26 | -11.52 | 3.99 | -3.26 | 1.65 | 3.63 | -20.24 | -14.45 |
+| ff +27 C | post C-only | 2.63 | 17.46 | -12.05 | 4.08 | -3.08 | 1.36 | 3.79 | -20.34 | -14.19 |
+| ff +27 C | post RC | 2.59 | 17.20 | -12.71 | 4.40 | -3.16 | 1.30 | 4.31 | -20.59 | -14.39 |
+| ff +125 C | pre | 2.93 | 17.53 | -12.39 | 5.23 | -4.49 | 1.60 | 3.89 | -20.57 | -15.33 |
+| ff +125 C | post C-only | 2.95 | 16.69 | -12.96 | 5.35 | -4.05 | 1.33 | 4.04 | -20.66 | -15.09 |
+| ff +125 C | post RC | 2.90 | 16.42 | -13.59 | 5.68 | -4.10 | 1.27 | 4.51 | -20.90 | -15.21 |
 
 Units: mA, dB, dB, dB, dBm, GHz, dB, dB, dBm. The check against spec/lna.yaml: `make check CELL=lna_fb FORM=full`.
+
+## Skewed sections (informative, gate nothing): sf: fast NMOS, slow PMOS; fs: slow NMOS, fast PMOS
+
+The kit's skewed model sections sf, fs at -40, +27, +125 C, both benches, pre and post RC (extraction style sf with nom, fs with nom); which device each slows is read from the model (spec/lna.yaml skewed_corners, re-measured by tests/test_skew_sections.py). Worst = the failing side of the figure's row, over the sections x temperatures; the binding worst is the table above's, over its corners, pre and post RC. These figures gate nothing: `make check` holds the binding corners only.
+
+| figure | unit | limit | binding worst | skewed worst, pre | skewed worst, post RC |
+|---|---|---|---|---|---|
+| nf_db | dB | <= 5.5 | 6.45 (ss +125 C post) | 5.47 (fs +125 C) | 6.11 (fs +125 C) |
+| s11_db | dB | <= -10 | -10.78 (ff -40 C pre) | -11.13 (sf -40 C) | -12.81 (sf -40 C) |
+| gain_db | dB | >= 14 | 14.28 (ss +125 C post) | 16.85 (fs +125 C) | 15.30 (fs +125 C) |
+| idd_ma | mA | <= 3 | 2.93 (ff +125 C pre) | 2.74 (fs +125 C) | 2.69 (fs +125 C) |
+| iip3_dbm | dBm | >= -10 | -4.49 (ff +125 C pre) | -5.73 (fs +125 C) | -5.14 (fs +125 C) |
+| f3db_hi_ghz | GHz | >= 1.2 | 1.08 (ss +125 C post) | 1.51 (fs +125 C) | 1.18 (sf +125 C) |
+| rev_iso_db | dB | - | -19.98 (ss -40 C pre) | -19.98 (sf -40 C) | -20.38 (sf -40 C) |
+| psrr_db | dB | - | 2.53 (ss -40 C pre) | 2.45 (sf -40 C) | 3.31 (sf -40 C) |
+| p1db_dbm | dBm | - | -15.33 (ff +125 C pre) | -15.59 (fs +125 C) | -15.35 (fs +125 C) |
