@@ -1,10 +1,7 @@
 """The gm/Id device tables (params/devices/*.csv) and the width lookup on them."""
-import shutil
-
-import numpy as np
 import pytest
 
-from zaslimlna import ROOT, device_bench as db, devices, ngspice
+from zaslimlna import device_bench as db, devices, ngspice
 from zaslimlna.compare import column_mismatches, within_rel
 from zaslimlna.device_table import COLUMNS
 from zaslimlna.errors import FlowError

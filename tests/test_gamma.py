@@ -3,7 +3,6 @@ committed data (params/devices/gamma.yaml) against a fresh typical run (CI's sho
 import math
 import copy
 
-import numpy as np
 import pytest
 
 from zaslimlna import device_bench as db, devices, gamma, ngspice, yamlio

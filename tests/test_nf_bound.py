@@ -2,9 +2,6 @@
 corner-temperature CI runs, the simulated pre-layout NF over the band sits above the bound
 recomputed at the simulated operating point (gm, gds, the corner's fitted gamma at the device's
 gm/Id, the temperature, RF's value there); and the closed form against a nodal solve."""
-import math
-
-import numpy as np
 import pytest
 
 from zaslimlna import cellparams, devices, ngspice, spec as speclib

@@ -1,7 +1,5 @@
 """Relative agreement, the one comparison the second routes and freshness checks use (so a
 case just past the limit exercises the same code as the real check)."""
-import math
-
 import numpy as np
 
 
@@ -11,10 +9,6 @@ def within_rel(got, want, rel: float) -> bool:
     if not (np.all(np.isfinite(g)) and np.all(np.isfinite(w))):
         return False
     return bool(np.all(np.abs(g - w) <= rel * np.abs(w)))
-
-
-def rel_error(got: float, want: float) -> float:
-    return abs(got - want) / abs(want) if want else math.inf
 
 
 def column_mismatches(fresh: dict, committed: dict, columns, rel: float) -> list[str]:

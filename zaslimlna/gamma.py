@@ -28,14 +28,13 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import yaml
 
-from . import ngspice, spec as speclib, yamlio
+from . import ngspice, spec as speclib
 from . import device_bench as db
 from .errors import FlowError
 from .noise import K_BOLTZMANN, KELVIN
 
-COLUMNS = ("l_um", "temp_c", "gm_id", "vgs_v", "id_a", "gm_s", "gd0_s", "alpha", "gamma_gm",
-           "gamma_gd0", "sid_a2_hz", "f_corner_hz", "ft_hz")
 
 
 def loglog_at(f: np.ndarray, y: np.ndarray, f0: float) -> float:
@@ -156,7 +155,6 @@ def _rounded(p: dict) -> dict:
 
 
 def _yaml(data: dict) -> str:
-    import yaml
     return yaml.safe_dump(data, sort_keys=False, default_flow_style=None, width=200)
 
 

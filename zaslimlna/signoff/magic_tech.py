@@ -20,8 +20,6 @@ def variant(style: str) -> str:
     return "" if style == "nom" else style
 
 
-VARIANTS = tuple(variant(s) for s in RC_STYLES)
-
 # Our name -> the Magic type that must appear in the `resist` line's type list.
 SHEET = {
     "li": "allli", "met1": "allm1", "met2": "allm2", "met3": "allm3", "met4": "allm4",

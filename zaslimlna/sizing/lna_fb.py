@@ -2,8 +2,9 @@
 
     python -m zaslimlna.sizing.lna_fb [--check]     (make sizing CELL=lna_fb)
 
-Writes params/lna_fb.yaml (what the netlist and layout read) and reports/lna_fb/sizing.md. The
-design choices are data: params/sizing/lna_fb.yaml. Fields of params/lna_fb.yaml listed under
+Writes params/lna_fb.yaml (what the netlist and layout read); `--record` writes the design record
+build/lna_fb/sizing.json instead, which zaslimlna/sizing/report_lna_fb.py turns into
+reports/lna_fb/sizing.md beside the measured figures. The design choices are data: params/sizing/lna_fb.yaml. Fields of params/lna_fb.yaml listed under
 `hand_tuned` (with a written reason) are kept from the committed file; everything else is
 this code's. `--check` compares instead of writing (tests/test_sizing.py).
 
@@ -13,7 +14,8 @@ Equations (low frequency: coupling capacitors short, device capacitances open):
 with Gm = gmn + gmp, ro = 1 / (gdsn + gdsp). Derivation: KCL at OUT with the input node driven:
 (vo - vi)/Rf + Gm vi + vo/ro = 0 gives Av; the current into IN, (vi - vo)/Rf, gives Rin. The
 noise bound: zaslimlna/sizing/nf_bounds.py. Device sizes come from the gm/Id tables (W for a
-gm at a gm/Id), gamma from params/devices/gamma.yaml, R and C from the kit's models.
+gm at a gm/Id), gamma from params/devices/gamma.yaml, R from the simulated res_high_po tables
+of params/devices/, C from the kit's MiM model (kit_passives.py).
 
 Bias and how the current moves (the hand model of `current_model`): Iref = (VDD - Vgs_r)/RREF
 with Vgs_r the reference NMOS's at Iref (table); MN2 copies it into the PMOS diode MPR with the
@@ -39,7 +41,6 @@ from .nf_bounds import db, shunt_feedback_factor
 
 TARGETS = ROOT / "params" / "sizing" / "lna_fb.yaml"
 PARAMS = ROOT / "params" / "lna_fb.yaml"
-REPORT = ROOT / "reports" / "lna_fb" / "sizing.md"
 RECORD = ROOT / "build" / "lna_fb" / "sizing.json"
 # the hand current model's stated accuracy against simulation (tables at one Vds, the mirrors'
 # error linear in Vds): the claimed current range is the model's range widened by this
@@ -103,13 +104,14 @@ def current_model(d: dict, vdd: float, corner: str, temp: int, where: Path) -> d
 
 # -- the small-signal design at one corner-temperature ----------------------------------------
 
-def stage(d: dict, cur: dict, rs: float, corner: str, temp: int, gamma_path: Path) -> dict:
+def stage(d: dict, cur: dict, rs: float, corner: str, temp: int, where: Path,
+          gamma_path: Path) -> dict:
     l = d["l_um"]
     op_n, op_p = cur["op_n"], cur["op_p"]
     gmn, gmp = cur["core"] * op_n["gm_id_s_a"], cur["core"] * op_p["gm_id_s_a"]
     gds = gmn / op_n["gm_gds"] + gmp / op_p["gm_gds"]
     gm, ro = gmn + gmp, 1 / gds
-    rf = devices.resistance(d["rf_model"], d["rf_l"], corner, temp, gamma_path.parent)
+    rf = devices.resistance(d["rf_model"], d["rf_l"], corner, temp, where)
     gn = devices.gamma(NFET, l, op_n["gm_id_s_a"], corner, temp, gamma_path)["gamma_gm"]
     gp = devices.gamma(PFET, l, op_p["gm_id_s_a"], corner, temp, gamma_path)["gamma_gm"]
     f = shunt_feedback_factor(rs, rf, gmn, gmp, gds, gn, gp, temp + KELVIN)
@@ -146,16 +148,14 @@ def _candidate(gn: float, gp: float, t: dict, spec: dict, where: Path, gamma_pat
         ro = 1 / (core * (op_n["gm_id_s_a"] / op_n["gm_gds"] + op_p["gm_id_s_a"] / op_p["gm_gds"]))
         rin = t["rin_target_ohm"]
         d["rf_l"] = devices.res_length(d["rf_model"], rin * (1 + gm * ro) - ro, where=where)
-        worst = max(current_model(d, vdd, k, tc, where)["total"] for k, tc in pairs)
-        scale = i_max / worst
+        currents = {(k, tc): current_model(d, vdd, k, tc, where) for k, tc in pairs}
+        d["core_tt27"] = core          # the core current these sizes were made for
+        scale = i_max / max(cur["total"] for cur in currents.values())
         if abs(scale - 1) < 0.005:
             break
         core *= scale
-    d["core_tt27"] = core
-    d["corners"] = {}
-    for k, tc in pairs:
-        cur = current_model(d, vdd, k, tc, where)
-        d["corners"][(k, tc)] = {"current": cur, "stage": stage(d, cur, rs, k, tc, gamma_path)}
+    d["corners"] = {key: {"current": cur, "stage": stage(d, cur, rs, *key, where, gamma_path)}
+                    for key, cur in currents.items()}
     d["worst_nf_db"] = max(v["stage"]["nf_bound_db"] for v in d["corners"].values())
     d["cgg_tt27"] = d["corners"][("tt", 27)]["stage"]["cgg"]
     return d

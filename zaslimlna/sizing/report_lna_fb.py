@@ -37,6 +37,14 @@ def measured(form: str, what: str) -> dict:
     return out
 
 
+def _hand_vs_measured(corners: list[dict], hand: str, sim: dict, digits: int) -> list[str]:
+    """Table rows: corner, temperature, the hand figure, the pre and post (RC) simulation."""
+    fmt = lambda v: "-" if v is None else f"{v:.{digits}f}"
+    return [f"| {x['corner']} | {x['temp_c']} | {fmt(x[hand])} | "
+            f"{fmt(sim.get(('pre', x['corner'], x['temp_c'])))} | "
+            f"{fmt(sim.get(('post', x['corner'], x['temp_c'])))} |" for x in corners]
+
+
 def render(rec: dict, spec: dict, form: str) -> str:
     c = spec["conditions"]
     t = rec["targets"]
@@ -81,7 +89,7 @@ def render(rec: dict, spec: dict, form: str) -> str:
         out += ["", f"{len(skipped)} pairs left the tables (a corner's density outside the gm/Id "
                 "or gamma range), e.g. " + skipped[0][4].split(": ", 1)[-1][:80] + "."]
     out += ["", "## The design (typical, 27 C)", "",
-            f"- MN: nfet_01v8_lvt, L = {rec['l_um'] if 'l_um' in rec else t['l_um']} um, "
+            f"- MN: nfet_01v8_lvt, L = {rec['l_um']} um, "
             f"{rec['nf_n']} fingers of {t['finger_um']} um = {rec['wn']:g} um, gm/Id {rec['gm_id_n']:g} S/A",
             f"- MP: pfet_01v8_lvt, {rec['nf_p']} fingers = {rec['wp']:g} um, gm/Id {rec['gm_id_p']:g} S/A",
             f"- core current {rec['core_tt27'] * 1e3:.3f} mA; reference {tt['i_ref_ua']:.1f} uA in "
@@ -113,11 +121,7 @@ def render(rec: dict, spec: dict, form: str) -> str:
             f"({rec['current_model_tol']:.0%}): **{lo:.3f} to {hi:.3f} mA** (tests/test_sizing.py "
             "holds every measured corner-temperature inside it).", "",
             "| corner | T C | hand mA | pre mA | post (RC) mA |", "|---|---|---|---|---|"]
-    for x in corners:
-        k = (x["corner"], x["temp_c"])
-        pre, post = cur.get(("pre", *k)), cur.get(("post", *k))
-        out.append(f"| {k[0]} | {k[1]} | {x['i_total_ma']:.3f} | "
-                   f"{'-' if pre is None else f'{pre:.3f}'} | {'-' if post is None else f'{post:.3f}'} |")
+    out += _hand_vs_measured(corners, "i_total_ma", cur, 3)
     # NF bound against simulated NF
     nf = measured(form, "nf_db")
     out += ["", "## NF bound against the simulated NF", "",
@@ -125,11 +129,7 @@ def render(rec: dict, spec: dict, form: str) -> str:
             "NF. The bound test (tests/test_nf_bound.py) recomputes the bound at each simulated "
             "operating point and holds the simulated NF above it.", "",
             "| corner | T C | bound dB | pre NF dB | post (RC) NF dB |", "|---|---|---|---|---|"]
-    for x in corners:
-        k = (x["corner"], x["temp_c"])
-        pre, post = nf.get(("pre", *k)), nf.get(("post", *k))
-        out.append(f"| {k[0]} | {k[1]} | {x['nf_bound_db']:.2f} | "
-                   f"{'-' if pre is None else f'{pre:.2f}'} | {'-' if post is None else f'{post:.2f}'} |")
+    out += _hand_vs_measured(corners, "nf_bound_db", nf, 2)
     # source paths
     out += ["", "## Source paths: allowed against the layout", "",
             f"Allowed: what costs a device {t['source_r_share']:.0%} of its gm "
