@@ -3,6 +3,7 @@
 #   make test            the tests: short-form sign-off and check (what CI runs), then pytest
 #   make netlist layout CELL=lna_fb
 #   make signoff CELL=lna_fb [FORM=short|full]
+#   make second_route CELL=lna_fb [FORM=...]   every reported figure again by a second method
 #   make gamma devices [FORM=short|full]   channel-noise gamma and gm/Id tables of the kit devices
 CELL    ?= lna_fb
 FORM    ?= full
@@ -14,7 +15,7 @@ BENCH   := $(B)/bench-$(FORM)
 SCHEM   := $(B)/$(CELL).spice
 GDS     := $(B)/$(CELL).gds
 EXT     := $(B)/ext
-BENCH_SRC := benches/lna_benches.yaml $(wildcard benches/bench_*.j2) spec/lna.yaml zaslimlna/bench.py zaslimlna/rf.py zaslimlna/noise.py
+BENCH_SRC := benches/lna_benches.yaml benches/bench_smallsig.spice.j2 benches/bench_two_tone.spice.j2 spec/lna.yaml zaslimlna/bench.py zaslimlna/rf.py zaslimlna/noise.py
 LAYOUT_SRC := $(wildcard zaslimlna/layout/*.py) params/$(CELL).yaml
 EXTRACT_SRC := zaslimlna/signoff/extract.py zaslimlna/signoff/extract.tcl
 RC_SRC  := $(addprefix zaslimlna/signoff/,rc_view.py rc_restore.py rc_reduce.py rc_network.py magic_ext.py spice_read.py)
@@ -23,19 +24,20 @@ RC_SRC  := $(addprefix zaslimlna/signoff/,rc_view.py rc_restore.py rc_reduce.py 
 # DEV_CORNERS_<form> and DEVICES (the single-device benches), SKEWED_<form> (the skewed model
 # sections the form's LNA benches run: sf fs in full, none in short)
 VARS_MK := build/vars.mk
-$(VARS_MK): spec/lna.yaml benches/devices.yaml zaslimlna/spec.py zaslimlna/device_bench.py zaslimlna/make_vars.py
+$(VARS_MK): spec/lna.yaml benches/devices.yaml benches/second_route.yaml zaslimlna/spec.py zaslimlna/device_bench.py \
+             zaslimlna/second_route.py zaslimlna/make_vars.py
 	@mkdir -p $(@D)
 	$(PY) -m zaslimlna.make_vars > $@.tmp && mv $@.tmp $@
 -include $(VARS_MK)
 
-.PHONY: all install kit sizing netlist layout drc extract lvs ring squares post post_c pre signoff check gamma devices test clean
+.PHONY: all install kit sizing netlist layout drc extract lvs ring squares post post_c pre signoff second_route check gamma devices test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 # keep every intermediate file (Magic's RC netlist is read again by the tests)
 .SECONDARY:
 
 all: install
-	$(MAKE) -j$(NPROC) signoff check gamma devices FORM=full
+	$(MAKE) -j$(NPROC) signoff second_route check gamma devices FORM=full
 
 install: build/.installed
 build/.installed: pyproject.toml
@@ -68,13 +70,13 @@ $(B)/layout.json: $(GDS)
 	$(PY) -m zaslimlna.layout_figures $< $(CELL) $@
 
 drc: $(B)/drc_magic.json $(B)/drc_klayout.json
-$(B)/drc_magic.json: $(GDS)
+$(B)/drc_magic.json: $(GDS) zaslimlna/signoff/drc_magic.py zaslimlna/signoff/drc_magic.tcl
 	$(PY) -m zaslimlna.signoff.drc_magic $< $(CELL) $@
-$(B)/drc_klayout.json: $(GDS)
+$(B)/drc_klayout.json: $(GDS) zaslimlna/signoff/drc_klayout.py
 	$(PY) -m zaslimlna.signoff.drc_klayout $< $(CELL) $@
 
 ring: $(B)/ring.json
-$(B)/ring.json: $(GDS)
+$(B)/ring.json: $(GDS) zaslimlna/signoff/ring_check.py
 	$(PY) -m zaslimlna.signoff.ring_check $< $(CELL) $@
 
 # Extraction in its own Magic process per RC-corner style (after DRC in the same process, Magic
@@ -86,7 +88,7 @@ $(EXT)/%/$(CELL).rcx.spice: $(EXT)/%/$(CELL).magic_rc.spice $(RC_SRC)
 	$(PY) -m zaslimlna.signoff.rc_view $(CELL) $(EXT)/$*
 
 lvs: $(B)/lvs.json
-$(B)/lvs.json: $(EXT)/nom/$(CELL).lvs.spice $(SCHEM)
+$(B)/lvs.json: $(EXT)/nom/$(CELL).lvs.spice $(SCHEM) zaslimlna/signoff/lvs.py
 	$(PY) -m zaslimlna.signoff.lvs $< $(SCHEM) $(CELL) $@
 
 # second route for the supply-path resistance: squares of the drawn metal x the tech's sheet R
@@ -120,6 +122,22 @@ $(SIZING_MD): $(B)/sizing.json $(SIGNOFF_IN) zaslimlna/sizing/report_$(CELL).py
 $(REPORT): $(SIGNOFF_IN)
 	$(PY) -m zaslimlna.signoff_report $(CELL) $(FORM) $@
 
+# Second routes (zaslimlna/second_route.py): each reported figure again by another method, at one
+# model section and temperature (benches/second_route.yaml), pre and post (the RC view
+# of that section's extraction style); the report fails when a pair disagrees
+SECOND     := $(B)/second-$(FORM)
+SECOND_SRC := benches/second_route.yaml benches/lna_benches.yaml $(wildcard benches/bench_second_*.j2) spec/lna.yaml \
+              zaslimlna/second_route.py zaslimlna/bench.py
+SECOND_MD  := $(if $(filter full,$(FORM)),reports/$(CELL)/second_route.md,$(B)/second_route-$(FORM).md)
+second_route: $(SECOND_MD)
+$(SECOND)/pre.json: $(SCHEM) $(SECOND_SRC)
+	$(PY) -m zaslimlna.second_route run --cell $(CELL) --netlist $(SCHEM) --view pre --out $@
+$(SECOND)/post.json: $(EXT)/$$(RC_$$(SECOND_CORNER))/$(CELL).rcx.spice $(SECOND_SRC)
+	$(PY) -m zaslimlna.second_route run --cell $(CELL) --netlist $< --view post --out $@
+$(SECOND_MD): $(SECOND)/pre.json $(SECOND)/post.json $(BENCH)/pre/$$(SECOND_CORNER).json \
+              $(BENCH)/post/$$(SECOND_CORNER).json $(B)/layout.json $(GDS)
+	$(PY) -m zaslimlna.second_route report --cell $(CELL) --form $(FORM) --out $@
+
 # the table and the open-rows list; open rows fail only from the first release on
 check: $(B)/layout.json pre post
 	$(PY) -m zaslimlna.check --cell $(CELL) --form $(FORM)
@@ -152,7 +170,7 @@ $(DEVDIR)/tables/%.json: benches/device_table.spice.j2 zaslimlna/device_table.py
 
 test: install
 	$(MAKE) kit
-	$(MAKE) -j$(NPROC) signoff check gamma devices FORM=short
+	$(MAKE) -j$(NPROC) signoff second_route check gamma devices FORM=short
 	$(PY) -m pytest -q tests
 
 clean:

@@ -2,28 +2,24 @@
 
 `make test` runs `make signoff FORM=short` first; a missing result file fails here (never skips).
 """
-import re
 import math
 
 import pytest
 
 from zaslimlna import spec as speclib
 from zaslimlna.check import evaluate
+from zaslimlna.signoff import extract, lvs
 from conftest import CELL, built, built_json
 
 
-def _schem_types() -> set:
-    """Every device model the schematic instantiates (X lines' model names)."""
-    text = built(f"{CELL}.spice").read_text()
-    return {m for m in re.findall(r"^X\S*(?:\s+\S+)+?\s+(sky130_fd_pr__\S+)", text, re.M)}
-
-
 def test_magic_drc_clean():
-    assert built_json("drc_magic.json")["errors"] == 0
+    dm = built_json("drc_magic.json")
+    assert dm["pass"] and dm["errors"] == 0 and dm["error_areas"] == 0, dm
 
 
 def test_klayout_drc_clean():
-    assert built_json("drc_klayout.json")["errors"] == 0
+    dk = built_json("drc_klayout.json")
+    assert dk["pass"] and dk["errors"] == 0, dk
 
 
 STYLES = speclib.rc_styles(speclib.load())
@@ -31,15 +27,18 @@ STYLES = speclib.rc_styles(speclib.load())
 
 @pytest.mark.parametrize("style", STYLES)
 def test_extraction_finds_every_device_type(style):
+    # the gate extract.py applies, on each netlist the flow simulates or compares
     for view in ("lvs", "pex", "rcx"):
-        text = built(f"ext/{style}/{CELL}.{view}.spice").read_text()
-        for t in _schem_types():
-            assert t in text, f"{style} {view}: extraction dropped {t}"
+        types = extract.check_types(built(f"{CELL}.spice"), built(f"ext/{style}/{CELL}.{view}.spice"), CELL)
+        assert not types["missing_types"], (style, view, types)
 
 
 def test_lvs_unique_match_without_property_errors():
-    lvs = built_json("lvs.json")
-    assert lvs["match"] and lvs["pins_ok"] and not lvs["property_errors"], lvs.get("verdict")
+    res = built_json("lvs.json")
+    assert res["pass"] and res["match"] and res["pins_ok"] and not res["property_errors"], res.get("verdict")
+    # netgen's report judged by today's judge, so a build older than a tightening still answers
+    verdict = lvs.judge_file(built("lvs.txt"), CELL)
+    assert verdict["pass"], verdict["verdict"]
 
 
 def test_guard_ring_closed_around_input_device():

@@ -22,7 +22,7 @@ import numpy as np
 
 from . import yamlio
 
-from . import ROOT, RUNS, kit, ngspice, noise, rf, spec as speclib
+from . import ROOT, RUNS, band, kit, ngspice, noise, rf, spec as speclib
 from .errors import FlowError
 from .netlist import render_template
 
@@ -70,32 +70,33 @@ def run_smallsig(p: dict, s: dict, rundir: Path) -> dict:
     deck.write_text(render_template(BENCHES / s["template"], {**p, **s}))
     if p["temps"]:
         ngspice.run(deck, rundir)
-    out = {}
-    for t in p["temps"]:
-        op = ngspice.read_table(rundir / f"op_{t}.txt")
-        ac = ngspice.read_table(rundir / f"ac_{t}.txt")
-        acw = ngspice.read_table(rundir / f"acw_{t}.txt")
-        nz = ngspice.read_table(rundir / f"noise_{t}.txt")
-        psrr = ngspice.read_table(rundir / f"psrr_{t}.txt")
-        rev = ngspice.read_table(rundir / f"rev_{t}.txt")
-        f = ac["frequency"]
-        gain_db = 20 * np.log10(ac["gain"])
-        s11 = rf.s11_db(f, ac["zre"] + 1j * ac["zim"], p["rs"])
-        nf = noise.nf_db_referred(nz["ntot"], nz["nrs"], nz["nrs_ref"])
-        a_sig = float(np.interp(s["f_psrr"], acw["frequency"], acw["gainw"]))
-        out[str(t)] = {
-            "idd_ma": float(op["idd"][0] * 1e3),
-            "vout_v": float(op["vout"][0]),
-            "gain_db": float(gain_db.min()),
-            "s11_db": float(s11.max()),
-            "nf_db": float(nf.max()),
-            "f3db_hi_ghz": rf.upper_edge_hz(acw["frequency"], acw["gainw"], s["f_ref_hz"]) / 1e9,
-            "psrr_db": float(20 * np.log10(a_sig / psrr["asup"][0])),
-            "rev_iso_db": float(20 * np.log10(rev["rev"][0])),
-            "band": {"f_hz": f.tolist(), "gain_db": gain_db.tolist(), "s11_db": s11.tolist(),
-                     "nf_db": nf.tolist()},
-        }
-    return out
+    worst = band.worst_of(speclib.load())
+    return {str(t): smallsig_figures(rundir, t, p["rs"], s, worst) for t in p["temps"]}
+
+
+def smallsig_figures(rundir: Path, t, rs: float, s: dict, worst: dict) -> dict:
+    """The small-signal figures at temperature t from the deck's tables in rundir; the band
+    figures folded to one value the way spec/lna.yaml's rows say (`worst`: max NF and S11, min gain)."""
+    op = ngspice.read_table(rundir / f"op_{t}.txt")
+    ac = ngspice.read_table(rundir / f"ac_{t}.txt")
+    acw = ngspice.read_table(rundir / f"acw_{t}.txt")
+    nz = ngspice.read_table(rundir / f"noise_{t}.txt")
+    psrr = ngspice.read_table(rundir / f"psrr_{t}.txt")
+    rev = ngspice.read_table(rundir / f"rev_{t}.txt")
+    f = ac["frequency"]
+    curves = {"gain_db": 20 * np.log10(ac["gain"]),
+              "s11_db": rf.s11_db(f, ac["zre"] + 1j * ac["zim"], rs),
+              "nf_db": noise.nf_db_referred(nz["ntot"], nz["nrs"], nz["nrs_ref"])}
+    a_sig = float(np.interp(s["f_psrr"], acw["frequency"], acw["gainw"]))
+    return {
+        "idd_ma": float(op["idd"][0] * 1e3),
+        "vout_v": float(op["vout"][0]),
+        **{k: band.fold(v, worst[k]) for k, v in curves.items()},
+        "f3db_hi_ghz": rf.upper_edge_hz(acw["frequency"], acw["gainw"], s["f_ref_hz"]) / 1e9,
+        "psrr_db": float(20 * np.log10(a_sig / psrr["asup"][0])),
+        "rev_iso_db": float(20 * np.log10(rev["rev"][0])),
+        "band": {"f_hz": f.tolist(), **{k: v.tolist() for k, v in curves.items()}},
+    }
 
 
 def run_two_tone(p: dict, s: dict, rundir: Path, form: str) -> dict:

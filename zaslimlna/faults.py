@@ -18,6 +18,7 @@ from .layout import layers, rules
 CONTACT_OVER_GATE = 0.0
 RES_HEAD_MOAT = (0.1, 0.6)  # met1 removed from this band round the resistor's head (inner, outer)
 RING_GAP = 1.0  # um of guard ring removed
+RING_LAYERS = ("tap", "psdm", "li", "met1")  # what makes the substrate ring, all cut by default
 
 
 def _load(gds_in: Path, cell: str) -> tuple[gdstk.Library, gdstk.Cell]:
@@ -131,8 +132,14 @@ def open_feedback_resistor(gds_in, gds_out, cell: str) -> dict:
                     f"({x0:.3f}, {y0:.3f})-({x1:.3f}, {y1:.3f})"}
 
 
-def break_guard_ring(gds_in, gds_out, cell: str) -> dict:
-    """Cut a RING_GAP slot through the substrate ring's left side at mid-height."""
+def break_guard_ring(gds_in, gds_out, cell: str, gap: float = RING_GAP,
+                     layers: tuple[str, ...] = RING_LAYERS) -> dict:
+    """Cut a `gap` um slot through the substrate ring's left side at mid-height, on `layers`."""
+    if rules.snap(gap) != gap or gap <= 0:
+        raise FlowError(f"ring gap {gap} um is not a positive multiple of the {rules.GRID} um grid")
+    unknown = set(layers) - set(RING_LAYERS)
+    if not layers or unknown:
+        raise FlowError(f"ring layers {list(layers)}: cut some of {', '.join(RING_LAYERS)}")
     lib, top = _load(gds_in, cell)
     psdm = [_box(p) for p in _on(top, "psdm")]
     taps = [p for p in _on(top, "tap") if any(_inside(_box(p), s) for s in psdm)]
@@ -143,14 +150,18 @@ def break_guard_ring(gds_in, gds_out, cell: str) -> dict:
     ymid = rules.snap((ry0 + ry1) / 2)
     # A box across the left side: from outside the cell to just inside the ring's implant.
     depth = 2.0
-    box = (rx0 - depth, ymid - RING_GAP / 2, rx0 + depth, ymid + RING_GAP / 2)
-    for name in ("tap", "psdm", "li", "met1"):
+    box = (rx0 - depth, rules.snap(ymid - gap / 2), rx0 + depth, rules.snap(ymid + gap / 2))
+    for name in layers:
         _cut(top, name, box)
-    for name in ("licon", "mcon"):  # cuts left in the slot would sit on nothing
-        for p in _on(top, name):
-            if _overlap(_box(p), box):
-                top.remove(p)
+    # cuts left in the slot would sit on nothing: a contact goes with either layer it joins
+    for name, joins in (("licon", {"tap", "li"}), ("mcon", {"li", "met1"})):
+        if joins & set(layers):
+            for p in _on(top, name):
+                if _overlap(_box(p), box):
+                    top.remove(p)
     _save(lib, gds_out)
+    # ring_check's names: the p+ ring is tap AND psdm, so a gap in either opens it
+    opened = (["tap&psdm"] if {"tap", "psdm"} & set(layers) else []) + (["li"] if "li" in layers else [])
     return {"fault": "break_guard_ring", "check": ["ring_check"],
-            "expect": {"ring_check": "tap_ring_closed_around_nmos false"},
-            "edit": f"{RING_GAP} um gap through tap/psdm/li/met1 at x={rx0:.3f}, y={ymid:.3f}"}
+            "expect": {"ring_check": opened},
+            "edit": f"{gap:g} um gap through {'/'.join(layers)} at x={rx0:.3f}, y={ymid:.3f}"}

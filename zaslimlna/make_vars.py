@@ -1,20 +1,22 @@
 """Make variables from the data files: `python -m zaslimlna.make_vars > build/vars.mk`.
 
-RC_<corner>, RC_STYLES, DEV_CORNERS_<form> from spec/lna.yaml; DEVICES from benches/devices.yaml.
+RC_<corner>, RC_STYLES, DEV_CORNERS_<form> from spec/lna.yaml; DEVICES from benches/devices.yaml;
+SECOND_CORNER (the model section the second routes run) from benches/second_route.yaml.
 """
 import sys
 
-from . import device_bench, spec
+from . import device_bench, second_route, spec
 from .errors import FlowError
 
 
 def main(argv=None) -> int:
     if argv if argv is not None else sys.argv[1:]:
         print("usage: python -m zaslimlna.make_vars   (Make variables from spec/lna.yaml and "
-              "benches/devices.yaml)", file=sys.stderr)
+              "benches/devices.yaml, benches/second_route.yaml)", file=sys.stderr)
         return 2
     try:
-        print(spec.make_vars(spec.load()) + device_bench.make_vars(device_bench.settings()), end="")
+        print(spec.make_vars(spec.load()) + device_bench.make_vars(device_bench.settings())
+              + second_route.make_vars(second_route.settings()), end="")
     except FlowError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1

@@ -37,8 +37,12 @@ def iip3_dbm(pin_dbm: float, a_fund: float, a_im3: float) -> float:
 
 
 def upper_edge_hz(freq_hz, gain, f_ref: float) -> float:
-    """First frequency above f_ref where the gain falls 3 dB below its value at f_ref; nan if none."""
+    """The lowest frequency above f_ref where the gain falls 3 dB below its value at f_ref (a
+    response that dips, recovers and falls again has its edge at the dip); nan if none."""
     f = np.asarray(freq_hz, float)
+    if np.any(np.diff(f) <= 0):
+        # np.interp and "first above f_ref" both assume it: a reversed sweep would give the highest
+        raise ValueError("upper_edge_hz: the frequencies must be strictly increasing")
     g = 20 * np.log10(np.asarray(gain, float))
     gref = np.interp(f_ref, f, g)
     above = f > f_ref

@@ -2,9 +2,8 @@
 from pathlib import Path
 
 
-from . import yamlio
-
-from . import ROOT
+from . import ROOT, yamlio
+from .band import BAND_ROWS
 from .errors import FlowError
 
 SPEC = ROOT / "spec" / "lna.yaml"
@@ -39,6 +38,8 @@ def load(path: Path = SPEC) -> dict:
             raise FlowError(f"{path}: row {row['id']}: dir must be min or max, not {row['dir']!r}")
         if row["limit"] is None and not row["stretch"]:
             raise FlowError(f"{path}: binding row {row['id']} has no limit")
+        if row["id"] in BAND_ROWS or "worst" in row:
+            _check_worst(path, row)
         rev = row.get("revised")
         if rev is not None:
             _check_revision(path, row, rev)
@@ -112,6 +113,20 @@ def _check_skewed(path, c) -> None:
         if what["slow"] not in DEVICE_KINDS:
             raise FlowError(f"{path}: skewed_corners.{section}.slow: one of {DEVICE_KINDS}, "
                             f"not {what['slow']!r}")
+
+
+def _check_worst(path, row) -> None:
+    """A band row folds its vector to the side its limit bites: a figure held from above (dir
+    max: NF, S11) is worst at its largest, one held from below (dir min: gain) at its smallest."""
+    if row["id"] not in BAND_ROWS:
+        raise FlowError(f"{path}: row {row['id']}: `worst` is for the band rows {BAND_ROWS} only")
+    worst = row.get("worst")
+    if worst not in ("min", "max"):
+        raise FlowError(f"{path}: row {row['id']}: a band row needs `worst: min|max`, not {worst!r}")
+    if worst != row["dir"]:
+        raise FlowError(f"{path}: row {row['id']}: worst {worst} over the band, but the limit is a "
+                        f"{row['dir']} (dir {row['dir']}): the band would be folded to its best "
+                        f"point, worst must be {row['dir']}")
 
 
 def _check_revision(path, row, rev) -> None:

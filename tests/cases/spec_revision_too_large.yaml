@@ -4,5 +4,5 @@ conditions: {source_ohm: 50, supply_v: 1.2, load_f: 2.0e-13, band_hz: [3.0e+8, 9
              rc_corners: {tt: nom},
              forms: {short: {smallsig: all, two_tone: all}, full: {smallsig: all, two_tone: all}}}
 rows:
-  - {id: nf_db, bench: smallsig, name: NF, unit: dB, dir: max, limit: 5.5, stretch: false,
+  - {id: nf_db, bench: smallsig, name: NF, unit: dB, dir: max, worst: max, limit: 5.5, stretch: false,
      revised: {value: 12.5, reason: "too much"}}

@@ -7,9 +7,9 @@ conditions: {source_ohm: 50, supply_v: 1.2, load_f: 2.0e-13, band_hz: [3.0e+8, 9
              forms: {short: {smallsig: all, two_tone: all, devices: all, skewed: none},
                      full: {smallsig: all, two_tone: all, devices: all, skewed: all}}}
 rows:
-  - {id: nf_db, bench: smallsig, name: NF, unit: dB, dir: max, limit: 5.5, stretch: false}
-  - {id: s11_db, bench: smallsig, name: S11, unit: dB, dir: max, limit: -10, stretch: false}
-  - {id: gain_db, bench: smallsig, name: gain, unit: dB, dir: min, limit: 14, stretch: false}
+  - {id: nf_db, bench: smallsig, name: NF, unit: dB, dir: max, worst: max, limit: 5.5, stretch: false}
+  - {id: s11_db, bench: smallsig, name: S11, unit: dB, dir: max, worst: max, limit: -10, stretch: false}
+  - {id: gain_db, bench: smallsig, name: gain, unit: dB, dir: min, worst: min, limit: 14, stretch: false}
   - {id: idd_ma, bench: smallsig, name: current, unit: mA, dir: max, limit: 3, stretch: false}
   - {id: iip3_dbm, bench: two_tone, name: IIP3, unit: dBm, dir: min, limit: -10, stretch: false}
   - {id: area_mm2, bench: layout, name: area, unit: mm2, dir: max, limit: 0.02, stretch: false}

@@ -28,6 +28,28 @@ def device_types(net: spice_read.Netlist) -> dict[str, int]:
     return dict(counts)
 
 
+def compare_types(schem: Path, extracted: Path, cell: str) -> dict:
+    """Device types of the schematic netlist against the extracted one (two files, no tool run)."""
+    want = device_types(spice_read.read(schem, cell))
+    got = device_types(spice_read.read(extracted, cell))
+    return {"schematic_devices": want, "extracted_devices": got,
+            "missing_types": sorted(set(want) - set(got)),
+            "extra_types": sorted(set(got) - set(want) - {"R", "C"})}
+
+
+def require_types(types: dict, cell: str):
+    """FlowError naming every schematic device type the extraction lost (e.g. a dropped resistor)."""
+    if types["missing_types"]:
+        raise FlowError(f"{cell}: extraction lost device type(s) {', '.join(types['missing_types'])} "
+                        f"(extracted {types['extracted_devices']})")
+
+
+def check_types(schem: Path, extracted: Path, cell: str) -> dict:
+    types = compare_types(schem, extracted, cell)
+    require_types(types, cell)
+    return types
+
+
 def outputs(outdir: Path, cell: str, style: str) -> dict[str, Path]:
     d = Path(outdir) / style
     return {"dir": d, "lvs": d / f"{cell}.lvs.spice", "pex": d / f"{cell}.pex.spice",
@@ -56,24 +78,18 @@ def extract(gds: Path, cell: str, schem: Path, outdir: Path, style: str = "nom")
     for key in ("lvs", "pex", "raw", "c_ext", "rc_ext", "res_ext"):
         if not out[key].is_file():
             raise FlowError(f"magic wrote no {out[key]}")
-    schem_net = spice_read.read(schem, cell)
-    lay_net = spice_read.read(out["lvs"], cell)
-    schem_ports, lay_ports = schem_net.ports, lay_net.ports
+    schem_ports = spice_read.read(schem, cell).ports
+    lay_ports = spice_read.read(out["lvs"], cell).ports
     pex_ports = spice_read.read(out["pex"], cell).ports
     raw_ports = spice_read.read(out["raw"], cell).ports
-    want, got = device_types(schem_net), device_types(lay_net)
-    missing = sorted(set(want) - set(got))
+    types = compare_types(schem, out["lvs"], cell)
     report = {"cell": cell, "gds": str(gds), "schematic": str(schem), "style": style,
               "magic_style": f"ngspice({variant})",
               "schematic_ports": schem_ports, "layout_ports": lay_ports, "pex_ports": pex_ports,
-              "rc_ports": raw_ports,
-              "schematic_devices": want, "extracted_devices": got, "missing_types": missing,
-              "extra_types": sorted(set(got) - set(want) - {"R", "C"}),
+              "rc_ports": raw_ports, **types,
               "seconds": round(time.monotonic() - t0, 2)}
-    write_json(out["devices"], report)
-    if missing:
-        raise FlowError(f"{cell}: extraction lost device type(s) {', '.join(missing)} "
-                        f"(extracted {got})")
+    write_json(out["devices"], report)  # written before the verdict, so a failure is on record
+    require_types(types, cell)
     for name, ports in (("pex", pex_ports), ("RC", raw_ports)):
         if ports != schem_ports:
             raise FlowError(f"{cell}: {name} ports {ports} differ from schematic {schem_ports}")

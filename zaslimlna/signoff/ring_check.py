@@ -49,9 +49,9 @@ def check(gds: Path, cell_name: str, out_json: Path) -> dict:
     ptap = region(layout, cell, "tap") & region(layout, cell, "psdm")
     li = region(layout, cell, "li")
     tap_rings = enclosing_rings(ptap, gates)
-    # The li ring must be the one over the tap ring, not some other li loop.
-    li_rings = [p for p in enclosing_rings(li, gates)
-                if not (kdb.Region(p) & kdb.Region(tap_rings[0] if tap_rings else kdb.Polygon())).is_empty()]
+    # The li ring must be the one over the p+ tap, not some other li loop. Judged against the tap
+    # shapes, not the closed tap ring, so an li gap and a tap gap are told apart.
+    li_rings = [p for p in enclosing_rings(li, gates) if not (kdb.Region(p) & ptap).is_empty()]
     dbu = layout.dbu
     result = {
         "cell": cell_name, "gds": str(gds),
@@ -65,16 +65,19 @@ def check(gds: Path, cell_name: str, out_json: Path) -> dict:
                          if tap_rings else None),
         "seconds": round(time.monotonic() - t0, 2),
     }
-    result["pass"] = result["tap_ring_closed_around_nmos"] and result["li_ring_closed_around_nmos"]
+    result["open_layers"] = [name for name, closed in (("tap&psdm", bool(tap_rings)), ("li", bool(li_rings)))
+                             if not closed]
+    result["pass"] = not result["open_layers"]
+    result["reason"] = ("p+ ring closed on tap&psdm and li around every NMOS gate" if result["pass"] else
+                        "p+ guard ring open (or not round every NMOS gate) on "
+                        + ", ".join(result["open_layers"]))
     write_json(out_json, result)
     return result
 
 
 def main(gds, cell, out_json):
     r = check(Path(gds), cell, Path(out_json))
-    status = "closed" if r["pass"] else "OPEN or not around the NMOS"
-    print(f"ring_check {cell}: p+ guard ring {status} (tap {r['tap_ring_closed_around_nmos']}, "
-          f"li {r['li_ring_closed_around_nmos']}, {r['nmos_gates']} NMOS gates)")
+    print(f"ring_check {cell}: {r['reason']} ({r['nmos_gates']} NMOS gates)")
     return r["pass"]
 
 

@@ -1,0 +1,206 @@
+"""Every binding row of spec/lna.yaml bites at its edge, on either side (min and max rows alike).
+
+A figure set that meets every row (tests/cases/gate_edges.yaml) is written as the benches write
+it (build/<cell>/bench-short/<view>/<corner>.json, layout.json) into a run folder, and the real
+check (zaslimlna.check: evaluate, the printed open-rows list, the exit of `main --release`) judges
+it. Each case moves ONE figure: to the limit in force (the revised one where a row has one) it
+passes; `step` past it on the failing side it is a MISS and the open-rows list names the row. A
+NaN, a missing corner-temperature, a missing view and a missing layout figure each fail.
+(The sign-off gates' edges are in test_gate_edges_signoff.py.)
+"""
+import json
+import math
+
+import pytest
+import yaml
+
+from zaslimlna import check, spec as speclib, yamlio
+from conftest import CASES, CELL
+
+FORM = "short"
+CASE = yamlio.load_file(CASES / "gate_edges.yaml", "gate-edge cases")
+STEP = CASE["step"]
+SPEC = speclib.load()
+BINDING = [r for r in SPEC["rows"] if not r["stretch"]]
+
+
+def _revised_spec(rundir) -> dict:
+    """spec/lna.yaml with the case's revisions, written and read back through the loader."""
+    data = yamlio.load_file(speclib.SPEC, "specification file")
+    for row in data["rows"]:
+        if row["id"] in CASE["revisions"]:
+            row["revised"] = dict(CASE["revisions"][row["id"]])
+    path = rundir / "lna_revised.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return speclib.load(path)
+
+
+def _where(spec: dict, row: dict) -> tuple[str, int]:
+    """The corner-temperature a case moves: the last its bench runs in the form."""
+    return speclib.corner_list(spec, FORM, row["bench"])[-1]
+
+
+def write_build(build, spec: dict, edit=None) -> None:
+    """The base figures at every corner-temperature and view of the form; edit(view, corner,
+    temp, figures) may change one place."""
+    pairs = speclib.all_pairs(spec, FORM)
+    for view in check.VIEWS:
+        for corner in dict.fromkeys(k for k, _ in pairs):
+            temps = {}
+            for k, t in pairs:
+                if k != corner:
+                    continue
+                fig = {r: v for r, v in CASE["base"].items() if r != "area_mm2"}
+                if edit:
+                    edit(view, corner, t, fig)
+                temps[str(t)] = fig
+            path = build / CELL / f"bench-{FORM}" / view / f"{corner}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps({"cell": CELL, "view": view, "corner": corner, "temps": temps}))
+    layout = {"area_mm2": CASE["base"]["area_mm2"]}
+    if edit:
+        edit("layout", None, None, layout)
+    (build / CELL / "layout.json").write_text(json.dumps(layout))
+
+
+def _judge(build, spec, release=True) -> tuple[dict, int, str]:
+    res = check.evaluate(CELL, FORM, spec, build)
+    text = check.report(res, CELL, FORM)
+    argv = ["--cell", CELL, "--form", FORM, "--build", str(build)] + (["--release"] if release else [])
+    return res, _main_with_spec(spec, argv), text
+
+
+def _main_with_spec(spec, argv) -> int:
+    """check.main loads spec/lna.yaml itself: hand it this case's table instead."""
+    real = speclib.load
+    speclib.load = lambda *a, **k: spec
+    try:
+        return check.main(argv)
+    finally:
+        speclib.load = real
+
+
+def _open(res) -> dict:
+    return {rid: (why, worst) for rid, _, why, worst in res["open_rows"]}
+
+
+def _past(row, limit: float) -> float:
+    return limit + STEP if row["dir"] == "max" else limit - STEP
+
+
+def _mover(row, spec, value, view):
+    corner, temp = _where(spec, row) if row["bench"] != "layout" else (None, None)
+
+    def edit(v, k, t, fig):
+        if row["bench"] == "layout":
+            if v == "layout":
+                fig[row["id"]] = value
+        elif (v, k, t) == (view, corner, temp):
+            fig[row["id"]] = value
+    return edit
+
+
+def test_base_meets_every_row(rundir):
+    write_build(rundir, SPEC)
+    res, code, _ = _judge(rundir, SPEC)
+    assert not res["open_rows"] and not res["missing"] and not res["nans"], res["open_rows"]
+    assert code == 0
+
+
+VIEW_CASES = [(r, v) for r in BINDING for v in (("layout",) if r["bench"] == "layout" else check.VIEWS)]
+
+
+@pytest.mark.parametrize("row, view", VIEW_CASES, ids=[f"{r['id']}-{v}" for r, v in VIEW_CASES])
+def test_at_the_limit_passes_and_a_hair_past_it_misses(rundir, row, view):
+    lim = speclib.limit(row)
+    write_build(rundir / "at", SPEC, _mover(row, SPEC, float(lim), view))
+    res, code, _ = _judge(rundir / "at", SPEC)
+    assert row["id"] not in _open(res) and code == 0, f"{row['id']} = {lim} (its limit) is open"
+    write_build(rundir / "past", SPEC, _mover(row, SPEC, _past(row, lim), view))
+    res, code, text = _judge(rundir / "past", SPEC)
+    opened = _open(res)
+    assert set(opened) == {row["id"]}, f"{row['id']} {STEP} past its limit: open rows {opened}"
+    why, worst = opened[row["id"]]
+    assert why == "MISS"
+    assert worst[1] == pytest.approx(_past(row, lim))
+    if row["bench"] != "layout":
+        corner, temp = _where(SPEC, row)
+        assert worst[0] == f"{corner} {temp:+d}C {view}", worst
+    assert f"  - {row['id']}: " in text.split("Open rows")[1]      # the list CI prints
+    assert code == 1                                                # after the first release
+
+
+@pytest.mark.parametrize("rid", sorted(CASE["revisions"]))
+def test_revised_limit_is_the_one_in_force(rundir, rid):
+    spec = _revised_spec(rundir)
+    row = next(r for r in spec["rows"] if r["id"] == rid)
+    brief, rev = row["limit"], speclib.limit(row)
+    assert rev == CASE["revisions"][rid]["value"] != brief
+    for name, value, is_open in (("at", rev, False), ("past", _past(row, rev), True),
+                                 ("past_brief", _past(row, brief), False)):
+        write_build(rundir / name, spec, _mover(row, spec, float(value), "post"))
+        res, code, text = _judge(rundir / name, spec)
+        assert (rid in _open(res)) == is_open, f"{rid} = {value} (brief {brief}, revised {rev})"
+        assert code == (1 if is_open else 0)
+    assert f"(brief " in check.limit_text(row)                     # both figures printed
+
+
+def test_nan_fails_even_before_release(rundir):
+    row = next(r for r in BINDING if r["id"] == "nf_db")
+    write_build(rundir, SPEC, _mover(row, SPEC, float("nan"), "post"))
+    res, code, text = _judge(rundir, SPEC, release=False)
+    assert res["nans"] == ["nf_db"] and code == 1
+    assert "nan" in _open(res)["nf_db"][0]
+
+
+def test_missing_corner_temperature_fails(rundir):
+    write_build(rundir, SPEC)
+    corner, temp = speclib.corner_list(SPEC, FORM, "smallsig")[0]
+    path = rundir / CELL / f"bench-{FORM}" / "pre" / f"{corner}.json"
+    data = json.loads(path.read_text())
+    del data["temps"][str(temp)]
+    path.write_text(json.dumps(data))
+    res, code, _ = _judge(rundir, SPEC, release=False)
+    assert code == 1 and any(f"{corner} {temp} C" in m for m in res["missing"]), res["missing"]
+    assert all("unmeasured" in why for why, _ in _open(res).values())
+    assert {r["id"] for r in BINDING if r["bench"] == "smallsig"} <= set(_open(res))
+
+
+def test_missing_view_fails(rundir):
+    write_build(rundir, SPEC)
+    corner = SPEC["conditions"]["corners"][-1]
+    (rundir / CELL / f"bench-{FORM}" / "post" / f"{corner}.json").unlink()
+    res, code, _ = _judge(rundir, SPEC, release=False)
+    assert code == 1 and any(f"post/{corner}.json" in m for m in res["missing"]), res["missing"]
+
+
+def test_missing_layout_figure_fails(rundir):
+    write_build(rundir, SPEC)
+    (rundir / CELL / "layout.json").unlink()
+    res, code, _ = _judge(rundir, SPEC, release=False)
+    assert code == 1 and "area_mm2" in _open(res)
+    assert "unmeasured" in _open(res)["area_mm2"][0]
+
+
+def test_worst_over_corners_takes_the_failing_side(rundir):
+    """Two corner-temperatures miss by different amounts: the list names the farther one."""
+    for rid in ("nf_db", "gain_db"):
+        row = next(r for r in BINDING if r["id"] == rid)
+        lim = speclib.limit(row)
+        (k1, t1), (k2, t2) = speclib.corner_list(SPEC, FORM, "smallsig")[:2]
+        far = _past(row, lim) + (0.5 if row["dir"] == "max" else -0.5)
+
+        def edit(v, k, t, fig):
+            if v == "pre" and (k, t) == (k1, t1):
+                fig[rid] = _past(row, lim)
+            if v == "post" and (k, t) == (k2, t2):
+                fig[rid] = far
+        write_build(rundir / rid, SPEC, edit)
+        res, _, _ = _judge(rundir / rid, SPEC, release=False)
+        where, value = _open(res)[rid][1]
+        assert value == pytest.approx(far) and where == f"{k2} {t2:+d}C post", (where, value)
+        assert not math.isnan(value)
+
+
+def test_case_figures_cover_every_row():
+    assert {r["id"] for r in SPEC["rows"]} <= set(CASE["base"])

@@ -31,6 +31,7 @@ the flow stops with `nokit: <why>` and a non-zero exit.
 | `make squares` | supply-path resistance counted on the layout (squares x the tech file's sheet R), the second route for the RC view's |
 | `make pre post FORM=short` | benches (.op, .ac, S11 via scikit-rf, .noise NF, two-tone IIP3, P1dB) pre layout and on the RC view; `make post_c` on the C-only view |
 | `make signoff` | all of the above and `reports/lna_fb/signoff.md` (full form; short form stays in build/) |
+| `make second_route` | every reported figure again by a second, independent method at TT 27 C, pre and post (table below): `build/lna_fb/second-<form>/`, the comparison in `reports/lna_fb/second_route.md` (full form; short form stays in build/); fails when a pair disagrees |
 | `make check` | every figure against `spec/lna.yaml`: the table, then the open-rows list with each row's worst corner-temperature |
 | `make gamma` | channel-noise gamma (vs gm and gd0), alpha and 1/f corner of nfet/pfet_01v8_lvt at L = 0.35, 0.7 um over gm/Id 5-20 S/A: `params/devices/gamma.yaml`, `reports/devices/gamma.md`; prints the typical table |
 | `make devices` | gm/Id tables (Id/W, gm/Id, gm/gds, fT, Vdsat vs Vgs) of the same devices at every corner-temperature: `params/devices/*.csv`, read by `zaslimlna/devices.py` (width for a gm at a gm/Id) |
@@ -51,6 +52,29 @@ this kit (read from the model's parameters, the opposite of the comment in `sky1
 (nominal RC). `make pre post FORM=full` makes `build/lna_fb/bench-full/{pre,post}/{sf,fs}.json`
 beside the binding ones; the report puts their worst figures in a table of their own after the
 binding table, `make check` prints them after the open rows. The short form (CI) runs none.
+
+## Second routes (`zaslimlna/second_route.py`, `benches/second_route.yaml`, `tests/test_second_route.py`)
+
+Each reported figure is measured again by an independent method, in CI at TT 27 C on `lna_fb`,
+pre layout and on the RC view. Band figures agree at each of the 7 band points as well as at their
+worst (a swapped band edge shows). Each pair also has a test where the second route is fed a
+wrong input (a doubled output, a doubled transfer, the band read from the other edge, swapped tone
+powers, a swapped current sign, a GDS one edge longer) and must disagree.
+
+| figure | first route (the benches) | second route | tolerance |
+|---|---|---|---|
+| S11 | Zin = V(IN)/I(RS) from `.ac`, S11 through scikit-rf | ngspice's own `.sp` analysis (S_1_1, 50 ohm port) | 0.3 dB |
+| gain | `.ac` \|V(OUT)/V(IN)\| | `.tran` with a -50 dBm tone on every band point at once, coherent DFT | 0.3 dB |
+| NF | `.noise`, the source resistor's share separated and referred to 290 K | `.noise` with the source resistor noiseless (`noisy=0`), its share computed as 4 k T0 Rs \|H\|^2 from `.ac` | 0.3 dB |
+| IIP3 | one two-tone point at -30 dBm | two-tone at -45 and -35 dBm: each extrapolation, and the IM3 slope 3 +/- 0.2 | 0.5 dB |
+| supply current | `.op` | mean supply current over the `.tran` record | 2 % |
+| area | `layout.json` (gdstk bounding box) | KLayout's bounding box of the GDS top cell, read apart | 2 % |
+
+Every gate bites at its edge: `tests/test_gate_edges.py` (each binding row at its limit passes,
+0.01 past it on the failing side is a MISS named in the open-rows list; NaN, a missing corner or
+view fail), `tests/test_gate_edges_signoff.py` (the DRC, LVS, ring and extraction gates fed
+reports and layouts one step past clean), `tests/test_band_worst.py` (max NF and S11, min gain,
+the lowest -3 dB edge; `worst` in `spec/lna.yaml` is held to each row's `dir`).
 
 NF uses the standard definition: the 50 ohm source's noise at 290 K whatever the simulation
 temperature (`zaslimlna/noise.py`: also kT, noise bandwidth, Friis, pads, shot noise).

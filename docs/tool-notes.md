@@ -32,3 +32,18 @@ Additions to `../shared/kit-notes.md`, measured here.
 - The sky130 FET subcircuits default to ad = as = pd = ps = 0: a pre-layout netlist without them has no drain junction capacitance at all (on lna_fb ~130 fF at OUT, the output pole moved from 1.4 to ~1.0 GHz after extraction). netlists/lna_fb.spice.j2 gives them from the finger geometry (half of each shared 0.28 um strip per finger, as Magic splits it); netgen's sky130 setup does not compare them.
 - res_high_po: the subcircuit's end and voltage terms make rcon + l * rsheet 5-25% off the simulated R (0p35 at l = 6.23 um: 7520 against 7162 ohm); the sizing reads simulated R(l) tables (params/devices/res_high_po_*).
 - Gate resistance: 5 um poly fingers contacted at one end (48 ohm/sq) plus the end-fed met1 gate buses cost ~0.25 dB of NF on the RC view at 27 C (noise of the GN net's resistors, 0.15 of the source's share); met2 straps on the gate buses halve the bus part.
+
+## netgen report phrases (issue 8)
+netgen 1.5.321 with the kit's sky130A_setup.tcl, lna_fb against copies of its schematic (runs in ~0.1 s); `zaslimlna/signoff/lvs.py` `judge` fails on each of these alone:
+- Property error (XMN w = 364 against 360 extracted): the top cell's summary ends `Netlists match uniquely with property errors.`, then `sky130_fd_pr__nfet_01v8_lvt:0 vs. sky130_fd_pr__nfet_01v8_lvt:MN:` and ` w circuit1: 360   circuit2: 364   (delta=1.1%, cutoff=1%)`; the report ends `Final result: Circuits match uniquely.` then `Property errors were found.` and `The following cells had property errors:`. The last word is still "match uniquely": a gate that reads only the final result passes a wrong W. The printed delta is the difference over the second (schematic) circuit's value (4/364 printed 1.1%, 4/356 1.12%); w = 363 and 357 pass, 364 and 356 fail (tolerance {w 0.01} for the FETs in the setup file).
+- Pin mismatch (an extra schematic pin EXTRA): `Netlists match uniquely with port errors.`, a pin row `(no matching pin)                          |EXTRA`, `Cell pin lists for lna_fb and lna_fb altered to match.`, `Final result: Top level cell failed pin matching.`; earlier, twice, `Cell lna_fb (1) disconnected node: EXTRA`.
+- Kit devices are black boxes by design (the netlists carry no device models): `Circuit 1 cell sky130_fd_pr__nfet_01v8_lvt and Circuit 2 cell ... are black boxes.` and twice `Warning: Equate pins:  cell sky130_fd_pr__nfet_01v8_lvt is a placeholder, treated as a black box.`; on the console `Call to undefined subcircuit X` / `Creating placeholder cell definition.`. The same lines naming a cell that is not `sky130_fd_pr__*` mean an own cell went uncompared.
+- The console prints the final result on two lines (`Final result: ` then `Circuits match uniquely.`); the report file on one. `lvs.py` judges the report and the console together.
+- A clean report ends `Final result: Circuits match uniquely.` then a line `.`.
+
+## Second routes (issue 8)
+- ngspice 45 `.sp` needs at least two port sources ("Only one RF Port is found, we need at least two!"). A port is `V... n+ n- dc 0 ac 1 portnum K z0 R`: in `.ac` it is an EMF behind R (a matched 50 ohm load reads 0.5), and in `.noise` that R makes no noise (a port driving a 50 ohm resistor gives only the resistor's noise). The second route's port 2 terminates a separate 50 ohm resistor, so the LNA's output keeps the bench's 200 fF alone: on lna_fb a port on OUT would load it with 50 ohm and move S11 through the feedback. `.sp` S11 and the scikit-rf S11 of Zin agree to 1e-5 dB.
+- `R... noisy=0` makes a resistor noiseless in `.noise` (ngspice 45): the second NF route uses it on the source resistor.
+- A deck run by hand outside the flow's run folder lacks the kit's `.spiceinit` (`set ngbehavior=hsa`: W is the total width of nf fingers): lna_fb's current read 2.389 mA instead of 2.373 pre layout. `zaslimlna/ngspice.py` copies it beside every deck.
+- Multitone `.tran` for gain: tones with phase offsets start at t = 0 with a net DC step (7 tones at -50 dBm, 4.5 mV), which rings out of the input coupling networks as a slow ramp; over a 10 ns record the ramp leaks into the low bins and read the 300 MHz gain 0.12 dB low. Zero-phase sines (each starts at 0) leave no step: after 20 ns every tone agrees with `.ac` within 0.02 dB (within 0.03 after 10 ns).
+- lna_fb's IIP3 at TT 27 C from one two-tone point drifts with the power: -2.87 dBm extrapolated from -45 dBm, -2.95 from -35, -3.19 from -30 (the bench's point), -3.80 from -25; the IM3 slope is 3.01 from -45 to -35 dBm and 3.22 from -30 to -25 (fifth-order terms). 880/920 MHz tones at a 25 ps step read the -45 dBm IM3 with a slope of 2.87 (the numerical floor of a short record); 895/905 MHz at 25 ps, as the bench, hold 3.01-3.03.
