@@ -24,20 +24,24 @@ RC_SRC  := $(addprefix zaslimlna/signoff/,rc_view.py rc_restore.py rc_reduce.py 
 # DEV_CORNERS_<form> and DEVICES (the single-device benches), SKEWED_<form> (the skewed model
 # sections the form's LNA benches run: sf fs in full, none in short)
 VARS_MK := build/vars.mk
-$(VARS_MK): spec/lna.yaml benches/devices.yaml benches/second_route.yaml zaslimlna/spec.py zaslimlna/device_bench.py \
-             zaslimlna/second_route.py zaslimlna/make_vars.py
+$(VARS_MK): spec/lna.yaml spec/rivals.yaml benches/devices.yaml benches/second_route.yaml zaslimlna/spec.py zaslimlna/device_bench.py \
+             zaslimlna/second_route.py zaslimlna/rivals.py zaslimlna/make_vars.py
 	@mkdir -p $(@D)
 	$(PY) -m zaslimlna.make_vars > $@.tmp && mv $@.tmp $@
 -include $(VARS_MK)
 
-.PHONY: all install kit sizing netlist layout drc extract lvs ring squares post post_c pre signoff second_route check gamma devices test clean
+.PHONY: all install kit sizing sizing_report netlist layout drc extract lvs ring squares post post_c pre signoff second_route check gamma devices test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 # keep every intermediate file (Magic's RC netlist is read again by the tests)
 .SECONDARY:
 
+# the rivals other than the delivered LNA, held pre layout: benches, findings, sizing report
+OTHERS := $(filter-out $(DELIVERED),$(RIVALS))
+
 all: install
 	$(MAKE) -j$(NPROC) signoff second_route check gamma devices FORM=full
+	$(foreach c,$(OTHERS),$(MAKE) -j$(NPROC) pre check sizing_report CELL=$(c) FORM=full &&) true
 
 install: build/.installed
 build/.installed: pyproject.toml
@@ -117,7 +121,9 @@ REPORT := $(if $(filter full,$(FORM)),reports/$(CELL)/signoff.md,$(B)/signoff-$(
 # the sizing report: the hand design beside what the flow measured (cells sized as code)
 SIZING_MD := $(if $(wildcard params/sizing/$(CELL).yaml),$(if $(filter full,$(FORM)),reports/$(CELL)/sizing.md,$(B)/sizing-$(FORM).md))
 signoff: $(REPORT) $(SIZING_MD)
-$(SIZING_MD): $(B)/sizing.json $(SIGNOFF_IN) zaslimlna/sizing/report_$(CELL).py
+# a rival without a layout (spec/rivals.yaml laid_out: false) reports beside its pre-layout benches
+sizing_report: $(SIZING_MD)
+$(SIZING_MD): $(B)/sizing.json $(if $(LAID_OUT_$(CELL)),$(SIGNOFF_IN),pre) zaslimlna/sizing/report_$(CELL).py
 	$(PY) -m zaslimlna.sizing.report_$(CELL) $(FORM) $@
 $(REPORT): $(SIGNOFF_IN)
 	$(PY) -m zaslimlna.signoff_report $(CELL) $(FORM) $@
@@ -139,7 +145,8 @@ $(SECOND_MD): $(SECOND)/pre.json $(SECOND)/post.json $(BENCH)/pre/$$(SECOND_CORN
 	$(PY) -m zaslimlna.second_route report --cell $(CELL) --form $(FORM) --out $@
 
 # the table and the open-rows list; open rows fail only from the first release on
-check: $(B)/layout.json pre post
+# the delivered LNA's open rows; a rival's findings with the causes of its sizing record
+check: pre $(if $(LAID_OUT_$(CELL)),post $(B)/layout.json) $(if $(wildcard params/sizing/$(CELL).yaml),$(B)/sizing.json)
 	$(PY) -m zaslimlna.check --cell $(CELL) --form $(FORM)
 
 # Single-device benches, one ngspice start per device and model section of the form
@@ -171,6 +178,7 @@ $(DEVDIR)/tables/%.json: benches/device_table.spice.j2 zaslimlna/device_table.py
 test: install
 	$(MAKE) kit
 	$(MAKE) -j$(NPROC) signoff second_route check gamma devices FORM=short
+	$(foreach c,$(OTHERS),$(MAKE) -j$(NPROC) pre check sizing_report CELL=$(c) FORM=short &&) true
 	$(PY) -m pytest -q tests
 
 clean:

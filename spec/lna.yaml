@@ -136,3 +136,54 @@ rows:
     dir: min
     limit: null
     stretch: true
+
+# The first milestone (reports/milestone1.md, zaslimlna/milestone.py): every binding row
+# confirmed or revised ONCE (by a factor of 2 at most, the revision stored as the row's
+# `revised` beside the brief's figure), from the hand analysis of the noise library and the
+# rivals' sizing (steps 1 and 2) and their pre-layout simulations over the 9 corner-temperatures.
+# After it the limits are frozen: spec/lna.limits.frozen (zaslimlna/freeze.py), which spec.load()
+# holds this file to. A rival missing a row is no reason to revise.
+milestone:
+  number: 1
+  decisions:
+    nf_db:
+      decision: confirmed
+      reason: >-
+        Hand analysis says 5.5 dB is reachable inside 3 mA and 1.2 V: the best rival's
+        low-frequency bound with the fitted gamma is 4.72 dB at its worst corner-temperature
+        (lna_fb, SS 125 C; 3.41 dB at TT 27 C), 0.78 dB below the limit, with the circuit's own
+        noise 1.37 times hotter at 125 C (the standard NF keeps the source at 290 K) already in it.
+        The other topologies' bounds lie above the limit (lna_cs 7.45 dB: the shunt resistor alone
+        costs 3 dB; lna_cg 6.51 dB: 1 + gamma_gm T/T0 with gm pinned near 1/Rs by the match):
+        findings of the comparison, no reason to revise. The best rival's pre-layout 5.60 dB at
+        SS 125 C misses by 0.1 dB (6.45 dB after extraction): a design gap, left open on the
+        delivered LNA's list.
+    s11_db:
+      decision: confirmed
+      reason: >-
+        Every rival's hand model puts its match inside -10 dB and every rival meets it pre layout
+        at all 9 corner-temperatures (worst -10.78 dB lna_fb FF -40 C, -11.48 lna_cs, -11.10
+        lna_cg): a resistive 50 ohm match holds over 0.3-0.9 GHz while the input capacitance stays
+        under about 2.4 pF.
+    gain_db:
+      decision: confirmed
+      reason: >-
+        Reachable by hand and in simulation (worst lna_fb 16.68 dB, lna_cs 15.02 dB at SS 125 C);
+        lna_cg's 12.57 dB at SS 125 C is its headroom-limited finding (gain = (1 + eta) (gm/Id)
+        V_RL with the gate at 1.2 V), not a reason to revise.
+    idd_ma:
+      decision: confirmed
+      reason: >-
+        The 3 mA is the budget every rival is sized to; each hand current model's claimed range
+        and every simulated corner-temperature sit inside it (worst 2.93 mA, lna_fb FF 125 C).
+    iip3_dbm:
+      decision: confirmed
+      reason: >-
+        All three rivals clear it at every corner-temperature pre layout (worst -8.63 dBm, lna_cg
+        FF 125 C; lna_fb -4.49, lna_cs -5.92 dBm).
+    area_mm2:
+      decision: confirmed
+      reason: >-
+        lna_fb is laid out at 0.01784 mm2 with its guard ring and bypass (issue 7), inside the
+        limit; the other rivals' MiM plates (lna_cs 18.0 pF in 0.0089 mm2, lna_cg 29.1 pF in
+        0.0145 mm2, against lna_fb's 33.7 pF in 0.0168 mm2) leave their layouts room to meet it.

@@ -41,6 +41,14 @@ def built(relpath: str) -> Path:
     return p
 
 
+def fail_unbuilt(path: Path, cell: str) -> Path:
+    """A file the short-form flow of `cell` must have made (a rival's: `make pre CELL=<cell>`)."""
+    if not Path(path).is_file():
+        pytest.fail(f"{path} is missing: run `make test` (or `make pre check CELL={cell} "
+                    "FORM=short`) before pytest")
+    return Path(path)
+
+
 def built_json(relpath: str) -> dict:
     return json.loads(built(relpath).read_text())
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from zaslimlna import ROOT, bench, cellparams, faults, netlist, spec as speclib
 from zaslimlna.check import judge
-from conftest import CELL, built
+from conftest import BUILD, CELL, built, fail_unbuilt
 
 
 def _run(args, rundir) -> subprocess.CompletedProcess:
@@ -71,3 +71,29 @@ def test_nmos_divided_by_four_misses_gain_or_s11(pdk, rundir):
     verdict = {(t, k): judge(f[k], rows[k]) for t, f in res["temps"].items()
                for k in ("gain_db", "s11_db", "nf_db")}
     assert "MISS" in verdict.values(), f"a quarter-size input NMOS still met gain, S11 and NF: {verdict}"
+
+
+def test_common_gate_input_width_divided_by_four_misses_s11_and_nf(pdk, rundir):
+    """The brief's planted fault: the CG rival's input device at a quarter of its width (params,
+    then netlist) misses both S11 (1/gm is no longer 50 ohm) and NF in the spec check."""
+    cell = "lna_cg"
+    rows = {r["id"]: r for r in speclib.load()["rows"]}
+    params = cellparams.load(cell)
+    mn = params["devices"]["mn"]
+    mn["w"], mn["nf"] = mn["w"] / 4, mn["nf"] // 4      # the real edit: a quarter of the fingers
+    net = netlist.write(cell, rundir / f"{cell}.spice", params)
+    # judged as the check judges: at every temperature of the corner (the sink holds MN's current,
+    # so a quarter of MN moves gm only as far as gm/Id falls at 4x the density: most when hot)
+    temps = [27, 125]
+    res = bench.run(cell, net, "pre", "tt", "short", rundir / "tt.json", rundir / "sim",
+                    temps={"smallsig": temps, "two_tone": []})
+    verdict = {k: {judge(f[k], rows[k]) for f in res["temps"].values()} for k in ("s11_db", "nf_db")}
+    assert all("MISS" in v for v in verdict.values()), verdict
+    # against the unfaulted cell as the short form ran it: S11 met at each of these temperatures,
+    # NF clearly worse with the fault at each
+    good = json.loads(fail_unbuilt(BUILD / cell / "bench-short" / "pre" / "tt.json", cell)
+                      .read_text())["temps"]
+    for t in temps:
+        g, f = good[str(t)], res["temps"][str(t)]
+        assert judge(g["s11_db"], rows["s11_db"]) == "pass", (t, g["s11_db"])
+        assert f["nf_db"] > g["nf_db"] + 1.0, (t, f["nf_db"], g["nf_db"])

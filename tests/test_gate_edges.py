@@ -30,6 +30,9 @@ def _revised_spec(rundir) -> dict:
     for row in data["rows"]:
         if row["id"] in CASE["revisions"]:
             row["revised"] = dict(CASE["revisions"][row["id"]])
+            if "milestone" in data:     # a revision is a milestone decision
+                data["milestone"]["decisions"][row["id"]] = {"decision": "revised",
+                                                            "reason": "test case"}
     path = rundir / "lna_revised.yaml"
     path.write_text(yaml.safe_dump(data, sort_keys=False))
     return speclib.load(path)
@@ -40,11 +43,12 @@ def _where(spec: dict, row: dict) -> tuple[str, int]:
     return speclib.corner_list(spec, FORM, row["bench"])[-1]
 
 
-def write_build(build, spec: dict, edit=None) -> None:
+def write_build(build, spec: dict, edit=None, cell: str = CELL, views=check.VIEWS,
+                layout: bool = True) -> None:
     """The base figures at every corner-temperature and view of the form; edit(view, corner,
     temp, figures) may change one place."""
     pairs = speclib.all_pairs(spec, FORM)
-    for view in check.VIEWS:
+    for view in views:
         for corner in dict.fromkeys(k for k, _ in pairs):
             temps = {}
             for k, t in pairs:
@@ -54,13 +58,14 @@ def write_build(build, spec: dict, edit=None) -> None:
                 if edit:
                     edit(view, corner, t, fig)
                 temps[str(t)] = fig
-            path = build / CELL / f"bench-{FORM}" / view / f"{corner}.json"
+            path = build / cell / f"bench-{FORM}" / view / f"{corner}.json"
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(json.dumps({"cell": CELL, "view": view, "corner": corner, "temps": temps}))
-    layout = {"area_mm2": CASE["base"]["area_mm2"]}
-    if edit:
-        edit("layout", None, None, layout)
-    (build / CELL / "layout.json").write_text(json.dumps(layout))
+            path.write_text(json.dumps({"cell": cell, "view": view, "corner": corner, "temps": temps}))
+    if layout:
+        fig = {"area_mm2": CASE["base"]["area_mm2"]}
+        if edit:
+            edit("layout", None, None, fig)
+        (build / cell / "layout.json").write_text(json.dumps(fig))
 
 
 def _judge(build, spec, release=True) -> tuple[dict, int, str]:
@@ -204,3 +209,37 @@ def test_worst_over_corners_takes_the_failing_side(rundir):
 
 def test_case_figures_cover_every_row():
     assert {r["id"] for r in SPEC["rows"]} <= set(CASE["base"])
+
+
+# ---- a rival's misses are findings with their stated cause, never open rows ------------------
+
+RIVAL = "lna_cs"
+
+
+def _rival_build(rundir, causes: dict):
+    row = next(r for r in BINDING if r["id"] == "nf_db")
+    write_build(rundir, SPEC, _mover(row, SPEC, _past(row, speclib.limit(row)), "pre"),
+                cell=RIVAL, views=("pre",), layout=False)
+    (rundir / RIVAL / "sizing.json").write_text(json.dumps({"causes": causes}))
+    res = check.evaluate(RIVAL, FORM, SPEC, rundir)
+    code = _main_with_spec(SPEC, ["--cell", RIVAL, "--form", FORM, "--build", str(rundir),
+                                  "--release"])
+    return res, code, check.report(res, RIVAL, FORM)
+
+
+def test_rival_miss_with_a_stated_cause_is_a_finding_not_an_open_row(rundir):
+    res, code, text = _rival_build(rundir, {"nf_db": "the bound is above the limit (a test)"})
+    assert res["open_rows"] == [] and not res["delivered"]
+    found = {f[0]: f for f in res["findings"]}
+    assert set(found) == {"nf_db", "area_mm2"}, found          # area: not laid out
+    assert found["nf_db"][2] == "MISS" and found["nf_db"][4].startswith("the bound")
+    assert check.NOT_LAID_OUT in found["area_mm2"][4]
+    assert "Findings of the rival lna_cs (2)" in text and "Open rows" not in text
+    assert code == 0                      # findings never fail the check, even --release
+    assert not (rundir / RIVAL / "open_rows.json").exists()
+
+
+def test_rival_miss_without_a_cause_fails(rundir):
+    res, code, text = _rival_build(rundir, {})
+    assert res["uncaused"] == ["nf_db"] and code == 1
+    assert "NONE STATED" in text

@@ -12,6 +12,12 @@ check; from the first release on (a file RELEASE at the top, or --release) they 
 bench file that is absent for a corner of the form, always fails.
 The skewed model sections (spec/lna.yaml skewed_corners; the full form runs them) are printed
 after the open rows, worst per figure, as information: they never open a row nor fail the check.
+
+The open-rows list is the delivered LNA's (spec/rivals.yaml `delivered`). Another rival's missed
+rows are its findings: printed with the cause its sizing record states (build/<cell>/sizing.json
+`causes`: the bound or the limiting mechanism), never an open row; a finding without a stated
+cause fails the check (a miss nobody explained is not a finding). A rival that is not laid out
+(spec/rivals.yaml laid_out: false) is held pre layout only, its area reported as not laid out.
 """
 import argparse
 import json
@@ -19,16 +25,20 @@ import math
 import sys
 from pathlib import Path
 
-from . import BUILD, ROOT, skewed, spec as speclib
+from . import BUILD, ROOT, rivals, skewed, spec as speclib
 from .errors import FlowError
 
 VIEWS = ("pre", "post")
 
 
-def load_figures(cell: str, form: str, spec: dict, build: Path = BUILD) -> tuple[dict, list]:
+NOT_LAID_OUT = "not laid out"
+
+
+def load_figures(cell: str, form: str, spec: dict, build: Path = BUILD,
+                 views: tuple = VIEWS, laid_out: bool = True) -> tuple[dict, list]:
     """{view: {(corner, temp): figures}}, and the list of missing bench results."""
     figs, missing = {}, []
-    for view in VIEWS:
+    for view in views:
         figs[view] = {}
         for corner, temp in speclib.all_pairs(spec, form):
             path = build / cell / f"bench-{form}" / view / f"{corner}.json"
@@ -43,7 +53,7 @@ def load_figures(cell: str, form: str, spec: dict, build: Path = BUILD) -> tuple
                 missing.append(f"{path} ({corner} {temp} C)")
     lay = build / cell / "layout.json"
     layout = json.loads(lay.read_text()) if lay.is_file() else None
-    if layout is None:
+    if layout is None and laid_out:
         missing.append(f"{lay} (area)")
     figs["layout"] = layout
     return figs, missing
@@ -69,23 +79,26 @@ def worst(values: list[tuple[str, float]], row) -> tuple[str, float] | None:
     return (min if row["dir"] == "min" else max)(vals, key=lambda wv: wv[1])
 
 
-def evaluate(cell: str, form: str, spec: dict, build: Path = BUILD) -> dict:
-    figs, missing = load_figures(cell, form, spec, build)
+def evaluate(cell: str, form: str, spec: dict, build: Path = BUILD,
+             rivals_data: dict | None = None) -> dict:
+    riv = rivals_data or rivals.load()
+    views, laid_out = rivals.views(cell, riv), rivals.entry(cell, riv)["laid_out"]
+    figs, missing = load_figures(cell, form, spec, build, views, laid_out)
     lines, open_rows, nans = [], [], []
     for row in spec["rows"]:
         rid = row["id"]
         statuses, seen = [], []
         if row["bench"] != "layout":
             for corner, temp in speclib.corner_list(spec, form, row["bench"]):
-                vals = {v: figs[v].get((corner, temp), {}).get(rid) for v in VIEWS}
-                st = {v: judge(vals[v], row) for v in VIEWS}
-                statuses += st.values()
+                vals = {v: figs.get(v, {}).get((corner, temp), {}).get(rid) for v in VIEWS}
+                st = {v: judge(vals[v], row) if v in views else NOT_LAID_OUT for v in VIEWS}
+                statuses += [st[v] for v in views]
                 where = f"{corner} {temp:+d}C"
-                seen += [(f"{where} {v}", vals[v]) for v in VIEWS]
+                seen += [(f"{where} {v}", vals[v]) for v in views]
                 lines.append((rid, where, vals["pre"], vals["post"], row, st))
         else:
             val = (figs["layout"] or {}).get(rid)
-            st = judge(val, row)
+            st = judge(val, row) if laid_out else NOT_LAID_OUT
             statuses.append(st)
             seen.append(("layout", val))
             lines.append((rid, "layout", val, val, row, {"pre": st, "post": st}))
@@ -96,8 +109,28 @@ def evaluate(cell: str, form: str, spec: dict, build: Path = BUILD) -> dict:
             open_rows.append((rid, row["name"], ", ".join(why), worst(seen, row)))
     # information only: kept apart from lines/open_rows/missing/nans, which decide the exit
     skew = skewed.table(build / cell / f"bench-{form}", spec, form, strict=False)
-    return {"lines": lines, "open_rows": open_rows, "missing": missing, "nans": nans,
-            "skewed": skew}
+    res = {"lines": lines, "open_rows": open_rows, "missing": missing, "nans": nans,
+           "skewed": skew, "delivered": rivals.is_delivered(cell, riv), "findings": [],
+           "uncaused": []}
+    if not res["delivered"]:
+        # a rival's misses are findings, each with its stated cause; none opens a row
+        causes = _causes(build / cell / "sizing.json")
+        for rid, name, why, w in open_rows:
+            cause = (f"{NOT_LAID_OUT} (spec/rivals.yaml laid_out: false)" if why == NOT_LAID_OUT
+                     else causes.get(rid))
+            res["findings"].append((rid, name, why, w, cause))
+            if cause is None:
+                res["uncaused"].append(rid)
+        res["open_rows"] = []
+    return res
+
+
+def _causes(path: Path) -> dict:
+    """The rows a rival's sizing record explains: {row id: cause}; {} if there is no record."""
+    try:
+        return json.loads(path.read_text()).get("causes") or {}
+    except (OSError, ValueError):
+        return {}
 
 
 def fmt(v) -> str:
@@ -124,14 +157,26 @@ def report(res: dict, cell: str, form: str) -> str:
         kind = "stretch" if row["stretch"] else "binding"
         out.append(f"{rid:<12} {where:<10} {fmt(pre):>9} {fmt(post):>9} {row['unit']:<4} "
                    f"{limit_text(row):<22} {st['pre']:<10} {st['post']:<10} {kind}")
-    out += ["", f"Open rows ({len(res['open_rows'])}): binding rows missed or not yet measured "
-                "(post = RC view), with the worst corner-temperature"]
     rows = {line[4]["id"]: line[4] for line in res["lines"]}
-    for rid, name, why, w in res["open_rows"]:
-        at = f"; worst {fmt(w[1])} {rows[rid]['unit']} at {w[0]}, limit {limit_text(rows[rid])}" if w else ""
-        out.append(f"  - {rid}: {name} [{why}{at}]")
-    if not res["open_rows"]:
-        out.append("  (none)")
+
+    def at(rid, w):
+        return f"; worst {fmt(w[1])} {rows[rid]['unit']} at {w[0]}, limit {limit_text(rows[rid])}" if w else ""
+    if res["delivered"]:
+        out += ["", f"Open rows ({len(res['open_rows'])}): binding rows missed or not yet measured "
+                    "(post = RC view), with the worst corner-temperature"]
+        for rid, name, why, w in res["open_rows"]:
+            out.append(f"  - {rid}: {name} [{why}{at(rid, w)}]")
+        if not res["open_rows"]:
+            out.append("  (none)")
+    else:
+        out += ["", f"Findings of the rival {cell} ({len(res['findings'])}): binding rows it misses, "
+                    "with the cause its sizing record states (build/<cell>/sizing.json); findings, "
+                    "not open rows (spec/rivals.yaml: the open-rows list is the delivered LNA's)"]
+        for rid, name, why, w, cause in res["findings"]:
+            out.append(f"  - {rid}: {name} [{why}{at(rid, w)}]")
+            out.append(f"      cause: {cause or 'NONE STATED: a miss without a cause fails the check'}")
+        if not res["findings"]:
+            out.append("  (none)")
     if res["missing"]:
         out += ["", "Missing figures (a bench that did not run):"] + [f"  - {m}" for m in res["missing"]]
     if res["nans"]:
@@ -180,8 +225,11 @@ def main(argv=None) -> int:
     outdir = a.build / a.cell
     outdir.mkdir(parents=True, exist_ok=True)
     (outdir / f"check-{a.form}.txt").write_text(text + "\n")
-    (outdir / "open_rows.json").write_text(json.dumps(res["open_rows"], indent=1))
-    if res["missing"] or res["nans"]:
+    if res["delivered"]:
+        (outdir / "open_rows.json").write_text(json.dumps(res["open_rows"], indent=1))
+    else:
+        (outdir / "findings.json").write_text(json.dumps(res["findings"], indent=1))
+    if res["missing"] or res["nans"] or res["uncaused"]:
         return 1
     released = a.release or (ROOT / "RELEASE").is_file()
     if released and res["open_rows"]:

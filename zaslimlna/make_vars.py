@@ -1,11 +1,12 @@
 """Make variables from the data files: `python -m zaslimlna.make_vars > build/vars.mk`.
 
 RC_<corner>, RC_STYLES, DEV_CORNERS_<form> from spec/lna.yaml; DEVICES from benches/devices.yaml;
-SECOND_CORNER (the model section the second routes run) from benches/second_route.yaml.
+SECOND_CORNER (the model section the second routes run) from benches/second_route.yaml;
+RIVALS, DELIVERED, LAID_OUT_<cell> from spec/rivals.yaml.
 """
 import sys
 
-from . import device_bench, second_route, spec
+from . import device_bench, rivals, second_route, spec
 from .errors import FlowError
 
 
@@ -16,7 +17,8 @@ def main(argv=None) -> int:
         return 2
     try:
         print(spec.make_vars(spec.load()) + device_bench.make_vars(device_bench.settings())
-              + second_route.make_vars(second_route.settings()), end="")
+              + second_route.make_vars(second_route.settings()) + rivals.make_vars(rivals.load()),
+              end="")
     except FlowError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1

@@ -23,7 +23,9 @@ BRIEF_ROWS = ("nf_db", "s11_db", "gain_db", "idd_ma", "iip3_dbm", "area_mm2",
               "f3db_hi_ghz", "rev_iso_db", "psrr_db", "p1db_dbm")
 
 
-def load(path: Path = SPEC) -> dict:
+def load(path: Path = SPEC, check_frozen: bool = True) -> dict:
+    """The table, checked. spec/lna.yaml itself, once it names its milestone, is also held to the
+    limits the milestone froze (zaslimlna/freeze.py); a copy elsewhere (a test case) is not."""
     data = yamlio.load_file(path, "specification file")
     if not isinstance(data, dict) or "rows" not in data or "conditions" not in data:
         raise FlowError(f"{path}: needs `conditions` and `rows`")
@@ -48,7 +50,33 @@ def load(path: Path = SPEC) -> dict:
     if absent:
         raise FlowError(f"{path}: rows of the brief's table are missing: {absent}")
     _check_conditions(path, data["conditions"])
+    if "milestone" in data:
+        _check_milestone(path, data)
+        if check_frozen and Path(path).resolve() == SPEC.resolve():
+            from . import freeze
+            freeze.check(data, path)
     return data
+
+
+DECISIONS = ("confirmed", "revised")
+
+
+def _check_milestone(path, data) -> None:
+    """milestone: {number: 1, decisions: {row id: {decision: confirmed|revised, reason}}}: every
+    binding row decided with a written reason, `revised` exactly where the row carries one."""
+    m = data["milestone"]
+    if not isinstance(m, dict) or m.get("number") != 1 or not isinstance(m.get("decisions"), dict):
+        raise FlowError(f"{path}: milestone needs `number: 1` and `decisions`")
+    for row in data["rows"]:
+        if row["stretch"]:
+            continue
+        dec = m["decisions"].get(row["id"])
+        if not isinstance(dec, dict) or dec.get("decision") not in DECISIONS or not dec.get("reason"):
+            raise FlowError(f"{path}: milestone: binding row {row['id']} needs a decision "
+                            f"({' or '.join(DECISIONS)}) and a written reason")
+        if (dec["decision"] == "revised") != ("revised" in row):
+            raise FlowError(f"{path}: milestone: row {row['id']} is {dec['decision']} but "
+                            f"{'has' if 'revised' in row else 'has no'} `revised` limit")
 
 
 def _check_conditions(path, c) -> None:

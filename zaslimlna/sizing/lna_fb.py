@@ -1,6 +1,6 @@
 """lna_fb sized from theory: spec conditions + device tables + fitted gamma -> params/lna_fb.yaml.
 
-    python -m zaslimlna.sizing.lna_fb [--check]     (make sizing CELL=lna_fb)
+    python -m zaslimlna.sizing.lna_fb [--check | --record FILE]     (make sizing CELL=lna_fb)
 
 Writes params/lna_fb.yaml (what the netlist and layout read); `--record` writes the design record
 build/lna_fb/sizing.json instead, which zaslimlna/sizing/report_lna_fb.py turns into
@@ -23,25 +23,22 @@ error (Vds_MN2 - Vds_MNR) gds/Id; MP copies MPR k times with the error (Vsd_MP -
 where Vsd_MPR = Vsg(MPR) and Vsd_MP = VDD - Vout, Vout = Vgs(MN) (the NMOS is diode-connected
 at DC through RF). gds/Id = (gm/Id)/(gm/gds) from the tables of the corner-temperature.
 """
-import argparse
-import copy
-import json
 import math
 import sys
 from pathlib import Path
 
 import numpy as np
-import yaml
 
-from .. import ROOT, cellparams, devices, spec as speclib, yamlio
+from .. import ROOT, devices, spec as speclib, yamlio
 from ..errors import FlowError
 from ..noise import KELVIN
-from . import kit_passives as kp
+from . import common, kit_passives as kp
+from .common import claim, fingers, span
 from .nf_bounds import db, shunt_feedback_factor
 
+CELL = "lna_fb"
 TARGETS = ROOT / "params" / "sizing" / "lna_fb.yaml"
-PARAMS = ROOT / "params" / "lna_fb.yaml"
-RECORD = ROOT / "build" / "lna_fb" / "sizing.json"
+PARAMS = common.params_path(CELL)
 # the hand current model's stated accuracy against simulation (tables at one Vds, the mirrors'
 # error linear in Vds): the claimed current range is the model's range widened by this
 CURRENT_MODEL_TOL = 0.08
@@ -58,12 +55,6 @@ def load_targets(path: Path = TARGETS) -> dict:
     if missing:
         raise FlowError(f"{path}: lacks {missing}")
     return t
-
-
-def fingers(w_um: float, finger: float, multiple: int = 2) -> int:
-    """Finger count nearest to w/finger, a multiple of `multiple` (the MOS generator wants an
-    even count per row: 2 for one row, 4 for two)."""
-    return max(multiple, multiple * round(w_um / finger / multiple))
 
 
 # -- the bias: how the current moves over the corner-temperatures ------------------------------
@@ -172,8 +163,8 @@ def design(spec: dict | None = None, targets: dict | None = None,
     c = spec["conditions"]
     rs, f_lo = c["source_ohm"], c["band_hz"][0]
     tried, best = [], None
-    for gn in np.arange(*_span(t["search"]["gm_id_n"])):
-        for gp in np.arange(*_span(t["search"]["gm_id_p"])):
+    for gn in np.arange(*span(t["search"]["gm_id_n"])):
+        for gp in np.arange(*span(t["search"]["gm_id_p"])):
             try:
                 d = _candidate(float(gn), float(gp), t, spec, where, gamma_path)
             except FlowError as exc:       # a density outside a table: not a candidate
@@ -192,6 +183,7 @@ def design(spec: dict | None = None, targets: dict | None = None,
         raise FlowError(f"{targets_path}: no gm/Id pair of the search meets cgg_budget_f = "
                         f"{t['cgg_budget_f']:g} F")
     d = best
+    d["rs_ohm"] = rs
     st = d["corners"][("tt", 27)]["stage"]
     # CIN: its reactance alone takes |S11| to cin_s11_db at f_lo: X = 2 Rs g / sqrt(1 - g^2)
     g = 10 ** (t["cin_s11_db"] / 20)
@@ -213,11 +205,6 @@ def design(spec: dict | None = None, targets: dict | None = None,
     d["tried"] = tried
     d["targets"] = t
     return d
-
-
-def _span(s):
-    start, stop, step = s
-    return start, stop + step / 2, step
 
 
 def params_from(d: dict) -> dict:
@@ -259,50 +246,6 @@ HEADER = """# lna_fb: inverter with resistive shunt feedback and a current-mirro
 """
 
 
-def with_hand_tuned(generated: dict, committed: dict | None) -> dict:
-    """The generated params with the committed file's hand-tuned fields put back."""
-    out = copy.deepcopy(generated)
-    tuned = (committed or {}).get("hand_tuned") or {}
-    for key, entry in tuned.items():
-        if not isinstance(entry, dict) or "reason" not in entry or not entry["reason"]:
-            raise FlowError(f"{PARAMS}: hand_tuned {key}: needs a written `reason`")
-        node = out
-        parts = key.split(".")
-        for p in parts[:-1]:
-            if p not in node:
-                raise FlowError(f"{PARAMS}: hand_tuned {key}: no such field")
-            node = node[p]
-        node[parts[-1]] = _get(committed, parts)
-    if tuned:
-        out["hand_tuned"] = tuned
-    return out
-
-
-def _get(data: dict, parts: list[str]):
-    node = data
-    for p in parts:
-        if not isinstance(node, dict) or p not in node:
-            raise FlowError(f"{PARAMS}: hand_tuned {'.'.join(parts)}: no such field in the committed params")
-        node = node[p]
-    return node
-
-
-def differences(generated: dict, committed: dict) -> list[str]:
-    """Fields where the committed params differ from the generated ones, hand-tuned ones aside."""
-    want = with_hand_tuned(generated, committed)
-    bad = []
-
-    def walk(a, b, path):
-        if isinstance(a, dict) and isinstance(b, dict):
-            for k in sorted(set(a) | set(b)):
-                walk(a.get(k), b.get(k), f"{path}.{k}" if path else k)
-        elif a != b and not (isinstance(a, float) and isinstance(b, (int, float))
-                             and math.isclose(a, b, rel_tol=1e-9)):
-            bad.append(f"{path}: code writes {a!r}, committed {b!r}")
-    walk(want, committed, "")
-    return bad
-
-
 def record(d: dict) -> dict:
     """The design as JSON-able data (build/lna_fb/sizing.json), what the report and tests read."""
     corners = []
@@ -319,48 +262,43 @@ def record(d: dict) -> dict:
     keep = ("l_um", "gm_id_n", "gm_id_p", "nf_n", "nf_p", "wn", "wp", "k", "core_tt27", "rf_l", "rref_l",
             "rbp_l", "cin_f", "cp_f", "cbyp_f", "cin_side", "cp_side", "cbyp_w", "cbyp_l",
             "worst_nf_db", "cgg_tt27", "r_source_max", "rf_model", "bias_res_model")
-    return {**{k: d[k] for k in keep}, "corners": corners, "tried": d["tried"],
+    # the hand figures at their worst corner-temperature, low frequency (the milestone reads them)
+    rs = d["rs_ohm"]
+    hand = {"worst_gain_db": min(20 * math.log10(c["av"]) for c in corners),
+            "worst_s11_db": max(20 * math.log10(abs(c["rin"] - rs) / (c["rin"] + rs)) for c in corners)}
+    return {**{k: d[k] for k in keep}, **hand, "corners": corners, "tried": d["tried"],
             "targets": d["targets"], "current_model_tol": CURRENT_MODEL_TOL,
-            "claimed_current_ma": [lo * (1 - CURRENT_MODEL_TOL), hi * (1 + CURRENT_MODEL_TOL)]}
+            "claimed_current_ma": claim([lo, hi], CURRENT_MODEL_TOL)}
 
 
-def inside_claim(i_ma: float, claim: list[float]) -> bool:
-    """The comparison the current-range test uses (and its just-outside cases)."""
-    return claim[0] <= i_ma <= claim[1]
-
-
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--check", action="store_true", help="compare with the committed params")
-    ap.add_argument("--record", type=Path, help="write only the design record (JSON) here")
-    a = ap.parse_args(argv)
-    try:
-        spec = speclib.load()
-        d = design(spec)
-        gen = params_from(d)
-        committed = cellparams.load("lna_fb") if PARAMS.is_file() else None
-        if a.record:
-            a.record.parent.mkdir(parents=True, exist_ok=True)
-            a.record.write_text(json.dumps(record(d), indent=1))
-            return 0
-        if a.check:
-            bad = differences(gen, committed or {})
-            for b in bad:
-                print(f"sizing: {b}", file=sys.stderr)
-            return 1 if bad else 0
-        out = with_hand_tuned(gen, committed)
-        PARAMS.write_text(HEADER + yaml.safe_dump(out, sort_keys=False))
-        RECORD.parent.mkdir(parents=True, exist_ok=True)
-        RECORD.write_text(json.dumps(record(d), indent=1))
-    except FlowError as exc:
-        print(f"error: {exc}", file=sys.stderr)
-        return 1
+def summary(d: dict) -> str:
     st = d["corners"][("tt", 27)]["stage"]
-    print(f"lna_fb sized: gm/Id n {d['gm_id_n']:g} p {d['gm_id_p']:g}, core {d['core_tt27'] * 1e3:.2f} mA, "
-          f"Wn {d['wn']:g} Wp {d['wp']:g} um, Rf {st['rf']:.0f} ohm, NF bound worst "
-          f"{d['worst_nf_db']:.2f} dB, Cgg {d['cgg_tt27'] * 1e12:.2f} pF")
-    return 0
+    return (f"lna_fb sized: gm/Id n {d['gm_id_n']:g} p {d['gm_id_p']:g}, core {d['core_tt27'] * 1e3:.2f} mA, "
+            f"Wn {d['wn']:g} Wp {d['wp']:g} um, Rf {st['rf']:.0f} ohm, NF bound worst "
+            f"{d['worst_nf_db']:.2f} dB, Cgg {d['cgg_tt27'] * 1e12:.2f} pF")
+
+
+# -- the bound at a simulated operating point (tests/test_nf_bound.py) --------------------------
+
+def op_deck(params: dict) -> dict:
+    """MN's and MP's gm, gds, Id, and RF's value from a copy of it with 1 mV across (it carries
+    no DC current in the cell)."""
+    d = params["devices"]
+    n, p = d["mn"]["model"], d["mp"]["model"]
+    return {"lines": ["VRF rfa 0 dc 1m", f"XRFCOPY rfa 0 0 {d['rf']['model']} l={d['rf']['l']}"],
+            "vectors": {"gmn": f"@m.xdut.xmn.m{n}[gm]", "gdsn": f"@m.xdut.xmn.m{n}[gds]",
+                        "idn": f"@m.xdut.xmn.m{n}[id]", "gmp": f"@m.xdut.xmp.m{p}[gm]",
+                        "gdsp": f"@m.xdut.xmp.m{p}[gds]", "idp": f"@m.xdut.xmp.m{p}[id]",
+                        "rf": "-1m / i(VRF)"}}
+
+
+def bound_factor(op: dict, corner: str, temp: int, params: dict, spec: dict) -> float:
+    l = params["devices"]["mn"]["l"]
+    gn = devices.gamma(NFET, l, op["gmn"] / op["idn"], corner, temp)["gamma_gm"]
+    gp = devices.gamma(PFET, l, op["gmp"] / op["idp"], corner, temp)["gamma_gm"]
+    return shunt_feedback_factor(spec["conditions"]["source_ohm"], op["rf"], op["gmn"], op["gmp"],
+                                 op["gdsn"] + op["gdsp"], gn, gp, temp + KELVIN)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(common.main(sys.modules[__name__]))

@@ -1,0 +1,133 @@
+"""reports/milestone1.md: the first milestone, the table confirmed or revised once, then frozen.
+
+    python -m zaslimlna.milestone OUT.md        (after `make sizing` and the full-form pre benches
+                                                 of every rival, `make pre FORM=full CELL=<cell>`)
+
+Per binding row of spec/lna.yaml: the brief's figure, what hand analysis says is reachable (the
+rivals' sizing records: the notes' low-frequency NF bound with the fitted gamma at the worst
+corner-temperature, the hand current model's range), what each rival's pre-layout simulation
+gives over the 9 corner-temperatures (worst, and where), and the decision with its reason
+(spec/lna.yaml `milestone.decisions`; a revision is the row's `revised`, the brief's figure stays
+beside it). The limits are then frozen (spec/lna.limits.frozen, zaslimlna/freeze.py).
+"""
+import json
+import sys
+from pathlib import Path
+
+from . import BUILD, rivals, spec as speclib
+from .check import fmt, judge, limit_text, worst
+from .errors import FlowError
+
+FORM = "full"
+
+
+def _read(path: Path) -> dict:
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError):
+        raise FlowError(f"{path}: missing (run `make sizing` / `make pre FORM={FORM}` for the "
+                        "rival first)") from None
+
+
+def pre_worst(cell: str, row: dict, spec: dict, build: Path) -> tuple[str, float] | None:
+    """The row's worst over the corner-temperatures its bench runs in the full form, pre layout."""
+    if row["bench"] == "layout":
+        lay = build / cell / "layout.json"       # a laid-out rival's drawn area (issue 7)
+        return ("laid out", _read(lay)[row["id"]]) if lay.is_file() else None
+    seen = []
+    for corner, temp in speclib.corner_list(spec, FORM, row["bench"]):
+        data = _read(build / cell / f"bench-{FORM}" / "pre" / f"{corner}.json")
+        seen.append((f"{corner} {temp:+d}C", data["temps"][str(temp)].get(row["id"])))
+    return worst(seen, row)
+
+
+def hand(cell: str, row: dict, build: Path) -> str:
+    """What the cell's sizing record says of the row by hand (the bound, the current range)."""
+    rec = _read(build / cell / "sizing.json")
+    if row["id"] == "nf_db":
+        at = max(rec["corners"], key=lambda c: c["nf_bound_db"])
+        return f"LF bound >= {rec['worst_nf_db']:.2f} dB ({at['corner']} {at['temp_c']:+d}C)"
+    if row["id"] == "idd_ma":
+        lo, hi = rec["claimed_current_ma"]
+        return f"{lo:.2f}-{hi:.2f} mA"
+    key = f"worst_{row['id']}"          # the hand model's figure at its worst corner-temperature
+    if key in rec:
+        return f"{rec[key]:.2f} {row['unit']}"
+    return "-"
+
+
+def render(spec: dict, riv: dict, build: Path = BUILD) -> str:
+    cells = list(riv["rivals"])
+    m = spec.get("milestone")
+    if not m:
+        raise FlowError(f"{speclib.SPEC}: no `milestone` decisions to report")
+    out = ["# First milestone: the specification table confirmed or revised, then frozen", "",
+           "Made by `python -m zaslimlna.milestone reports/milestone1.md` from spec/lna.yaml (the "
+           "decisions), the rivals' sizing records (`make sizing CELL=<cell>`: hand analysis, "
+           "the notes' low-frequency NF bound with the fitted gamma) and their pre-layout benches "
+           f"in the {FORM} form (9 corner-temperatures: TT/SS/FF x -40/27/125 C). A limit may be "
+           "revised once, by a factor of 2 at most (6 dB), with its written engineering reason; "
+           "a rival missing a row is no reason to revise. After this milestone the limits are "
+           "frozen: spec/lna.limits.frozen, which spec/lna.yaml is held to at every load.", "",
+           "Rivals: " + "; ".join(f"`{c}` ({riv['rivals'][c]['topology']})" for c in cells)
+           + f"; delivered: `{riv['delivered']}`.", "",
+           "## Per row: brief, hand analysis, pre-layout simulation (worst over the corner-"
+           "temperatures, where), decision", ""]
+    head = "| row | brief | limit now | " + " | ".join(f"{c} hand | {c} pre, worst" for c in cells) \
+        + " | decision |"
+    out += [head, "|" + "---|" * (3 + 2 * len(cells) + 1)]
+    for row in spec["rows"]:
+        if row["stretch"]:
+            continue
+        cols = []
+        for c in cells:
+            w = pre_worst(c, row, spec, build)
+            verdict = judge(w[1], row) if w else ""
+            if not w:
+                sim = "not laid out"
+            elif w[0] == "laid out":
+                sim = f"{w[1]:.5f} {row['unit']}, laid out ({verdict})"
+            else:
+                sim = f"{fmt(w[1])} {row['unit']} at {w[0]} ({verdict})"
+            cols += [hand(c, row, build), sim]
+        dec = m["decisions"][row["id"]]["decision"]
+        op = ">=" if row["dir"] == "min" else "<="
+        out.append(f"| {row['id']} | {op} {row['limit']} | {limit_text(row)} | "
+                   + " | ".join(cols) + f" | {dec} |")
+    out += ["", "Hand columns: the notes' bound and the hand current model's range (widened by its "
+                "stated accuracy) from each sizing record; gain and S11 where the record gives its "
+                "hand figure at the worst corner-temperature (lna_fb's are its low-frequency "
+                "model's, the rivals' their in-band models'). Pre-layout columns: the benches of "
+                "the full form, worst over the corner-temperatures the row's bench runs.",
+            "", "## Decisions and reasons", ""]
+    for row in spec["rows"]:
+        if row["stretch"]:
+            continue
+        d = m["decisions"][row["id"]]
+        rev = row.get("revised")
+        what = (f"revised {row['limit']} -> {rev['value']} {row['unit']}: {rev['reason']}"
+                if rev else f"confirmed at {row['limit']} {row['unit']}")
+        out.append(f"- **{row['id']}** ({row['name']}): {what}. {d['reason']}")
+    out += ["", "The stretch rows (upper -3 dB edge, reverse isolation, PSRR, P1dB) are measured "
+                "and printed and gate nothing; they are not decided here.", ""]
+    return "\n".join(out)
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python -m zaslimlna.milestone OUT.md", file=sys.stderr)
+        return 2
+    try:
+        text = render(speclib.load(), rivals.load())
+    except FlowError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    Path(argv[0]).parent.mkdir(parents=True, exist_ok=True)
+    Path(argv[0]).write_text(text)
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

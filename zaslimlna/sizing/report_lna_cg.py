@@ -1,0 +1,270 @@
+"""reports/lna_cg/sizing.md: the hand design (build/lna_cg/sizing.json) beside the pre-layout benches.
+
+    python -m zaslimlna.sizing.report_lna_cg FORM OUT.md
+
+Measured figures are read from the form's pre-layout bench JSON (build/lna_cg/bench-FORM/pre/);
+a missing one is said, not invented. The rival has no layout in this issue: no post or area
+columns.
+"""
+import json
+import math
+import sys
+from pathlib import Path
+
+from .. import BUILD, spec as speclib
+from ..errors import FlowError
+
+CELL = "lna_cg"
+B = BUILD / CELL
+# the binding rows a corner-temperature measures, and how its band is folded (spec/lna.yaml)
+ROWS = ("nf_db", "s11_db", "gain_db", "idd_ma", "iip3_dbm")
+
+
+def _read(path: Path):
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError):
+        return None
+
+
+def measured(form: str, skewed: bool = False) -> dict:
+    """{(corner, temp): figures} of the form's pre-layout benches: the binding sections, or the
+    skewed ones (informative)."""
+    out = {}
+    for path in sorted((B / f"bench-{form}" / "pre").glob("*.json")):
+        data = _read(path)
+        if not data or bool(data.get("skewed")) != skewed:
+            continue
+        for t, f in data["temps"].items():
+            out[(data["corner"], int(t))] = f
+    return out
+
+
+def _fmt(v, digits: int) -> str:
+    return "-" if v is None else f"{v:.{digits}f}"
+
+
+def _res(r: dict) -> str:
+    name = r["model"].split("__")[1]
+    return f"{name} l = {r['l']} um" + (f" x {r['parallel']} in parallel" if r["parallel"] > 1 else "")
+
+
+def _row_check(spec: dict, sim: dict) -> list[tuple]:
+    """(row, limit, worst measured, where, corner-temperatures missed of measured) for each
+    binding row the benches measure."""
+    out = []
+    for r in spec["rows"]:
+        if r["id"] not in ROWS:
+            continue
+        lim = speclib.limit(r)
+        vals = [(f[r["id"]], k) for k, f in sim.items() if r["id"] in f]
+        if not vals:
+            out.append((r, lim, None, None, None))
+            continue
+        worst = max(vals) if r["dir"] == "max" else min(vals)
+        missed = sum(1 for v, _ in vals if (v > lim if r["dir"] == "max" else v < lim))
+        out.append((r, lim, worst[0], worst[1], (missed, len(vals))))
+    return out
+
+
+def render(rec: dict, spec: dict, form: str) -> str:
+    c = spec["conditions"]
+    t = rec["targets"]
+    corners = rec["corners"]
+    tt = next(x for x in corners if x["corner"] == "tt" and x["temp_c"] == 27)
+    sim = measured(form)
+    db20 = lambda a: 20 * math.log10(a)
+    rs = c["source_ohm"]
+    out = ["# lna_cg: sizing from theory", "",
+           "Made by `make sizing CELL=lna_cg` (zaslimlna/sizing/lna_cg.py writes params/lna_cg.yaml "
+           "and build/lna_cg/sizing.json) and this report by `python -m "
+           f"zaslimlna.sizing.report_lna_cg {form} reports/lna_cg/sizing.md` (measured columns: the "
+           f"pre-layout benches of the {form} form; this rival has no layout in this issue). Design "
+           "choices, each with its reason: params/sizing/lna_cg.yaml. Device data: params/devices/ "
+           "(gm/Id tables, fitted gamma, poly-resistor tables), each at the corner-temperature named.",
+           "", "## Topology, and why this is the common gate's best", "", t["topology"], "",
+           "Load: " + t["load"], "",
+           "## Equations (low frequency: CIN short, device capacitances open)", "",
+           "- Input match: the resistance into MN's source, Rin = (ro + RL) / (1 + gs ro), gs = gm + gmb "
+           f"= gm (1 + eta), eta = {rec['eta']} (the notes' 1/gm with the body effect and MN's ro). "
+           f"Target at typical 27 C: {rec['rin_target']:g} ohm; there the hand design has gm "
+           f"{tt['gm'] * 1e3:.2f} mS, gmb {tt['gmb'] * 1e3:.2f} mS, ro {tt['ro']:.0f} ohm, RL "
+           f"{tt['r_rl']:.0f} ohm: Rin = ({tt['ro']:.0f} + {tt['r_rl']:.0f}) / (1 + "
+           f"{tt['gs'] * 1e3:.2f} mS x {tt['ro']:.0f}) = {tt['rin']:.1f} ohm.",
+           f"- Voltage gain from the pin: Av = RL / Rin = {tt['r_rl']:.0f} / {tt['rin']:.1f} = "
+           f"{tt['av']:.2f} ({db20(tt['av']):.1f} dB) at low frequency: all of the current MN takes "
+           "from S reaches RL. Written with the headroom: Av = (1 + eta) (gm/Id) V_RL, V_RL = Id RL "
+           f"= {1.2 - tt['vout_v']:.3f} V. In the band: RL -> RL || 1/(j w C_out), C_out = "
+           f"{c['load_f'] * 1e15:.0f} fF + MN's gate-drain overlap = {tt['c_out'] * 1e15:.0f} fF; "
+           "CIN in series with Zs (S's impedance with C_s = Cgg(MN) + the sink's overlap) divides the "
+           f"signal: hand worst over the band {tt['gain_db']:.1f} dB.",
+           "- Headroom (gate at VDD): Vs = VDD - Vgs(MN), Vgs raised eta Vs by the body; Vds(MN) = "
+           "VDD - Id RL - Vs and Vds(MNS) = Vs - Id RDS, each >= Vdsat (tables) + "
+           f"{t['vds_margin_v']} V at every corner-temperature: RL and RDS are the largest values "
+           "that allow it.",
+           "- NF bound (zaslimlna/sizing/nf_bounds.py cg_factor, the notes' 1 + gamma/alpha at gm "
+           "Rs = 1 with gm Rs != 1, the body effect and the load): F = 1 + (T/T0) [gamma_gm gm G / "
+           "gs^2 + go_load (G + gs)^2 / (gs^2 G)], G = 1/Rs, go_load = 1/RL, gamma_gm the fitted "
+           "value at MN's gm/Id at the corner-temperature. Left out (so it is a bound): induced gate "
+           "noise, the sink's noise, MN's finite ro (it lowers the bound's value by <0.1 dB at gm/gds "
+           "~60, under the margin), gate and substrate resistance, the CIN and Cgs frequency effects.",
+           "- Hand NF estimate: the bound plus the degenerated sink's noise g_b = (gamma_s gm_s + "
+           "gm_s^2 RDS) / (1 + (1 + eta) gm_s RDS)^2 at S.",
+           "- Current (hand model, tables only): Iref from VDD = Iref (RREF + RDR) + Vgs(MNR) + eta "
+           "Iref RDR; the sink's Id from Vgs(MNS) + (1 + eta) Id RDS = V(GR) (RF carries no DC); MN "
+           "sets S; each table current corrected to the device's Vds by (Vds - 0.6 V) gds/Id.", "",
+           "## Search", "",
+           "MN's gm/Id, the sink's gm/Id and the match target searched; each candidate sized and "
+           "biased at every corner-temperature as above. Kept: hand S11 <= "
+           f"{t['s11_max_db']} dB at both band edges at every corner-temperature, and the W/4 copy "
+           f"of MN (the brief's planted fault, at the sink's current) with hand S11 >= "
+           f"{t['fault_s11_min_db']} dB at its worst corner-temperature. Chosen: the lowest "
+           "worst-corner hand NF. Above gm/Id ~16 the W/4 copy's gm falls too little (its density "
+           "x4 stays near weak inversion) for its S11 to miss; a lower Rin target fails S11 at -40 C "
+           "(gm/Id, so gs, rises 17% at the bias current), a higher one costs NF.", "",
+           "| MN gm/Id | sink gm/Id | Rin target ohm | worst NF hand dB | worst bound dB | worst S11 dB | "
+           "worst gain dB | W/4 S11 dB | note |", "|---|---|---|---|---|---|---|---|---|"]
+    chosen = (rec["gm_id_main"], rec["gm_id_sink"], rec["rin_target"])
+    for r in rec["tried"]:
+        key = (r["gm_id_main"], r["gm_id_sink"], r["rin_target_ohm"])
+        if "worst_nf_db" not in r:
+            out.append(f"| {key[0]:g} | {key[1]:g} | {key[2]:g} | - | - | - | - | - | {r['note'][:60]} |")
+            continue
+        note = "**chosen**" if key == chosen else {"S11": "S11 over the limit",
+                                                  "fault": "W/4 fault hidden",
+                                                  "S11,fault": "S11; W/4 fault hidden"}.get(r["note"], "")
+        out.append(f"| {key[0]:g} | {key[1]:g} | {key[2]:g} | {r['worst_nf_db']:.2f} | "
+                   f"{r['worst_bound_db']:.2f} | {r['worst_s11_db']:.1f} | {r['worst_gain_db']:.1f} | "
+                   f"{r['fault_s11_db']:.1f} | {note} |")
+    fw = t["finger_um"]
+    i_lim = speclib.limit(next(r for r in spec["rows"] if r["id"] == "idd_ma"))
+    out += ["", "## The design (typical, 27 C)", "",
+            f"- MN: nfet_01v8_lvt, L = {rec['l_um']} um, {rec['nf_m']} fingers of {fw} um = "
+            f"{rec['w_main']:g} um, gm/Id {tt['gm_id']:.1f} S/A (searched {rec['gm_id_main']:g}), "
+            f"Id {tt['i_d_ma']:.3f} mA (the width from the table at that gm/Id for gm = the match's "
+            f"gs / (1 + eta)); gate at VDD, source S at {tt['vs_v']:.3f} V, drain OUT at "
+            f"{tt['vout_v']:.3f} V (Vds {tt['vds_main_v']:.3f} V, Vdsat {tt['vdsat_main_v']:.3f} V)",
+            f"- RL: {_res(rec['rl'])}, {tt['r_rl']:.0f} ohm to VDD",
+            f"- sink MNS: {rec['nf_s']} fingers = {rec['w_sink']:g} um at gm/Id {tt['gm_id_sink']:.1f} "
+            f"(searched {rec['gm_id_sink']:g}), Vds {tt['vds_sink_v']:.3f} V (Vdsat "
+            f"{tt['vdsat_sink_v']:.3f} V); RDS {_res(rec['rds'])}, {tt['r_rds']:.0f} ohm "
+            f"({tt['i_d_ma'] * tt['r_rds'] / 1e3:.3f} V): its noise at S {tt['g_sink_noise'] * 1e3:.2f} "
+            f"mS against the source's {1e3 / rs:.0f} mS",
+            f"- reference: MNR {rec['nf_r']} fingers = {rec['w_ref']:g} um (k = {rec['k']:g}), RDR "
+            f"{_res(rec['rdr'])} ({tt['r_rdr']:.0f} ohm = k RDS), RREF {_res(rec['rref'])} "
+            f"({tt['r_rref']:.0f} ohm), Iref {tt['i_ref_ua']:.1f} uA, V(GR) {tt['vgr_v']:.3f} V",
+            f"- sink gate filter: RF {_res(rec['rf'])}, CF {rec['cf_f'] * 1e12:.2f} pF "
+            f"({rec['cf_side']} um square), corner {t['filter_hz'] / 1e6:g} MHz",
+            f"- CIN {rec['cin_f'] * 1e12:.2f} pF ({rec['cin_side']} um square: its reactance alone "
+            f"gives S11 {t['cin_s11_db']} dB at {c['band_hz'][0] / 1e9:g} GHz); CBYP "
+            f"{t['cbyp_f'] * 1e12:g} pF ({rec['cbyp_side']} um square, VDD to VSS)",
+            f"- current {tt['i_total_ma']:.3f} mA of {i_lim:g}: the match fixes gm, so the CG "
+            "cannot turn the rest of the budget into noise or gain", "",
+            "## Over the corner-temperatures (hand)", "",
+            "| corner | T C | I mA | Id mA | Vs V | Vds MN V | gm/Id | gs mS | Rin ohm | RL ohm | "
+            "Av dB (LF) | gain dB (band) | S11 dB | W/4 Rin ohm | W/4 S11 dB |", "|---" * 15 + "|"]
+    for x in corners:
+        out.append(f"| {x['corner']} | {x['temp_c']} | {x['i_total_ma']:.3f} | {x['i_d_ma']:.3f} | "
+                   f"{x['vs_v']:.3f} | {x['vds_main_v']:.3f} | {x['gm_id']:.1f} | {x['gs'] * 1e3:.1f} | "
+                   f"{x['rin']:.1f} | {x['r_rl']:.0f} | {db20(x['av']):.1f} | {x['gain_db']:.1f} | "
+                   f"{x['s11_db']:.1f} | {x['fault_rin']:.0f} | {x['fault_s11_db']:.1f} |")
+    lo, hi = rec["claimed_current_ma"]
+    out += ["", "## Supply current: the claimed range against the simulation", "",
+            f"Claimed: the hand model's range widened by its stated accuracy "
+            f"({rec['current_model_tol']:.0%}): **{lo:.3f} to {hi:.3f} mA** (tests/test_sizing.py "
+            "holds every simulated corner-temperature inside it).", "",
+            "| corner | T C | hand mA | pre mA |", "|---|---|---|---|"]
+    for x in corners:
+        f = sim.get((x["corner"], x["temp_c"]), {})
+        out.append(f"| {x['corner']} | {x['temp_c']} | {x['i_total_ma']:.3f} | {_fmt(f.get('idd_ma'), 3)} |")
+    out += ["", "## NF: the notes' bound with the fitted gamma against the simulated NF", "",
+            "The bound at the hand operating point (channel, body effect, load), the hand estimate "
+            "(and the sink), the simulated NF (worst and best over the band). tests/test_nf_bound.py "
+            "recomputes the bound at each simulated operating point and holds the simulated NF (best "
+            "over the band) above it.", "",
+            "| corner | T C | MN gm/Id | gamma_gm (fitted) | channel alone dB | bound dB | hand dB | "
+            "pre NF worst dB | pre NF best dB |", "|---|---|---|---|---|---|---|---|---|"]
+    for x in corners:
+        f = sim.get((x["corner"], x["temp_c"]), {})
+        best = min(f["band"]["nf_db"]) if f else None
+        out.append(f"| {x['corner']} | {x['temp_c']} | {x['gm_id']:.1f} | {x['gamma']:.2f} | "
+                   f"{x['nf_channel_db']:.2f} | {x['nf_bound_db']:.2f} | {x['nf_hand_db']:.2f} | "
+                   f"{_fmt(f.get('nf_db'), 2)} | {_fmt(best, 2)} |")
+    out += ["", "## Gain, S11, IIP3: hand against the simulation", "",
+            "| corner | T C | hand gain dB | pre gain dB | hand S11 dB | pre S11 dB | pre IIP3 dBm | "
+            "pre -3 dB edge GHz |", "|---|---|---|---|---|---|---|---|"]
+    for x in corners:
+        f = sim.get((x["corner"], x["temp_c"]), {})
+        out.append(f"| {x['corner']} | {x['temp_c']} | {x['gain_db']:.1f} | {_fmt(f.get('gain_db'), 1)} | "
+                   f"{x['s11_db']:.1f} | {_fmt(f.get('s11_db'), 1)} | {_fmt(f.get('iip3_dbm'), 1)} | "
+                   f"{_fmt(f.get('f3db_hi_ghz'), 2)} |")
+    out += ["", "The hand gain runs 0.3-1.2 dB above the simulated (most at FF 125 C, where MN's "
+            "Vds is least): the tables give MN's ro at Vds = 0.6 V, MN works at 0.2-0.4 V where "
+            "BSIM's gds is ~1.5x (Rin up, Av down). The hand S11 leaves out the junctions at S: "
+            "0.1-0.8 dB below the simulated.", ""]
+    skew = measured(form, skewed=True)
+    if skew:
+        out += ["Skewed sections (informative, they gate nothing; spec/lna.yaml skewed_corners):", "",
+                "| section | T C | I mA | NF dB | S11 dB | gain dB | IIP3 dBm |",
+                "|---|---|---|---|---|---|---|"]
+        for (k, tc), f in sorted(skew.items()):
+            out.append(f"| {k} | {tc} | {_fmt(f.get('idd_ma'), 3)} | {_fmt(f.get('nf_db'), 2)} | "
+                       f"{_fmt(f.get('s11_db'), 1)} | {_fmt(f.get('gain_db'), 1)} | "
+                       f"{_fmt(f.get('iip3_dbm'), 1)} |")
+        out.append("")
+    out += ["## The brief's planted fault (MN's width / 4)", "",
+            "Hand: the W/4 copy at the sink's current (the bias holds Id, so gm falls only as gm/Id "
+            "does at 4x the density): its S11 per corner-temperature is in the hand table above, "
+            f"worst {rec['fault_s11_db']:.1f} dB (kept >= {t['fault_s11_min_db']} by the search). "
+            "It misses S11 where gm/Id is lowest, hot; at 27 C it sits at the -10 dB edge. Its NF "
+            "bound rises by "
+            f"{tt['fault_nf_bound_db'] - tt['nf_bound_db']:.1f} dB at typical 27 C.", "",
+            "## The rows: met, missed, and why", ""]
+    out += ["| row | limit | worst pre | at | met | corner-temperatures missed |",
+            "|---|---|---|---|---|---|"]
+    for r, lim, worst, where, missed in _row_check(spec, sim):
+        at = "-" if where is None else f"{where[0].upper()} {where[1]} C"
+        met = "-" if missed is None else ("yes" if not missed[0] else "**no**")
+        count = "-" if missed is None else f"{missed[0]} of {missed[1]}"
+        out.append(f"| {r['id']} | {lim:g} | {_fmt(worst, 2)} | {at} | {met} | {count} |")
+    out += ["", "Causes (the design record's `causes`, from the hand analysis):", ""]
+    for row, why in rec["causes"].items():
+        out.append(f"- **{row}**: {why}.")
+    out += ["", "The area row is reported by the comparison as not laid out in this issue.", "",
+            "## What limits it", "",
+            "- NF: the match. gm + gmb must be ~1/Rs, so the channel's share gamma_gm gm/gs (G/gs) "
+            "is set by the fitted gamma_gm (1.5-1.9 for nfet_01v8_lvt at L = 0.35 um) and no "
+            "current lowers it; at 125 C it carries T/T0 = 1.37 and gm/Id falls at the bias "
+            "current. The load adds 4 Rs/RL at the match, RL capped by the headroom.",
+            "- Gain: Av = (1 + eta)(gm/Id) V_RL: V_RL <= Vgs(MN) - Vdsat - margin with the gate at "
+            "the supply, and gm/Id is capped by the planted fault (the W/4 copy must miss S11: "
+            "moderate inversion) and falls with temperature; the bleed that lifts it costs more "
+            "than it buys (params/sizing/lna_cg.yaml `load`).",
+            "- S11: CIN's reactance at 0.3 GHz with Rin's 17% drift over temperature at the bias "
+            "current leaves Rin a window of ~40 to 60 ohm.",
+            "- Not the current: the design draws ~1.2 mA of the 3 mA."]
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python -m zaslimlna.sizing.report_lna_cg FORM OUT.md", file=sys.stderr)
+        return 2
+    rec = _read(B / "sizing.json")
+    if rec is None:
+        print(f"error: {B / 'sizing.json'}: missing (python -m zaslimlna.sizing.lna_cg --record "
+              f"{B / 'sizing.json'})", file=sys.stderr)
+        return 1
+    try:
+        text = render(rec, speclib.load(), argv[0])
+    except FlowError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    Path(argv[1]).parent.mkdir(parents=True, exist_ok=True)
+    Path(argv[1]).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

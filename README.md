@@ -32,7 +32,8 @@ the flow stops with `nokit: <why>` and a non-zero exit.
 | `make pre post FORM=short` | benches (.op, .ac, S11 via scikit-rf, .noise NF, two-tone IIP3, P1dB) pre layout and on the RC view; `make post_c` on the C-only view |
 | `make signoff` | all of the above and `reports/lna_fb/signoff.md` (full form; short form stays in build/) |
 | `make second_route` | every reported figure again by a second, independent method at TT 27 C, pre and post (table below): `build/lna_fb/second-<form>/`, the comparison in `reports/lna_fb/second_route.md` (full form; short form stays in build/); fails when a pair disagrees |
-| `make check` | every figure against `spec/lna.yaml`: the table, then the open-rows list with each row's worst corner-temperature |
+| `make check` | every figure against `spec/lna.yaml`: the table, then the open-rows list with each row's worst corner-temperature (the delivered LNA), or a rival's findings with their causes |
+| `make pre check sizing_report CELL=lna_cs` (or `lna_cg`) | a rival without a layout: its pre-layout benches, its findings, `reports/<cell>/sizing.md` (full form) |
 | `make gamma` | channel-noise gamma (vs gm and gd0), alpha and 1/f corner of nfet/pfet_01v8_lvt at L = 0.35, 0.7 um over gm/Id 5-20 S/A: `params/devices/gamma.yaml`, `reports/devices/gamma.md`; prints the typical table |
 | `make devices` | gm/Id tables (Id/W, gm/Id, gm/gds, fT, Vdsat vs Vgs) of the same devices at every corner-temperature: `params/devices/*.csv`, read by `zaslimlna/devices.py` (width for a gm at a gm/Id) |
 
@@ -52,6 +53,31 @@ this kit (read from the model's parameters, the opposite of the comment in `sky1
 (nominal RC). `make pre post FORM=full` makes `build/lna_fb/bench-full/{pre,post}/{sf,fs}.json`
 beside the binding ones; the report puts their worst figures in a table of their own after the
 binding table, `make check` prints them after the open rows. The short form (CI) runs none.
+
+## Rivals, findings and the one open-rows list
+
+`spec/rivals.yaml` names the three rivals, each sized from theory as code
+(`zaslimlna/sizing/<cell>.py`, design choices with their reasons in `params/sizing/<cell>.yaml`,
+the interface in `zaslimlna/sizing/common.py`; `make sizing CELL=<cell>` writes
+`params/<cell>.yaml`), and the delivered LNA (`lna_fb` until the comparison names a winner).
+`make check CELL=lna_fb` ends with the **open-rows list**: the delivered LNA's binding rows not
+yet met, the one list CI prints, no release while it holds a row. `make check CELL=lna_cs` (or
+`lna_cg`) ends instead with that rival's **findings**: each binding row it misses, worst
+corner-temperature, and the cause its sizing record states (the notes' NF bound with the fitted
+gamma, or the limiting mechanism with its numbers). Findings are results for the comparison, not
+skipped checks: they never fail the check, but a miss with no stated cause does. Rivals without
+a layout yet are held pre layout, their area reported as not laid out. CI runs the short form of
+all three.
+
+## The first milestone and the frozen table
+
+`reports/milestone1.md` (`python -m zaslimlna.milestone`): per binding row the brief's figure,
+what hand analysis (the rivals' sizing records) and the rivals' pre-layout simulations over the 9
+corner-temperatures say is reachable, and the decision with its reason
+(`spec/lna.yaml` `milestone`). A revision, if any, is the row's `revised` field and is printed
+beside the brief's figure. The limits are then frozen: `spec/lna.limits.frozen` holds them and
+their sha256; `spec.load()` refuses `spec/lna.yaml` if any limit differs (tests/test_freeze.py
+moves each by 0.01 and must fail).
 
 ## Second routes (`zaslimlna/second_route.py`, `benches/second_route.yaml`, `tests/test_second_route.py`)
 

@@ -47,3 +47,8 @@ netgen 1.5.321 with the kit's sky130A_setup.tcl, lna_fb against copies of its sc
 - A deck run by hand outside the flow's run folder lacks the kit's `.spiceinit` (`set ngbehavior=hsa`: W is the total width of nf fingers): lna_fb's current read 2.389 mA instead of 2.373 pre layout. `zaslimlna/ngspice.py` copies it beside every deck.
 - Multitone `.tran` for gain: tones with phase offsets start at t = 0 with a net DC step (7 tones at -50 dBm, 4.5 mV), which rings out of the input coupling networks as a slow ramp; over a 10 ns record the ramp leaks into the low bins and read the 300 MHz gain 0.12 dB low. Zero-phase sines (each starts at 0) leave no step: after 20 ns every tone agrees with `.ac` within 0.02 dB (within 0.03 after 10 ns).
 - lna_fb's IIP3 at TT 27 C from one two-tone point drifts with the power: -2.87 dBm extrapolated from -45 dBm, -2.95 from -35, -3.19 from -30 (the bench's point), -3.80 from -25; the IM3 slope is 3.01 from -45 to -35 dBm and 3.22 from -30 to -25 (fifth-order terms). 880/920 MHz tones at a 25 ps step read the -45 dBm IM3 with a slope of 2.87 (the numerical floor of a short record); 895/905 MHz at 25 ps, as the bench, hold 3.01-3.03.
+
+## Rivals (issue 9)
+- The kit's tt, ss and ff sections all load the nominal resistor and capacitor parameters (`sky130.lib.spice`: parameters_res_nom, parameters_cap_nom); poly-resistor spread lives in the ll/hh/hl/lh sections only. The binding corners move no resistor: RREF (current), a shunt termination (match) and a load resistor (gain) are held at nominal by every corner this table names.
+- The kit's pfet_01v8_lvt has almost no gate-drain overlap capacitance (about 0.02 fF/um of width against 0.26 fF/um for nfet_01v8_lvt, from an AC probe at the kit's models): in a complementary stage the Miller capacitance is the NMOS's. The gm/Id tables carry no Cgd or junction columns; lna_cs's sizing holds the measured per-um constants in params/sizing/lna_cs.yaml.
+- The lvt PMOS's threshold nearly vanishes at FF 125 C (|Vgs| 0.37 V at a moderate density, 2.5 uA at Vsg = 0 for W = 10 um): a diode-connected PMOS that sets an output DC level there leaves its mirror partner at the edge of saturation.
