@@ -4,6 +4,7 @@
 #   make netlist layout CELL=lna_fb
 #   make signoff CELL=lna_fb [FORM=short|full]
 #   make second_route CELL=lna_fb [FORM=...]   every reported figure again by a second method
+#   make mc CELL=lna_fb [FORM=...]             fixed-seed Monte Carlo, pre and post (30 runs full, 8 short)
 #   make gamma devices [FORM=short|full]   channel-noise gamma and gm/Id tables of the kit devices
 CELL    ?= lna_fb
 FORM    ?= full
@@ -30,7 +31,7 @@ $(VARS_MK): spec/lna.yaml spec/rivals.yaml benches/devices.yaml benches/second_r
 	$(PY) -m zaslimlna.make_vars > $@.tmp && mv $@.tmp $@
 -include $(VARS_MK)
 
-.PHONY: all install kit sizing sizing_report netlist layout drc extract lvs ring squares post post_c pre signoff second_route check gamma devices test clean
+.PHONY: all install kit sizing sizing_report mc netlist layout drc extract lvs ring squares post post_c pre signoff second_route check gamma devices test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 # keep every intermediate file (Magic's RC netlist is read again by the tests)
@@ -46,7 +47,7 @@ all: install
 install: build/.installed
 build/.installed: pyproject.toml
 	$(PY) -m pip install -q -e . 2>&1 | grep -v "Running pip as the 'root'" || true
-	$(PY) -c "import numpy, scipy, skrf, gdstk, spicelib, pytest, jinja2, yaml, klayout.db"
+	$(PY) -c "import numpy, scipy, skrf, gdstk, spicelib, pytest, jinja2, yaml, klayout.db, matplotlib"
 	@mkdir -p build && touch $@
 
 # `nokit` and a non-zero exit when PDK_ROOT/sky130A or a tool is missing
@@ -113,9 +114,29 @@ $(BENCH)/post/%.json: $(EXT)/$$(RC_$$*)/$(CELL).rcx.spice $(BENCH_SRC)
 $(BENCH)/post_c/%.json: $(EXT)/$$(RC_$$*)/$(CELL).pex.spice $(BENCH_SRC)
 	$(PY) -m zaslimlna.bench --cell $(CELL) --netlist $< --view post_c --corner $* --form $(FORM) --out $@
 
+# Fixed-seed Monte Carlo of a laid-out cell (zaslimlna/mc.py): the runs `mc plan` names (tt_mm at
+# 27 C, and <corner>_mm where the committed full form is worst), each view/<kit section>_<temp>.json,
+# the post view on the RC view of that corner's extraction style. Read here, not in build/vars.mk:
+# the plan follows the committed report, which the full-form sign-off rewrites.
+MC_PLAN := $(if $(LAID_OUT_$(CELL)),$(shell $(PY) -m zaslimlna.mc plan --cell $(CELL) --form $(FORM)))
+MC     := $(B)/mc-$(FORM)
+MC_SRC := benches/lna_benches.yaml benches/bench_mc.spice.j2 spec/lna.yaml zaslimlna/mc.py \
+          zaslimlna/bench.py zaslimlna/band.py
+mc: $(addprefix $(MC)/,$(MC_PLAN))
+$(MC)/pre/%.json: $(SCHEM) $(MC_SRC)
+	$(PY) -m zaslimlna.mc run --cell $(CELL) --netlist $(SCHEM) --view pre --key $* --form $(FORM) --out $@
+$(MC)/post/%.json: $(EXT)/$$(RC_$$(firstword $$(subst _, ,$$*)))/$(CELL).rcx.spice $(MC_SRC)
+	$(PY) -m zaslimlna.mc run --cell $(CELL) --netlist $< --view post --key $* --form $(FORM) --out $@
+
+# the histogram of gain and NF over the mismatch-only run (the plan's first two: pre, post)
+MC_SVG := $(if $(filter full,$(FORM)),reports/$(CELL)/mc_hist.svg,$(B)/mc_hist-$(FORM).svg)
+$(MC_SVG): $(addprefix $(MC)/,$(wordlist 1,2,$(MC_PLAN))) zaslimlna/mc_plot.py
+	$(PY) -m zaslimlna.mc_plot $(CELL) $(FORM) $@
+
 # the C-only view's benches run in the full form only (a diagnostic beside the RC view)
 SIGNOFF_IN := $(B)/drc_magic.json $(B)/drc_klayout.json $(B)/ring.json $(B)/lvs.json \
-              $(B)/layout.json $(B)/squares.json extract pre post $(if $(filter full,$(FORM)),post_c)
+              $(B)/layout.json $(B)/squares.json extract pre post $(if $(filter full,$(FORM)),post_c) \
+              $(addprefix $(MC)/,$(MC_PLAN)) $(MC_SVG)
 # the committed report is the full form's; the short form's stays in build/
 REPORT := $(if $(filter full,$(FORM)),reports/$(CELL)/signoff.md,$(B)/signoff-$(FORM).md)
 # the sizing report: the hand design beside what the flow measured (cells sized as code)
@@ -146,7 +167,7 @@ $(SECOND_MD): $(SECOND)/pre.json $(SECOND)/post.json $(BENCH)/pre/$$(SECOND_CORN
 
 # the table and the open-rows list; open rows fail only from the first release on
 # the delivered LNA's open rows; a rival's findings with the causes of its sizing record
-check: pre $(if $(LAID_OUT_$(CELL)),post $(B)/layout.json) $(if $(wildcard params/sizing/$(CELL).yaml),$(B)/sizing.json)
+check: pre $(if $(LAID_OUT_$(CELL)),post $(B)/layout.json mc) $(if $(wildcard params/sizing/$(CELL).yaml),$(B)/sizing.json)
 	$(PY) -m zaslimlna.check --cell $(CELL) --form $(FORM)
 
 # Single-device benches, one ngspice start per device and model section of the form

@@ -14,7 +14,7 @@ import math
 import pytest
 import yaml
 
-from zaslimlna import check, spec as speclib, yamlio
+from zaslimlna import check, mc, spec as speclib, yamlio
 from conftest import CASES, CELL
 
 FORM = "short"
@@ -66,6 +66,23 @@ def write_build(build, spec: dict, edit=None, cell: str = CELL, views=check.VIEW
         if edit:
             edit("layout", None, None, fig)
         (build / cell / "layout.json").write_text(json.dumps(fig))
+        write_mc(build, spec, cell)
+
+
+MC_PATTERN = [-1.0, 1.0] * 4          # 8 samples, mean 0, spread +/-1 around the base
+
+
+def write_mc(build, spec: dict, cell: str = CELL, samples: dict | None = None) -> None:
+    """The Monte Carlo runs of the form's plan, every sample near the base figures (a laid-out
+    cell is held at them too); `samples` replaces a figure's samples in every run."""
+    n = mc.settings()["runs"][FORM]
+    for e in mc.plan(cell, FORM, spec):
+        base = {k: [CASE["base"][k] + 0.01 * z for z in (MC_PATTERN * n)[:n]]
+                for k in mc.settings()["rows"]}
+        base.update(samples or {})
+        path = build / cell / f"mc-{FORM}" / e["view"] / f"{e['key']}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps({"cell": cell, "view": e["view"], "samples": base}))
 
 
 def _judge(build, spec, release=True) -> tuple[dict, int, str]:
@@ -243,3 +260,36 @@ def test_rival_miss_without_a_cause_fails(rundir):
     res, code, text = _rival_build(rundir, {})
     assert res["uncaused"] == ["nf_db"] and code == 1
     assert "NONE STATED" in text
+
+
+# ---- the Monte Carlo runs: mean + 3 sigma past a max limit opens the row, named with its side --
+
+def test_monte_carlo_past_the_limit_opens_the_row_with_its_side(rundir):
+    write_build(rundir, SPEC)
+    n = mc.settings()["runs"][FORM]
+    lim = speclib.limit(next(r for r in BINDING if r["id"] == "nf_db"))
+    sigma = 0.1
+    # samples with mean + 3 sigma = lim + 0.01, all of them under the limit themselves
+    z = [(-1.0) ** k for k in range(n)]
+    scale = sigma / (sum(x * x for x in z) / (n - 1)) ** 0.5
+    mean = lim + 0.01 - 3 * sigma
+    write_mc(rundir, SPEC, samples={"nf_db": [mean + scale * x for x in z]})
+    res, code, text = _judge(rundir, SPEC)
+    why, worst = _open(res)["nf_db"]
+    assert why == "MISS" and worst[0].startswith("mc ") and "(mean + 3 sigma)" in worst[0], worst
+    assert worst[1] == pytest.approx(lim + 0.01) and code == 1
+    assert max(mean + scale * x for x in z) < lim          # no single sample misses
+
+
+def test_monte_carlo_run_missing_or_short_fails(rundir):
+    write_build(rundir, SPEC)
+    e = mc.plan(CELL, FORM, SPEC)[0]
+    path = rundir / CELL / f"mc-{FORM}" / e["view"] / f"{e['key']}.json"
+    data = json.loads(path.read_text())
+    data["samples"]["gain_db"] = data["samples"]["gain_db"][:-1]
+    path.write_text(json.dumps(data))
+    res, code, _ = _judge(rundir, SPEC, release=False)
+    assert code == 1 and any("gain_db" in b and "samples" in b for b in res["mc_bad"]), res["mc_bad"]
+    path.unlink()
+    res, code, _ = _judge(rundir, SPEC, release=False)
+    assert code == 1 and any(e["key"] in m for m in res["missing"]), res["missing"]

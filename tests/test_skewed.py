@@ -7,7 +7,7 @@ import subprocess
 import pytest
 import yaml
 
-from zaslimlna import ROOT, bench, check, corner_coverage, signoff_report, spec as speclib
+from zaslimlna import ROOT, bench, check, corner_coverage, mc, signoff_report, spec as speclib
 from zaslimlna.bench_conditions import view_pairs
 from zaslimlna.errors import FlowError
 from conftest import CASES, CELL, built
@@ -148,6 +148,13 @@ def full_form_results(build, spec, skewed_figures):
     lay = build / CELL / "layout.json"
     if not lay.is_file():          # the check needs only the area
         lay.write_text(json.dumps({"area_mm2": 0.01}))
+    # the form's Monte Carlo runs, every sample at the binding corners' figures (they hold too)
+    n = mc.settings()["runs"]["full"]
+    for e in mc.plan(CELL, "full", spec):
+        path = build / CELL / "mc-full" / e["view"] / f"{e['key']}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        samples = {k: [GOOD[k] + 0.01 * (-1) ** i for i in range(n)] for k in mc.settings()["rows"]}
+        path.write_text(json.dumps({"cell": CELL, "view": e["view"], "samples": samples}))
     return b
 
 

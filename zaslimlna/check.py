@@ -13,6 +13,10 @@ bench file that is absent for a corner of the form, always fails.
 The skewed model sections (spec/lna.yaml skewed_corners; the full form runs them) are printed
 after the open rows, worst per figure, as information: they never open a row nor fail the check.
 
+A laid-out cell is also held at its Monte Carlo runs (zaslimlna/mc.py: mean - 3 sigma for a min
+row, mean + 3 sigma for a max row, per view); a miss there opens the row like any corner, named
+`mc <section> <temp> <view> (<side>)`; a run with a NaN sample or too few samples fails the check.
+
 The open-rows list is the delivered LNA's (spec/rivals.yaml `delivered`). Another rival's missed
 rows are its findings: printed with the cause its sizing record states (build/<cell>/sizing.json
 `causes`: the bound or the limiting mechanism), never an open row; a finding without a stated
@@ -25,7 +29,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import BUILD, ROOT, rivals, skewed, spec as speclib
+from . import BUILD, ROOT, mc, rivals, skewed, spec as speclib
 from .errors import FlowError
 
 VIEWS = ("pre", "post")
@@ -84,7 +88,12 @@ def evaluate(cell: str, form: str, spec: dict, build: Path = BUILD,
     riv = rivals_data or rivals.load()
     views, laid_out = rivals.views(cell, riv), rivals.entry(cell, riv)["laid_out"]
     figs, missing = load_figures(cell, form, spec, build, views, laid_out)
-    lines, open_rows, nans = [], [], []
+    lines, open_rows, nans, mc_bad = [], [], [], []
+    mc_found, mc_rows = [], []
+    if laid_out:
+        mc_found, mc_missing = mc.results(cell, form, spec, build)
+        missing += mc_missing
+        mc_rows = mc.settings()["rows"]
     for row in spec["rows"]:
         rid = row["id"]
         statuses, seen = [], []
@@ -102,6 +111,20 @@ def evaluate(cell: str, form: str, spec: dict, build: Path = BUILD,
             statuses.append(st)
             seen.append(("layout", val))
             lines.append((rid, "layout", val, val, row, {"pre": st, "post": st}))
+        if laid_out and rid in mc_rows:
+            # the Monte Carlo runs of the form: mean -/+ 3 sigma on the failing side, per view
+            for k in dict.fromkeys(e["key"] for e, r, _ in mc_found if r == rid):
+                g = {e["view"]: (e, gt) for e, r, gt in mc_found if r == rid and e["key"] == k}
+                vals = {v: g[v][1].get("edge") if v in g else None for v in VIEWS}
+                st = {v: (g[v][1]["status"] if v in g else "unmeasured") for v in VIEWS}
+                statuses += [st[v] for v in views]
+                section, temp = mc.parse_key(k)
+                where = f"mc {section} {temp:+d}C"
+                seen += [(f"{where} {v} ({g[v][1].get('side', st[v])})", vals[v]) for v in views
+                         if v in g]
+                lines.append((rid, where, vals["pre"], vals["post"], row, st))
+                mc_bad += [f"{rid} {where} {v}: {g[v][1]['why']}" for v in g
+                           if st[v] in ("nan", "short")]
         if "nan" in statuses:
             nans.append(rid)
         if not row["stretch"] and any(s != "pass" for s in statuses):
@@ -111,7 +134,7 @@ def evaluate(cell: str, form: str, spec: dict, build: Path = BUILD,
     skew = skewed.table(build / cell / f"bench-{form}", spec, form, strict=False)
     res = {"lines": lines, "open_rows": open_rows, "missing": missing, "nans": nans,
            "skewed": skew, "delivered": rivals.is_delivered(cell, riv), "findings": [],
-           "uncaused": []}
+           "uncaused": [], "mc_bad": mc_bad}
     if not res["delivered"]:
         # a rival's misses are findings, each with its stated cause; none opens a row
         causes = _causes(build / cell / "sizing.json")
@@ -181,6 +204,9 @@ def report(res: dict, cell: str, form: str) -> str:
         out += ["", "Missing figures (a bench that did not run):"] + [f"  - {m}" for m in res["missing"]]
     if res["nans"]:
         out += ["", f"NaN figures: {res['nans']}"]
+    if res["mc_bad"]:
+        out += ["", "Monte Carlo runs that fail by themselves (a NaN sample, too few samples):"]
+        out += [f"  - {b}" for b in res["mc_bad"]]
     out += ["", *skewed_report(res["skewed"], form)]
     return "\n".join(out)
 
@@ -229,7 +255,7 @@ def main(argv=None) -> int:
         (outdir / "open_rows.json").write_text(json.dumps(res["open_rows"], indent=1))
     else:
         (outdir / "findings.json").write_text(json.dumps(res["findings"], indent=1))
-    if res["missing"] or res["nans"] or res["uncaused"]:
+    if res["missing"] or res["nans"] or res["uncaused"] or res["mc_bad"]:
         return 1
     released = a.release or (ROOT / "RELEASE").is_file()
     if released and res["open_rows"]:

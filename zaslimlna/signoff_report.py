@@ -3,10 +3,11 @@
     python -m zaslimlna.signoff_report CELL FORM OUT.md
 """
 import json
+import os
 import sys
 from pathlib import Path
 
-from . import BUILD, skewed, spec as speclib
+from . import BUILD, ROOT, mc, mc_plot, skewed, spec as speclib
 from .errors import FlowError
 
 FIGS = ("idd_ma", "gain_db", "s11_db", "nf_db", "iip3_dbm", "f3db_hi_ghz", "psrr_db", "rev_iso_db",
@@ -23,7 +24,8 @@ def _read(path: Path) -> dict:
 VIEW_NAMES = {"pre": "pre", "post_c": "post C-only", "post": "post RC"}
 
 
-def render(cell: str, form: str, build: Path = BUILD) -> str:
+def render(cell: str, form: str, build: Path = BUILD, out_path: Path | None = None) -> str:
+    """The report's text; `out_path` (where it goes) places the histogram's link."""
     b = build / cell
     spec = speclib.load()
     dm, dk = _read(b / "drc_magic.json"), _read(b / "drc_klayout.json")
@@ -98,8 +100,95 @@ def render(cell: str, form: str, build: Path = BUILD) -> str:
             out.append(f"| {corner} {temp:+d} C | {VIEW_NAMES[view]} | " + " | ".join(cells) + " |")
     out += ["", "Units: mA, dB, dB, dB, dBm, GHz, dB, dB, dBm. The check against spec/lna.yaml: "
             f"`make check CELL={cell} FORM={form}`.", ""]
+    out += mc_section(cell, form, spec, build, out_path)
     out += skewed_section(b / f"bench-{form}", spec, form)
     return "\n".join(out)
+
+
+def _shown(path: Path) -> str:
+    """A path as the report shows it: from the repository's top when it lies inside it."""
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def _num(g: dict, k: str, fmt: str = ".3f") -> str:
+    return format(g[k], fmt) if k in g else "-"
+
+
+def mc_section(cell: str, form: str, spec: dict, build: Path = BUILD,
+               out_path: Path | None = None) -> list[str]:
+    """Per view and planned run (mc.plan), per row: the samples' statistics and the row held at
+    mean -/+ k sigma on its failing side, judged by mc.gate through mc.results as `make check`
+    judges it; a run not made is named; then the mismatch-only run's histogram (mc_plot)."""
+    m = mc.settings()
+    n, k = int(m["runs"][form]), m["sigmas"]
+    entries = mc.plan(cell, form, spec)
+    out = ["## Monte Carlo", ""]
+    if not entries:
+        return out + [f"No Monte Carlo for {cell}: it has no layout (spec/rivals.yaml).", ""]
+    found, _ = mc.results(cell, form, spec, build)
+    gates = {}
+    for e, rid, g in found:
+        gates.setdefault((e["view"], e["key"]), {})[rid] = g
+    sds = mc.seeds(m, form)
+    rows = {r["id"]: r for r in spec["rows"]}
+    out += [f"Fixed-seed Monte Carlo (zaslimlna/mc.py, benches/bench_mc.spice.j2): {n} samples "
+            f"per run in the {form} form, seeds {sds[0]} to {sds[-1]} (benches/lna_benches.yaml "
+            "mc), each `setseed`, `mc_source`, then .op/.ac/.noise; every figure the worst over "
+            "0.3-0.9 GHz of its sample, as the small-signal bench folds it. The kit's `_mm` "
+            f"sections draw the mismatch ({m['mismatch']['section']}: mismatch only, process "
+            f"typical; {'/'.join(sorted(set(m['process_sections'].values())))}: process plus "
+            "mismatch, at the corner-temperature where the committed full form is worst for a "
+            f"row). Each row is held at mean -/+ {k:g} sigma (sample sigma) on "
+            "its failing side against the limit in force, as `make check` holds it; a NaN sample "
+            f"or fewer than {n} samples fails. Worst sample = the failing side's extreme.", ""]
+    missing = []
+    for view in mc.VIEWS:
+        mine = [e for e in entries if e["view"] == view]
+        out += [f"### {VIEW_NAMES[view]}", ""]
+        for e in mine:
+            path = build / cell / f"mc-{form}" / view / f"{e['key']}.json"
+            head = f"{e['section']} {e['temp']:+d} C: {e['why']}"
+            if (view, e["key"]) not in gates:
+                out += [f"{head}. **Not run**: {_shown(path)} is missing.", ""]
+                missing.append(_shown(path))
+                continue
+            out += [f"{head}.", "",
+                    "| figure | unit | mean | sigma | min | max | held | limit | verdict | "
+                    "worst sample |", "|---|---|---|---|---|---|---|---|---|---|"]
+            for rid, g in gates[(view, e["key"])].items():
+                row = rows[rid]
+                lim = speclib.limit(row)
+                lim_text = f"{'>=' if row['dir'] == 'min' else '<='} {lim:g}"
+                held = f"{g['side']} = {g['edge']:.3f}" if "edge" in g else "-"
+                verdict = g["status"] if g["status"] in ("pass", "MISS") else \
+                    f"{g['status']} ({g['why']})"
+                out.append(f"| {rid} | {row['unit']} | {_num(g, 'mean')} | {_num(g, 'sigma')} | "
+                           f"{_num(g, 'min')} | {_num(g, 'max')} | {held} | {lim_text} | "
+                           f"{verdict} | {_num(g, 'worst_sample')} |")
+            out.append("")
+    if missing:
+        out += [f"Missing Monte Carlo runs ({len(missing)}), each a failure of `make check "
+                f"CELL={cell} FORM={form}`: " + ", ".join(missing) + ".", ""]
+    svg = mc_plot.out_path(cell, form, build)
+    rel = os.path.relpath(svg, Path(out_path or _report_path(cell, form, build)).resolve().parent)
+    what = (f"Gain and NF over the {n} samples of {mc_plot.mismatch_key()}, pre and post RC "
+            f"overlaid (dashed: mean -/+ {k:g} sigma, the side held)")
+    if svg.is_file():
+        out += [f"{what}: ![Monte Carlo histogram]({rel})", ""]
+    else:
+        out += [f"{what}: not made ({_shown(svg)} is missing: `python -m zaslimlna.mc_plot "
+                f"{cell} {form} {_shown(svg)}`).", ""]
+    return out
+
+
+def _report_path(cell: str, form: str, build: Path = BUILD) -> Path:
+    """Where the Makefile writes the report (the committed full form, CI's short one)."""
+    if form == "full":
+        return ROOT / "reports" / cell / "signoff.md"
+    return build / cell / f"signoff-{form}.md"
 
 
 def _at(w) -> str:
@@ -142,12 +231,12 @@ def main(argv=None) -> int:
     if len(argv) != 3:
         print("usage: python -m zaslimlna.signoff_report CELL FORM OUT.md", file=sys.stderr)
         return 2
+    out = Path(argv[2])
     try:
-        text = render(argv[0], argv[1])
+        text = render(argv[0], argv[1], out_path=out)
     except FlowError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
-    out = Path(argv[2])
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(f"wrote {out}")

@@ -32,6 +32,7 @@ the flow stops with `nokit: <why>` and a non-zero exit.
 | `make pre post FORM=short` | benches (.op, .ac, S11 via scikit-rf, .noise NF, two-tone IIP3, P1dB) pre layout and on the RC view; `make post_c` on the C-only view |
 | `make signoff` | all of the above and `reports/lna_fb/signoff.md` (full form; short form stays in build/) |
 | `make second_route` | every reported figure again by a second, independent method at TT 27 C, pre and post (table below): `build/lna_fb/second-<form>/`, the comparison in `reports/lna_fb/second_route.md` (full form; short form stays in build/); fails when a pair disagrees |
+| `make mc CELL=lna_fb` | fixed-seed Monte Carlo (seeds in `benches/lna_benches.yaml` `mc`), pre and on the RC view, one ngspice start per run: mismatch only (`tt_mm`, 27 C) and process plus mismatch (`<corner>_mm`) where the committed full form is worst; 30 samples in the full form, 8 in CI (the least-margin pair only); gain, NF, S11 and current held at mean -/+ 3 sigma |
 | `make check` | every figure against `spec/lna.yaml`: the table, then the open-rows list with each row's worst corner-temperature (the delivered LNA), or a rival's findings with their causes |
 | `make pre check sizing_report CELL=lna_cs` (or `lna_cg`) | a rival without a layout: its pre-layout benches, its findings, `reports/<cell>/sizing.md` (full form) |
 | `make gamma` | channel-noise gamma (vs gm and gd0), alpha and 1/f corner of nfet/pfet_01v8_lvt at L = 0.35, 0.7 um over gm/Id 5-20 S/A: `params/devices/gamma.yaml`, `reports/devices/gamma.md`; prints the typical table |
@@ -113,5 +114,5 @@ temperature (`zaslimlna/noise.py`: also kT, noise bandwidth, Friis, pads, shot n
 - Never committed: GDS, waveforms, extraction output, logs (`.gitignore`).
 
 ## Packages
-Python 3.11 with numpy, scipy, scikit-rf, gdstk, spicelib, pytest, Jinja2, PyYAML, klayout
+Python 3.11 with numpy, scipy, scikit-rf, gdstk, spicelib, pytest, Jinja2, PyYAML, klayout, matplotlib
 (from PyPI, installed by `make install` from `pyproject.toml`). All are served as named.

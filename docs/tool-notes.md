@@ -52,3 +52,10 @@ netgen 1.5.321 with the kit's sky130A_setup.tcl, lna_fb against copies of its sc
 - The kit's tt, ss and ff sections all load the nominal resistor and capacitor parameters (`sky130.lib.spice`: parameters_res_nom, parameters_cap_nom); poly-resistor spread lives in the ll/hh/hl/lh sections only. The binding corners move no resistor: RREF (current), a shunt termination (match) and a load resistor (gain) are held at nominal by every corner this table names.
 - The kit's pfet_01v8_lvt has almost no gate-drain overlap capacitance (about 0.02 fF/um of width against 0.26 fF/um for nfet_01v8_lvt, from an AC probe at the kit's models): in a complementary stage the Miller capacitance is the NMOS's. The gm/Id tables carry no Cgd or junction columns; lna_cs's sizing holds the measured per-um constants in params/sizing/lna_cs.yaml.
 - The lvt PMOS's threshold nearly vanishes at FF 125 C (|Vgs| 0.37 V at a moderate density, 2.5 uA at Vsg = 0 for W = 10 um): a diode-connected PMOS that sets an output DC level there leaves its mirror partner at the edge of saturation.
+
+## Monte Carlo (issue 10)
+- ngspice 45 `mc_source` reloads the circuit and with it the deck's options: a temperature set in `.control` (`option temp=125`) falls back to 27 C after it. lna_fb's supply current at SS 125 C read 2.156 mA after `mc_source` (the 27 C figure) against 2.405 before; set the temperature again after every `mc_source`.
+- `setseed N` then `mc_source` draws a repeatable sample (seed N twice gives the same 2.570 mA); `reset` after `mc_source` threw the draw away (every sample equal). A sample costs about 0.1 s of re-parse on top of its analyses: the model load is paid once.
+- The kit's Vth mismatch of nfet_01v8_lvt: `delvto` gets sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt (5.456e-3 V um, combined/continuous/models_global.spice) x mismatch_factor x AGAUSS(0,1,1) / sqrt(l w mult): Pelgrom with A_VT = 5.5 mV um on the total width under `ngbehavior=hsa`. lna_fb's 360 x 0.35 um input device: 0.49 mV. An extracted layout has one instance per finger, each with its own draw: the same spread in total.
+- Each `mc_source` builds a new circuit and keeps the previous one, with every plot: on lna_fb's RC view the resident memory grew about 0.5 GB a sample (9.4 GB after 18 samples; two 30-sample runs side by side were killed by the kernel). `destroy all` and `remcirc` at the end of each sample hold it at 0.7 GB with the same numbers.
+- The supply current's mismatch spread is the bias mirror's (10-20 um devices and res_high_po RREF), about 4% one sigma on lna_fb, not the large core's.
