@@ -6,13 +6,12 @@ Measured figures are read from the form's pre-layout bench JSON (build/lna_cg/be
 a missing one is said, not invented. The rival has no layout in this issue: no post or area
 columns.
 """
-import json
 import math
 import sys
-from pathlib import Path
 
 from .. import BUILD, spec as speclib
-from ..errors import FlowError
+from . import report_common
+from .report_common import fmt, measured_pre
 
 CELL = "lna_cg"
 B = BUILD / CELL
@@ -20,28 +19,7 @@ B = BUILD / CELL
 ROWS = ("nf_db", "s11_db", "gain_db", "idd_ma", "iip3_dbm")
 
 
-def _read(path: Path):
-    try:
-        return json.loads(path.read_text())
-    except (OSError, ValueError):
-        return None
 
-
-def measured(form: str, skewed: bool = False) -> dict:
-    """{(corner, temp): figures} of the form's pre-layout benches: the binding sections, or the
-    skewed ones (informative)."""
-    out = {}
-    for path in sorted((B / f"bench-{form}" / "pre").glob("*.json")):
-        data = _read(path)
-        if not data or bool(data.get("skewed")) != skewed:
-            continue
-        for t, f in data["temps"].items():
-            out[(data["corner"], int(t))] = f
-    return out
-
-
-def _fmt(v, digits: int) -> str:
-    return "-" if v is None else f"{v:.{digits}f}"
 
 
 def _res(r: dict) -> str:
@@ -72,7 +50,7 @@ def render(rec: dict, spec: dict, form: str) -> str:
     t = rec["targets"]
     corners = rec["corners"]
     tt = next(x for x in corners if x["corner"] == "tt" and x["temp_c"] == 27)
-    sim = measured(form)
+    sim = measured_pre(CELL, form)
     db20 = lambda a: 20 * math.log10(a)
     rs = c["source_ohm"]
     out = ["# lna_cg: sizing from theory", "",
@@ -176,7 +154,7 @@ def render(rec: dict, spec: dict, form: str) -> str:
             "| corner | T C | hand mA | pre mA |", "|---|---|---|---|"]
     for x in corners:
         f = sim.get((x["corner"], x["temp_c"]), {})
-        out.append(f"| {x['corner']} | {x['temp_c']} | {x['i_total_ma']:.3f} | {_fmt(f.get('idd_ma'), 3)} |")
+        out.append(f"| {x['corner']} | {x['temp_c']} | {x['i_total_ma']:.3f} | {fmt(f.get('idd_ma'), 3)} |")
     out += ["", "## NF: the notes' bound with the fitted gamma against the simulated NF", "",
             "The bound at the hand operating point (channel, body effect, load), the hand estimate "
             "(and the sink), the simulated NF (worst and best over the band). tests/test_nf_bound.py "
@@ -189,28 +167,28 @@ def render(rec: dict, spec: dict, form: str) -> str:
         best = min(f["band"]["nf_db"]) if f else None
         out.append(f"| {x['corner']} | {x['temp_c']} | {x['gm_id']:.1f} | {x['gamma']:.2f} | "
                    f"{x['nf_channel_db']:.2f} | {x['nf_bound_db']:.2f} | {x['nf_hand_db']:.2f} | "
-                   f"{_fmt(f.get('nf_db'), 2)} | {_fmt(best, 2)} |")
+                   f"{fmt(f.get('nf_db'), 2)} | {fmt(best, 2)} |")
     out += ["", "## Gain, S11, IIP3: hand against the simulation", "",
             "| corner | T C | hand gain dB | pre gain dB | hand S11 dB | pre S11 dB | pre IIP3 dBm | "
             "pre -3 dB edge GHz |", "|---|---|---|---|---|---|---|---|"]
     for x in corners:
         f = sim.get((x["corner"], x["temp_c"]), {})
-        out.append(f"| {x['corner']} | {x['temp_c']} | {x['gain_db']:.1f} | {_fmt(f.get('gain_db'), 1)} | "
-                   f"{x['s11_db']:.1f} | {_fmt(f.get('s11_db'), 1)} | {_fmt(f.get('iip3_dbm'), 1)} | "
-                   f"{_fmt(f.get('f3db_hi_ghz'), 2)} |")
+        out.append(f"| {x['corner']} | {x['temp_c']} | {x['gain_db']:.1f} | {fmt(f.get('gain_db'), 1)} | "
+                   f"{x['s11_db']:.1f} | {fmt(f.get('s11_db'), 1)} | {fmt(f.get('iip3_dbm'), 1)} | "
+                   f"{fmt(f.get('f3db_hi_ghz'), 2)} |")
     out += ["", "The hand gain runs 0.3-1.2 dB above the simulated (most at FF 125 C, where MN's "
             "Vds is least): the tables give MN's ro at Vds = 0.6 V, MN works at 0.2-0.4 V where "
             "BSIM's gds is ~1.5x (Rin up, Av down). The hand S11 leaves out the junctions at S: "
             "0.1-0.8 dB below the simulated.", ""]
-    skew = measured(form, skewed=True)
+    skew = measured_pre(CELL, form, skewed=True)
     if skew:
         out += ["Skewed sections (informative, they gate nothing; spec/lna.yaml skewed_corners):", "",
                 "| section | T C | I mA | NF dB | S11 dB | gain dB | IIP3 dBm |",
                 "|---|---|---|---|---|---|---|"]
         for (k, tc), f in sorted(skew.items()):
-            out.append(f"| {k} | {tc} | {_fmt(f.get('idd_ma'), 3)} | {_fmt(f.get('nf_db'), 2)} | "
-                       f"{_fmt(f.get('s11_db'), 1)} | {_fmt(f.get('gain_db'), 1)} | "
-                       f"{_fmt(f.get('iip3_dbm'), 1)} |")
+            out.append(f"| {k} | {tc} | {fmt(f.get('idd_ma'), 3)} | {fmt(f.get('nf_db'), 2)} | "
+                       f"{fmt(f.get('s11_db'), 1)} | {fmt(f.get('gain_db'), 1)} | "
+                       f"{fmt(f.get('iip3_dbm'), 1)} |")
         out.append("")
     out += ["## The brief's planted fault (MN's width / 4)", "",
             "Hand: the W/4 copy at the sink's current (the bias holds Id, so gm falls only as gm/Id "
@@ -226,7 +204,7 @@ def render(rec: dict, spec: dict, form: str) -> str:
         at = "-" if where is None else f"{where[0].upper()} {where[1]} C"
         met = "-" if missed is None else ("yes" if not missed[0] else "**no**")
         count = "-" if missed is None else f"{missed[0]} of {missed[1]}"
-        out.append(f"| {r['id']} | {lim:g} | {_fmt(worst, 2)} | {at} | {met} | {count} |")
+        out.append(f"| {r['id']} | {lim:g} | {fmt(worst, 2)} | {at} | {met} | {count} |")
     out += ["", "Causes (the design record's `causes`, from the hand analysis):", ""]
     for row, why in rec["causes"].items():
         out.append(f"- **{row}**: {why}.")
@@ -247,23 +225,7 @@ def render(rec: dict, spec: dict, form: str) -> str:
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python -m zaslimlna.sizing.report_lna_cg FORM OUT.md", file=sys.stderr)
-        return 2
-    rec = _read(B / "sizing.json")
-    if rec is None:
-        print(f"error: {B / 'sizing.json'}: missing (python -m zaslimlna.sizing.lna_cg --record "
-              f"{B / 'sizing.json'})", file=sys.stderr)
-        return 1
-    try:
-        text = render(rec, speclib.load(), argv[0])
-    except FlowError as exc:
-        print(f"error: {exc}", file=sys.stderr)
-        return 1
-    Path(argv[1]).parent.mkdir(parents=True, exist_ok=True)
-    Path(argv[1]).write_text(text)
-    return 0
+    return report_common.main(CELL, render, argv)
 
 
 if __name__ == "__main__":

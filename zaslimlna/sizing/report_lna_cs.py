@@ -5,40 +5,18 @@
 A rival without a layout in this issue: the measured columns are the schematic's (pre) benches
 of the form, build/lna_cs/bench-<FORM>/pre/<corner>.json; a missing figure is said, not invented.
 """
-import json
 import math
 import sys
-from pathlib import Path
 
 from .. import BUILD, spec as speclib
-from ..errors import FlowError
+from . import report_common
+from .report_common import fmt, measured_pre
 
 CELL = "lna_cs"
 B = BUILD / CELL
 
 
-def _read(path: Path):
-    try:
-        return json.loads(path.read_text())
-    except (OSError, ValueError):
-        return None
 
-
-def measured(form: str, skewed: bool = False) -> dict:
-    """{(corner, temp): figures} of the form's pre benches: the binding sections, or the
-    skewed ones (informative)."""
-    out = {}
-    for path in sorted((B / f"bench-{form}" / "pre").glob("*.json")):
-        data = _read(path)
-        if not data or bool(data.get("skewed")) != skewed:
-            continue
-        for t, f in data["temps"].items():
-            out[(data["corner"], int(t))] = f
-    return out
-
-
-def _fmt(v, digits: int) -> str:
-    return "-" if v is None else f"{v:.{digits}f}"
 
 
 def _search_table(rec: dict) -> list[str]:
@@ -76,7 +54,7 @@ def render(rec: dict, spec: dict, form: str) -> str:
     corners = rec["corners"]
     tt = next(x for x in corners if x["corner"] == "tt" and x["temp_c"] == 27)
     hot = max((x for x in corners if x["corner"] == "tt"), key=lambda x: x["temp_c"])
-    sim = measured(form)
+    sim = measured_pre(CELL, form)
     db20 = lambda a: 20 * math.log10(a)
     f_lo, f_hi = rec["band_f"][0], rec["band_f"][-1]
     rp = rs * tt["r1"] / (rs + tt["r1"])
@@ -206,19 +184,19 @@ def render(rec: dict, spec: dict, form: str) -> str:
         out.append(f"| {x['corner']} | {x['temp_c']} | {x['gm_id_n']:.1f}, {x['gm_id_p']:.1f} | "
                    f"{(x['gmn'] + x['gmp']) * 1e3:.1f} | {x['r1']:.1f} | "
                    f"{x['gamma_n']:.2f}, {x['gamma_p']:.2f} | {x['i_total_ma']:.3f} | "
-                   f"{_fmt(m.get('idd_ma'), 3)} | {min(x['gain_band_db']):.2f} | "
-                   f"{_fmt(m.get('gain_db'), 2)} | {max(x['s11_band_db']):.2f} | "
-                   f"{_fmt(m.get('s11_db'), 2)} | {_fmt(m.get('iip3_dbm'), 2)} | "
-                   f"{_fmt(m.get('f3db_hi_ghz'), 2)} |")
-    skew = measured(form, skewed=True)
+                   f"{fmt(m.get('idd_ma'), 3)} | {min(x['gain_band_db']):.2f} | "
+                   f"{fmt(m.get('gain_db'), 2)} | {max(x['s11_band_db']):.2f} | "
+                   f"{fmt(m.get('s11_db'), 2)} | {fmt(m.get('iip3_dbm'), 2)} | "
+                   f"{fmt(m.get('f3db_hi_ghz'), 2)} |")
+    skew = measured_pre(CELL, form, skewed=True)
     if skew:
         out += ["", "Skewed model sections (informative, they gate nothing; spec/lna.yaml "
                 "skewed_corners), the same benches:", "",
                 "| section | T C | I mA | gain dB | S11 dB | NF dB | IIP3 dBm |", "|---|---|---|---|---|---|---|"]
         for (k, tc), m in sorted(skew.items()):
-            out.append(f"| {k} | {tc} | {_fmt(m.get('idd_ma'), 3)} | {_fmt(m.get('gain_db'), 2)} | "
-                       f"{_fmt(m.get('s11_db'), 2)} | {_fmt(m.get('nf_db'), 2)} | "
-                       f"{_fmt(m.get('iip3_dbm'), 2)} |")
+            out.append(f"| {k} | {tc} | {fmt(m.get('idd_ma'), 3)} | {fmt(m.get('gain_db'), 2)} | "
+                       f"{fmt(m.get('s11_db'), 2)} | {fmt(m.get('nf_db'), 2)} | "
+                       f"{fmt(m.get('iip3_dbm'), 2)} |")
     lo, hi = rec["claimed_current_ma"]
     out += ["", "## Supply current: the claimed range", "",
             f"Claimed: the hand model's range over the corner-temperatures widened by its stated "
@@ -238,8 +216,8 @@ def render(rec: dict, spec: dict, form: str) -> str:
         m = sim.get((x["corner"], x["temp_c"]))
         best = min(m["band"]["nf_db"]) if m else None
         out.append(f"| {x['corner']} | {x['temp_c']} | {x['gamma_n']:.2f} | {x['gamma_p']:.2f} | "
-                   f"{x['nf_bound_db']:.2f} | {_fmt(best, 2)} | {_fmt(m and m['nf_db'], 2)} | "
-                   f"{_fmt(None if best is None else best - x['nf_bound_db'], 2)} |")
+                   f"{x['nf_bound_db']:.2f} | {fmt(best, 2)} | {fmt(m and m['nf_db'], 2)} | "
+                   f"{fmt(None if best is None else best - x['nf_bound_db'], 2)} |")
     out += ["", "## Rows this design misses, and why", ""]
     misses = []
     for row in spec["rows"]:
@@ -274,23 +252,7 @@ def render(rec: dict, spec: dict, form: str) -> str:
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print(f"usage: python -m zaslimlna.sizing.report_{CELL} FORM OUT.md", file=sys.stderr)
-        return 2
-    rec = _read(B / "sizing.json")
-    if rec is None:
-        print(f"error: {B / 'sizing.json'}: missing (python -m zaslimlna.sizing.{CELL} --record "
-              f"{B / 'sizing.json'})", file=sys.stderr)
-        return 1
-    try:
-        text = render(rec, speclib.load(), argv[0])
-    except FlowError as exc:
-        print(f"error: {exc}", file=sys.stderr)
-        return 1
-    Path(argv[1]).parent.mkdir(parents=True, exist_ok=True)
-    Path(argv[1]).write_text(text)
-    return 0
+    return report_common.main(CELL, render, argv)
 
 
 if __name__ == "__main__":

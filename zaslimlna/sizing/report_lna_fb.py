@@ -5,22 +5,15 @@
 Measured figures are read where the flow has made them (bench JSON of the form, squares.json,
 the RC views' rc.json, layout.json); a missing one is said, not invented.
 """
-import json
 import math
 import sys
-from pathlib import Path
 
-from .. import BUILD, spec as speclib
-from ..errors import FlowError
+from .. import BUILD
+from . import report_common
+from .report_common import read_json
 
 B = BUILD / "lna_fb"
 
-
-def _read(path: Path):
-    try:
-        return json.loads(path.read_text())
-    except (OSError, ValueError):
-        return None
 
 
 def measured(form: str, what: str) -> dict:
@@ -28,7 +21,7 @@ def measured(form: str, what: str) -> dict:
     out = {}
     for view in ("pre", "post"):
         for path in sorted((B / f"bench-{form}" / view).glob("*.json")):
-            data = _read(path)
+            data = read_json(path)
             if not data or data.get("skewed"):
                 continue
             for t, f in data["temps"].items():
@@ -135,14 +128,14 @@ def render(rec: dict, spec: dict, form: str) -> str:
             f"Allowed: what costs a device {t['source_r_share']:.0%} of its gm "
             f"(R = {t['source_r_share']} / gm at typical).", "",
             "| path | allowed ohm | squares (nom) ohm | RC view (nom) ohm |", "|---|---|---|---|"]
-    sq = _read(B / "squares.json")
-    rc = _read(B / "ext" / "nom" / "lna_fb.rc.json")
+    sq = read_json(B / "squares.json")
+    rc = read_json(B / "ext" / "nom" / "lna_fb.rc.json")
     for dev, pin, key in (("mn", "VSS", "nfet_01v8_lvt:VSS"), ("mp", "VDD", "pfet_01v8_lvt:VDD")):
         s = sq["styles"]["nom"][pin]["ohm"] if sq else None
         r = rc["supply_paths"][key]["ohm"] if rc else None
         out.append(f"| {dev.upper()} sources -> {pin} | {rec['r_source_max'][dev]:.2f} | "
                    f"{'-' if s is None else f'{s:.2f}'} | {'-' if r is None else f'{r:.2f}'} |")
-    lay = _read(B / "layout.json")
+    lay = read_json(B / "layout.json")
     out += ["", "## Area", ""]
     if lay and "split_um2" in lay:
         sp = lay["split_um2"]
@@ -159,22 +152,7 @@ def render(rec: dict, spec: dict, form: str) -> str:
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python -m zaslimlna.sizing.report_lna_fb FORM OUT.md", file=sys.stderr)
-        return 2
-    rec = _read(B / "sizing.json")
-    if rec is None:
-        print(f"error: {B / 'sizing.json'}: missing (make build/lna_fb/sizing.json)", file=sys.stderr)
-        return 1
-    try:
-        text = render(rec, speclib.load(), argv[0])
-    except FlowError as exc:
-        print(f"error: {exc}", file=sys.stderr)
-        return 1
-    Path(argv[1]).parent.mkdir(parents=True, exist_ok=True)
-    Path(argv[1]).write_text(text)
-    return 0
+    return report_common.main("lna_fb", render, argv)
 
 
 if __name__ == "__main__":
