@@ -40,6 +40,12 @@ from .. import ROOT, cellparams, spec as speclib
 from ..errors import FlowError
 
 
+# the kit devices the rivals are made of (brief): table names and the subcircuits they stand for
+NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
+MODEL = {NFET: "sky130_fd_pr__nfet_01v8_lvt", PFET: "sky130_fd_pr__pfet_01v8_lvt"}
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
 def params_path(cell: str) -> Path:
     return ROOT / "params" / f"{cell}.yaml"
 

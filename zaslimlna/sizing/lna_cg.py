@@ -43,7 +43,7 @@ from .. import ROOT, devices, spec as speclib, yamlio
 from ..errors import FlowError
 from ..noise import KELVIN
 from . import common, kit_passives as kp
-from .common import claim, fingers, span
+from .common import MIM, MODEL, NFET, claim, fingers, span
 from .nf_bounds import cg_factor, db
 
 CELL = "lna_cg"
@@ -52,9 +52,6 @@ PARAMS = common.params_path(CELL)
 # the hand current model's stated accuracy against simulation: tables at one Vds corrected
 # linearly, the body effect as one constant eta, the resistors' bias dependence left out
 CURRENT_MODEL_TOL = 0.08
-NFET = "nfet_01v8_lvt"
-MODEL = {NFET: "sky130_fd_pr__nfet_01v8_lvt"}
-MIM = "sky130_fd_pr__cap_mim_m3_1"
 NEED = ("topology", "load", "l_um", "finger_um", "search", "body_eta", "vds_margin_v",
         "ref_fingers", "s11_max_db", "fault_s11_min_db", "cin_s11_db", "rf_ohm", "filter_hz",
         "cbyp_f", "load_res_model", "deg_res_model", "bias_res_model", "filter_res_model")

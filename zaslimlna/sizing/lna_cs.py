@@ -42,7 +42,7 @@ from .. import ROOT, devices, spec as speclib, yamlio
 from ..errors import FlowError
 from ..noise import KELVIN, T0
 from . import common, kit_passives as kp
-from .common import claim, fingers, span
+from .common import MIM, MODEL, NFET, PFET, claim, fingers, span
 from .nf_bounds import cs_shunt_factor, db
 
 CELL = "lna_cs"
@@ -52,9 +52,6 @@ PARAMS = common.params_path(CELL)
 # error linear in Vds, the reference resistor from its table): the claimed range is the model's
 # range widened by this
 CURRENT_MODEL_TOL = 0.08
-NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
-MODEL = {NFET: "sky130_fd_pr__nfet_01v8_lvt", PFET: "sky130_fd_pr__pfet_01v8_lvt"}
-MIM = "sky130_fd_pr__cap_mim_m3_1"
 FINGER_MULTIPLE = 4        # MN's nf and MP's: the planted fault divides MN by 4 (nf too)
 # the ways to build the CS stage that the search sizes (the first is the cell)
 VARIANTS = {

@@ -33,7 +33,7 @@ from .. import ROOT, devices, spec as speclib, yamlio
 from ..errors import FlowError
 from ..noise import KELVIN
 from . import common, kit_passives as kp
-from .common import claim, fingers, span
+from .common import MODEL, NFET, PFET, claim, fingers, span
 from .nf_bounds import db, shunt_feedback_factor
 
 CELL = "lna_fb"
@@ -42,19 +42,13 @@ PARAMS = common.params_path(CELL)
 # the hand current model's stated accuracy against simulation (tables at one Vds, the mirrors'
 # error linear in Vds): the claimed current range is the model's range widened by this
 CURRENT_MODEL_TOL = 0.08
-NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
-MODEL = {NFET: "sky130_fd_pr__nfet_01v8_lvt", PFET: "sky130_fd_pr__pfet_01v8_lvt"}
 
 
 def load_targets(path: Path = TARGETS) -> dict:
-    t = yamlio.load_file(path, "lna_fb design choices")
     need = ("l_um", "finger_um", "search", "cgg_budget_f", "current_share", "ref_fingers",
-            "mirror_fingers_p", "rin_target_ohm", "cin_s11_db", "cp_divider", "rbp_ohm", "cbyp_min_f", "lane_um", "band_um", "rf_model",
-            "bias_res_model", "source_r_share")
-    missing = [k for k in need if k not in t]
-    if missing:
-        raise FlowError(f"{path}: lacks {missing}")
-    return t
+            "mirror_fingers_p", "rin_target_ohm", "cin_s11_db", "cp_divider", "rbp_ohm",
+            "cbyp_min_f", "lane_um", "band_um", "rf_model", "bias_res_model", "source_r_share")
+    return common.need_keys(yamlio.load_file(path, "lna_fb design choices"), need, path)
 
 
 # -- the bias: how the current moves over the corner-temperatures ------------------------------
