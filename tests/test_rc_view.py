@@ -78,7 +78,7 @@ def test_reduced_view_matches_unreduced_in_the_band(pdk, rundir):
         p = bench.common_params(CELL, "post", "tt", net, spec["conditions"])
         d = rundir / which
         d.mkdir()
-        out[which] = bench.run_smallsig({**p, "temps": [27]}, settings, d)["27"]
+        out[which] = bench.run_smallsig({**p, "temps": [27]}, settings, d, spec)["27"]
     for key in ("gain_db", "s11_db", "nf_db"):
         assert out["rcx"][key] == pytest.approx(out["rcx_full"][key], abs=0.05), key
     assert out["rcx"]["idd_ma"] == pytest.approx(out["rcx_full"]["idd_ma"], rel=0.002)

@@ -65,12 +65,12 @@ def common_params(cell, view, corner, dut, cond) -> dict:
                 nf_ref_k=cond["nf_reference_k"])
 
 
-def run_smallsig(p: dict, s: dict, rundir: Path) -> dict:
+def run_smallsig(p: dict, s: dict, rundir: Path, spec: dict) -> dict:
     deck = rundir / "smallsig.spice"
     deck.write_text(render_template(BENCHES / s["template"], {**p, **s}))
     if p["temps"]:
         ngspice.run(deck, rundir)
-    worst = band.worst_of(speclib.load())
+    worst = band.worst_of(spec)
     return {str(t): smallsig_figures(rundir, t, p["rs"], s, worst) for t in p["temps"]}
 
 
@@ -155,7 +155,7 @@ def run(cell: str, netlist: Path, view: str, corner: str, form: str, out: Path,
     rundir.mkdir(parents=True, exist_ok=True)
     dut = check_dut(Path(netlist), cell, view, corner, spec)
     p = common_params(cell, view, corner, dut, cond)
-    small = run_smallsig({**p, "temps": temps["smallsig"]}, settings["smallsig"], rundir)
+    small = run_smallsig({**p, "temps": temps["smallsig"]}, settings["smallsig"], rundir, spec)
     tone = run_two_tone({**p, "temps": temps["two_tone"]}, settings["two_tone"], rundir, form)
     figures = {}
     for t in sorted({*small, *tone}, key=int):
