@@ -1,11 +1,14 @@
 # zaslimlna flow. Every step is a file target, so `make -j` shares the cores.
-#   make                 install, then the main job: full-form sign-off and check of $(CELL)
+#   make                 the main job: install, the full-form flow, the tests, then the one list
 #   make test            the tests: short-form sign-off and check (what CI runs), then pytest
+#   make release         refuses while the one list holds anything (zaslimlna/unmet.py)
 #   make netlist layout CELL=lna_fb
 #   make signoff CELL=lna_fb [FORM=short|full]
 #   make second_route CELL=lna_fb [FORM=...]   every reported figure again by a second method
 #   make mc CELL=lna_fb [FORM=...]             fixed-seed Monte Carlo, pre and post (30 runs full, 8 short)
 #   make gamma devices [FORM=short|full]   channel-noise gamma and gm/Id tables of the kit devices
+# the main job, not the first rule of the file (which is the include's, build/vars.mk)
+.DEFAULT_GOAL := all
 CELL    ?= lna_fb
 FORM    ?= full
 PY      ?= python3
@@ -31,7 +34,7 @@ $(VARS_MK): spec/lna.yaml spec/rivals.yaml benches/devices.yaml benches/second_r
 	$(PY) -m zaslimlna.make_vars > $@.tmp && mv $@.tmp $@
 -include $(VARS_MK)
 
-.PHONY: all install kit sizing sizing_report mc netlist layout drc extract lvs ring squares post post_c pre signoff second_route check gamma devices test clean
+.PHONY: all install kit release sizing sizing_report mc netlist layout drc extract lvs ring squares post post_c pre signoff second_route check gamma devices test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 # keep every intermediate file (Magic's RC netlist is read again by the tests)
@@ -40,9 +43,18 @@ $(VARS_MK): spec/lna.yaml spec/rivals.yaml benches/devices.yaml benches/second_r
 # the rivals other than the delivered LNA, held pre layout: benches, findings, sizing report
 OTHERS := $(filter-out $(DELIVERED),$(RIVALS))
 
+# the main job: the full form of every cell, the tests (whose report proves deliverables built),
+# then the one list of what is unmet for the full form
 all: install
 	$(MAKE) -j$(NPROC) signoff second_route check gamma devices FORM=full
 	$(foreach c,$(OTHERS),$(MAKE) -j$(NPROC) pre check sizing_report CELL=$(c) FORM=full &&) true
+	$(MAKE) test
+	$(PY) -m zaslimlna.unmet --form full
+
+# no release while the one list holds anything (a row with three recorded attempts and an
+# out-of-reach analysis excepted); reads what the last `make` built and tested
+release:
+	$(PY) -m zaslimlna.unmet --form full --release
 
 install: build/.installed
 build/.installed: pyproject.toml
@@ -167,8 +179,10 @@ $(SECOND_MD): $(SECOND)/pre.json $(SECOND)/post.json $(BENCH)/pre/$$(SECOND_CORN
 
 # the table and the open-rows list; open rows fail only from the first release on
 # the delivered LNA's open rows; a rival's findings with the causes of its sizing record
+# the delivered LNA's check ends with the one list (rows, deliverables, listed misses)
 check: pre $(if $(LAID_OUT_$(CELL)),post $(B)/layout.json mc) $(if $(wildcard params/sizing/$(CELL).yaml),$(B)/sizing.json)
 	$(PY) -m zaslimlna.check --cell $(CELL) --form $(FORM)
+	$(if $(filter $(CELL),$(DELIVERED)),$(PY) -m zaslimlna.unmet --form $(FORM))
 
 # Single-device benches, one ngspice start per device and model section of the form
 # (spec/lna.yaml forms.<form>.devices). The full form writes the committed data (params/devices/,
@@ -200,7 +214,7 @@ test: install
 	$(MAKE) kit
 	$(MAKE) -j$(NPROC) signoff second_route check gamma devices FORM=short
 	$(foreach c,$(OTHERS),$(MAKE) -j$(NPROC) pre check sizing_report CELL=$(c) FORM=short &&) true
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q tests --junitxml=build/pytest.xml
 
 clean:
 	rm -rf build runs

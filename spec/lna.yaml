@@ -1,7 +1,6 @@
-# The brief's specification table as data (../shared/brief.md), one row each.
-# `limit` is the brief's figure and never changes. A revision, when one comes (once, at the first
-# milestone, from hand analysis, by a factor of 2 at most = 6 dB), is a second field:
-#   revised: {value: X, reason: "..."}   and the check prints both.
+# The specification's table as data (the specification, its table at 50 ohm source), one row each.
+# `limit` is the specification's figure: it is the limit, and it never changes (the loader refuses
+# any other limit field, and spec/lna.limits.frozen holds every limit to its frozen value).
 # dir: min = figure must be >= limit, max = figure must be <= limit.
 # worst: how the band is folded to one figure per corner (min or max over 0.3-0.9 GHz).
 # bench: what measures the row (smallsig, two_tone: per corner-temperature; layout: one value).
@@ -138,11 +137,11 @@ rows:
     stretch: true
 
 # The first milestone (reports/milestone1.md, zaslimlna/milestone.py): every binding row
-# confirmed or revised ONCE (by a factor of 2 at most, the revision stored as the row's
-# `revised` beside the brief's figure), from the hand analysis of the noise library and the
-# rivals' sizing (steps 1 and 2) and their pre-layout simulations over the 9 corner-temperatures.
-# After it the limits are frozen: spec/lna.limits.frozen (zaslimlna/freeze.py), which spec.load()
-# holds this file to. A rival missing a row is no reason to revise.
+# confirmed, from the hand analysis of the noise library and the rivals' sizing (steps 1 and 2)
+# and their pre-layout simulations over the 9 corner-temperatures, with its reason. A limit never
+# changes: the specification's figure is the limit. The limits are frozen in
+# spec/lna.limits.frozen (zaslimlna/freeze.py), which spec.load() holds this file to. A rival
+# missing a row is a finding of the comparison.
 milestone:
   number: 1
   decisions:

@@ -6,11 +6,28 @@ from pathlib import Path
 
 import pytest
 
-from zaslimlna import BUILD, ROOT, kit
+from zaslimlna import BUILD, ROOT, kit, rivals, unmet
 from zaslimlna.errors import NoKit
 
 CELL = "lna_fb"
 CASES = ROOT / "tests" / "cases"
+# the laid-out cells (spec/rivals.yaml): the sign-off gates and faults run on each
+LAID_OUT = [c for c, r in rivals.load()["rivals"].items() if r["laid_out"]]
+
+
+def listed_marks(misses: list[dict]) -> dict:
+    """{node id: the strict expected-failure mark} of each listed miss."""
+    return {m["test"]: pytest.mark.xfail(strict=True, reason=f"listed miss: {m['reason']}")
+            for m in misses}
+
+
+def pytest_collection_modifyitems(config, items):
+    """The listed misses (tests/listed_misses.yaml) become strict expected failures: they stay in
+    the suite, the one list prints them, and each fails CI the day it passes."""
+    marks = listed_marks(unmet.listed_misses())
+    for item in items:
+        if item.nodeid in marks:
+            item.add_marker(marks[item.nodeid])
 
 
 @pytest.fixture(scope="session")
@@ -33,11 +50,11 @@ def rundir(request):
     return d
 
 
-def built(relpath: str) -> Path:
+def built(relpath: str, cell: str = CELL) -> Path:
     """A file the short-form flow (`make signoff FORM=short`) must have made; fail if absent."""
-    p = BUILD / CELL / relpath
+    p = BUILD / cell / relpath
     if not p.is_file():
-        pytest.fail(f"{p} is missing: run `make signoff FORM=short CELL={CELL}` before pytest")
+        pytest.fail(f"{p} is missing: run `make signoff FORM=short CELL={cell}` before pytest")
     return p
 
 
@@ -49,8 +66,8 @@ def fail_unbuilt(path: Path, cell: str) -> Path:
     return Path(path)
 
 
-def built_json(relpath: str) -> dict:
-    return json.loads(built(relpath).read_text())
+def built_json(relpath: str, cell: str = CELL) -> dict:
+    return json.loads(built(relpath, cell).read_text())
 
 
 def env_without_kit(tmp: Path) -> dict:

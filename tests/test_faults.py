@@ -2,13 +2,21 @@
 fails for the named reason."""
 import json
 import shutil
+
+import pytest
 import subprocess
 import sys
 from pathlib import Path
 
 from zaslimlna import ROOT, bench, cellparams, faults, netlist, spec as speclib
 from zaslimlna.check import judge
-from conftest import BUILD, CELL, built, fail_unbuilt
+from conftest import BUILD, LAID_OUT, built, fail_unbuilt
+
+per_cell = pytest.mark.parametrize("cell", LAID_OUT)
+# the net each laid-out cell's net-opened fault cuts, and the key device its mis-sized fault
+# quarters: named per cell, so a newly laid-out cell without one fails until it has one
+OPENED_NET = {"lna_fb": faults.open_feedback_resistor}
+KEY_DEVICE = {"lna_fb": "mn"}
 
 
 def _run(args, rundir) -> subprocess.CompletedProcess:
@@ -16,56 +24,67 @@ def _run(args, rundir) -> subprocess.CompletedProcess:
                           capture_output=True, text=True)
 
 
-def _copy_gds(rundir: Path) -> Path:
-    src = built(f"{CELL}.gds")
-    dst = rundir / f"{CELL}.good.gds"
+def _copy_gds(rundir: Path, cell: str) -> Path:
+    src = built(f"{cell}.gds", cell)
+    dst = rundir / f"{cell}.good.gds"
     shutil.copyfile(src, dst)
     return dst
 
 
-def test_licon_to_poly_spacing_cut_fails_both_drc_decks(pdk, rundir):
-    bad = rundir / f"{CELL}.gds"
-    expect = faults.cut_licon_poly_spacing(_copy_gds(rundir), bad, CELL)["expect"]
+@per_cell
+def test_licon_to_poly_spacing_cut_fails_both_drc_decks(pdk, rundir, cell):
+    bad = rundir / f"{cell}.gds"
+    expect = faults.cut_licon_poly_spacing(_copy_gds(rundir, cell), bad, cell)["expect"]
     for tool in ("magic", "klayout"):
         out = rundir / f"drc_{tool}.json"
-        proc = _run([f"zaslimlna.signoff.drc_{tool}", bad, CELL, out], rundir)
+        proc = _run([f"zaslimlna.signoff.drc_{tool}", bad, cell, out], rundir)
         assert proc.returncode != 0, f"{tool} DRC passed a licon-to-poly spacing cut"
         rules = json.loads(out.read_text())["rules"]
         want = expect[f"drc_{tool}"]
         assert any(want in r for r in rules), f"{tool}: {want} not in {list(rules)}"
 
 
-def test_opened_feedback_resistor_fails_lvs(pdk, rundir):
-    bad = rundir / f"{CELL}.gds"
-    faults.open_feedback_resistor(_copy_gds(rundir), bad, CELL)
-    schem = built(f"{CELL}.spice")
+@per_cell
+def test_net_opened_in_the_layout_fails_lvs(pdk, rundir, cell):
+    """lna_fb: the feedback resistor's net opened in the GDS."""
+    if cell not in OPENED_NET:
+        pytest.fail(f"{cell}: no net-opened fault named for this cell")
+    bad = rundir / f"{cell}.gds"
+    OPENED_NET[cell](_copy_gds(rundir, cell), bad, cell)
+    schem = built(f"{cell}.spice", cell)
     ext = rundir / "ext"
-    _run(["zaslimlna.signoff.extract", bad, CELL, schem, ext, "nom"], rundir)
-    lay = ext / "nom" / f"{CELL}.lvs.spice"
+    _run(["zaslimlna.signoff.extract", bad, cell, schem, ext, "nom"], rundir)
+    lay = ext / "nom" / f"{cell}.lvs.spice"
     assert lay.is_file(), "extraction of the faulty layout wrote no netlist"
     out = rundir / "lvs.json"
-    proc = _run(["zaslimlna.signoff.lvs", lay, schem, CELL, out], rundir)
-    assert proc.returncode != 0, "LVS passed an opened feedback resistor"
+    proc = _run(["zaslimlna.signoff.lvs", lay, schem, cell, out], rundir)
+    assert proc.returncode != 0, "LVS passed an opened net"
     assert not json.loads(out.read_text())["match"]
 
 
-def test_broken_guard_ring_fails_ring_check(pdk, rundir):
-    bad = rundir / f"{CELL}.gds"
-    faults.break_guard_ring(_copy_gds(rundir), bad, CELL)
+@per_cell
+def test_broken_guard_ring_fails_ring_check(pdk, rundir, cell):
+    bad = rundir / f"{cell}.gds"
+    faults.break_guard_ring(_copy_gds(rundir, cell), bad, cell)
     out = rundir / "ring.json"
-    proc = _run(["zaslimlna.signoff.ring_check", bad, CELL, out], rundir)
+    proc = _run(["zaslimlna.signoff.ring_check", bad, cell, out], rundir)
     assert proc.returncode != 0, "ring check passed a broken guard ring"
     assert not json.loads(out.read_text())["pass"]
 
 
-def test_nmos_divided_by_four_misses_gain_or_s11(pdk, rundir):
-    params = cellparams.load(CELL)
-    mn = params["devices"]["mn"]
+@per_cell
+def test_key_device_missized_misses_its_rows(pdk, rundir, cell):
+    """The key (input) device at a quarter of its fingers, in params then netlist: the spec check
+    misses a row."""
+    if cell not in KEY_DEVICE:
+        pytest.fail(f"{cell}: no key device named for the mis-sized fault")
+    params = cellparams.load(cell)
+    mn = params["devices"][KEY_DEVICE[cell]]
     mn["w"], mn["nf"] = mn["w"] / 4, mn["nf"] // 4      # the real edit: a quarter of the fingers
-    net = netlist.write(CELL, rundir / f"{CELL}.spice", params)
+    net = netlist.write(cell, rundir / f"{cell}.spice", params)
     # judged as the check judges: at every temperature of the corner (the bias holds the current,
     # so a quarter of MN shows where gm/Id is lowest, hot)
-    res = bench.run(CELL, net, "pre", "tt", "short", rundir / "tt.json", rundir / "sim",
+    res = bench.run(cell, net, "pre", "tt", "short", rundir / "tt.json", rundir / "sim",
                     temps={"smallsig": [27, 125], "two_tone": []})
     rows = {r["id"]: r for r in speclib.load()["rows"]}
     verdict = {(t, k): judge(f[k], rows[k]) for t, f in res["temps"].items()
@@ -74,7 +93,7 @@ def test_nmos_divided_by_four_misses_gain_or_s11(pdk, rundir):
 
 
 def test_common_gate_input_width_divided_by_four_misses_s11_and_nf(pdk, rundir):
-    """The brief's planted fault: the CG rival's input device at a quarter of its width (params,
+    """The specification's planted fault: the CG rival's input device at a quarter of its width (params,
     then netlist) misses both S11 (1/gm is no longer 50 ohm) and NF in the spec check."""
     cell = "lna_cg"
     rows = {r["id"]: r for r in speclib.load()["rows"]}

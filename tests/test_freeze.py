@@ -1,6 +1,6 @@
 """The table frozen at the first milestone (zaslimlna/freeze.py): spec/lna.yaml holds the frozen
-limits, and a copy with ONE limit moved by 0.01 (either way, the brief's figure or the revised
-one) is refused naming the row; so is an edited frozen file."""
+limits, and a copy with ONE limit moved by 0.01 (either way) is refused naming the row; so is an
+edited frozen file."""
 import re
 
 import pytest
@@ -20,13 +20,13 @@ def test_the_table_is_the_frozen_one():
 
 
 def _edited_copy(rundir, rid: str, key: str, delta: float):
-    """spec/lna.yaml copied with row `rid`'s `key` ('limit', or 'value' of `revised`) moved."""
+    """spec/lna.yaml copied with row `rid`'s `key` ('limit') moved."""
     text = speclib.SPEC.read_text()
     block = re.search(rf"^  - id: {rid}\n(?:    .*\n)+", text, re.M)
     assert block, rid
     rows = {r["id"]: r for r in speclib.load()["rows"]}
-    old = rows[rid]["limit"] if key == "limit" else rows[rid]["revised"]["value"]
-    pat = rf"^    limit: {re.escape(str(old))}\b" if key == "limit" else rf"\bvalue: {re.escape(str(old))}\b"
+    old = rows[rid][key]
+    pat = rf"^    {key}: {re.escape(str(old))}\b"
     new_block, n = re.subn(pat, lambda m: m.group(0).replace(str(old), f"{old + delta:g}"),
                            block.group(0), count=1, flags=re.M)
     assert n == 1, f"{rid}: no {key} {old} in its block"
@@ -45,14 +45,6 @@ def test_one_limit_moved_by_a_hundredth_is_refused(rundir, rid, sign):
     edited = speclib.load(path)                 # a valid table otherwise
     with pytest.raises(FlowError, match=rf"limits changed after milestone 1 .*{rid}: frozen"):
         freeze.check(edited, path)
-
-
-def test_revised_limit_moved_is_refused(rundir):
-    revised = [r["id"] for r in BINDING if "revised" in r]
-    for rid in revised:
-        path = _edited_copy(rundir, rid, "value", STEP)
-        with pytest.raises(FlowError, match=rf"{rid}: frozen"):
-            freeze.check(speclib.load(path), path)
 
 
 def test_edited_frozen_file_is_refused(rundir):

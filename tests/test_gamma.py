@@ -37,19 +37,36 @@ def test_every_gamma_inside_its_window():
                 assert abs(p["gm_id"] - p["gm_id_target"]) < 0.01 * p["gm_id_target"]
 
 
-@pytest.mark.parametrize("key", ["gamma_gd0", "gamma_gm"])
 @pytest.mark.parametrize("side", ["min", "max"])
-def test_gamma_window_bites_just_past_each_edge(key, side):
+def test_gamma_window_bites_just_past_each_edge(side):
+    """gamma (the notes' Sid = 4 k T gamma gd0) inside [0.5, 4]: at the edge it passes, 0.01
+    outside it fails; gamma_gm has no window, only finite and positive."""
+    win = GATES["gamma_gd0"]
+    assert (win["min"], win["max"]) == (0.5, 4.0)
     p = copy.deepcopy(short_gamma()["points"][0])
-    edge = GATES[key][side]
-    p["gamma_gd0"] = p["gamma_gm"] = (GATES["gamma_gd0"]["min"] + GATES["gamma_gm"]["max"]) / 2
-    p[key] = edge
+    edge = win[side]
+    p["gamma_gd0"] = edge
     assert gamma.gate([p]) == [], "the edge itself is inside"
-    p[key] = edge * (0.99 if side == "min" else 1.01)
+    p["gamma_gd0"] = edge - 0.01 if side == "min" else edge + 0.01
     bad = gamma.gate([p])
-    assert len(bad) == 1 and key in bad[0] and "outside" in bad[0]
-    p[key] = float("nan")
+    assert len(bad) == 1 and "gamma_gd0" in bad[0] and "outside" in bad[0], bad
+    p["gamma_gd0"] = float("nan")
     assert gamma.gate([p]), "NaN passes"
+
+
+@pytest.mark.parametrize("value", [0.3, 10.0])
+def test_gamma_gm_has_no_window(value):
+    p = copy.deepcopy(short_gamma()["points"][0])
+    p["gamma_gm"] = value
+    assert gamma.gate([p]) == []
+
+
+@pytest.mark.parametrize("value", [0.0, -0.5, float("nan"), float("inf")])
+def test_gamma_gm_not_finite_and_positive_fails(value):
+    p = copy.deepcopy(short_gamma()["points"][0])
+    p["gamma_gm"] = value
+    bad = gamma.gate([p])
+    assert len(bad) == 1 and "gamma_gm" in bad[0], bad
 
 
 def test_committed_gamma_matches_a_fresh_typical_run():

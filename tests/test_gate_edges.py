@@ -3,7 +3,7 @@
 A figure set that meets every row (tests/cases/gate_edges.yaml) is written as the benches write
 it (build/<cell>/bench-short/<view>/<corner>.json, layout.json) into a run folder, and the real
 check (zaslimlna.check: evaluate, the printed open-rows list, the exit of `main --release`) judges
-it. Each case moves ONE figure: to the limit in force (the revised one where a row has one) it
+it. Each case moves ONE figure: to its limit it
 passes; `step` past it on the failing side it is a MISS and the open-rows list names the row. A
 NaN, a missing corner-temperature, a missing view and a missing layout figure each fail.
 (The sign-off gates' edges are in test_gate_edges_signoff.py.)
@@ -12,7 +12,6 @@ import json
 import math
 
 import pytest
-import yaml
 
 from zaslimlna import check, mc, spec as speclib, yamlio
 from conftest import CASES, CELL
@@ -22,20 +21,6 @@ CASE = yamlio.load_file(CASES / "gate_edges.yaml", "gate-edge cases")
 STEP = CASE["step"]
 SPEC = speclib.load()
 BINDING = [r for r in SPEC["rows"] if not r["stretch"]]
-
-
-def _revised_spec(rundir) -> dict:
-    """spec/lna.yaml with the case's revisions, written and read back through the loader."""
-    data = yamlio.load_file(speclib.SPEC, "specification file")
-    for row in data["rows"]:
-        if row["id"] in CASE["revisions"]:
-            row["revised"] = dict(CASE["revisions"][row["id"]])
-            if "milestone" in data:     # a revision is a milestone decision
-                data["milestone"]["decisions"][row["id"]] = {"decision": "revised",
-                                                            "reason": "test case"}
-    path = rundir / "lna_revised.yaml"
-    path.write_text(yaml.safe_dump(data, sort_keys=False))
-    return speclib.load(path)
 
 
 def _where(spec: dict, row: dict) -> tuple[str, int]:
@@ -150,21 +135,6 @@ def test_at_the_limit_passes_and_a_hair_past_it_misses(rundir, row, view):
         assert worst[0] == f"{corner} {temp:+d}C {view}", worst
     assert f"  - {row['id']}: " in text.split("Open rows")[1]      # the list CI prints
     assert code == 1                                                # after the first release
-
-
-@pytest.mark.parametrize("rid", sorted(CASE["revisions"]))
-def test_revised_limit_is_the_one_in_force(rundir, rid):
-    spec = _revised_spec(rundir)
-    row = next(r for r in spec["rows"] if r["id"] == rid)
-    brief, rev = row["limit"], speclib.limit(row)
-    assert rev == CASE["revisions"][rid]["value"] != brief
-    for name, value, is_open in (("at", rev, False), ("past", _past(row, rev), True),
-                                 ("past_brief", _past(row, brief), False)):
-        write_build(rundir / name, spec, _mover(row, spec, float(value), "post"))
-        res, code, text = _judge(rundir / name, spec)
-        assert (rid in _open(res)) == is_open, f"{rid} = {value} (brief {brief}, revised {rev})"
-        assert code == (1 if is_open else 0)
-    assert f"(brief " in check.limit_text(row)                     # both figures printed
 
 
 def test_nan_fails_even_before_release(rundir):

@@ -28,9 +28,9 @@ def test_spec_missing_row_names_file_and_row():
         spec.load(path)
 
 
-def test_spec_revision_beyond_factor_two_is_refused():
-    with pytest.raises(FlowError, match=r"spec_revision_too_large.yaml.*factor of 2"):
-        spec.load(CASES / "spec_revision_too_large.yaml")
+def test_spec_revised_field_is_refused_naming_file_and_row():
+    with pytest.raises(FlowError, match=r"spec_revised_field.yaml: row nf_db: a `revised` field"):
+        spec.load(CASES / "spec_revised_field.yaml")
 
 
 def test_template_missing_parameter_names_file_and_keeps_old_netlist(rundir):

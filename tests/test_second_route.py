@@ -18,7 +18,7 @@ from zaslimlna import spec as speclib
 from zaslimlna import band, second_route as sr
 from zaslimlna.errors import FlowError
 from zaslimlna.layout import layers
-from conftest import CELL, built, built_json
+from conftest import LAID_OUT, CELL, built, built_json
 
 FORM = "short"
 S = sr.settings()
@@ -55,9 +55,10 @@ def test_iip3_powers_are_below_compression_with_a_third_order_slope(view):
     assert abs(ip["fund_slope"] - 1.0) <= 0.01, ip
 
 
-def test_area_agrees_with_klayouts_bounding_box():
-    lay = built_json("layout.json")
-    r = sr.compare_area(lay["area_mm2"], sr.area_mm2(built(f"{CELL}.gds"), CELL), TOL["area_rel"])
+@pytest.mark.parametrize("cell", LAID_OUT)
+def test_area_agrees_with_klayouts_bounding_box(cell):
+    lay = built_json("layout.json", cell)
+    r = sr.compare_area(lay["area_mm2"], sr.area_mm2(built(f"{cell}.gds", cell), cell), TOL["area_rel"])
     assert r["agree"], r
 
 

@@ -8,7 +8,9 @@ its bench runs in the form (spec/lna.yaml `forms`). A binding row is open when i
 any corner-temperature of either view, or not measured; the open-rows list names its worst
 corner-temperature and value.
 Stretch rows are printed and gate nothing. Until the first release open rows do not fail the
-check; from the first release on (a file RELEASE at the top, or --release) they do. A figure that is NaN, or a
+check; from the first release on (a file RELEASE at the top, or --release) they do, except a row
+with three recorded attempts and an out-of-reach analysis (reports/<cell>/attempts.yaml). The one
+list of everything unmet, deliverables too, is zaslimlna/unmet.py. A figure that is NaN, or a
 bench file that is absent for a corner of the form, always fails.
 The skewed model sections (spec/lna.yaml skewed_corners; the full form runs them) are printed
 after the open rows, worst per figure, as information: they never open a row nor fail the check.
@@ -29,7 +31,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import BUILD, ROOT, mc, rivals, skewed, spec as speclib
+from . import BUILD, ROOT, attempts, mc, rivals, skewed, spec as speclib
 from .errors import FlowError
 
 VIEWS = ("pre", "post")
@@ -166,9 +168,6 @@ def limit_text(row) -> str:
     if row["limit"] is None:
         return "(no figure)"
     op = ">=" if row["dir"] == "min" else "<="
-    rev = row.get("revised")
-    if rev:
-        return f"{op} {rev['value']} (brief {op} {row['limit']})"
     return f"{op} {row['limit']}"
 
 
@@ -259,7 +258,11 @@ def main(argv=None) -> int:
         return 1
     released = a.release or (ROOT / "RELEASE").is_file()
     if released and res["open_rows"]:
-        return 1
+        # a row may stand only with three recorded attempts and an out-of-reach analysis; the
+        # whole release (deliverables too) is `make release` (zaslimlna/unmet.py)
+        records = attempts.load(a.cell, ROOT, {r["id"]: r for r in spec["rows"]})
+        if any(not attempts.excepted(records.get(rid)) for rid, *_ in res["open_rows"]):
+            return 1
     return 0
 
 

@@ -3,8 +3,8 @@
     python -m zaslimlna.freeze --write      (once, when the milestone decides; never again)
     python -m zaslimlna.freeze              (compare spec/lna.yaml with the frozen limits)
 
-spec/lna.limits.frozen holds, per row, the direction, the brief's figure and the revised one,
-and a sha256 digest over them. spec.load() holds spec/lna.yaml to it once the table names its
+spec/lna.limits.frozen holds, per row, the direction and the specification's figure (a limit
+never changes), and a sha256 digest over them. spec.load() holds spec/lna.yaml to it once the table names its
 milestone: a limit edited afterwards, by any amount, is refused, naming the row.
 """
 import hashlib
@@ -19,8 +19,8 @@ FROZEN = ROOT / "spec" / "lna.limits.frozen"
 
 
 def limits(spec: dict) -> list[list]:
-    """[id, dir, brief limit, revised limit or None, stretch] of every row, in table order."""
-    return [[r["id"], r["dir"], r["limit"], (r.get("revised") or {}).get("value"), r["stretch"]]
+    """[id, dir, limit, stretch] of every row, in table order."""
+    return [[r["id"], r["dir"], r["limit"], r["stretch"]]
             for r in spec["rows"]]
 
 
@@ -33,7 +33,7 @@ def render(spec: dict) -> str:
     rows = limits(spec)
     out = ["# The limits of spec/lna.yaml as the first milestone froze them (reports/milestone1.md).",
            "# Written once by `python -m zaslimlna.freeze --write`; spec.load() refuses a table whose",
-           "# limits differ from these. Per row: [id, dir, brief limit, revised limit, stretch].",
+           "# limits differ from these. Per row: [id, dir, limit, stretch].",
            f"milestone: {spec['milestone']['number']}",
            "rows:"]
     out += [f"  - {json.dumps(r)}" for r in rows]
@@ -52,7 +52,7 @@ def check(spec: dict, spec_path: Path, frozen: Path = FROZEN) -> None:
         raise FlowError(f"{frozen}: its rows no longer match its sha256: the frozen limits were edited")
     now = {r[0]: r for r in limits(spec)}
     was = {r[0]: r for r in frozen_rows}
-    changed = [f"{rid}: frozen {was[rid][1:4]}, now {now.get(rid, ['', 'absent'])[1:4]}"
+    changed = [f"{rid}: frozen {was[rid][1:3]}, now {now.get(rid, ['', 'absent'])[1:3]}"
                for rid in was if now.get(rid) != was[rid]]
     changed += [f"{rid}: not in the frozen table" for rid in now if rid not in was]
     if changed:

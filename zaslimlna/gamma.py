@@ -110,15 +110,20 @@ def run(name: str, corner: str, form: str, out: Path, rundir: Path | None = None
 
 
 def gate(points: list[dict], windows: dict | None = None) -> list[str]:
-    """Every gamma finite and inside its window (benches/devices.yaml gates); the misses, named."""
+    """gamma (gd0's, the notes' definition) finite and inside its window (benches/devices.yaml
+    gates.gamma_gd0); gamma_gm finite and positive, no window. The misses, named."""
     windows = windows or db.settings()["gates"]
+    lo, hi = windows["gamma_gd0"]["min"], windows["gamma_gd0"]["max"]
     bad = []
     for p in points:
-        for k in ("gamma_gd0", "gamma_gm"):
-            lo, hi, v = windows[k]["min"], windows[k]["max"], p[k]
-            if not (math.isfinite(v) and lo <= v <= hi):
-                bad.append(f"{p['device']} L={p['l_um']} {p['corner']} {p['temp_c']} C "
-                           f"gm/Id={p['gm_id_target']}: {k} = {v:.3g} outside [{lo}, {hi}]")
+        where = (f"{p['device']} L={p['l_um']} {p['corner']} {p['temp_c']} C "
+                 f"gm/Id={p['gm_id_target']}")
+        v = p["gamma_gd0"]
+        if not (math.isfinite(v) and lo <= v <= hi):
+            bad.append(f"{where}: gamma_gd0 = {v:.3g} outside [{lo}, {hi}]")
+        g = p["gamma_gm"]
+        if not (math.isfinite(g) and g > 0):
+            bad.append(f"{where}: gamma_gm = {g:.3g} is not finite and positive")
     return bad
 
 
@@ -210,11 +215,10 @@ def typical_table(pts: list[dict]) -> str:
 
 
 def _windows() -> str:
-    w = db.settings()["gates"]
-    gm = w["gamma_gm"]
-    return (f"Gate: every gamma (gd0) in [{w['gamma_gd0']['min']:g}, {w['gamma_gd0']['max']:g}]; "
-            f"every gamma_gm in [{gm['min']:g}, {gm['max']:g}] (the issue's floor {gm['issue_min']:g}, "
-            "lowered once: benches/devices.yaml says why).")
+    w = db.settings()["gates"]["gamma_gd0"]
+    return (f"Gate: every gamma (Sid = 4 k T gamma gd0, RF Integrated Circuits: Notes, Unit 3, "
+            f"section 1.2) finite and in [{w['min']:g}, {w['max']:g}]; gamma_gm finite and positive, "
+            "reported with no window of its own.")
 
 
 def _summary(pts: list[dict]) -> str:

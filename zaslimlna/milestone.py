@@ -1,14 +1,13 @@
-"""reports/milestone1.md: the first milestone, the table confirmed or revised once, then frozen.
+"""reports/milestone1.md: the first milestone, the table confirmed, then frozen.
 
     python -m zaslimlna.milestone OUT.md        (after `make sizing` and the full-form pre benches
                                                  of every rival, `make pre FORM=full CELL=<cell>`)
 
-Per binding row of spec/lna.yaml: the brief's figure, what hand analysis says is reachable (the
+Per binding row of spec/lna.yaml: the specification's figure (the limit), what hand analysis says is reachable (the
 rivals' sizing records: the notes' low-frequency NF bound with the fitted gamma at the worst
 corner-temperature, the hand current model's range), what each rival's pre-layout simulation
 gives over the 9 corner-temperatures (worst, and where), and the decision with its reason
-(spec/lna.yaml `milestone.decisions`; a revision is the row's `revised`, the brief's figure stays
-beside it). The limits are then frozen (spec/lna.limits.frozen, zaslimlna/freeze.py).
+(spec/lna.yaml `milestone.decisions`: confirmed; a limit never changes). The limits are then frozen (spec/lna.limits.frozen, zaslimlna/freeze.py).
 """
 import json
 import sys
@@ -61,21 +60,21 @@ def render(spec: dict, riv: dict, build: Path = BUILD) -> str:
     m = spec.get("milestone")
     if not m:
         raise FlowError(f"{speclib.SPEC}: no `milestone` decisions to report")
-    out = ["# First milestone: the specification table confirmed or revised, then frozen", "",
+    out = ["# First milestone: the specification table confirmed, then frozen", "",
            "Made by `python -m zaslimlna.milestone reports/milestone1.md` from spec/lna.yaml (the "
            "decisions), the rivals' sizing records (`make sizing CELL=<cell>`: hand analysis, "
            "the notes' low-frequency NF bound with the fitted gamma) and their pre-layout benches "
-           f"in the {FORM} form (9 corner-temperatures: TT/SS/FF x -40/27/125 C). A limit may be "
-           "revised once, by a factor of 2 at most (6 dB), with its written engineering reason; "
-           "a rival missing a row is no reason to revise. After this milestone the limits are "
+           f"in the {FORM} form (9 corner-temperatures: TT/SS/FF x -40/27/125 C). A limit never "
+           "changes: the specification's figure is the limit, each row confirmed with its "
+           "reason; a rival missing a row is a finding of the comparison. The limits are "
            "frozen: spec/lna.limits.frozen, which spec/lna.yaml is held to at every load.", "",
            "Rivals: " + "; ".join(f"`{c}` ({riv['rivals'][c]['topology']})" for c in cells)
            + f"; delivered: `{riv['delivered']}`.", "",
-           "## Per row: brief, hand analysis, pre-layout simulation (worst over the corner-"
+           "## Per row: limit, hand analysis, pre-layout simulation (worst over the corner-"
            "temperatures, where), decision", ""]
-    head = "| row | brief | limit now | " + " | ".join(f"{c} hand | {c} pre, worst" for c in cells) \
+    head = "| row | limit | " + " | ".join(f"{c} hand | {c} pre, worst" for c in cells) \
         + " | decision |"
-    out += [head, "|" + "---|" * (3 + 2 * len(cells) + 1)]
+    out += [head, "|" + "---|" * (2 + 2 * len(cells) + 1)]
     for row in spec["rows"]:
         if row["stretch"]:
             continue
@@ -91,8 +90,7 @@ def render(spec: dict, riv: dict, build: Path = BUILD) -> str:
                 sim = f"{fmt(w[1])} {row['unit']} at {w[0]} ({verdict})"
             cols += [hand(c, row, build), sim]
         dec = m["decisions"][row["id"]]["decision"]
-        op = ">=" if row["dir"] == "min" else "<="
-        out.append(f"| {row['id']} | {op} {row['limit']} | {limit_text(row)} | "
+        out.append(f"| {row['id']} | {limit_text(row)} | "
                    + " | ".join(cols) + f" | {dec} |")
     out += ["", "Hand columns: the notes' bound and the hand current model's range (widened by its "
                 "stated accuracy) from each sizing record; gain and S11 where the record gives its "
@@ -104,9 +102,7 @@ def render(spec: dict, riv: dict, build: Path = BUILD) -> str:
         if row["stretch"]:
             continue
         d = m["decisions"][row["id"]]
-        rev = row.get("revised")
-        what = (f"revised {row['limit']} -> {rev['value']} {row['unit']}: {rev['reason']}"
-                if rev else f"confirmed at {row['limit']} {row['unit']}")
+        what = f"{d['decision']} at {row['limit']} {row['unit']}"
         out.append(f"- **{row['id']}** ({row['name']}): {what}. {d['reason']}")
     out += ["", "The stretch rows (upper -3 dB edge, reverse isolation, PSRR, P1dB) are measured "
                 "and printed and gate nothing; they are not decided here.", ""]

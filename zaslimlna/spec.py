@@ -18,7 +18,7 @@ KIT_SECTIONS = ("tt", "ss", "ff", "sf", "fs")
 DEVICE_KINDS = ("nfet", "pfet")
 # forms.<form>.skewed: whether the form runs the skewed sections (both benches, every temperature)
 SKEWED_RUNS = ("all", "none")
-# The brief's table, by id: a row missing from the YAML is an error, not a silent pass.
+# The specification's table, by id: a row missing from the YAML is an error, not a silent pass.
 BRIEF_ROWS = ("nf_db", "s11_db", "gain_db", "idd_ma", "iip3_dbm", "area_mm2",
               "f3db_hi_ghz", "rev_iso_db", "psrr_db", "p1db_dbm")
 
@@ -42,13 +42,13 @@ def load(path: Path = SPEC, check_frozen: bool = True) -> dict:
             raise FlowError(f"{path}: binding row {row['id']} has no limit")
         if row["id"] in BAND_ROWS or "worst" in row:
             _check_worst(path, row)
-        rev = row.get("revised")
-        if rev is not None:
-            _check_revision(path, row, rev)
+        if "revised" in row:
+            raise FlowError(f"{path}: row {row['id']}: a `revised` field; a limit never changes, "
+                            "the specification's figure (`limit`) is the limit")
         ids.append(row["id"])
     absent = [r for r in BRIEF_ROWS if r not in ids]
     if absent:
-        raise FlowError(f"{path}: rows of the brief's table are missing: {absent}")
+        raise FlowError(f"{path}: rows of the specification's table are missing: {absent}")
     _check_conditions(path, data["conditions"])
     if "milestone" in data:
         _check_milestone(path, data)
@@ -58,12 +58,12 @@ def load(path: Path = SPEC, check_frozen: bool = True) -> dict:
     return data
 
 
-DECISIONS = ("confirmed", "revised")
+DECISIONS = ("confirmed",)
 
 
 def _check_milestone(path, data) -> None:
-    """milestone: {number: 1, decisions: {row id: {decision: confirmed|revised, reason}}}: every
-    binding row decided with a written reason, `revised` exactly where the row carries one."""
+    """milestone: {number: 1, decisions: {row id: {decision: confirmed, reason}}}: every binding
+    row confirmed with a written reason (a limit never changes)."""
     m = data["milestone"]
     if not isinstance(m, dict) or m.get("number") != 1 or not isinstance(m.get("decisions"), dict):
         raise FlowError(f"{path}: milestone needs `number: 1` and `decisions`")
@@ -74,9 +74,6 @@ def _check_milestone(path, data) -> None:
         if not isinstance(dec, dict) or dec.get("decision") not in DECISIONS or not dec.get("reason"):
             raise FlowError(f"{path}: milestone: binding row {row['id']} needs a decision "
                             f"({' or '.join(DECISIONS)}) and a written reason")
-        if (dec["decision"] == "revised") != ("revised" in row):
-            raise FlowError(f"{path}: milestone: row {row['id']} is {dec['decision']} but "
-                            f"{'has' if 'revised' in row else 'has no'} `revised` limit")
 
 
 def _check_conditions(path, c) -> None:
@@ -157,23 +154,9 @@ def _check_worst(path, row) -> None:
                         f"point, worst must be {row['dir']}")
 
 
-def _check_revision(path, row, rev) -> None:
-    if not isinstance(rev, dict) or "value" not in rev or not rev.get("reason"):
-        raise FlowError(f"{path}: row {row['id']}: a revision needs `value` and a written `reason`")
-    old, new = float(row["limit"]), float(rev["value"])
-    # at most a factor of 2: 6 dB on dB rows, x2 on linear ones
-    if row["unit"] in ("dB", "dBm"):
-        ok = abs(new - old) <= 6.0 + 1e-9
-    else:
-        ok = old != 0 and 0.5 <= new / old <= 2.0
-    if not ok:
-        raise FlowError(f"{path}: row {row['id']}: revision {old} -> {new} exceeds a factor of 2 (6 dB)")
-
-
 def limit(row: dict) -> float | None:
-    """The limit in force: the revised one where there is one, else the brief's."""
-    rev = row.get("revised")
-    return rev["value"] if rev else row["limit"]
+    """The limit: the specification's figure, which never changes."""
+    return row["limit"]
 
 
 def corner_list(spec: dict, form: str, bench: str = "smallsig") -> list[tuple[str, int]]:

@@ -1,7 +1,6 @@
 # Figures for tests/test_gate_edges.py. `base` meets every binding row of spec/lna.yaml with
 # margin, at every corner-temperature and view; each case moves ONE figure of it to its limit
-# (must pass) or `step` past it on the failing side (must be a MISS). `revisions` relax one max
-# row and one min row inside the factor of 2 spec.py allows, for the cases on a revised limit.
+# (must pass) or `step` past it on the failing side (must be a MISS).
 step: 0.01
 base:
   nf_db: 4.0
@@ -14,6 +13,3 @@ base:
   psrr_db: 4.0
   p1db_dbm: -15.0
   area_mm2: 0.015
-revisions:
-  nf_db: {value: 6.5, reason: "test case: a max row relaxed by 1 dB"}
-  gain_db: {value: 12.0, reason: "test case: a min row relaxed by 2 dB"}

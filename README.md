@@ -1,21 +1,26 @@
 # zaslimlna
 
 The smallest inductor-free sub-GHz LNA on SKY130 (sky130A) at 1.2 V, found by building three
-classic rivals to one specification table (`spec/lna.yaml`, from the user's brief in
-`../shared/brief.md`) and comparing them on area against NF, gain and current:
+classic rivals to one specification table (`spec/lna.yaml`, from the specification in
+`../shared/specification.md`) and comparing them on area against NF, gain and current:
 CS with a 50 ohm shunt termination, inverter-based resistive shunt feedback (`lna_fb`: split
 gates, NMOS self-biased through the feedback resistor, PMOS current from a resistor-referenced
 mirror, so the current holds over PVT), and
-common gate with 1/gm = 50 ohm. Every cell is drawn here (gdstk), signed off with Magic and the
-kit's KLayout deck, matched in netgen LVS, extracted, and re-simulated in ngspice.
+common gate with 1/gm = 50 ohm. Each cell is to be drawn here (gdstk), signed off with Magic and
+the kit's KLayout deck, matched in netgen LVS, extracted, and re-simulated in ngspice; today
+`lna_fb` is, `lna_cs` and `lna_cg` are sized and simulated pre layout. What is not yet built or
+met stands in the one list below.
 
 ## Set-up (a fresh machine of the `chip` kind: Python 3.11, ngspice, Magic, netgen, KLayout, $PDK_ROOT/sky130A)
 
-    make          # installs the Python packages, then the main job: full-corner sign-off and check
+    make          # the main job: installs the Python packages, runs the full-form flow of every
+                  # cell, the tests, and prints the one list of what is unmet (full form)
     make test     # the tests: short-form sign-off, the spec check, then pytest (what CI runs)
 
-`.ci/run` calls `make test` and prints the open-rows list. Without `$PDK_ROOT/sky130A` or a tool,
-the flow stops with `nokit: <why>` and a non-zero exit.
+`make` with no target is the main job (`.DEFAULT_GOAL := all`; `tests/test_default_goal.py` asks
+make itself on a clean copy). How long it takes: MAIN_JOB_TIMES.
+`.ci/run` calls `make test` and ends with the one list. Without `$PDK_ROOT/sky130A` or a tool, the
+flow stops with `nokit: <why>` and a non-zero exit.
 
 ## Flow (Make targets; files in, files out, so `make -j` shares the cores)
 
@@ -33,7 +38,7 @@ the flow stops with `nokit: <why>` and a non-zero exit.
 | `make signoff` | all of the above and `reports/lna_fb/signoff.md` (full form; short form stays in build/) |
 | `make second_route` | every reported figure again by a second, independent method at TT 27 C, pre and post (table below): `build/lna_fb/second-<form>/`, the comparison in `reports/lna_fb/second_route.md` (full form; short form stays in build/); fails when a pair disagrees |
 | `make mc CELL=lna_fb` | fixed-seed Monte Carlo (seeds in `benches/lna_benches.yaml` `mc`), pre and on the RC view, one ngspice start per run: mismatch only (`tt_mm`, 27 C) and process plus mismatch (`<corner>_mm`) where the committed full form is worst; 30 samples in the full form, 8 in CI (the least-margin pair only); gain, NF, S11 and current held at mean -/+ 3 sigma |
-| `make check` | every figure against `spec/lna.yaml`: the table, then the open-rows list with each row's worst corner-temperature (the delivered LNA), or a rival's findings with their causes |
+| `make check` | every figure against `spec/lna.yaml`: the table, then the open rows with each row's worst corner-temperature and the one list of what is unmet (the delivered LNA), or a rival's findings with their causes |
 | `make pre check sizing_report CELL=lna_cs` (or `lna_cg`) | a rival without a layout: its pre-layout benches, its findings, `reports/<cell>/sizing.md` (full form) |
 | `make gamma` | channel-noise gamma (vs gm and gd0), alpha and 1/f corner of nfet/pfet_01v8_lvt at L = 0.35, 0.7 um over gm/Id 5-20 S/A: `params/devices/gamma.yaml`, `reports/devices/gamma.md`; prints the typical table |
 | `make devices` | gm/Id tables (Id/W, gm/Id, gm/gds, fT, Vdsat vs Vgs) of the same devices at every corner-temperature: `params/devices/*.csv`, read by `zaslimlna/devices.py` (width for a gm at a gm/Id) |
@@ -55,30 +60,45 @@ this kit (read from the model's parameters, the opposite of the comment in `sky1
 beside the binding ones; the report puts their worst figures in a table of their own after the
 binding table, `make check` prints them after the open rows. The short form (CI) runs none.
 
-## Rivals, findings and the one open-rows list
+## Rivals, findings and the one list of what is unmet
 
 `spec/rivals.yaml` names the three rivals, each sized from theory as code
 (`zaslimlna/sizing/<cell>.py`, design choices with their reasons in `params/sizing/<cell>.yaml`,
 the interface in `zaslimlna/sizing/common.py`; `make sizing CELL=<cell>` writes
 `params/<cell>.yaml`), and the delivered LNA (`lna_fb` until the comparison names a winner).
-`make check CELL=lna_fb` ends with the **open-rows list**: the delivered LNA's binding rows not
-yet met, the one list CI prints, no release while it holds a row. `make check CELL=lna_cs` (or
-`lna_cg`) ends instead with that rival's **findings**: each binding row it misses, worst
+`make check CELL=<rival>` ends with that rival's **findings**: each binding row it misses, worst
 corner-temperature, and the cause its sizing record states (the notes' NF bound with the fitted
 gamma, or the limiting mechanism with its numbers). Findings are results for the comparison, not
 skipped checks: they never fail the check, but a miss with no stated cause does. Rivals without
-a layout yet are held pre layout, their area reported as not laid out. CI runs the short form of
-all three.
+a layout yet are held pre layout, their area reported as not laid out.
+
+**The one list** (`python -m zaslimlna.unmet --form short|full`, `zaslimlna/unmet.py`), printed at
+the end of `make check` for the delivered LNA, by `make`, and as CI's last lines
+(`build/unmet-<form>.txt`): "Unmet (N)", first the delivered LNA's binding rows not met (worst
+corner-temperature, view, figure), then every deliverable of the specification not yet built,
+then the listed misses. It is empty only when all are built and met.
+- `spec/deliverables.yaml`: one entry for each row, cell, view, bench, proof and fault of the
+  specification, with its section. An entry is built when its artifacts exist AND its proof holds
+  (`zaslimlna/deliverables.py` looks it up): each gate JSON says `"pass": true`, each named test
+  passed in the last pytest report (`build/pytest.xml`, written by `make test`).
+- `reports/<cell>/attempts.yaml` (`zaslimlna/attempts.py`): the recorded attempts at a row that
+  misses (date, change, figure, command, analysis), and optionally `out_of_reach`, the analysis
+  that shows it out of reach. The list prints such a row with its best figure and its count.
+- `tests/listed_misses.yaml`: the project's own test cases that fail on the truth, kept as strict
+  expected failures (`tests/conftest.py` marks them; no test file marks one itself).
+- `make release` refuses while the list holds anything, except a row with three recorded
+  attempts and an out-of-reach analysis; a deliverable not built is never excepted.
+  `tests/test_unmet.py` holds the list and the release on copies in a run folder.
 
 ## The first milestone and the frozen table
 
-`reports/milestone1.md` (`python -m zaslimlna.milestone`): per binding row the brief's figure,
-what hand analysis (the rivals' sizing records) and the rivals' pre-layout simulations over the 9
-corner-temperatures say is reachable, and the decision with its reason
-(`spec/lna.yaml` `milestone`). A revision, if any, is the row's `revised` field and is printed
-beside the brief's figure. The limits are then frozen: `spec/lna.limits.frozen` holds them and
-their sha256; `spec.load()` refuses `spec/lna.yaml` if any limit differs (tests/test_freeze.py
-moves each by 0.01 and must fail).
+`reports/milestone1.md` (`python -m zaslimlna.milestone`): per binding row its limit, what hand
+analysis (the rivals' sizing records) and the rivals' pre-layout simulations over the 9
+corner-temperatures say is reachable, and the decision with its reason (`spec/lna.yaml`
+`milestone`): every row confirmed. A limit never changes: the specification's figure is the
+limit, and the loader refuses a `revised` field, naming the file and the row. `spec/lna.limits.frozen`
+holds the limits and their sha256; `spec.load()` refuses `spec/lna.yaml` if any limit differs
+(tests/test_freeze.py moves each by 0.01 and must fail).
 
 ## Second routes (`zaslimlna/second_route.py`, `benches/second_route.yaml`, `tests/test_second_route.py`)
 
@@ -98,7 +118,7 @@ powers, a swapped current sign, a GDS one edge longer) and must disagree.
 | area | `layout.json` (gdstk bounding box) | KLayout's bounding box of the GDS top cell, read apart | 2 % |
 
 Every gate bites at its edge: `tests/test_gate_edges.py` (each binding row at its limit passes,
-0.01 past it on the failing side is a MISS named in the open-rows list; NaN, a missing corner or
+0.01 past it on the failing side is a MISS named in the one list; NaN, a missing corner or
 view fail), `tests/test_gate_edges_signoff.py` (the DRC, LVS, ring and extraction gates fed
 reports and layouts one step past clean), `tests/test_band_worst.py` (max NF and S11, min gain,
 the lowest -3 dB edge; `worst` in `spec/lna.yaml` is held to each row's `dir`).

@@ -7,7 +7,7 @@ Made by `make gamma FORM=full` (zaslimlna/gamma.py, benches/device_gamma.spice.j
 
 alpha = gm/gd0 above 1 (the pfet at L = 0.35 um up to 3.4 in weak inversion) is drain-induced barrier lowering: at Vds = 0 the drain does not lower the barrier, so gd0 at the same Vgs belongs to a smaller current than Id at the bench's Vds, and gamma against gd0 rises with alpha.
 
-Gate: every gamma (gd0) in [0.5, 4]; every gamma_gm in [0.4, 4] (the issue's floor 0.5, lowered once: benches/devices.yaml says why).
+Gate: every gamma (Sid = 4 k T gamma gd0, RF Integrated Circuits: Notes, Unit 3, section 1.2) finite and in [0.5, 4]; gamma_gm finite and positive, reported with no window of its own.
 
 ## nfet_01v8_lvt
 
