@@ -21,7 +21,7 @@ GDS     := $(B)/$(CELL).gds
 EXT     := $(B)/ext
 BENCH_SRC := benches/lna_benches.yaml benches/bench_smallsig.spice.j2 benches/bench_two_tone.spice.j2 spec/lna.yaml zaslimlna/bench.py zaslimlna/rf.py zaslimlna/noise.py
 LAYOUT_SRC := $(wildcard zaslimlna/layout/*.py) params/$(CELL).yaml
-EXTRACT_SRC := zaslimlna/signoff/extract.py zaslimlna/signoff/extract.tcl
+EXTRACT_SRC := zaslimlna/signoff/extract.py zaslimlna/signoff/extract.tcl zaslimlna/signoff/stacked_tech.py
 RC_SRC  := $(addprefix zaslimlna/signoff/,rc_view.py rc_restore.py rc_reduce.py rc_network.py magic_ext.py spice_read.py)
 
 # RC_<corner> (the extraction style spec/lna.yaml pairs with each model section), RC_STYLES,
@@ -34,7 +34,7 @@ $(VARS_MK): spec/lna.yaml spec/rivals.yaml benches/devices.yaml benches/second_r
 	$(PY) -m zaslimlna.make_vars > $@.tmp && mv $@.tmp $@
 -include $(VARS_MK)
 
-.PHONY: all install kit release sizing sizing_report mc netlist layout drc extract lvs ring squares post post_c pre signoff second_route check gamma devices test clean
+.PHONY: all install kit release plates two_tone_study gate_res sensitivity sizing sizing_report mc netlist layout drc extract lvs ring squares post post_c pre signoff second_route check gamma devices test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 # keep every intermediate file (Magic's RC netlist is read again by the tests)
@@ -99,8 +99,14 @@ $(B)/ring.json: $(GDS) zaslimlna/signoff/ring_check.py
 # Extraction in its own Magic process per RC-corner style (after DRC in the same process, Magic
 # drops the res_high_po): LVS, C-only and Magic's RC netlists; then the RC view (rc_view.py).
 extract: $(foreach s,$(RC_STYLES),$(EXT)/$(s)/$(CELL).rcx.spice)
-$(EXT)/%/$(CELL).lvs.spice $(EXT)/%/$(CELL).pex.spice $(EXT)/%/$(CELL).magic_rc.spice &: $(GDS) $(SCHEM) $(EXTRACT_SRC)
+$(EXT)/%/$(CELL).lvs.spice $(EXT)/%/$(CELL).pex.spice $(EXT)/%/$(CELL).kit_pex.spice $(EXT)/%/$(CELL).magic_rc.spice &: $(GDS) $(SCHEM) $(EXTRACT_SRC)
 	$(PY) -m zaslimlna.signoff.extract $(GDS) $(CELL) $(SCHEM) $(EXT) $*
+
+# the MiM plate correction by two routes (Magic with the kit's tech file against the stacked
+# one; met4-over-capm area x the tech file's plate capacitance), per RC-corner style
+plates: $(foreach s,$(RC_STYLES),$(EXT)/$(s)/$(CELL).plates.json)
+$(EXT)/%/$(CELL).plates.json: $(EXT)/%/$(CELL).kit_pex.spice $(GDS) zaslimlna/signoff/mim_plates.py zaslimlna/signoff/magic_tech.py
+	$(PY) -m zaslimlna.signoff.mim_plates $(GDS) $(CELL) $(EXT)/$* $*
 $(EXT)/%/$(CELL).rcx.spice: $(EXT)/%/$(CELL).magic_rc.spice $(RC_SRC)
 	$(PY) -m zaslimlna.signoff.rc_view $(CELL) $(EXT)/$*
 
@@ -112,6 +118,19 @@ $(B)/lvs.json: $(EXT)/nom/$(CELL).lvs.spice $(SCHEM) zaslimlna/signoff/lvs.py
 squares: $(B)/squares.json
 $(B)/squares.json: $(GDS) zaslimlna/signoff/squares.py zaslimlna/signoff/magic_tech.py spec/lna.yaml
 	$(PY) -m zaslimlna.signoff.squares $(GDS) $(CELL) $@
+
+# the input devices' gate paths by two routes, the RC view of every style and squares on the GDS
+# (gate_squares.py), held within 30%: build/<cell>/gate_res.json says "pass"
+gate_res: $(B)/gate_res.json
+$(B)/gate_res.json: $(GDS) $(foreach s,$(RC_STYLES),$(EXT)/$(s)/$(CELL).rcx.spice) spec/lna.yaml \
+                    $(addprefix zaslimlna/signoff/,gate_res.py gate_squares.py squares.py magic_tech.py)
+	$(PY) -m zaslimlna.signoff.gate_res $(GDS) $(CELL) $(EXT) $@
+
+# NF per ohm in each gate path and per 0.1 pF at IN: the small-signal bench on copies of the
+# SS section's RC view at 125 C (.ac/.noise only)
+sensitivity: $(B)/sensitivity.json
+$(B)/sensitivity.json: $(EXT)/$(RC_ss)/$(CELL).rcx.spice $(BENCH_SRC) zaslimlna/sensitivity.py zaslimlna/signoff/gate_res.py
+	$(PY) -m zaslimlna.sensitivity $(CELL) $< $@
 
 # pre: schematic; post: the RC view of the corner's paired style; post_c: C-only (diagnostic).
 # pre and post also run the form's skewed sections (informative, gate nothing; C-only view none).
@@ -147,7 +166,8 @@ $(MC_SVG): $(addprefix $(MC)/,$(wordlist 1,2,$(MC_PLAN))) zaslimlna/mc_plot.py
 
 # the C-only view's benches run in the full form only (a diagnostic beside the RC view)
 SIGNOFF_IN := $(B)/drc_magic.json $(B)/drc_klayout.json $(B)/ring.json $(B)/lvs.json \
-              $(B)/layout.json $(B)/squares.json extract pre post $(if $(filter full,$(FORM)),post_c) \
+              $(B)/layout.json $(B)/squares.json $(B)/gate_res.json $(B)/sensitivity.json \
+              $(B)/two_tone_tight.json extract plates pre post $(if $(filter full,$(FORM)),post_c) \
               $(addprefix $(MC)/,$(MC_PLAN)) $(MC_SVG)
 # the committed report is the full form's; the short form's stays in build/
 REPORT := $(if $(filter full,$(FORM)),reports/$(CELL)/signoff.md,$(B)/signoff-$(FORM).md)
@@ -176,6 +196,19 @@ $(SECOND)/post.json: $(EXT)/$$(RC_$$(SECOND_CORNER))/$(CELL).rcx.spice $(SECOND_
 $(SECOND_MD): $(SECOND)/pre.json $(SECOND)/post.json $(BENCH)/pre/$$(SECOND_CORNER).json \
               $(BENCH)/post/$$(SECOND_CORNER).json $(B)/layout.json $(GDS)
 	$(PY) -m zaslimlna.second_route report --cell $(CELL) --form $(FORM) --out $@
+
+# the two-tone bench tightened 10x in reltol at the pair where its IM3 products split most
+# (lna_benches.yaml two_tone.convergence; tests/test_two_tone_convergence.py holds it)
+TIGHT_VIEW := $(EXT)/$(RC_ss)/$(CELL).rcx.spice
+$(B)/two_tone_tight.json: $(TIGHT_VIEW) benches/lna_benches.yaml benches/bench_two_tone.spice.j2 zaslimlna/two_tone_study.py zaslimlna/bench.py
+	$(PY) -m zaslimlna.two_tone_study --tight $(CELL) $(TIGHT_VIEW) $@
+
+# the two-tone bench's convergence study (on demand: several minutes a variant), on the RC view of
+# the pair benches/two_tone_study.yaml names
+two_tone_study: reports/lna_fb/two_tone_study.md
+reports/lna_fb/two_tone_study.md: benches/two_tone_study.yaml benches/lna_benches.yaml benches/bench_two_tone.spice.j2 \
+                                  zaslimlna/two_tone_study.py zaslimlna/bench.py build/lna_fb/ext/hrhc/lna_fb.rcx.spice
+	$(PY) -m zaslimlna.two_tone_study $@
 
 # the table and the open-rows list; open rows fail only from the first release on
 # the delivered LNA's open rows; a rival's findings with the causes of its sizing record

@@ -43,6 +43,9 @@ alter @VB{{ loop.index0 }}[sin] = [ 0 0 {{ f }} ]
 {%- endfor %}
 alter @VT1[sin] = [ 0 {{ a }} {{ f1 }} ]
 alter @VT2[sin] = [ 0 {{ a }} {{ f2 }} ]
+* reset restored the deck's options: the temperature again, and the two-tone bench's solver
+* (lna_benches.yaml two_tone: reltol, trtol)
+option temp={{ temp }} reltol={{ reltol }} trtol={{ trtol }}
 tran {{ tstep }} {{ iip3_tstop }} {{ iip3_settle }} {{ tstep }}
 linearize v(out)
 let vo = v(out)

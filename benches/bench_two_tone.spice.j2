@@ -2,7 +2,8 @@
 * Tones {{ f1 }} and {{ f2 }} Hz, both integer multiples of {{ fbase }} Hz, so the last
 * 1/fbase of the .tran is a coherent record (rectangular window, no leakage).
 * Each tone's available power from the 50 ohm port is {{ pin_dbm }} dBm.
-* Then a single-tone sweep at {{ f_p1 }} Hz for the input 1 dB compression point.
+* Then a single-tone sweep at {{ f_p1 }} Hz for the input 1 dB compression point, its record
+* after {{ p1_tstart }} s.
 .lib {{ model_lib }} {{ corner }}
 .include {{ dut }}
 * KLU: the RC view's resistor network factors several times faster than with Sparse 1.3
@@ -23,6 +24,9 @@ option numdgt=8
 foreach t {{ temps | join(' ') }}
   reset
   option temp=$t
+* the IM3 products sit 55 dB under the tones: Newton held to reltol {{ reltol }}; trtol
+* {{ trtol }} keeps every step on the tstep grid, so linearize interpolates nothing
+  option reltol={{ reltol }} trtol={{ trtol }}
   tran {{ tstep }} {{ tstop }} {{ tstart }} {{ tstep }}
   linearize v(out) v(in)
   let vo = v(out)
@@ -35,7 +39,7 @@ foreach t {{ temps | join(' ') }}
     option temp=$t
     alter @VSRC[sin] = [ 0 $a {{ f_p1 }} ]
     alter @VSRC2[sin] = [ 0 0 {{ f2 }} ]
-    tran {{ tstep }} {{ tstop }} {{ tstart }} {{ tstep }}
+    tran {{ tstep }} {{ p1_tstop }} {{ p1_tstart }} {{ tstep }}
     linearize v(out)
     let vo = v(out)
     wrdata {{ rundir }}/p1_{$t}_{$a}.txt vo

@@ -141,3 +141,15 @@ def test_skewed_deck_in_the_short_form(rundir, spec):
     for bench in ("smallsig", "two_tone"):
         assert any(f"sf.{bench}.spice" in p and "model section sf" in p and "tt, ss, ff" in p
                    for p in problems), "\n".join(problems)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("option reltol=1e-05 trtol=50", "option reltol=0.001 trtol=50", ("reltol = 0.001", "two_tone.reltol")),
+    ("option reltol=1e-05 trtol=50", "option trtol=50", ("without `option reltol=`",)),
+    ("option reltol=1e-05 trtol=50", "option reltol=1e-05", ("without `option trtol=`",)),
+], ids=["reltol_1e-3", "reltol_dropped", "trtol_dropped"])
+def test_two_tone_solver_edited(rundir, spec, old, new, words):
+    """The two-tone .tran's solver is the bench's data: a looser reltol, or a step control that
+    lets steps leave the tstep grid, is named."""
+    path, problems = planted(rundir, spec, "post/ss.two_tone.spice", old, new)
+    assert_names(path, problems, *words)

@@ -1,9 +1,12 @@
 """The gm/Id device tables (params/devices/*.csv) and the width lookup on them."""
+import math
+
+import numpy as np
 import pytest
 
 from zaslimlna import device_bench as db, devices, ngspice
 from zaslimlna.compare import column_mismatches, within_rel
-from zaslimlna.device_table import COLUMNS
+from zaslimlna.device_table import COLUMNS, gate_cap_mismatches
 from zaslimlna.errors import FlowError
 from zaslimlna.netlist import render_template
 from conftest import CASES, built_devices
@@ -44,6 +47,62 @@ def test_freshness_check_bites_just_past_one_percent():
     moved["gm_id_s_a"][len(moved["gm_id_s_a"]) // 2] *= 1.015
     bad = column_mismatches(moved, committed, COLUMNS, GATES["fresh_rel"])
     assert len(bad) == 1 and bad[0].startswith("gm_id_s_a")
+
+
+def committed_tables() -> list:
+    tables = sorted(p for p in devices.PARAMS.glob("*.csv") if not p.name.startswith("res_"))
+    assert tables, "no committed device tables"
+    return tables
+
+
+def test_gate_capacitance_ac_route_agrees_with_op_plus_overlaps():
+    """Cgg = Im(Y11)/omega of the .ac, and the Cgg the fT stands for, against BSIM4's op cgg plus
+    its overlaps cgso + cgdo + cgbo, at every row of every committed table (the typical ones
+    among them) and of the fresh typical run."""
+    rel = GATES["gate_cap_rel"]
+    for path in committed_tables() + fresh_tables():
+        assert gate_cap_mismatches(devices.load_table(path), rel) == [], path
+    # the typical nfet really carries the overlaps the op route leaves out (a quarter at 0.35 um)
+    t = devices.load_table(devices.table_path("nfet_01v8_lvt", 0.35))
+    assert np.all(t["cgov_f_um"] > 0.2 * t["cgg_op_f_um"])
+
+
+def op_only_copy(t: dict) -> dict:
+    """The table as the op route alone makes it: Cgg and fT from BSIM4's cgg (no overlaps)."""
+    cgg = t["cgg_op_f_um"]
+    return {**t, "cgg_ac_f_um": cgg.copy(),
+            "ft_hz": t["gm_id_s_a"] * t["id_per_w_a_um"] / (2 * math.pi * cgg)}
+
+
+# the nfet's overlaps are a quarter of its Cgg at 0.35 um, a tenth at 0.7; the pfet's (the kit's
+# cgso is a twelfth of the nfet's) stay inside 5%, so only the nfet tells the routes apart
+@pytest.mark.parametrize("l_um", [0.35, 0.7])
+def test_gate_capacitance_comparison_fails_a_table_from_the_op_cgg_alone(l_um):
+    t = devices.load_table(devices.table_path("nfet_01v8_lvt", l_um))
+    rel = GATES["gate_cap_rel"]
+    assert gate_cap_mismatches(t, rel) == []
+    bad = gate_cap_mismatches(op_only_copy(t), rel)
+    assert len(bad) == 2, bad
+    assert "nfet_01v8_lvt_" in bad[0] and "cgg_ac_f_um" in bad[0]
+    assert "gm/(2 pi ft_hz)" in bad[1]
+    # only the fT from the op's cgg (the .ac column kept) fails as well
+    only_ft = {**t, "ft_hz": op_only_copy(t)["ft_hz"]}
+    bad = gate_cap_mismatches(only_ft, rel)
+    assert len(bad) == 1 and "gm/(2 pi ft_hz)" in bad[0], bad
+
+
+def test_table_without_the_ac_gate_capacitance_is_refused_naming_file_and_column():
+    case = CASES / "device_table_missing_cgg_ac.csv"
+    with pytest.raises(FlowError, match=r"device_table_missing_cgg_ac\.csv: column\(s\) \['cgg_ac_f_um'\] missing"):
+        devices.load_table(case)
+    with pytest.raises(FlowError, match=r"device_table_missing_cgg_ac\.csv"):
+        devices.size_for("nfet_01v8_lvt", 0.35, 1e-3, 10.0, path=case)
+    # the comparison, handed such a table, names the file and the column too
+    t = devices.load_table(devices.table_path("nfet_01v8_lvt", 0.35))
+    t = {k: v for k, v in t.items() if k != "cgg_ac_f_um"}
+    t["path"] = case
+    bad = gate_cap_mismatches(t, GATES["gate_cap_rel"])
+    assert len(bad) == 1 and "device_table_missing_cgg_ac.csv" in bad[0] and "'cgg_ac_f_um'" in bad[0]
 
 
 # (device, L, gm asked, gm/Id asked): strong, moderate and near-weak inversion, both devices

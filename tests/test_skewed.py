@@ -168,11 +168,12 @@ def planted_worst(view, section, temp):
 def test_report_has_the_skewed_table_beside_the_binding_one(tmp_path, spec):
     (tmp_path / CELL).mkdir()
     for name in ("drc_magic.json", "drc_klayout.json", "lvs.json", "ring.json", "layout.json",
-                 "squares.json"):
+                 "squares.json", "gate_res.json", "sensitivity.json"):
         shutil.copy(built(name), tmp_path / CELL / name)
     for style in speclib.rc_styles(spec):
         (tmp_path / CELL / "ext" / style).mkdir(parents=True)
-        shutil.copy(built(f"ext/{style}/{CELL}.rc.json"), tmp_path / CELL / "ext" / style)
+        for name in (f"{CELL}.rc.json", f"{CELL}.plates.json"):
+            shutil.copy(built(f"ext/{style}/{name}"), tmp_path / CELL / "ext" / style)
     shutil.copy(built(f"ext/nom/{CELL}.devices.json"), tmp_path / CELL / "ext" / "nom")
     full_form_results(tmp_path, spec, planted_worst)
     text = signoff_report.render(CELL, "full", tmp_path)

@@ -99,12 +99,22 @@ def smallsig_figures(rundir: Path, t, rs: float, s: dict, worst: dict) -> dict:
     }
 
 
+def im3_sides(vo: np.ndarray, s: dict) -> tuple[float, float, float]:
+    """One coherent record of the two-tone output: the tones' mean amplitude and the IM3
+    products at 2 f1 - f2 (lower) and 2 f2 - f1 (upper), V."""
+    f1, f2 = s["f1"], s["f2"]
+    lo, hi = 2 * f1 - f2, 2 * f2 - f1
+    amp = rf.tone_amplitudes(vo - vo.mean(), 1.0 / s["tstep"], (f1, f2, lo, hi))
+    return (amp[f1] + amp[f2]) / 2, amp[lo], amp[hi]
+
+
 def run_two_tone(p: dict, s: dict, rundir: Path, form: str) -> dict:
     rec = 1.0 / s["fbase"]
     vamp = rf.available_dbm_to_emf(s["pin_dbm"], p["rs"])
     p1_dbm = s["p1_dbm"][form]
     amps = [rf.available_dbm_to_emf(d, p["rs"]) for d in p1_dbm]
     q = {**p, **s, "vamp": vamp, "tstart": s["settle"], "tstop": s["settle"] + rec,
+         "p1_tstart": s["p1_settle"], "p1_tstop": s["p1_settle"] + rec,
          "p1_dbm": p1_dbm, "p1_amps": [f"{a:.6g}" for a in amps]}
     deck = rundir / "two_tone.spice"
     deck.write_text(render_template(BENCHES / s["template"], q))
@@ -119,9 +129,8 @@ def run_two_tone(p: dict, s: dict, rundir: Path, form: str) -> dict:
         vo = tr["vo"][:n]          # drop the closing sample: exactly one record
         if len(vo) != n:
             raise FlowError(f"{rundir}/tran_{t}.txt: {len(vo)} samples, expected {n}")
-        amp = rf.tone_amplitudes(vo - vo.mean(), 1.0 / s["tstep"], (f1, f2) + im3)
-        a_f = (amp[f1] + amp[f2]) / 2
-        a_3 = max(amp[im3[0]], amp[im3[1]])   # the worse side
+        a_f, lo, hi = im3_sides(vo, s)
+        a_3 = max(lo, hi)                     # the worse side
         gains = []
         for a in q["p1_amps"]:
             v1 = ngspice.read_table(rundir / f"p1_{t}_{a}.txt")["vo"][:n]
@@ -129,7 +138,8 @@ def run_two_tone(p: dict, s: dict, rundir: Path, form: str) -> dict:
             gains.append(20 * np.log10(a1 / float(a)))
         out[str(t)] = {"iip3_dbm": float(rf.iip3_dbm(s["pin_dbm"], a_f, a_3)),
                        "p1db_dbm": rf.p1db_dbm(p1_dbm, gains),
-                       "two_tone": {"pin_dbm": s["pin_dbm"], "a_fund_v": a_f, "a_im3_v": a_3},
+                       "two_tone": {"pin_dbm": s["pin_dbm"], "a_fund_v": a_f, "a_im3_v": a_3,
+                                    "a_im3_lo_v": lo, "a_im3_hi_v": hi},
                        "compression": {"pin_dbm": p1_dbm, "gain_db": gains}}
     return out
 

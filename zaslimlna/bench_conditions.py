@@ -255,6 +255,29 @@ def _smallsig_checks(deck: Deck, cond: dict, settings: dict) -> list[str]:
     return out
 
 
+def _solver(deck: Deck, s: dict, p1_at: int) -> list[str]:
+    """The two-tone .tran runs under the solver lna_benches.yaml names (reltol, trtol), set
+    after the loop's `reset` and before its `tran`."""
+    trans = [i for i, _ in deck.commands("tran") if i < p1_at]
+    opts = {}
+    for i, tok in deck.commands("option"):
+        if i < trans[0]:
+            for word in tok[1:]:
+                if "=" in word:
+                    k, v = word.split("=", 1)
+                    opts[k.lower()] = (i, v)
+    resets = [i for i, _ in deck.commands("reset") if i < trans[0]]
+    out = []
+    for key in ("reltol", "trtol"):
+        if key not in opts or (resets and opts[key][0] < resets[-1]):
+            out.append(f"the two-tone .tran runs without `option {key}=` after its reset "
+                       f"(lna_benches.yaml two_tone.{key} = {s[key]:g})")
+        elif not _same(_num(opts[key][1], f"option {key}"), float(s[key])):
+            out.append(f"the two-tone .tran runs at {key} = {opts[key][1]}, lna_benches.yaml "
+                       f"two_tone.{key} is {s[key]:g}")
+    return out
+
+
 def _tran_records(deck: Deck, start: int, stop: int) -> list[float]:
     recs = []
     for i, tok in deck.commands("tran"):
@@ -303,6 +326,7 @@ def _two_tone_checks(deck: Deck, cond: dict, settings: dict) -> list[str]:
             raise Unreadable("no `tran` line before and after `alter @VSRC[sin]` (two-tone, P1dB)")
         out += _records(two_recs, float(s["fbase"]), "two-tone")
         out += _records(p1_recs, float(s["fbase"]), "P1dB")
+        out += _solver(deck, s, p1_at)
         amp = rf.available_dbm_to_emf(s["pin_dbm"], float(cond["source_ohm"]))
         for what, (args, want_f) in tones.items():
             f = args[2]

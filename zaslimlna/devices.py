@@ -1,12 +1,14 @@
 """Device data for hand sizing: the gm/Id tables and the fitted gamma (params/devices/).
 
-    size_for(device, l_um, gm_s, gm_id)  -> W, Vgs, Id, fT ... for a target gm at a target gm/Id
+    size_for(device, l_um, gm_s, gm_id)  -> W, Vgs, Id, fT, Cgg ... for a gm at a target gm/Id
     gamma(device, l_um, gm_id)           -> gamma (gd0), gamma_gm, alpha at that gm/Id
 
 The width follows from the table of the reference device: Id = gm / (gm/Id), and
 W = Id / (Id/W at that gm/Id). gm/Id is read on the branch above the subthreshold plateau, where it
 falls monotonically with Vgs (on the plateau a gm/Id fixes no current density).
 A target outside the table is refused with the table's file and range named, never extrapolated.
+The gate capacitance is the tables' .ac Cgg (overlaps included; zaslimlna/device_table.py), per um
+as `cgg_f_um` and as the fT it gives, gm/(2 pi Cgg).
 """
 import math
 from functools import lru_cache
@@ -105,7 +107,8 @@ def size_for(device: str, l_um: float, gm_s: float, gm_id: float, corner: str = 
     return {"table": str(path), "device": device, "l_um": l_um, "corner": corner, "temp_c": temp_c,
             "gm_s": gm_s, "gm_id": gm_id, "id_a": id_a, "w_um": id_a / id_per_w,
             "vgs_v": at("vgs_v"), "ft_hz": math.exp(float(np.interp(gm_id, x, np.log(br["ft_hz"][::-1])))),
-            "gm_gds": at("gm_gds"), "vdsat_v": at("vdsat_v"), "vds_v": t["meta"]["vds_v"],
+            "gm_gds": at("gm_gds"), "vdsat_v": at("vdsat_v"), "cgg_f_um": at("cgg_ac_f_um"),
+            "vds_v": t["meta"]["vds_v"],
             "w_finger_um": t["meta"]["w_um"] / t["meta"]["nf"]}
 
 
@@ -142,7 +145,8 @@ def gamma(device: str, l_um: float, gm_id: float, corner: str = "tt", temp_c: in
 def at_density(device: str, l_um: float, id_per_w: float, corner: str = "tt", temp_c: int = 27,
                where: Path = PARAMS) -> dict:
     """The table's operating point at a current density |Id|/W (A/um): Vgs, gm/Id, gm/gds, fT,
-    Vdsat, interpolated in log(Id/W), which rises monotonically with Vgs over the whole table."""
+    Vdsat and the .ac Cgg per um (cgg_f_um), interpolated in log(Id/W), which rises monotonically
+    with Vgs over the whole table."""
     path = table_path(device, l_um, corner, temp_c, where)
     t = load_table(path)
     x = np.log(t["id_per_w_a_um"])
@@ -153,6 +157,7 @@ def at_density(device: str, l_um: float, id_per_w: float, corner: str = "tt", te
                         f"({t['id_per_w_a_um'][0]:.3g} to {t['id_per_w_a_um'][-1]:.3g} A/um)")
     q = math.log(id_per_w)
     out = {c: float(np.interp(q, x, t[c])) for c in ("vgs_v", "gm_id_s_a", "gm_gds", "vdsat_v")}
+    out["cgg_f_um"] = float(np.interp(q, x, t["cgg_ac_f_um"]))
     out["ft_hz"] = math.exp(float(np.interp(q, x, np.log(t["ft_hz"]))))
     out["id_per_w_a_um"] = id_per_w
     return out

@@ -100,7 +100,7 @@ def deck_params(cell: str, view: str, dut: Path, spec: dict, s: dict) -> dict:
            "f1": tt["f1"], "f2": tt["f2"], "iip3_dbm": list(s["iip3_dbm"]),
            "iip3_amps": [f"{emf_amplitude(d, p['rs']):.6g}" for d in s["iip3_dbm"]],
            "iip3_settle": float(tt["settle"]), "iip3_record": 1.0 / float(tt["fbase"]),
-           "tstep": tstep}
+           "tstep": tstep, "reltol": tt["reltol"], "trtol": tt["trtol"]}
     # stop times as plain numbers in the deck (not 3.0000000000000004e-08)
     out["gain_tstop"] = f"{out['gain_settle'] + out['gain_record']:.9g}"
     out["iip3_tstop"] = f"{out['iip3_settle'] + out['iip3_record']:.9g}"

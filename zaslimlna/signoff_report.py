@@ -24,6 +24,76 @@ def _read(path: Path) -> dict:
 VIEW_NAMES = {"pre": "pre", "post_c": "post C-only", "post": "post RC"}
 
 
+def plate_section(cell: str, styles: list[str], build: Path = BUILD) -> list[str]:
+    """The MiM plate correction per style and net pair, by its two routes (mim_plates.py)."""
+    out = ["", "MiM plate correction (signoff/mim_plates.py, signoff/stacked_tech.py): the views are "
+           "extracted with capm in its place in Magic's planeorder, so the met4-over-met3 plate "
+           "capacitance between a MiM's own plates is not added on top of the MiM. What that takes "
+           "away, per net pair: Magic with the kit's tech file minus the flow's C-only view, against "
+           "the met4-over-capm area times the tech file's met4-met3 plate capacitance (gate: within "
+           "10%).", "",
+           "| style | plates (nets) | met4 over capm (um2) | plate C (aF/um2) | Magic route (pF) | "
+           "geometry route (pF) | difference |", "|---|---|---|---|---|---|---|"]
+    for st in styles:
+        pl = _read(build / cell / "ext" / st / f"{cell}.plates.json")
+        for k, v in pl["pairs"].items():
+            out.append(f"| {st} | {k} | {v['area_um2']:.1f} | {pl['plate_f_per_um2'] * 1e18:.2f} | "
+                       f"{v['magic_f'] * 1e12:.4f} | {v['geometry_f'] * 1e12:.4f} | "
+                       f"{100 * v['rel']:.2f}% |")
+    return out
+
+
+def gate_res_section(cell: str, build: Path = BUILD) -> list[str]:
+    """The input devices' gate paths by the two routes of signoff/gate_res.py, per style."""
+    g = _read(build / cell / "gate_res.json")
+    out = ["", "Gate paths of the input devices (signoff/gate_res.py): from the gate terminals of the "
+           "N fingers (1/N A into each, their mean voltage: the noise-equivalent series resistance) "
+           "to the MiM top plate on the gate net. RC view: Magic's network, with the half-finger "
+           "lump Magic hangs each gate terminal on (rs W/(2L)) replaced by the distributed "
+           "in-channel part rs W/(3 L N) (fingers contacted at one end). Squares: the drawn "
+           "poly (the channel poly fed uniformly), licon, li, metals and cuts solved on the GDS "
+           "(signoff/gate_squares.py). Gate: within "
+           f"{100 * g['tolerance']:.0f}% ({'pass' if g['pass'] else 'FAIL'}).", "",
+           "| style | device (gate -> plate) | fingers | RC network (ohm) | in-channel (ohm) | "
+           "RC view (ohm) | squares (ohm) | difference |", "|---|---|---|---|---|---|---|---|"]
+    for dev, d in g["devices"].items():
+        for st, r in sorted(d["styles"].items()):
+            a = r["rc_view"]
+            out.append(f"| {st} | {dev} ({d['net']} -> {d['cap']}) | {a['fingers']} | "
+                       f"{a['network_ohm']:.2f} | {a['in_channel_ohm']:.2f} | {a['ohm']:.2f} | "
+                       f"{r['squares']['ohm']:.2f} | {100 * r['diff']:+.1f}%"
+                       f"{'' if r['pass'] else ' FAIL'} |")
+    for dev, d in g["devices"].items():
+        st = "nom" if "nom" in d["styles"] else sorted(d["styles"])[0]
+        parts = sorted(d["styles"][st]["squares"]["ohm_by_layer"].items(), key=lambda kv: -kv[1])
+        out += ["", f"Where {dev}'s squares count sits ({st}, ohm): "
+                + ", ".join(f"{k} {v:.2f}" for k, v in parts if v >= 0.005) + "."]
+    return out
+
+
+def sensitivity_section(cell: str, build: Path = BUILD) -> list[str]:
+    """NF per ohm in each gate path and per 0.1 pF at IN (zaslimlna/sensitivity.py)."""
+    s = _read(build / cell / "sensitivity.json")
+    out = ["", "## NF sensitivity to gate resistance and input capacitance", "",
+           f"On the RC view at {s['corner'].upper()} {s['temp_c']:+d} C ({s['rc_style']}), the "
+           f"small-signal bench on copies (zaslimlna/sensitivity.py): {s['delta_ohm']:g} ohm in "
+           "series between each gate path's MiM top plate and the rest of its net, "
+           f"{s['delta_f'] * 1e12:g} pF from IN to ground; unchanged, the worst NF over the band "
+           f"is {s['base']['nf_db']:.3f} dB. Second route: .ac transfers only, the "
+           "amplifier's output noise held, the signal's transfer lowered and the added resistor's "
+           f"own 4kTR (within a factor {s['factor']:g}).", "",
+           "| added | worst NF (dB) | change | per unit | second route | of it, the resistor's own noise |",
+           "|---|---|---|---|---|---|"]
+    for g, x in s["gates"].items():
+        out.append(f"| {s['delta_ohm']:g} ohm in {g} ({x['device']}, at {x['cap']}'s plate) | "
+                   f"{x['nf_db']:.3f} | {x['dnf_db']:+.3f} dB | {x['db_per_ohm']:.4f} dB/ohm | "
+                   f"{x['predicted_db_per_ohm']:.4f} dB/ohm | {x['own_noise_db_per_ohm']:.4f} dB/ohm |")
+    c = s["in_cap"]
+    out.append(f"| {s['delta_f'] * 1e12:g} pF IN to ground | {c['nf_db']:.3f} | {c['dnf_db']:+.3f} dB | "
+               f"{c['db_per_0p1pf']:.4f} dB per 0.1 pF | - | - |")
+    return out + [""]
+
+
 def render(cell: str, form: str, build: Path = BUILD, out_path: Path | None = None) -> str:
     """The report's text; `out_path` (where it goes) places the histogram's link."""
     b = build / cell
@@ -73,6 +143,8 @@ def render(cell: str, form: str, build: Path = BUILD, out_path: Path | None = No
             sq = squares["styles"][st][sp["port"]]["ohm"]
             out.append(f"| {st} | {name.split(':')[0]} sources -> {sp['port']} | {sp['ohm']:.2f} | "
                        f"{sq:.2f} | {100 * (sp['ohm'] - sq) / sq:+.1f}% |")
+    out += plate_section(cell, styles, build)
+    out += gate_res_section(cell, build)
     nom = rc.get("nom") or rc[styles[0]]
     nets = sorted(nom["per_net_f"]["c_only"])
     out += ["", f"Capacitance per net ({nom['style']}, fF): the C-only extraction, Magic's RC netlist "
@@ -100,6 +172,7 @@ def render(cell: str, form: str, build: Path = BUILD, out_path: Path | None = No
             out.append(f"| {corner} {temp:+d} C | {VIEW_NAMES[view]} | " + " | ".join(cells) + " |")
     out += ["", "Units: mA, dB, dB, dB, dBm, GHz, dB, dB, dBm. The check against spec/lna.yaml: "
             f"`make check CELL={cell} FORM={form}`.", ""]
+    out += sensitivity_section(cell, build)
     out += mc_section(cell, form, spec, build, out_path)
     out += skewed_section(b / f"bench-{form}", spec, form)
     return "\n".join(out)

@@ -1,9 +1,12 @@
 """Magic extraction in one RC-corner style: `python3 -m zaslimlna.signoff.extract GDS CELL SCHEM.spice OUTDIR STYLE`.
 
 STYLE is a name from spec/lna.yaml `rc_corners` (nom, hrhc, lrlc, hrlc, lrhc); nom is Magic's
-`ngspice()`, the others `ngspice(<style>)`. Writes into OUTDIR/STYLE/:
+`ngspice()`, the others `ngspice(<style>)`. Magic runs with the stacked tech file
+(stacked_tech.py: the MiM planes in their place, so capm shields its plates), and once more with
+the kit's own for the plate correction's first route (mim_plates.py). Writes into OUTDIR/STYLE/:
   CELL.lvs.spice       devices only (netgen)
   CELL.pex.spice       devices + capacitances (the C-only view, diagnostic)
+  CELL.kit_pex.spice   the same with the kit's tech file (the plate correction's Magic route)
   CELL.magic_rc.spice  Magic's RC netlist as written (input of rc_view.py, not simulated)
   CELL.c.ext, CELL.rc.ext, CELL.res.ext   Magic's extraction files that rc_view.py reads
   CELL.devices.json    device types against the schematic's
@@ -14,7 +17,7 @@ import time
 from collections import Counter
 from pathlib import Path
 
-from . import magic_tech, spice_read
+from . import magic_tech, spice_read, stacked_tech
 from .common import cli, magic, need_cell, need_file, write_json
 from ..errors import FlowError
 
@@ -53,6 +56,7 @@ def check_types(schem: Path, extracted: Path, cell: str) -> dict:
 def outputs(outdir: Path, cell: str, style: str) -> dict[str, Path]:
     d = Path(outdir) / style
     return {"dir": d, "lvs": d / f"{cell}.lvs.spice", "pex": d / f"{cell}.pex.spice",
+            "kit_pex": d / f"{cell}.kit_pex.spice",
             "raw": d / f"{cell}.magic_rc.spice", "c_ext": d / f"{cell}.c.ext",
             "rc_ext": d / f"{cell}.rc.ext", "res_ext": d / f"{cell}.res.ext",
             "devices": d / f"{cell}.devices.json"}
@@ -68,14 +72,23 @@ def extract(gds: Path, cell: str, schem: Path, outdir: Path, style: str = "nom")
         if key != "dir":
             old.unlink(missing_ok=True)
     t0 = time.monotonic()
+    tech = stacked_tech.ensure()
+    common = {"ZL_GDS": str(gds), "ZL_CELL": cell, "ZL_SCHEM": str(schem), "ZL_STYLE": variant}
     with tempfile.TemporaryDirectory(prefix="extract_") as tmp:
         log = magic("extract.tcl", Path(tmp), {
-            "ZL_GDS": str(gds), "ZL_CELL": cell, "ZL_SCHEM": str(schem), "ZL_STYLE": variant,
-            "ZL_OUTDIR": str(out["dir"]), "ZL_LVS": str(out["lvs"]), "ZL_PEX": str(out["pex"]),
-            "ZL_RAW": str(out["raw"])}, log=out["dir"] / f"{cell}.extract.log")
-    if f'Extraction style is now "ngspice({variant})"' not in log:
-        raise FlowError(f"{cell}: magic did not switch to extraction style ngspice({variant})")
-    for key in ("lvs", "pex", "raw", "c_ext", "rc_ext", "res_ext"):
+            **common, "ZL_TECH": str(tech), "ZL_OUTDIR": str(out["dir"]), "ZL_LVS": str(out["lvs"]),
+            "ZL_PEX": str(out["pex"]), "ZL_RAW": str(out["raw"])},
+            log=out["dir"] / f"{cell}.extract.log")
+    with tempfile.TemporaryDirectory(prefix="extract_kit_") as tmp:
+        kit_log = magic("extract.tcl", Path(tmp), {**common, "ZL_OUTDIR": tmp,
+                                                   "ZL_PEX": str(out["kit_pex"])},
+                        log=out["dir"] / f"{cell}.extract_kit.log")
+    if f"zaslimlna: tech {tech}" not in log:
+        raise FlowError(f"{cell}: magic did not load the stacked tech file {tech}")
+    for text in (log, kit_log):
+        if f'Extraction style is now "ngspice({variant})"' not in text:
+            raise FlowError(f"{cell}: magic did not switch to extraction style ngspice({variant})")
+    for key in ("lvs", "pex", "kit_pex", "raw", "c_ext", "rc_ext", "res_ext"):
         if not out[key].is_file():
             raise FlowError(f"magic wrote no {out[key]}")
     schem_ports = spice_read.read(schem, cell).ports
@@ -85,7 +98,7 @@ def extract(gds: Path, cell: str, schem: Path, outdir: Path, style: str = "nom")
     types = compare_types(schem, out["lvs"], cell)
     report = {"cell": cell, "gds": str(gds), "schematic": str(schem), "style": style,
               "magic_style": f"ngspice({variant})",
-              "schematic_ports": schem_ports, "layout_ports": lay_ports, "pex_ports": pex_ports,
+              "tech": str(tech), "schematic_ports": schem_ports, "layout_ports": lay_ports, "pex_ports": pex_ports,
               "rc_ports": raw_ports, **types,
               "seconds": round(time.monotonic() - t0, 2)}
     write_json(out["devices"], report)  # written before the verdict, so a failure is on record

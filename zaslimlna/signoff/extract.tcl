@@ -5,8 +5,14 @@
 #   ZL_RAW           devices + extresist's resistor network + capacitances (Magic's RC netlist;
 #                    rc_view.py rebuilds its capacitances, see docs/tool-notes.md)
 # and, in ZL_OUTDIR, the .ext of each run and the .res.ext that rc_view.py reads.
-# In: env ZL_GDS, ZL_CELL, ZL_SCHEM, ZL_STYLE ("" nominal, hrhc, lrlc, ...), ZL_OUTDIR.
+# In: env ZL_GDS, ZL_CELL, ZL_SCHEM, ZL_STYLE ("" nominal, hrhc, lrlc, ...), ZL_OUTDIR;
+# ZL_TECH (a tech file to load first: the flow's stacked copy, stacked_tech.py; unset: the kit's
+# as the magicrc loaded it); ZL_RAW unset: the C-only netlist alone.
 # readspice runs before extract so the ports take the schematic's names and order.
+if {[info exists ::env(ZL_TECH)] && $::env(ZL_TECH) ne ""} {
+    tech load $::env(ZL_TECH)
+    puts "zaslimlna: tech [tech filename]"
+}
 set gds    $::env(ZL_GDS)
 set cell   $::env(ZL_CELL)
 set schem  $::env(ZL_SCHEM)
@@ -33,6 +39,9 @@ ext2spice lvs
 ext2spice cthresh 0
 ext2spice -o $::env(ZL_PEX)
 file copy -force $cell.ext [file join $outdir $cell.c.ext]
+if {![info exists ::env(ZL_RAW)] || $::env(ZL_RAW) eq ""} {
+    quit -noprompt
+}
 
 # -- R and C: every net (tolerance 1), resistor network from extresist, no substrate --------
 extract do resistance

@@ -47,6 +47,22 @@ def contact_resistances(variant: str = "", tech: Path | None = None) -> dict[str
     return _pick(variant, "contact", CONTACT, tech)
 
 
+def overlap_cap(variant: str, types: str, plane: str, other_types: str, other_plane: str,
+                tech: Path | None = None) -> float:
+    """F per um^2 of a `defaultoverlap` line (the tech file writes aF/um^2) in one corner: e.g.
+    ("allm4", "metal4", "allm3", "metal3"), met4 over met3. No line is an error, never a zero."""
+    path = Path(tech) if tech else tech_file()
+    table = _parse(path)
+    if variant not in table:
+        raise FlowError(f"{path}: extract style has no variant `({variant})`")
+    key = (types, plane, other_types, other_plane)
+    hits = [value for k, value in table[variant]["defaultoverlap"] if k == key]
+    if not hits:
+        raise FlowError(f"{path}: no `defaultoverlap {' '.join(key)}` line in extract variant "
+                        f"({variant}): the plate capacitance cannot be read")
+    return hits[-1] * 1e-18
+
+
 def _pick(variant: str, kind: str, wanted: dict[str, str], tech: Path | None) -> dict[str, float]:
     path = Path(tech) if tech else tech_file()
     table = _parse(path)
@@ -93,10 +109,19 @@ def _table(text: str) -> dict[str, dict[str, list[tuple[frozenset, float]]]]:
             break
         if words[0] == "style" and "variants" in words:
             names = _variant_names(words[words.index("variants") + 1:])
-            table = {v: {"resist": [], "contact": []} for v in names}
+            table = {v: {"resist": [], "contact": [], "defaultoverlap": []} for v in names}
             active = list(table)
         elif words[0] == "variants":
             active = list(table) if words[1:] == ["*"] else _variant_names(words[1:])
+        elif words[0] == "defaultoverlap" and len(words) == 6:
+            # defaultoverlap TYPES PLANE OTHERTYPES OTHERPLANE aF/um^2
+            try:
+                value = float(words[5])
+            except ValueError:
+                raise ValueError(f"defaultoverlap value {words[5]!r} is not a number: {raw.strip()}")
+            for v in active:
+                if v in table:
+                    table[v]["defaultoverlap"].append((tuple(words[1:5]), value))
         elif words[0] in ("resist", "contact") and len(words) >= 3:
             types = frozenset(words[1].split("/")[0].strip("()").split(","))
             try:

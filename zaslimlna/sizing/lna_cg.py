@@ -17,7 +17,8 @@ Equations (low frequency: CIN short, device capacitances open; ro = 1/gds of MN)
   voltage gain  Av = V(OUT)/V(IN) = RL / Rin   (all the current MN takes from S reaches RL)
   at frequency  RL -> Z = RL || 1/(j w C_out), C_out = C_load + MN's gate-drain overlap;
                 Zin = 1/(j w CIN) + Zs, Zs = 1/((1 + gs ro)/(ro + Z) + j w C_s), C_s = Cgg(MN)
-                + the sink's overlap; the gain from the pin carries the divider Zs / Zin
+                (the tables' .ac Cgg) less its gate-drain overlap (at OUT) + the sink's overlap;
+                the gain from the pin carries the divider Zs / Zin
   headroom      Vs = VDD - Vgs(MN) (gate at VDD; Vgs raised eta Vs by the body effect)
                 Vds(MN) = VDD - Id RL - Vs,  Vds(MNS) = Vs - Id RDS, each >= Vdsat + margin
   NF bound      nf_bounds.cg_factor: channel (fitted gamma_gm at MN's gm/Id), body (gmb), load
@@ -71,10 +72,9 @@ def _arrays(device: str, l_um: float, corner: str, temp: int, where: str) -> dic
     x = np.log(t["id_per_w_a_um"])
     if np.any(np.diff(x) <= 0):
         raise FlowError(f"{path}: Id/W does not rise monotonically with Vgs")
-    cols = ("vgs_v", "gm_id_s_a", "gm_gds", "vdsat_v")
-    rows = [tuple(float(t[c][k]) for c in cols) + (math.log(t["ft_hz"][k]),)
-            for k in range(len(x))]
-    return {"path": path, "x": x.tolist(), "rows": rows, "cols": cols + ("log_ft",),
+    cols = ("vgs_v", "gm_id_s_a", "gm_gds", "vdsat_v", "cgg_ac_f_um")
+    rows = [tuple(float(t[c][k]) for c in cols) for k in range(len(x))]
+    return {"path": path, "x": x.tolist(), "rows": rows, "cols": cols,
             "vds": t["meta"]["vds_v"], "lo": t["id_per_w_a_um"][0], "hi": t["id_per_w_a_um"][-1]}
 
 
@@ -90,19 +90,17 @@ def _density(device: str, l_um: float, id_per_w: float, corner: str, temp: int,
     f = (q - x[k]) / (x[k + 1] - x[k])
     lo, hi = a["rows"][k], a["rows"][k + 1]
     out = {c: u + f * (v - u) for c, u, v in zip(a["cols"], lo, hi)}
-    out["ft_hz"] = math.exp(out.pop("log_ft"))
     out["vds_table"] = a["vds"]
     return out
 
 
 @lru_cache(maxsize=128)
 def _overlap_per_um(device: str, l_um: float, corner: str, temp: int, where: str) -> float:
-    """Gate-drain overlap capacitance per um of width: half the table's gate capacitance
-    gm/(2 pi fT) at Vgs = 0, where the channel is off and only the overlaps (and a little
-    depletion) are left; with the gate at AC ground it loads the drain."""
+    """Gate-drain overlap capacitance per um of width: half the table's overlaps (BSIM4's
+    cgso + cgdo + cgbo, the two sides alike, cgbo ~0) at Vgs = 0; with the gate at AC ground it
+    loads the drain. (Not half the whole Cgg there: the off channel's depletion is as large.)"""
     t = devices.load_table(devices.table_path(device, l_um, corner, temp, Path(where)))
-    cgg = t["gm_id_s_a"] * t["id_per_w_a_um"] / (2 * math.pi * t["ft_hz"])
-    return float(np.interp(0.0, t["vgs_v"], cgg)) / 2
+    return float(np.interp(0.0, t["vgs_v"], t["cgov_f_um"])) / 2
 
 
 def _op(device: str, w_um: float, i_a: float, vds: float, vsb: float, d: dict, corner: str,
@@ -117,7 +115,7 @@ def _op(device: str, w_um: float, i_a: float, vds: float, vsb: float, d: dict, c
     gm = i_a * op["gm_id_s_a"]
     return {**op, "vgs": op["vgs_v"] + d["eta"] * vsb, "gm": gm, "gds": gm / op["gm_gds"],
             "vds": vds, "vsb": vsb, "table_density": i_a / (w_um * clm),
-            "cgg": gm / (2 * math.pi * op["ft_hz"])}
+            "cgg": op["cgg_ac_f_um"] * w_um}
 
 
 def _diode(device: str, w_um: float, i_a: float, vsb: float, d: dict, corner: str, temp: int,
@@ -257,12 +255,14 @@ def stage(d: dict, cur: dict, spec: dict, corner: str, temp: int, where: Path,
     # the output: the bench's load and MN's gate-drain overlap (its gate is AC ground)
     ov = _overlap_per_um(NFET, d["l_um"], corner, temp, str(where))
     c_out = spec["conditions"]["load_f"] + d["w_main"] * ov
-    # at S: MN's gate capacitance and the sink's gate-drain overlap (its gate is CF's AC ground)
-    c_s = om["cgg"] + d["w_sink"] * ov
+    # at S: MN's gate capacitance less its gate-drain overlap (at OUT, above) and the sink's
+    # gate-drain overlap (its gate is CF's AC ground)
+    c_s = om["cgg"] + (d["w_sink"] - d["w_main"]) * ov
     ss = small_signal(gs, ro, c_s, rl, c_out, d["cin_f"], spec)
     # the brief's planted fault: MN's width / 4 at the sink's current (the bias holds Id)
     fault = _op(NFET, d["w_main"] / 4, cur["id"], om["vds"], om["vsb"], d, corner, temp, where)
-    ss_f = small_signal(fault["gm"] * (1 + eta), 1 / fault["gds"], fault["cgg"] + d["w_sink"] * ov,
+    ss_f = small_signal(fault["gm"] * (1 + eta), 1 / fault["gds"],
+                        fault["cgg"] + (d["w_sink"] - d["w_main"] / 4) * ov,
                         rl, c_out, d["cin_f"], spec)
     return {"gm": gm, "gmb": eta * gm, "gs": gs, "ro": ro, "rl": rl, "c_out": c_out, "c_s": c_s,
             "gm_id": om["gm_id_s_a"], "gamma": gam, "gamma_sink": gam_s, "g_sink_noise": g_b,

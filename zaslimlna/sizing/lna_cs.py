@@ -19,8 +19,8 @@ Equations. Low frequency (coupling capacitors short, device capacitances open):
                 Rp = Rs || R1, g_load = Re(1/(RL + 1/(j w CRL))) at f_lo (nf_bounds.cs_shunt_factor;
                 R1 = Rs, one device, no load: the notes' 2 + 4 gamma/(gm Rs))
 In the band (the hand model of `nodal`): the nodes GN, GP, OUT solved with V(IN) = 1, each gate
-with its coupling capacitor, its gate capacitance (the tables' gm/(2 pi fT) plus the overlap
-the tables leave out) and Cgd to OUT, RB from OUT to GN, RBP from GP to the reference, the output
+with its coupling capacitor, its gate capacitance (the tables' .ac Cgg per um, overlaps included)
+and Cgd to OUT, RB from OUT to GN, RBP from GP to the reference, the output
 with gds, the load branch, the drain capacitances and the bench's load; the input current
 V(IN)/R1 + the two coupling capacitors' currents gives Zin, hence S11, and V(OUT) the gain.
 Cgd (1 - A) with A lagging (the notes' phase-lag argument) puts a conductance at the input that
@@ -138,15 +138,15 @@ def current_model_res(d: dict, vdd: float, corner: str, temp: int, where: Path) 
 # -- the small-signal stage --------------------------------------------------------------------
 
 def device_caps(d: dict, cur: dict) -> dict:
-    """Gate (total), Cgd and drain capacitances of MN and MP at this operating point."""
+    """Gate (total: the tables' .ac Cgg at the density, overlaps included), Cgd and drain
+    capacitances of MN and MP at this operating point."""
     dc = d["targets"]["device_c_f_per_um"]
     out = {f"{c}_p": 0.0 for c in ("cgg", "cgd", "cdd")}
     for dev, key, w in ((NFET, "n", d["wn"]), (PFET, "p", d["wp"])):
         op = cur[f"op_{key}"]
         if op is None:
             continue
-        gm = cur["core"] * op["gm_id_s_a"]
-        out[f"cgg_{key}"] = gm / (2 * math.pi * op["ft_hz"]) + dc[dev]["gate_extra"] * w
+        out[f"cgg_{key}"] = op["cgg_f_um"] * w
         out[f"cgd_{key}"] = dc[dev]["cgd"] * w
         out[f"cdd_{key}"] = dc[dev]["cdd"] * w
     return out

@@ -103,8 +103,9 @@ def stage(d: dict, cur: dict, rs: float, corner: str, temp: int, where: Path,
     return {"gmn": gmn, "gmp": gmp, "gm": gm, "ro": ro, "rf": rf, "gamma_n": gn, "gamma_p": gp,
             "rin": (rf + ro) / (1 + gm * ro), "av": (gm * rf - 1) * ro / (ro + rf),
             "nf_bound_db": db(f),
-            "cgg": gmn / (2 * math.pi * op_n["ft_hz"]) + gmp / (2 * math.pi * op_p["ft_hz"]),
-            "cgg_p": gmp / (2 * math.pi * op_p["ft_hz"])}
+            # the gates' total capacitance: the tables' .ac Cgg per um (overlaps included)
+            "cgg": op_n["cgg_f_um"] * d["wn"] + op_p["cgg_f_um"] * d["wp"],
+            "cgg_p": op_p["cgg_f_um"] * d["wp"]}
 
 
 def _candidate(gn: float, gp: float, t: dict, spec: dict, where: Path, gamma_path: Path) -> dict:

@@ -74,7 +74,8 @@ def render(rec: dict, spec: dict, form: str) -> str:
            "from S reaches RL. Written with the headroom: Av = (1 + eta) (gm/Id) V_RL, V_RL = Id RL "
            f"= {1.2 - tt['vout_v']:.3f} V. In the band: RL -> RL || 1/(j w C_out), C_out = "
            f"{c['load_f'] * 1e15:.0f} fF + MN's gate-drain overlap = {tt['c_out'] * 1e15:.0f} fF; "
-           "CIN in series with Zs (S's impedance with C_s = Cgg(MN) + the sink's overlap) divides the "
+           "CIN in series with Zs (S's impedance with C_s = Cgg(MN) less its drain overlap + the "
+           "sink's overlap) divides the "
            f"signal: hand worst over the band {tt['gain_db']:.1f} dB.",
            "- Headroom (gate at VDD): Vs = VDD - Vgs(MN), Vgs raised eta Vs by the body; Vds(MN) = "
            "VDD - Id RL - Vs and Vds(MNS) = Vs - Id RDS, each >= Vdsat (tables) + "

@@ -123,8 +123,8 @@ def render(rec: dict, spec: dict, form: str) -> str:
             "reference left out, drain noise 4kT gamma_gm gm with the fitted gamma of the corner "
             "at the device's gm/Id, the source at 290 K: a lower bound.",
             f"- In the band (the nodal model, `nodal`): GN, GP, OUT solved with V(IN) = 1, each "
-            "gate with its coupling capacitor, its gate capacitance (the tables' gm/(2 pi fT) plus "
-            "the overlaps the tables leave out) and Cgd to OUT, RB, RBP, the load branch, the drain "
+            "gate with its coupling capacitor, its gate capacitance (the tables' .ac Cgg, overlaps "
+            "included) and Cgd to OUT, RB, RBP, the load branch, the drain "
             f"capacitances and the bench's {c['load_f'] * 1e15:.0f} fF; Zin gives S11, V(OUT) the "
             f"gain. Cgd (1 - A) with A lagging puts a conductance at the input that grows with "
             f"frequency (the notes' phase-lag argument): at {f_hi / 1e9:g} GHz, TT 27 C, Zin = "

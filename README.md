@@ -31,17 +31,21 @@ flow stops with `nokit: <why>` and a non-zero exit.
 | `make layout CELL=lna_fb` | `build/lna_fb/lna_fb.gds` (top cell `lna_fb`) from `zaslimlna/layout/` and the same params |
 | `make drc` | Magic full DRC and KLayout `sky130A_mr.drc` (feol, beol, offgrid): `build/lna_fb/drc_*.json` |
 | `make extract` | Magic extraction, one process per RC-corner style (nom, hrhc, lrlc): in `build/lna_fb/ext/<style>/` the LVS netlist, the C-only view `lna_fb.pex.spice` (diagnostic) and the RC view `lna_fb.rcx.spice` (the post view: Magic's resistor network with Magic's capacitances put back, quick nodes eliminated exactly at DC; `zaslimlna/signoff/rc_view.py`, why in `docs/tool-notes.md`) |
+| `make plates` | the MiM plate correction by two routes per RC-corner style: the views are extracted with a copy of the kit's tech file whose `planeorder` puts the MiM planes above their bottom metals (`zaslimlna/signoff/stacked_tech.py`), so Magic no longer adds met4-over-met3 capacitance between a MiM's own plates; what that removes, Magic with the kit's file minus the flow's C-only view, against met4-over-capm area x the tech file's plate capacitance (`mim_plates.py`), within 10%: `build/lna_fb/ext/<style>/lna_fb.plates.json` |
 | `make lvs` | netgen, extracted vs schematic: `build/lna_fb/lvs.json` |
 | `make ring` | guard-ring closure around the input device: `build/lna_fb/ring.json` |
 | `make squares` | supply-path resistance counted on the layout (squares x the tech file's sheet R), the second route for the RC view's |
+| `make gate_res` | the input devices' gate paths (gate terminals of the N fingers, 1/N A each, mean voltage, to the MiM top plate) by two routes held within 30%: the RC view of every style with Magic's half-finger gate lump replaced by the distributed in-channel poly rs W/(3 L N) (`zaslimlna/signoff/gate_res.py`), and squares on the GDS with the channel poly in the solve (`gate_squares.py`): `build/lna_fb/gate_res.json` |
+| `make sensitivity` | worst-over-band NF per ohm in series with each gate path (GN, GP) and per 0.1 pF from IN to ground, on the RC view at SS 125 C (`zaslimlna/sensitivity.py`, .ac/.noise only), with a second route from .ac transfers: `build/lna_fb/sensitivity.json` |
 | `make pre post FORM=short` | benches (.op, .ac, S11 via scikit-rf, .noise NF, two-tone IIP3, P1dB) pre layout and on the RC view; `make post_c` on the C-only view |
 | `make signoff` | all of the above and `reports/lna_fb/signoff.md` (full form; short form stays in build/) |
 | `make second_route` | every reported figure again by a second, independent method at TT 27 C, pre and post (table below): `build/lna_fb/second-<form>/`, the comparison in `reports/lna_fb/second_route.md` (full form; short form stays in build/); fails when a pair disagrees |
 | `make mc CELL=lna_fb` | fixed-seed Monte Carlo (seeds in `benches/lna_benches.yaml` `mc`), pre and on the RC view, one ngspice start per run: mismatch only (`tt_mm`, 27 C) and process plus mismatch (`<corner>_mm`) where the committed full form is worst; 30 samples in the full form, 8 in CI (the least-margin pair only); gain, NF, S11 and current held at mean -/+ 3 sigma |
+| `make two_tone_study` | the two-tone bench's .tran under other solver settings (reltol, trtol, settling, step; `benches/two_tone_study.yaml`) at the pair whose IM3 products split most: `reports/lna_fb/two_tone_study.md` (on demand, several minutes a variant); `tests/test_two_tone_convergence.py` holds the bench's two IM3 products within 0.5 dB there and its IIP3 within 0.1 dB of a 10x tighter reltol |
 | `make check` | every figure against `spec/lna.yaml`: the table, then the open rows with each row's worst corner-temperature and the one list of what is unmet (the delivered LNA), or a rival's findings with their causes |
 | `make pre check sizing_report CELL=lna_cs` (or `lna_cg`) | a rival without a layout: its pre-layout benches, its findings, `reports/<cell>/sizing.md` (full form) |
 | `make gamma` | channel-noise gamma (vs gm and gd0), alpha and 1/f corner of nfet/pfet_01v8_lvt at L = 0.35, 0.7 um over gm/Id 5-20 S/A: `params/devices/gamma.yaml`, `reports/devices/gamma.md`; prints the typical table |
-| `make devices` | gm/Id tables (Id/W, gm/Id, gm/gds, fT, Vdsat vs Vgs) of the same devices at every corner-temperature: `params/devices/*.csv`, read by `zaslimlna/devices.py` (width for a gm at a gm/Id) |
+| `make devices` | gm/Id tables (Id/W, gm/Id, gm/gds, fT, Vdsat, Cgg vs Vgs) of the same devices at every corner-temperature: `params/devices/*.csv`, read by `zaslimlna/devices.py` (width for a gm at a gm/Id). Cgg by .ac (Im(Y11)/omega, overlaps included; fT from it) beside BSIM4's op cgg and its overlaps, held to each other within 5% |
 
 `spec/lna.yaml` says what each form runs (`forms`) and which extraction style each model section
 is simulated with post-layout (`rc_corners`: tt with nominal RC, ss with high-R high-C, ff with

@@ -5,7 +5,7 @@ Additions to `../shared/kit-notes.md`, measured here.
 - PyYAML reads `1.0e9` as a string (YAML 1.1 wants `1.0e+9`); `zaslimlna/yamlio.py` loads with a YAML 1.2 float resolver.
 - The KLayout `sky130A_mr.drc` has no licon-to-gate spacing rule (Magic's licon.11); a contact moved toward a gate is caught by KLayout only once it touches the poly (licon.5).
 - Schematic FETs without ad/as/pd/ps have no junction caps in ngspice; the extracted netlist has them. On lna_fb at TT, 0.9 GHz (pre 17.3 dB gain / -12.1 dB S11, post 16.0 / -9.7): the extracted devices alone (wiring caps stripped) give 16.9 / -11.2, so junctions cost about 0.4 dB gain and 1 dB S11, the wiring caps (IN-VSS 155 fF under the CIN bottom plate, ~80 fF on OUT, ~60 fF on G) the rest.
-- Magic reports ~0.85 pF IN-G beside the 20 pF MiM (met4 strap over the plate): harmless, in parallel with CIN.
+- Magic's sky130A tech file orders the MiM planes (cap1, cap2) after every metal in its extraction `planeorder`, so its met4-over-met3 overlap capacitance is never shielded by capm: over each cap_mim_m3_1 it adds the plate overlap between the MiM's own two plates (84.03 aF/um2 nominal, 191 at hrhc, 57.6 at lrlc) on top of the device. On lna_fb (`make plates CELL=lna_fb FORM=short`, build/lna_fb/ext/<style>/lna_fb.plates.json) that was 0.971 pF IN-GN, 0.236 pF GN-GP, 0.207 pF VDD-VSS nominal; 2.207 / 0.537 / 0.471 pF at hrhc; 0.666 / 0.162 / 0.142 pF at lrlc (not harmless: it sat in parallel with CIN, CP and CBYP as if it were more capacitor). The flow now extracts with a copy of the tech file whose planeorder puts cap1 right above metal3 and cap2 right above metal4 (`zaslimlna/signoff/stacked_tech.py`); Magic then shields the plates and no other pair moves by more than 2 fF (mim_plates.py fails if one does). The Magic route (kit minus stacked) and the area route (met4 over capm x the plate value) agree to 0.01% on every pair.
 - Magic tech `extract` resistances are milliohm (per square / per cut); `(hrlc)` has the same R values as `(hrhc)` and `(lrhc)` as `(lrlc)` (the second letter is C). licon costs 185 ohm/cut on n-diff, 585 on p-diff (nominal); via1 is 4.5 nominal but 15 ohm/cut at hrhc.
 - Squares count (`zaslimlna.signoff.squares`) on lna_fb: VSS 20.9 ohm nominal, 18.9 of it in the 0.41 um met1 substrate ring (hand count on its centre line: short leg 22.7 ohm in parallel with 118 ohm the long way = 19.1); VDD 7.8 ohm, of which 1.5 (5.0 at hrhc) in the only 3 via1 cuts from the n-ring to the 1 um VDD riser.
 
@@ -32,6 +32,10 @@ Additions to `../shared/kit-notes.md`, measured here.
 - The sky130 FET subcircuits default to ad = as = pd = ps = 0: a pre-layout netlist without them has no drain junction capacitance at all (on lna_fb ~130 fF at OUT, the output pole moved from 1.4 to ~1.0 GHz after extraction). netlists/lna_fb.spice.j2 gives them from the finger geometry (half of each shared 0.28 um strip per finger, as Magic splits it); netgen's sky130 setup does not compare them.
 - res_high_po: the subcircuit's end and voltage terms make rcon + l * rsheet 5-25% off the simulated R (0p35 at l = 6.23 um: 7520 against 7162 ohm); the sizing reads simulated R(l) tables (params/devices/res_high_po_*).
 - Gate resistance: 5 um poly fingers contacted at one end (48 ohm/sq) plus the end-fed met1 gate buses cost ~0.25 dB of NF on the RC view at 27 C (noise of the GN net's resistors, 0.15 of the source's share); met2 straps on the gate buses halve the bus part.
+
+## Gate resistance
+- Magic 8.3's `extresist` hangs each MOS gate terminal on ONE resistor of rs * (W/2) / L (344.286 ohm = 48.2 x 2.5/0.35 on lna_fb's 5 um nominal fingers; a few row-end fingers a little more): the terminal sits at the middle of the channel, the poly over the channel lumped at half its squares, where the distributed line fed along its width is worth 1/3. Its own poly from the diffusion edge to the licon is not there. `rc_reduce` folds these resistors into the mesh (the reduced view's gate terminals have degree 7-17), so `gate_res.py` reads them in `rcx_full.spice`. With the lump replaced by rs W/(3 L N), the RC view and squares on the GDS agree within 8% for GN and GP at every style; left in, the RC view reads 1.5x the channel part too high.
+- On lna_fb (nominal) the poly contact `pc` costs 152 ohm a cut (252 at hrhc), one per finger: 2.1 ohm of MN's 9 ohm, as much as the end-fed met1 bus; the poly over the channel 3.2 ohm.
 
 ## netgen report phrases (issue 8)
 netgen 1.5.321 with the kit's sky130A_setup.tcl, lna_fb against copies of its schematic (runs in ~0.1 s); `zaslimlna/signoff/lvs.py` `judge` fails on each of these alone:
