@@ -114,7 +114,7 @@ def run_two_tone(p: dict, s: dict, rundir: Path, form: str) -> dict:
     p1_dbm = s["p1_dbm"][form]
     amps = [rf.available_dbm_to_emf(d, p["rs"]) for d in p1_dbm]
     q = {**p, **s, "vamp": vamp, "tstart": s["settle"], "tstop": s["settle"] + rec,
-         "p1_tstart": s["p1_settle"], "p1_tstop": s["p1_settle"] + rec,
+         "p1_tstart": s["p1_settle"], "p1_tstop": s["p1_settle"] + 1.0 / s["p1_fbase"],
          "p1_dbm": p1_dbm, "p1_amps": [f"{a:.6g}" for a in amps]}
     deck = rundir / "two_tone.spice"
     deck.write_text(render_template(BENCHES / s["template"], q))
@@ -132,8 +132,11 @@ def run_two_tone(p: dict, s: dict, rundir: Path, form: str) -> dict:
         a_f, lo, hi = im3_sides(vo, s)
         a_3 = max(lo, hi)                     # the worse side
         gains = []
+        n1 = int(round(1.0 / s["p1_fbase"] / s["tstep"]))
         for a in q["p1_amps"]:
-            v1 = ngspice.read_table(rundir / f"p1_{t}_{a}.txt")["vo"][:n]
+            v1 = ngspice.read_table(rundir / f"p1_{t}_{a}.txt")["vo"][:n1]
+            if len(v1) != n1:
+                raise FlowError(f"{rundir}/p1_{t}_{a}.txt: {len(v1)} samples, expected {n1}")
             a1 = rf.tone_amplitudes(v1 - v1.mean(), 1.0 / s["tstep"], (s["f_p1"],))[s["f_p1"]]
             gains.append(20 * np.log10(a1 / float(a)))
         out[str(t)] = {"iip3_dbm": float(rf.iip3_dbm(s["pin_dbm"], a_f, a_3)),

@@ -290,9 +290,9 @@ def _tran_records(deck: Deck, start: int, stop: int) -> list[float]:
     return recs
 
 
-def _records(recs: list[float], fbase: float, what: str) -> list[str]:
+def _records(recs: list[float], fbase: float, what: str, key: str = "fbase") -> list[str]:
     """The record bench.py's FFT takes is 1/fbase (rf.tone_amplitudes over that many samples)."""
-    return [f"the {what} record (tstop - tstart) is {rec:g} s, lna_benches.yaml two_tone.fbase "
+    return [f"the {what} record (tstop - tstart) is {rec:g} s, lna_benches.yaml two_tone.{key} "
             f"makes it 1/fbase = {1.0 / fbase:g} s" for rec in recs if not _same(rec, 1.0 / fbase)]
 
 
@@ -325,7 +325,7 @@ def _two_tone_checks(deck: Deck, cond: dict, settings: dict) -> list[str]:
         if not two_recs or not p1_recs:
             raise Unreadable("no `tran` line before and after `alter @VSRC[sin]` (two-tone, P1dB)")
         out += _records(two_recs, float(s["fbase"]), "two-tone")
-        out += _records(p1_recs, float(s["fbase"]), "P1dB")
+        out += _records(p1_recs, float(s["p1_fbase"]), "P1dB", "p1_fbase")
         out += _solver(deck, s, p1_at)
         amp = rf.available_dbm_to_emf(s["pin_dbm"], float(cond["source_ohm"]))
         for what, (args, want_f) in tones.items():
