@@ -21,9 +21,13 @@ def _sizing(cell):
 
 @pytest.fixture(scope="module", params=CELLS)
 def generated(request):
+    """The params the sizing code writes, as the flow's record carries them (`make test` makes
+    build/<cell>/sizing.json with `python -m zaslimlna.sizing.<cell> --record`)."""
     cell = request.param
-    mod = _sizing(cell)
-    return cell, mod.params_from(mod.design())
+    rec = json.loads(fail_unbuilt(BUILD / cell / "sizing.json", cell).read_text())
+    if "params" not in rec:
+        pytest.fail(f"{BUILD / cell / 'sizing.json'}: no `params` (made by an older sizing code)")
+    return cell, rec["params"]
 
 
 def test_committed_params_are_what_the_sizing_code_writes(generated):

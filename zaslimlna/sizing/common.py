@@ -139,8 +139,10 @@ def main(mod, argv=None) -> int:
         gen = mod.params_from(d)
         committed = cellparams.load(cell) if path.is_file() else None
         if a.record:
+            # the params the code writes go with the record: the sizing test holds the
+            # committed params/<cell>.yaml to them without sizing again
             a.record.parent.mkdir(parents=True, exist_ok=True)
-            a.record.write_text(json.dumps(mod.record(d), indent=1))
+            a.record.write_text(json.dumps({**mod.record(d), "params": gen}, indent=1))
             return 0
         if a.check:
             bad = differences(gen, committed or {}, path)

@@ -63,3 +63,6 @@ netgen 1.5.321 with the kit's sky130A_setup.tcl, lna_fb against copies of its sc
 - The kit's Vth mismatch of nfet_01v8_lvt: `delvto` gets sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt (5.456e-3 V um, combined/continuous/models_global.spice) x mismatch_factor x AGAUSS(0,1,1) / sqrt(l w mult): Pelgrom with A_VT = 5.5 mV um on the total width under `ngbehavior=hsa`. lna_fb's 360 x 0.35 um input device: 0.49 mV. An extracted layout has one instance per finger, each with its own draw: the same spread in total.
 - Each `mc_source` builds a new circuit and keeps the previous one, with every plot: on lna_fb's RC view the resident memory grew about 0.5 GB a sample (9.4 GB after 18 samples; two 30-sample runs side by side were killed by the kernel). `destroy all` and `remcirc` at the end of each sample hold it at 0.7 GB with the same numbers.
 - The supply current's mismatch spread is the bias mirror's (10-20 um devices and res_high_po RREF), about 4% one sigma on lna_fb, not the large core's.
+
+## Two-tone convergence
+- The IM3 products of the two-tone bench sit about 55 dB under its tones at -30 dBm; with ngspice's default reltol (1e-3) Newton's error is of their size, and it split the lower and upper products 2.7 dB on lna_fb's RC view at SS -40 C. `reports/lna_fb/two_tone_study.md` (`make two_tone_study`, variants in `benches/two_tone_study.yaml`) gives each setting's effect at that pair: reltol, trtol (a reltol tight enough makes the solver take steps between the tstep grid points, and `linearize` then interpolates the record), the step, and the settling time, whose effect on the split swings at the 10 MHz tone spacing while the mean of the two sides holds.

@@ -1,19 +1,19 @@
-# First milestone: the specification table confirmed or revised, then frozen
+# First milestone: the specification table confirmed, then frozen
 
-Made by `python -m zaslimlna.milestone reports/milestone1.md` from spec/lna.yaml (the decisions), the rivals' sizing records (`make sizing CELL=<cell>`: hand analysis, the notes' low-frequency NF bound with the fitted gamma) and their pre-layout benches in the full form (9 corner-temperatures: TT/SS/FF x -40/27/125 C). A limit may be revised once, by a factor of 2 at most (6 dB), with its written engineering reason; a rival missing a row is no reason to revise. After this milestone the limits are frozen: spec/lna.limits.frozen, which spec/lna.yaml is held to at every load.
+Made by `python -m zaslimlna.milestone reports/milestone1.md` from spec/lna.yaml (the decisions), the rivals' sizing records (`make sizing CELL=<cell>`: hand analysis, the notes' low-frequency NF bound with the fitted gamma) and their pre-layout benches in the full form (9 corner-temperatures: TT/SS/FF x -40/27/125 C). A limit never changes: the specification's figure is the limit, each row confirmed with its reason; a rival missing a row is a finding of the comparison. The limits are frozen: spec/lna.limits.frozen, which spec/lna.yaml is held to at every load.
 
 Rivals: `lna_cs` (common source behind a 50 ohm shunt termination); `lna_fb` (inverter with resistive shunt feedback); `lna_cg` (common gate, 1/gm = 50 ohm); delivered: `lna_fb`.
 
-## Per row: brief, hand analysis, pre-layout simulation (worst over the corner-temperatures, where), decision
+## Per row: limit, hand analysis, pre-layout simulation (worst over the corner-temperatures, where), decision
 
-| row | brief | limit now | lna_cs hand | lna_cs pre, worst | lna_fb hand | lna_fb pre, worst | lna_cg hand | lna_cg pre, worst | decision |
-|---|---|---|---|---|---|---|---|---|---|
-| nf_db | <= 5.5 | <= 5.5 | LF bound >= 7.45 dB (ss +125C) | 8.168 dB at ss +125C (MISS) | LF bound >= 4.72 dB (ss +125C) | 5.596 dB at ss +125C (MISS) | LF bound >= 6.51 dB (ss +125C) | 7.011 dB at ss +125C (MISS) | confirmed |
-| s11_db | <= -10 | <= -10 | -11.53 dB | -11.481 dB at ff +125C (pass) | -14.17 dB | -10.775 dB at ff -40C (pass) | -11.18 dB | -11.104 dB at ff +125C (pass) | confirmed |
-| gain_db | >= 14 | >= 14 | 15.53 dB | 15.015 dB at ss +125C (pass) | 19.41 dB | 16.678 dB at ss +125C (pass) | 13.20 dB | 12.572 dB at ss +125C (MISS) | confirmed |
-| idd_ma | <= 3 | <= 3 | 1.68-3.11 mA | 2.916 mA at ff +125C (pass) | 1.69-3.11 mA | 2.934 mA at ff +125C (pass) | 1.06-1.43 mA | 1.300 mA at ff +125C (pass) | confirmed |
-| iip3_dbm | >= -10 | >= -10 | - | -5.915 dBm at ff +125C (pass) | - | -4.490 dBm at ff +125C (pass) | - | -8.634 dBm at ff +125C (pass) | confirmed |
-| area_mm2 | <= 0.02 | <= 0.02 | - | not laid out | - | 0.01784 mm2, laid out (pass) | - | not laid out | confirmed |
+| row | limit | lna_cs hand | lna_cs pre, worst | lna_fb hand | lna_fb pre, worst | lna_cg hand | lna_cg pre, worst | decision |
+|---|---|---|---|---|---|---|---|---|
+| nf_db | <= 5.5 | LF bound >= 7.45 dB (ss +125C) | 8.168 dB at ss +125C (MISS) | LF bound >= 4.72 dB (ss +125C) | 5.593 dB at ss +125C (MISS) | LF bound >= 6.51 dB (ss +125C) | 7.011 dB at ss +125C (MISS) | confirmed |
+| s11_db | <= -10 | -11.52 dB | -11.481 dB at ff +125C (pass) | -14.17 dB | -10.768 dB at ff -40C (pass) | -11.07 dB | -11.104 dB at ff +125C (pass) | confirmed |
+| gain_db | >= 14 | 15.54 dB | 15.015 dB at ss +125C (pass) | 19.41 dB | 16.685 dB at ss +125C (pass) | 13.46 dB | 12.572 dB at ss +125C (MISS) | confirmed |
+| idd_ma | <= 3 | 1.68-3.11 mA | 2.916 mA at ff +125C (pass) | 1.69-3.11 mA | 2.934 mA at ff +125C (pass) | 1.06-1.43 mA | 1.300 mA at ff +125C (pass) | confirmed |
+| iip3_dbm | >= -10 | - | -5.896 dBm at ff +125C (pass) | - | -4.465 dBm at ff +125C (pass) | - | -8.629 dBm at ff +125C (pass) | confirmed |
+| area_mm2 | <= 0.02 | - | not laid out | - | 0.01790 mm2, laid out (pass) | - | not laid out | confirmed |
 
 Hand columns: the notes' bound and the hand current model's range (widened by its stated accuracy) from each sizing record; gain and S11 where the record gives its hand figure at the worst corner-temperature (lna_fb's are its low-frequency model's, the rivals' their in-band models'). Pre-layout columns: the benches of the full form, worst over the corner-temperatures the row's bench runs.
 

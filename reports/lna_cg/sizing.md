@@ -11,7 +11,7 @@ Load: RL alone. A PMOS bleed (a current source carrying part of MN's current int
 ## Equations (low frequency: CIN short, device capacitances open)
 
 - Input match: the resistance into MN's source, Rin = (ro + RL) / (1 + gs ro), gs = gm + gmb = gm (1 + eta), eta = 0.14 (the notes' 1/gm with the body effect and MN's ro). Target at typical 27 C: 50 ohm; there the hand design has gm 18.94 mS, gmb 2.65 mS, ro 3375 ohm, RL 316 ohm: Rin = (3375 + 316) / (1 + 21.59 mS x 3375) = 50.0 ohm.
-- Voltage gain from the pin: Av = RL / Rin = 316 / 50.0 = 6.33 (16.0 dB) at low frequency: all of the current MN takes from S reaches RL. Written with the headroom: Av = (1 + eta) (gm/Id) V_RL, V_RL = Id RL = 0.376 V. In the band: RL -> RL || 1/(j w C_out), C_out = 200 fF + MN's gate-drain overlap = 312 fF; CIN in series with Zs (S's impedance with C_s = Cgg(MN) + the sink's overlap) divides the signal: hand worst over the band 14.7 dB.
+- Voltage gain from the pin: Av = RL / Rin = 316 / 50.0 = 6.33 (16.0 dB) at low frequency: all of the current MN takes from S reaches RL. Written with the headroom: Av = (1 + eta) (gm/Id) V_RL, V_RL = Id RL = 0.376 V. In the band: RL -> RL || 1/(j w C_out), C_out = 200 fF + MN's gate-drain overlap = 281 fF; CIN in series with Zs (S's impedance with C_s = Cgg(MN) less its drain overlap + the sink's overlap) divides the signal: hand worst over the band 14.8 dB.
 - Headroom (gate at VDD): Vs = VDD - Vgs(MN), Vgs raised eta Vs by the body; Vds(MN) = VDD - Id RL - Vs and Vds(MNS) = Vs - Id RDS, each >= Vdsat (tables) + 0.08 V at every corner-temperature: RL and RDS are the largest values that allow it.
 - NF bound (zaslimlna/sizing/nf_bounds.py cg_factor, the notes' 1 + gamma/alpha at gm Rs = 1 with gm Rs != 1, the body effect and the load): F = 1 + (T/T0) [gamma_gm gm G / gs^2 + go_load (G + gs)^2 / (gs^2 G)], G = 1/Rs, go_load = 1/RL, gamma_gm the fitted value at MN's gm/Id at the corner-temperature. Left out (so it is a bound): induced gate noise, the sink's noise, MN's finite ro (it lowers the bound's value by <0.1 dB at gm/gds ~60, under the margin), gate and substrate resistance, the CIN and Cgs frequency effects.
 - Hand NF estimate: the bound plus the degenerated sink's noise g_b = (gamma_s gm_s + gm_s^2 RDS) / (1 + (1 + eta) gm_s RDS)^2 at S.
@@ -24,65 +24,65 @@ MN's gm/Id, the sink's gm/Id and the match target searched; each candidate sized
 | MN gm/Id | sink gm/Id | Rin target ohm | worst NF hand dB | worst bound dB | worst S11 dB | worst gain dB | W/4 S11 dB | note |
 |---|---|---|---|---|---|---|---|---|
 | 13 | 10 | 47.5 | 7.00 | 6.68 | -10.9 | 12.4 | -7.5 | S11 over the limit |
-| 13 | 10 | 50 | 7.05 | 6.77 | -11.3 | 12.5 | -7.2 |  |
-| 13 | 10 | 52.5 | 7.20 | 6.92 | -11.7 | 12.3 | -6.8 |  |
-| 13 | 10 | 55 | 7.25 | 7.01 | -11.6 | 12.4 | -6.6 |  |
-| 13 | 12 | 47.5 | 6.96 | 6.66 | -11.0 | 12.4 | -7.5 | S11 over the limit |
-| 13 | 12 | 50 | 7.02 | 6.75 | -11.3 | 12.5 | -7.2 |  |
-| 13 | 12 | 52.5 | 7.16 | 6.90 | -11.7 | 12.4 | -6.8 |  |
-| 13 | 12 | 55 | 7.23 | 7.00 | -11.6 | 12.4 | -6.6 |  |
-| 13 | 14 | 47.5 | 6.93 | 6.65 | -11.0 | 12.4 | -7.4 | S11 over the limit |
-| 13 | 14 | 50 | 6.98 | 6.74 | -11.3 | 12.5 | -7.2 |  |
-| 13 | 14 | 52.5 | 7.13 | 6.89 | -11.7 | 12.4 | -6.8 |  |
-| 13 | 14 | 55 | 7.19 | 6.98 | -11.6 | 12.5 | -6.6 |  |
-| 14 | 10 | 47.5 | 6.86 | 6.58 | -10.9 | 12.8 | -8.0 | S11 over the limit |
-| 14 | 10 | 50 | 6.99 | 6.72 | -11.3 | 12.7 | -7.5 |  |
-| 14 | 10 | 52.5 | 7.12 | 6.87 | -11.6 | 12.6 | -7.0 |  |
-| 14 | 10 | 55 | 7.19 | 6.96 | -11.5 | 12.7 | -6.9 |  |
-| 14 | 12 | 47.5 | 6.89 | 6.61 | -10.9 | 12.6 | -7.7 | S11 over the limit |
-| 14 | 12 | 50 | 6.95 | 6.71 | -11.3 | 12.7 | -7.5 |  |
-| 14 | 12 | 52.5 | 7.09 | 6.85 | -11.6 | 12.6 | -7.0 |  |
-| 14 | 12 | 55 | 7.16 | 6.95 | -11.5 | 12.7 | -6.9 |  |
-| 14 | 14 | 47.5 | 6.86 | 6.60 | -10.9 | 12.6 | -7.7 | S11 over the limit |
-| 14 | 14 | 50 | 6.92 | 6.69 | -11.3 | 12.7 | -7.5 |  |
-| 14 | 14 | 52.5 | 7.06 | 6.84 | -11.6 | 12.6 | -7.0 |  |
-| 14 | 14 | 55 | 7.12 | 6.92 | -11.5 | 12.7 | -6.9 |  |
-| 15 | 10 | 47.5 | 6.82 | 6.55 | -10.9 | 12.9 | -8.2 | S11 over the limit |
-| 15 | 10 | 50 | 6.88 | 6.64 | -11.2 | 13.0 | -8.0 |  |
-| 15 | 10 | 52.5 | 7.01 | 6.79 | -11.5 | 12.9 | -7.5 |  |
-| 15 | 10 | 55 | 7.14 | 6.93 | -11.4 | 12.8 | -7.1 |  |
-| 15 | 12 | 47.5 | 6.78 | 6.53 | -10.9 | 13.0 | -8.2 | S11 over the limit |
-| 15 | 12 | 50 | 6.83 | 6.60 | -11.2 | 13.1 | -8.0 |  |
-| 15 | 12 | 52.5 | 6.97 | 6.75 | -11.6 | 12.9 | -7.6 |  |
-| 15 | 12 | 55 | 7.10 | 6.89 | -11.5 | 12.8 | -7.1 |  |
-| 15 | 14 | 47.5 | 6.75 | 6.51 | -10.9 | 13.0 | -8.2 | S11 over the limit |
-| 15 | 14 | 50 | 6.81 | 6.60 | -11.3 | 13.0 | -8.0 |  |
-| 15 | 14 | 52.5 | 6.94 | 6.74 | -11.6 | 12.9 | -7.6 |  |
-| 15 | 14 | 55 | 7.07 | 6.88 | -11.5 | 12.8 | -7.1 |  |
-| 16 | 10 | 47.5 | 6.66 | 6.42 | -10.8 | 13.2 | -8.8 | S11; W/4 fault hidden |
-| 16 | 10 | 50 | 6.78 | 6.56 | -11.1 | 13.1 | -8.3 |  |
-| 16 | 10 | 52.5 | 6.89 | 6.68 | -11.5 | 13.1 | -7.9 |  |
-| 16 | 10 | 55 | 7.02 | 6.82 | -11.4 | 13.0 | -7.5 |  |
-| 16 | 12 | 47.5 | 6.62 | 6.39 | -10.8 | 13.2 | -8.8 | S11; W/4 fault hidden |
-| 16 | 12 | 50 | 6.74 | 6.53 | -11.2 | 13.2 | -8.4 |  |
-| 16 | 12 | 52.5 | 6.86 | 6.66 | -11.5 | 13.1 | -7.9 |  |
-| 16 | 12 | 55 | 6.99 | 6.80 | -11.4 | 13.0 | -7.5 |  |
-| 16 | 14 | 47.5 | 6.59 | 6.38 | -10.8 | 13.2 | -8.8 | S11; W/4 fault hidden |
-| 16 | 14 | 50 | 6.71 | 6.51 | -11.2 | 13.2 | -8.4 | **chosen** |
-| 16 | 14 | 52.5 | 6.83 | 6.65 | -11.5 | 13.1 | -7.9 |  |
-| 16 | 14 | 55 | 6.96 | 6.78 | -11.4 | 13.1 | -7.5 |  |
-| 17 | 10 | 47.5 | 6.55 | 6.32 | -10.7 | 13.3 | -9.2 | S11; W/4 fault hidden |
-| 17 | 10 | 50 | 6.66 | 6.45 | -11.0 | 13.2 | -8.8 | W/4 fault hidden |
-| 17 | 10 | 52.5 | 6.77 | 6.58 | -11.3 | 13.2 | -8.4 |  |
-| 17 | 10 | 55 | 6.89 | 6.71 | -11.2 | 13.1 | -8.0 |  |
-| 17 | 12 | 47.5 | 6.51 | 6.30 | -10.7 | 13.3 | -9.2 | S11; W/4 fault hidden |
-| 17 | 12 | 50 | 6.63 | 6.43 | -11.1 | 13.2 | -8.8 | W/4 fault hidden |
-| 17 | 12 | 52.5 | 6.74 | 6.56 | -11.3 | 13.2 | -8.4 |  |
-| 17 | 12 | 55 | 6.85 | 6.69 | -11.2 | 13.1 | -8.0 |  |
-| 17 | 14 | 47.5 | 6.49 | 6.29 | -10.7 | 13.3 | -9.2 | S11; W/4 fault hidden |
-| 17 | 14 | 50 | 6.60 | 6.42 | -11.1 | 13.3 | -8.8 | W/4 fault hidden |
-| 17 | 14 | 52.5 | 6.72 | 6.55 | -11.3 | 13.2 | -8.4 |  |
-| 17 | 14 | 55 | 6.83 | 6.67 | -11.2 | 13.2 | -8.0 |  |
+| 13 | 10 | 50 | 7.05 | 6.77 | -11.2 | 12.6 | -7.2 |  |
+| 13 | 10 | 52.5 | 7.20 | 6.92 | -11.6 | 12.4 | -6.8 |  |
+| 13 | 10 | 55 | 7.25 | 7.01 | -11.5 | 12.6 | -6.6 |  |
+| 13 | 12 | 47.5 | 6.96 | 6.66 | -10.9 | 12.4 | -7.5 | S11 over the limit |
+| 13 | 12 | 50 | 7.02 | 6.75 | -11.3 | 12.6 | -7.3 |  |
+| 13 | 12 | 52.5 | 7.16 | 6.90 | -11.6 | 12.5 | -6.8 |  |
+| 13 | 12 | 55 | 7.23 | 7.00 | -11.5 | 12.6 | -6.6 |  |
+| 13 | 14 | 47.5 | 6.93 | 6.65 | -10.9 | 12.4 | -7.5 | S11 over the limit |
+| 13 | 14 | 50 | 6.98 | 6.74 | -11.3 | 12.7 | -7.3 |  |
+| 13 | 14 | 52.5 | 7.13 | 6.89 | -11.6 | 12.5 | -6.8 |  |
+| 13 | 14 | 55 | 7.19 | 6.98 | -11.5 | 12.6 | -6.6 |  |
+| 14 | 10 | 47.5 | 6.86 | 6.58 | -10.8 | 13.0 | -8.0 | S11 over the limit |
+| 14 | 10 | 50 | 6.99 | 6.72 | -11.2 | 12.9 | -7.5 |  |
+| 14 | 10 | 52.5 | 7.12 | 6.87 | -11.5 | 12.7 | -7.0 |  |
+| 14 | 10 | 55 | 7.19 | 6.96 | -11.4 | 12.8 | -6.9 |  |
+| 14 | 12 | 47.5 | 6.89 | 6.61 | -10.9 | 12.7 | -7.7 | S11 over the limit |
+| 14 | 12 | 50 | 6.95 | 6.71 | -11.2 | 12.9 | -7.5 |  |
+| 14 | 12 | 52.5 | 7.09 | 6.85 | -11.5 | 12.8 | -7.1 |  |
+| 14 | 12 | 55 | 7.16 | 6.95 | -11.4 | 12.8 | -6.9 |  |
+| 14 | 14 | 47.5 | 6.86 | 6.60 | -10.9 | 12.7 | -7.7 | S11 over the limit |
+| 14 | 14 | 50 | 6.92 | 6.69 | -11.2 | 12.9 | -7.5 |  |
+| 14 | 14 | 52.5 | 7.06 | 6.84 | -11.5 | 12.8 | -7.1 |  |
+| 14 | 14 | 55 | 7.12 | 6.92 | -11.5 | 12.9 | -6.9 |  |
+| 15 | 10 | 47.5 | 6.82 | 6.55 | -10.8 | 13.1 | -8.2 | S11 over the limit |
+| 15 | 10 | 50 | 6.88 | 6.64 | -11.1 | 13.2 | -7.9 |  |
+| 15 | 10 | 52.5 | 7.01 | 6.79 | -11.4 | 13.1 | -7.5 |  |
+| 15 | 10 | 55 | 7.14 | 6.93 | -11.3 | 13.0 | -7.1 |  |
+| 15 | 12 | 47.5 | 6.78 | 6.53 | -10.8 | 13.2 | -8.2 | S11 over the limit |
+| 15 | 12 | 50 | 6.83 | 6.60 | -11.2 | 13.3 | -8.0 |  |
+| 15 | 12 | 52.5 | 6.97 | 6.75 | -11.5 | 13.1 | -7.6 |  |
+| 15 | 12 | 55 | 7.10 | 6.89 | -11.4 | 13.0 | -7.1 |  |
+| 15 | 14 | 47.5 | 6.75 | 6.51 | -10.8 | 13.2 | -8.2 | S11 over the limit |
+| 15 | 14 | 50 | 6.81 | 6.60 | -11.2 | 13.2 | -8.0 |  |
+| 15 | 14 | 52.5 | 6.94 | 6.74 | -11.5 | 13.1 | -7.6 |  |
+| 15 | 14 | 55 | 7.07 | 6.88 | -11.4 | 13.0 | -7.1 |  |
+| 16 | 10 | 47.5 | 6.66 | 6.42 | -10.7 | 13.4 | -8.8 | S11; W/4 fault hidden |
+| 16 | 10 | 50 | 6.78 | 6.56 | -11.0 | 13.4 | -8.3 |  |
+| 16 | 10 | 52.5 | 6.89 | 6.68 | -11.3 | 13.3 | -7.9 |  |
+| 16 | 10 | 55 | 7.02 | 6.82 | -11.2 | 13.3 | -7.5 |  |
+| 16 | 12 | 47.5 | 6.62 | 6.39 | -10.7 | 13.5 | -8.8 | S11; W/4 fault hidden |
+| 16 | 12 | 50 | 6.74 | 6.53 | -11.1 | 13.4 | -8.4 |  |
+| 16 | 12 | 52.5 | 6.86 | 6.66 | -11.4 | 13.4 | -7.9 |  |
+| 16 | 12 | 55 | 6.99 | 6.80 | -11.3 | 13.3 | -7.5 |  |
+| 16 | 14 | 47.5 | 6.59 | 6.38 | -10.7 | 13.5 | -8.8 | S11; W/4 fault hidden |
+| 16 | 14 | 50 | 6.71 | 6.51 | -11.1 | 13.5 | -8.4 | **chosen** |
+| 16 | 14 | 52.5 | 6.83 | 6.65 | -11.4 | 13.4 | -7.9 |  |
+| 16 | 14 | 55 | 6.96 | 6.78 | -11.3 | 13.3 | -7.5 |  |
+| 17 | 10 | 47.5 | 6.55 | 6.32 | -10.6 | 13.6 | -9.2 | S11; W/4 fault hidden |
+| 17 | 10 | 50 | 6.66 | 6.45 | -10.9 | 13.5 | -8.8 | S11; W/4 fault hidden |
+| 17 | 10 | 52.5 | 6.77 | 6.58 | -11.2 | 13.5 | -8.4 |  |
+| 17 | 10 | 55 | 6.89 | 6.71 | -11.0 | 13.4 | -8.0 |  |
+| 17 | 12 | 47.5 | 6.51 | 6.30 | -10.6 | 13.6 | -9.2 | S11; W/4 fault hidden |
+| 17 | 12 | 50 | 6.63 | 6.43 | -10.9 | 13.6 | -8.8 | S11; W/4 fault hidden |
+| 17 | 12 | 52.5 | 6.74 | 6.56 | -11.2 | 13.5 | -8.4 |  |
+| 17 | 12 | 55 | 6.85 | 6.69 | -11.0 | 13.5 | -8.0 |  |
+| 17 | 14 | 47.5 | 6.49 | 6.29 | -10.6 | 13.6 | -9.2 | S11; W/4 fault hidden |
+| 17 | 14 | 50 | 6.60 | 6.42 | -10.9 | 13.6 | -8.8 | S11; W/4 fault hidden |
+| 17 | 14 | 52.5 | 6.72 | 6.55 | -11.2 | 13.5 | -8.4 |  |
+| 17 | 14 | 55 | 6.83 | 6.67 | -11.0 | 13.5 | -8.0 |  |
 
 ## The design (typical, 27 C)
 
@@ -98,15 +98,15 @@ MN's gm/Id, the sink's gm/Id and the match target searched; each candidate sized
 
 | corner | T C | I mA | Id mA | Vs V | Vds MN V | gm/Id | gs mS | Rin ohm | RL ohm | Av dB (LF) | gain dB (band) | S11 dB | W/4 Rin ohm | W/4 S11 dB |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 1.204 | 1.149 | 0.489 | 0.355 | 18.5 | 24.3 | 44.8 | 311 | 16.8 | 15.5 | -11.4 | 73 | -11.2 |
-| tt | 27 | 1.246 | 1.189 | 0.515 | 0.309 | 15.9 | 21.6 | 50.0 | 316 | 16.0 | 14.7 | -11.8 | 84 | -10.0 |
-| tt | 125 | 1.277 | 1.220 | 0.548 | 0.251 | 13.2 | 18.4 | 58.4 | 329 | 15.0 | 13.5 | -11.8 | 99 | -8.6 |
-| ss | -40 | 1.151 | 1.097 | 0.467 | 0.393 | 18.6 | 23.3 | 46.4 | 309 | 16.5 | 15.2 | -11.6 | 75 | -11.0 |
-| ss | 27 | 1.194 | 1.139 | 0.494 | 0.347 | 16.0 | 20.7 | 51.7 | 315 | 15.7 | 14.3 | -11.9 | 87 | -9.7 |
-| ss | 125 | 1.227 | 1.171 | 0.527 | 0.290 | 13.2 | 17.7 | 60.4 | 327 | 14.7 | 13.2 | -11.7 | 102 | -8.4 |
-| ff | -40 | 1.257 | 1.199 | 0.510 | 0.316 | 18.5 | 25.2 | 43.3 | 312 | 17.1 | 15.7 | -11.2 | 71 | -11.5 |
-| ff | 27 | 1.298 | 1.239 | 0.536 | 0.270 | 15.9 | 22.4 | 48.4 | 318 | 16.3 | 15.0 | -11.7 | 81 | -10.3 |
-| ff | 125 | 1.327 | 1.268 | 0.570 | 0.212 | 13.2 | 19.1 | 56.5 | 330 | 15.3 | 13.8 | -11.9 | 95 | -8.9 |
+| tt | -40 | 1.204 | 1.149 | 0.489 | 0.355 | 18.5 | 24.3 | 44.8 | 311 | 16.8 | 15.5 | -11.3 | 73 | -11.2 |
+| tt | 27 | 1.246 | 1.189 | 0.515 | 0.309 | 15.9 | 21.6 | 50.0 | 316 | 16.0 | 14.8 | -11.7 | 84 | -10.0 |
+| tt | 125 | 1.277 | 1.220 | 0.548 | 0.251 | 13.2 | 18.4 | 58.4 | 329 | 15.0 | 13.8 | -11.7 | 99 | -8.6 |
+| ss | -40 | 1.151 | 1.097 | 0.467 | 0.393 | 18.6 | 23.3 | 46.4 | 309 | 16.5 | 15.2 | -11.5 | 75 | -11.0 |
+| ss | 27 | 1.194 | 1.139 | 0.494 | 0.347 | 16.0 | 20.7 | 51.7 | 315 | 15.7 | 14.5 | -11.8 | 87 | -9.7 |
+| ss | 125 | 1.227 | 1.171 | 0.527 | 0.290 | 13.2 | 17.7 | 60.4 | 327 | 14.7 | 13.5 | -11.6 | 102 | -8.4 |
+| ff | -40 | 1.257 | 1.199 | 0.510 | 0.316 | 18.5 | 25.2 | 43.3 | 312 | 17.1 | 15.7 | -11.1 | 71 | -11.5 |
+| ff | 27 | 1.298 | 1.239 | 0.536 | 0.270 | 15.9 | 22.4 | 48.4 | 318 | 16.3 | 15.1 | -11.6 | 81 | -10.3 |
+| ff | 125 | 1.327 | 1.268 | 0.570 | 0.212 | 13.2 | 19.1 | 56.5 | 330 | 15.3 | 14.0 | -11.7 | 95 | -8.9 |
 
 ## Supply current: the claimed range against the simulation
 
@@ -144,15 +144,15 @@ The bound at the hand operating point (channel, body effect, load), the hand est
 
 | corner | T C | hand gain dB | pre gain dB | hand S11 dB | pre S11 dB | pre IIP3 dBm | pre -3 dB edge GHz |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 15.5 | 15.1 | -11.4 | -11.3 | -4.5 | 1.93 |
-| tt | 27 | 14.7 | 14.1 | -11.8 | -11.7 | -4.8 | 1.87 |
-| tt | 125 | 13.5 | 12.7 | -11.8 | -11.3 | -6.9 | 1.79 |
-| ss | -40 | 15.2 | 14.8 | -11.6 | -11.4 | -4.5 | 1.88 |
-| ss | 27 | 14.3 | 13.8 | -11.9 | -11.7 | -4.3 | 1.83 |
-| ss | 125 | 13.2 | 12.6 | -11.7 | -11.4 | -5.4 | 1.75 |
-| ff | -40 | 15.7 | 15.4 | -11.2 | -11.1 | -4.7 | 1.99 |
-| ff | 27 | 15.0 | 14.4 | -11.7 | -11.6 | -5.8 | 1.93 |
-| ff | 125 | 13.8 | 12.6 | -11.9 | -11.1 | -8.6 | 1.83 |
+| tt | -40 | 15.5 | 15.1 | -11.3 | -11.3 | -4.4 | 1.93 |
+| tt | 27 | 14.8 | 14.1 | -11.7 | -11.7 | -4.7 | 1.87 |
+| tt | 125 | 13.8 | 12.7 | -11.7 | -11.3 | -6.9 | 1.79 |
+| ss | -40 | 15.2 | 14.8 | -11.5 | -11.4 | -4.4 | 1.88 |
+| ss | 27 | 14.5 | 13.8 | -11.8 | -11.7 | -4.2 | 1.83 |
+| ss | 125 | 13.5 | 12.6 | -11.6 | -11.4 | -5.4 | 1.75 |
+| ff | -40 | 15.7 | 15.4 | -11.1 | -11.1 | -4.7 | 1.99 |
+| ff | 27 | 15.1 | 14.4 | -11.6 | -11.6 | -5.8 | 1.93 |
+| ff | 125 | 14.0 | 12.6 | -11.7 | -11.1 | -8.6 | 1.83 |
 
 The hand gain runs 0.3-1.2 dB above the simulated (most at FF 125 C, where MN's Vds is least): the tables give MN's ro at Vds = 0.6 V, MN works at 0.2-0.4 V where BSIM's gds is ~1.5x (Rin up, Av down). The hand S11 leaves out the junctions at S: 0.1-0.8 dB below the simulated.
 
@@ -184,7 +184,7 @@ Hand: the W/4 copy at the sink's current (the bias holds Id, so gm falls only as
 Causes (the design record's `causes`, from the hand analysis):
 
 - **nf_db**: the notes' low-frequency bound (nf_bounds.cg_factor: channel, body effect, load) is 6.51 dB at SS 125 C, above 5.5, and above it at 3 of 9 corner-temperatures; the channel alone gives 5.47 dB there: 1 + (T/T0) gamma_gm gm/gs (G/gs) with the fitted gamma_gm 1.85 at MN's gm/Id 13.2 S/A, T/T0 1.37, and gs = gm + gmb = 17.7 mS held near 1/Rs by the match (no current can lower it); the load RL = 327 ohm, the most the 1.2 V headroom leaves (Vgs(MN) - Vdsat - margin), adds 1.04 dB (4 Rs/RL = 0.61 x T/T0 at the match).
-- **gain_db**: the hand gain is 13.2 dB at SS 125 C (worst of 0.3 and 0.9 GHz), below 14, at 3 of 9 corner-temperatures: Av = RL/Rin = (1 + eta) (gm/Id) V_RL = 1.14 x 13.2 x 0.38 V (14.7 dB at low frequency), less the CIN divider at 0.3 GHz and the output pole of RL = 327 ohm with 325 fF at 0.9 GHz: the gate at VDD leaves RL only Vgs(MN) - Vdsat - margin, and MN's gm/Id falls with temperature at the bias current; a lower density would raise it but hide the brief's W/4 fault (its S11 would pass).
+- **gain_db**: the hand gain is 13.5 dB at SS 125 C (worst of 0.3 and 0.9 GHz), below 14, at 2 of 9 corner-temperatures: Av = RL/Rin = (1 + eta) (gm/Id) V_RL = 1.14 x 13.2 x 0.38 V (14.7 dB at low frequency), less the CIN divider at 0.3 GHz and the output pole of RL = 327 ohm with 278 fF at 0.9 GHz: the gate at VDD leaves RL only Vgs(MN) - Vdsat - margin, and MN's gm/Id falls with temperature at the bias current; a lower density would raise it but hide the brief's W/4 fault (its S11 would pass).
 
 The area row is reported by the comparison as not laid out in this issue.
 

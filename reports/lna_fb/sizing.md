@@ -15,73 +15,73 @@ Inverter with resistive shunt feedback, split gates. The NMOS gate takes the inp
 
 ## Search
 
-gm/Id of the NMOS and PMOS searched; each pair at the core current that puts the hand model's worst corner at 96% of the current limit; kept: gate capacitance at typical <= 1.40 pF; chosen: the lowest worst-corner NF bound.
+gm/Id of the NMOS and PMOS searched; each pair at the core current that puts the hand model's worst corner at 96% of the current limit; kept: gate capacitance at typical <= 1.60 pF; chosen: the lowest worst-corner NF bound.
 
 | gm/Id n | gm/Id p | worst NF bound dB | Cgg pF | note |
 |---|---|---|---|---|
-| 10 | 7 | 6.02 | 1.08 |  |
-| 10 | 7.5 | 5.76 | 1.18 |  |
-| 10 | 8 | 5.72 | 1.25 |  |
-| 10 | 8.5 | 5.51 | 1.36 |  |
-| 10 | 9 | 5.37 | 1.46 | over the C budget |
-| 10 | 9.5 | 5.21 | 1.57 | over the C budget |
-| 10 | 10 | 5.15 | 1.70 | over the C budget |
-| 10 | 10.5 | 5.01 | 1.84 | over the C budget |
-| 10 | 11 | 4.87 | 2.01 | over the C budget |
-| 11 | 7 | 5.72 | 1.11 |  |
-| 11 | 7.5 | 5.49 | 1.21 |  |
-| 11 | 8 | 5.26 | 1.32 |  |
-| 11 | 8.5 | 5.15 | 1.40 | over the C budget |
-| 11 | 9 | 5.06 | 1.51 | over the C budget |
-| 11 | 9.5 | 4.93 | 1.62 | over the C budget |
-| 11 | 10 | 4.80 | 1.75 | over the C budget |
-| 11 | 10.5 | 4.76 | 1.88 | over the C budget |
-| 11 | 11 | 4.64 | 2.05 | over the C budget |
-| 12 | 7 | 5.27 | 1.19 |  |
-| 12 | 7.5 | 5.16 | 1.27 |  |
-| 12 | 8 | 5.01 | 1.37 |  |
-| 12 | 8.5 | 4.88 | 1.47 | over the C budget |
-| 12 | 9 | 4.82 | 1.56 | over the C budget |
-| 12 | 9.5 | 4.69 | 1.67 | over the C budget |
-| 12 | 10 | 4.62 | 1.80 | over the C budget |
-| 12 | 10.5 | 4.50 | 1.95 | over the C budget |
-| 12 | 11 | 4.41 | 2.10 | over the C budget |
-| 13 | 7 | 4.97 | 1.27 |  |
-| 13 | 7.5 | 4.81 | 1.37 |  |
-| 13 | 8 | 4.75 | 1.45 | over the C budget |
-| 13 | 8.5 | 4.62 | 1.55 | over the C budget |
-| 13 | 9 | 4.55 | 1.64 | over the C budget |
-| 13 | 9.5 | 4.45 | 1.76 | over the C budget |
-| 13 | 10 | 4.40 | 1.87 | over the C budget |
-| 13 | 10.5 | 4.30 | 2.01 | over the C budget |
-| 13 | 11 | 4.26 | 2.15 | over the C budget |
-| 14 | 7 | 4.72 | 1.37 | **chosen** |
-| 14 | 7.5 | 4.57 | 1.47 | over the C budget |
-| 14 | 8 | 4.51 | 1.54 | over the C budget |
-| 14 | 8.5 | 4.42 | 1.63 | over the C budget |
-| 14 | 9 | 4.33 | 1.74 | over the C budget |
-| 14 | 9.5 | 4.24 | 1.85 | over the C budget |
-| 14 | 10 | 4.17 | 1.97 | over the C budget |
-| 14 | 10.5 | 4.14 | 2.07 | over the C budget |
-| 14 | 11 | 4.05 | 2.25 | over the C budget |
-| 15 | 7 | 4.46 | 1.52 | over the C budget |
-| 15 | 7.5 | 4.39 | 1.58 | over the C budget |
-| 15 | 8 | 4.32 | 1.65 | over the C budget |
-| 15 | 8.5 | 4.21 | 1.76 | over the C budget |
-| 15 | 9 | 4.15 | 1.85 | over the C budget |
-| 15 | 9.5 | 4.08 | 1.95 | over the C budget |
-| 15 | 10 | 4.02 | 2.06 | over the C budget |
-| 15 | 10.5 | 3.94 | 2.21 | over the C budget |
-| 15 | 11 | 3.90 | 2.35 | over the C budget |
-| 16 | 7 | 4.28 | 1.65 | over the C budget |
-| 16 | 7.5 | 4.18 | 1.73 | over the C budget |
-| 16 | 8 | 4.12 | 1.81 | over the C budget |
-| 16 | 8.5 | 4.04 | 1.90 | over the C budget |
-| 16 | 9 | 3.96 | 2.01 | over the C budget |
-| 16 | 9.5 | 3.89 | 2.11 | over the C budget |
-| 16 | 10 | 3.84 | 2.22 | over the C budget |
-| 16 | 10.5 | 3.80 | 2.33 | over the C budget |
-| 16 | 11 | 3.75 | 2.47 | over the C budget |
+| 10 | 7 | 6.02 | 1.18 |  |
+| 10 | 7.5 | 5.76 | 1.28 |  |
+| 10 | 8 | 5.72 | 1.35 |  |
+| 10 | 8.5 | 5.51 | 1.46 |  |
+| 10 | 9 | 5.37 | 1.57 |  |
+| 10 | 9.5 | 5.21 | 1.69 | over the C budget |
+| 10 | 10 | 5.15 | 1.82 | over the C budget |
+| 10 | 10.5 | 5.01 | 1.96 | over the C budget |
+| 10 | 11 | 4.87 | 2.14 | over the C budget |
+| 11 | 7 | 5.72 | 1.22 |  |
+| 11 | 7.5 | 5.49 | 1.32 |  |
+| 11 | 8 | 5.26 | 1.44 |  |
+| 11 | 8.5 | 5.15 | 1.53 |  |
+| 11 | 9 | 5.06 | 1.63 | over the C budget |
+| 11 | 9.5 | 4.93 | 1.75 | over the C budget |
+| 11 | 10 | 4.80 | 1.89 | over the C budget |
+| 11 | 10.5 | 4.76 | 2.01 | over the C budget |
+| 11 | 11 | 4.64 | 2.19 | over the C budget |
+| 12 | 7 | 5.27 | 1.33 |  |
+| 12 | 7.5 | 5.16 | 1.41 |  |
+| 12 | 8 | 5.01 | 1.51 |  |
+| 12 | 8.5 | 4.88 | 1.62 | over the C budget |
+| 12 | 9 | 4.82 | 1.70 | over the C budget |
+| 12 | 9.5 | 4.69 | 1.82 | over the C budget |
+| 12 | 10 | 4.62 | 1.95 | over the C budget |
+| 12 | 10.5 | 4.50 | 2.10 | over the C budget |
+| 12 | 11 | 4.41 | 2.26 | over the C budget |
+| 13 | 7 | 4.97 | 1.44 |  |
+| 13 | 7.5 | 4.81 | 1.54 |  |
+| 13 | 8 | 4.75 | 1.61 | over the C budget |
+| 13 | 8.5 | 4.62 | 1.73 | over the C budget |
+| 13 | 9 | 4.55 | 1.81 | over the C budget |
+| 13 | 9.5 | 4.45 | 1.93 | over the C budget |
+| 13 | 10 | 4.40 | 2.04 | over the C budget |
+| 13 | 10.5 | 4.30 | 2.19 | over the C budget |
+| 13 | 11 | 4.26 | 2.33 | over the C budget |
+| 14 | 7 | 4.72 | 1.57 | **chosen** |
+| 14 | 7.5 | 4.57 | 1.67 | over the C budget |
+| 14 | 8 | 4.51 | 1.74 | over the C budget |
+| 14 | 8.5 | 4.42 | 1.83 | over the C budget |
+| 14 | 9 | 4.33 | 1.94 | over the C budget |
+| 14 | 9.5 | 4.24 | 2.06 | over the C budget |
+| 14 | 10 | 4.17 | 2.17 | over the C budget |
+| 14 | 10.5 | 4.14 | 2.28 | over the C budget |
+| 14 | 11 | 4.05 | 2.46 | over the C budget |
+| 15 | 7 | 4.46 | 1.76 | over the C budget |
+| 15 | 7.5 | 4.39 | 1.82 | over the C budget |
+| 15 | 8 | 4.32 | 1.89 | over the C budget |
+| 15 | 8.5 | 4.21 | 2.00 | over the C budget |
+| 15 | 9 | 4.15 | 2.09 | over the C budget |
+| 15 | 9.5 | 4.08 | 2.19 | over the C budget |
+| 15 | 10 | 4.02 | 2.30 | over the C budget |
+| 15 | 10.5 | 3.94 | 2.45 | over the C budget |
+| 15 | 11 | 3.90 | 2.60 | over the C budget |
+| 16 | 7 | 4.28 | 1.94 | over the C budget |
+| 16 | 7.5 | 4.18 | 2.03 | over the C budget |
+| 16 | 8 | 4.12 | 2.10 | over the C budget |
+| 16 | 8.5 | 4.04 | 2.19 | over the C budget |
+| 16 | 9 | 3.96 | 2.30 | over the C budget |
+| 16 | 9.5 | 3.89 | 2.40 | over the C budget |
+| 16 | 10 | 3.84 | 2.52 | over the C budget |
+| 16 | 10.5 | 3.80 | 2.62 | over the C budget |
+| 16 | 11 | 3.75 | 2.77 | over the C budget |
 
 36 pairs left the tables (a corner's density outside the gm/Id or gamma range), e.g. R = 163 ohm is outside the table (200 to 3788 ohm).
 
@@ -93,8 +93,8 @@ gm/Id of the NMOS and PMOS searched; each pair at the core current that puts the
 - gmn 30.4 mS, gmp 15.3 mS, ro 547 ohm
 - RF res_high_po_2p85, l = 2.42 um, 419 ohm; Rin 37.1 ohm; Av 10.29 (20.2 dB)
 - RREF res_high_po_0p35 l = 4.26 um; RBP l = 19.13 um (20 kohm)
-- CIN 23.10 pF (107.5 um square: its reactance alone gives S11 -13.0 dB at 0.3 GHz); CP 5.54 pF (52.5 um: 88% of the input on the PMOS gate); CBYP 4.97 pF (52.5 x 47.0 um, the column under CP)
-- gate capacitance at the input 1.37 pF
+- CIN 23.10 pF (107.5 um square: its reactance alone gives S11 -13.0 dB at 0.3 GHz); CP 5.64 pF (53.0 um: 88% of the input on the PMOS gate); CBYP 4.97 pF (53.0 x 46.5 um, the column under CP)
+- gate capacitance at the input 1.57 pF
 
 ## Over the corner-temperatures (hand)
 
@@ -122,7 +122,7 @@ Claimed: the hand model's range widened by its stated accuracy (8%): **1.692 to 
 | ss | -40 | 1.839 | 1.915 | 1.844 |
 | ss | 27 | 2.122 | 2.156 | 2.068 |
 | ss | 125 | 2.397 | 2.405 | 2.302 |
-| ff | -40 | 2.380 | 2.369 | 2.356 |
+| ff | -40 | 2.380 | 2.369 | 2.357 |
 | ff | 27 | 2.626 | 2.612 | 2.589 |
 | ff | 125 | 2.879 | 2.934 | 2.900 |
 
@@ -132,15 +132,15 @@ Hand bound (this design's hand operating point) beside the simulated worst-over-
 
 | corner | T C | bound dB | pre NF dB | post (RC) NF dB |
 |---|---|---|---|---|
-| tt | -40 | 2.58 | 3.13 | 3.63 |
-| tt | 27 | 3.41 | 4.12 | 4.69 |
-| tt | 125 | 4.55 | 5.42 | 6.04 |
-| ss | -40 | 2.75 | 3.25 | 3.95 |
-| ss | 27 | 3.58 | 4.27 | 5.05 |
-| ss | 125 | 4.72 | 5.60 | 6.45 |
+| tt | -40 | 2.58 | 3.13 | 3.64 |
+| tt | 27 | 3.41 | 4.12 | 4.70 |
+| tt | 125 | 4.55 | 5.42 | 6.06 |
+| ss | -40 | 2.75 | 3.25 | 3.98 |
+| ss | 27 | 3.58 | 4.27 | 5.08 |
+| ss | 125 | 4.72 | 5.59 | 6.49 |
 | ff | -40 | 2.45 | 3.02 | 3.38 |
-| ff | 27 | 3.27 | 3.99 | 4.40 |
-| ff | 125 | 4.39 | 5.23 | 5.68 |
+| ff | 27 | 3.27 | 3.99 | 4.41 |
+| ff | 125 | 4.39 | 5.22 | 5.69 |
 
 ## Source paths: allowed against the layout
 
@@ -149,12 +149,12 @@ Allowed: what costs a device 5% of its gm (R = 0.05 / gm at typical).
 | path | allowed ohm | squares (nom) ohm | RC view (nom) ohm |
 |---|---|---|---|
 | MN sources -> VSS | 1.64 | 0.53 | 0.54 |
-| MP sources -> VDD | 3.26 | 2.83 | 2.95 |
+| MP sources -> VDD | 3.26 | 2.82 | 2.93 |
 
 ## Area
 
-Cell 165.56 x 107.78 um = 0.01784 mm2 (limit 0.02 mm2). Footprints (um2; the MiM plates sit over the core, so they overlap the devices):
+Cell 166.06 x 107.78 um = 0.01790 mm2 (limit 0.02 mm2). Footprints (um2; the MiM plates sit over the core, so they overlap the devices):
 
 | MiM plates | devices (under MiM) | poly resistors | tap rings | not under a plate (routing, lanes) |
 |---|---|---|---|---|
-| 17048 | 573 (573) | 64 | 274 | 796 |
+| 17100 | 573 (573) | 64 | 274 | 798 |
