@@ -18,7 +18,14 @@ met stands in the one list below.
     make test     # the tests: short-form sign-off, the spec check, then pytest (what CI runs)
 
 `make` with no target is the main job (`.DEFAULT_GOAL := all`; `tests/test_default_goal.py` asks
-make itself on a clean copy). How long it takes: MAIN_JOB_TIMES.
+make itself on a clean copy). How long it takes, measured with `time`:
+- `make test` (CI's form): 2590 s on 2 cores, `CI=true HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run`
+  on a clean clone at commit c0889b6, the other cores busy with other jobs.
+- `make` (the main job): 87 min 54 s on 4 cores, `time taskset -c 4-7 make`, from commit c0889b6
+  in a tree whose layout, extraction and device tables were already built (so those steps are not
+  in it; they take minutes), the other cores busy. Most of it is the full form's two-tone and P1dB
+  benches on the RC view: 15 section-temperatures, about 13 minutes of one core each.
+- Not measured: the main job on 8 and on 2 cores from a clean clone (not yet run to its end).
 `.ci/run` calls `make test` and ends with the one list. Without `$PDK_ROOT/sky130A` or a tool, the
 flow stops with `nokit: <why>` and a non-zero exit.
 
