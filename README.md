@@ -19,8 +19,9 @@ met stands in the one list below.
 
 `make` with no target is the main job (`.DEFAULT_GOAL := all`; `tests/test_default_goal.py` asks
 make itself on a clean copy). How long it takes, measured with `time`:
-- `make test` (CI's form): 2590 s on 2 cores, `CI=true HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run`
-  on a clean clone at commit c0889b6, the other cores busy with other jobs.
+- `make test` (CI's form): 1311 s on 2 cores, `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`
+  on a clean clone at commit 7e9622b (2590 s at c0889b6, which sized every rival again in the
+  tests, with all other cores loaded).
 - `make` (the main job): 87 min 54 s on 4 cores, `time taskset -c 4-7 make`, from commit c0889b6
   in a tree whose layout, extraction and device tables were already built (so those steps are not
   in it; they take minutes), the other cores busy. Most of it is the full form's two-tone and P1dB
