@@ -108,14 +108,21 @@ def im3_sides(vo: np.ndarray, s: dict) -> tuple[float, float, float]:
     return (amp[f1] + amp[f2]) / 2, amp[lo], amp[hi]
 
 
+def two_tone_params(p: dict, s: dict, p1_dbm: list) -> dict:
+    """The two-tone deck's template parameters: the two-tone record after `settle`, then the
+    P1dB sweep over the available powers `p1_dbm` (dBm), its own record after `p1_settle`."""
+    rec = 1.0 / s["fbase"]
+    amps = [rf.available_dbm_to_emf(d, p["rs"]) for d in p1_dbm]
+    return {**p, **s, "vamp": rf.available_dbm_to_emf(s["pin_dbm"], p["rs"]),
+            "tstart": s["settle"], "tstop": s["settle"] + rec,
+            "p1_tstart": s["p1_settle"], "p1_tstop": s["p1_settle"] + 1.0 / s["p1_fbase"],
+            "p1_dbm": p1_dbm, "p1_amps": [f"{a:.6g}" for a in amps]}
+
+
 def run_two_tone(p: dict, s: dict, rundir: Path, form: str) -> dict:
     rec = 1.0 / s["fbase"]
-    vamp = rf.available_dbm_to_emf(s["pin_dbm"], p["rs"])
     p1_dbm = s["p1_dbm"][form]
-    amps = [rf.available_dbm_to_emf(d, p["rs"]) for d in p1_dbm]
-    q = {**p, **s, "vamp": vamp, "tstart": s["settle"], "tstop": s["settle"] + rec,
-         "p1_tstart": s["p1_settle"], "p1_tstop": s["p1_settle"] + 1.0 / s["p1_fbase"],
-         "p1_dbm": p1_dbm, "p1_amps": [f"{a:.6g}" for a in amps]}
+    q = two_tone_params(p, s, p1_dbm)
     deck = rundir / "two_tone.spice"
     deck.write_text(render_template(BENCHES / s["template"], q))
     if p["temps"]:

@@ -46,10 +46,7 @@ def run_variant(cell: str, netlist: Path, corner: str, temp: int, changes: dict,
     dut = bench.check_dut(netlist, cell, view, corner, spec)
     p = {**bench.common_params(cell, view, corner, dut, spec["conditions"]), "temps": [temp]}
     rec = 1.0 / s["fbase"]
-    q = {**p, **s, "vamp": rf.available_dbm_to_emf(s["pin_dbm"], p["rs"]), "tstart": s["settle"],
-         "tstop": s["settle"] + rec, "p1_tstart": s["p1_settle"], "p1_tstop": s["p1_settle"] + 1.0 / s["p1_fbase"],
-         "p1_dbm": [], "p1_amps": []}
-    text = render_template(bench.BENCHES / s["template"], q)
+    text = render_template(bench.BENCHES / s["template"], bench.two_tone_params(p, s, []))
     if P1_MARK not in text:
         raise FlowError(f"{s['template']}: no `{P1_MARK}` line to cut the P1dB sweep at")
     rundir.mkdir(parents=True, exist_ok=True)

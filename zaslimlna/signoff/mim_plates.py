@@ -14,7 +14,6 @@ Two routes for what that takes away, per pair of nets, in each RC-corner style:
 `python3 -m zaslimlna.signoff.mim_plates GDS CELL STYLEDIR STYLE` writes STYLEDIR/CELL.plates.json
 and fails when the two differ by more than TOLERANCE on any pair.
 """
-import json
 from pathlib import Path
 
 import klayout.db as kdb
