@@ -22,11 +22,14 @@ make itself on a clean copy). How long it takes, measured with `time`:
 - `make test` (CI's form): 1311 s on 2 cores, `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`
   on a clean clone at commit 7e9622b (2590 s at c0889b6, which sized every rival again in the
   tests, with all other cores loaded).
-- `make` (the main job): 87 min 54 s on 4 cores, `time taskset -c 4-7 make`, from commit c0889b6
-  in a tree whose layout, extraction and device tables were already built (so those steps are not
-  in it; they take minutes), the other cores busy. Most of it is the full form's two-tone and P1dB
-  benches on the RC view: 15 section-temperatures, about 13 minutes of one core each.
-- Not measured: the main job on 8 and on 2 cores from a clean clone (not yet run to its end).
+- `make` (the main job) on a clean clone (`git clone`, then `HOME=$(mktemp -d)`) at commit a72e613,
+  each run to its end with exit 0 and its one list printed:
+  - 8 cores: 60 min 24 s, `time make` (user 271 min), with up to six other simulation and
+    extraction processes on the machine for most of the run;
+  - 2 cores: 100 min 7 s, `time taskset -c 0,1 make` (user 175 min), the other six cores busy
+    with other simulations.
+  Most of it is the full form's two-tone and P1dB benches on the RC view (15 section-temperatures
+  of one core each, the three temperatures of a section in one ngspice run), then `make test`.
 `.ci/run` calls `make test` and ends with the one list. Without `$PDK_ROOT/sky130A` or a tool, the
 flow stops with `nokit: <why>` and a non-zero exit.
 
