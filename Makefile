@@ -68,8 +68,9 @@ kit:
 
 # Sizing from theory (cells with params/sizing/<cell>.yaml): `make sizing` rewrites params/<cell>.yaml
 # (a source: only when asked); the design record beside it is a build product
+# (lna_fb's sizing also simulates its coupling-MiM trade: the template and the small-signal bench)
 SIZING_SRC := params/sizing/$(CELL).yaml $(wildcard zaslimlna/sizing/*.py) spec/lna.yaml \
-              $(wildcard params/devices/*.csv) params/devices/gamma.yaml
+              $(wildcard params/devices/*.csv) params/devices/gamma.yaml netlists/$(CELL).spice.j2 $(BENCH_SRC)
 sizing: | kit
 	$(PY) -m zaslimlna.sizing.$(CELL)
 $(B)/sizing.json: $(SIZING_SRC) | kit
@@ -120,11 +121,12 @@ $(B)/squares.json: $(GDS) zaslimlna/signoff/squares.py zaslimlna/signoff/magic_t
 	$(PY) -m zaslimlna.signoff.squares $(GDS) $(CELL) $@
 
 # the input devices' gate paths by two routes, the RC view of every style and squares on the GDS
-# (gate_squares.py), held within 30%: build/<cell>/gate_res.json says "pass"
+# (gate_squares.py), held within 30% of each other and inside the sizing record's budget per
+# gate path: build/<cell>/gate_res.json says "pass"
 gate_res: $(B)/gate_res.json
-$(B)/gate_res.json: $(GDS) $(foreach s,$(RC_STYLES),$(EXT)/$(s)/$(CELL).rcx.spice) spec/lna.yaml \
+$(B)/gate_res.json: $(GDS) $(foreach s,$(RC_STYLES),$(EXT)/$(s)/$(CELL).rcx.spice) spec/lna.yaml $(B)/sizing.json \
                     $(addprefix zaslimlna/signoff/,gate_res.py gate_squares.py squares.py magic_tech.py)
-	$(PY) -m zaslimlna.signoff.gate_res $(GDS) $(CELL) $(EXT) $@
+	$(PY) -m zaslimlna.signoff.gate_res $(GDS) $(CELL) $(EXT) $(B)/sizing.json $@
 
 # NF per ohm in each gate path and per 0.1 pF at IN: the small-signal bench on copies of the
 # SS section's RC view at 125 C (.ac/.noise only)

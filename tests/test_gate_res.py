@@ -2,7 +2,7 @@
 view's network with the distributed in-channel part, against squares on the GDS (gate_squares).
 
 The built lna_fb agrees within 30% per device and style; the comparison bites just past 30%;
-the squares route fed a doubled poly sheet resistance, or doubled metal, disagrees; a missing
+the squares route fed a doubled poly sheet resistance, or its metal at 100x, disagrees; a missing
 layer or netlist is an error naming it; one synthetic poly finger gives the closed forms 1/3
 (contacted at one end) and 1/12 (both ends) of its squares.
 """
@@ -49,6 +49,39 @@ def test_comparison_bites_just_past_30_percent():
             gate_res.compare(bad, b)
 
 
+@pytest.mark.parametrize("dev", DEVICES)
+def test_built_paths_inside_the_sizing_budget(dev):
+    g = built_json("gate_res.json")
+    budget = gate_res.budgets_of(built("sizing.json"), CELL)[dev]
+    for style, row in g["devices"][dev]["styles"].items():
+        worst = max(row["rc_view"]["ohm"], row["squares"]["ohm"])
+        assert row["budget_ohm"] == budget and row["within_budget"], (style, worst, budget)
+        assert worst <= budget
+
+
+def test_budget_bites_on_either_route_just_past_it():
+    budget = 3.0
+    for a, b, ok in ((3.0, 2.0, True), (2.0, 3.0, True), (3.01, 2.0, False), (2.0, 3.01, False),
+                     (2.99, 2.99, True)):
+        assert gate_res.within_budget(a, b, budget)["within_budget"] is ok, (a, b)
+
+
+@pytest.mark.parametrize("record, words", [
+    (None, "cannot read the sizing record"),
+    ("{not json", "cannot read the sizing record"),
+    ("{}", "no `r_gate_budget_ohm`"),
+    ('{"r_gate_budget_ohm": {"MN": 3.0}}', "r_gate_budget_ohm.MP is None"),
+    ('{"r_gate_budget_ohm": {"MN": 0, "MP": 3.0}}', "r_gate_budget_ohm.MN is 0"),
+    ('{"r_gate_budget_ohm": {"MN": "3", "MP": 3.0}}', "r_gate_budget_ohm.MN is '3'"),
+])
+def test_missing_or_garbled_budget_is_an_error_naming_the_file(rundir, record, words):
+    path = rundir / "sizing.json"
+    if record is not None:
+        path.write_text(record)
+    with pytest.raises(FlowError, match=re.escape(f"{path}") + ".*" + re.escape(words)):
+        gate_res.budgets_of(path, CELL)
+
+
 def _scaled_tech(rundir, magic_types: set[str], factor: float, name: str):
     """A copy of the kit's Magic tech file with the `resist` lines of these types scaled."""
     out, hits = [], 0
@@ -72,23 +105,26 @@ def geometries(pdk):
     return {dev: Geometry(built(f"{CELL}.gds"), CELL, g["net"], g["device"]) for dev, g in gates.items()}
 
 
-@pytest.mark.parametrize("what, types, scaled", [
-    ("poly", {"allpolynonres"}, ("poly",)),
-    ("metal", {"allli", "allm1", "allm2", "allm3", "allm4"}, ("li", "met1", "met2", "met3", "met4")),
+# The metal of lna_fb's gate paths is fed straight down from the plates' islands (a few
+# hundredths of an ohm of ~1.5): doubled, it moves route B by ~1%, which no comparison of two
+# routes can see; fed 100x, a route that counted no metal would still agree, so it must not.
+@pytest.mark.parametrize("what, types, scaled, factor", [
+    ("poly", {"allpolynonres"}, ("poly",), 2.0),
+    ("metal", {"allli", "allm1", "allm2", "allm3", "allm4"}, ("li", "met1", "met2", "met3", "met4"), 100.0),
 ])
-def test_doubled_sheet_resistance_disagrees(geometries, rundir, what, types, scaled):
+def test_scaled_sheet_resistance_disagrees(geometries, rundir, what, types, scaled, factor):
     g = built_json("gate_res.json")
-    tech = _scaled_tech(rundir, types, 2.0, what)
+    tech = _scaled_tech(rundir, types, factor, what)
     for style in STYLES:
         variant = magic_tech.variant(style)
         sheet, contact = tech_values(variant, tech)
         kit_sheet, _ = tech_values(variant)
         for layer in scaled:
-            assert sheet[layer] == pytest.approx(2 * kit_sheet[layer])
+            assert sheet[layer] == pytest.approx(factor * kit_sheet[layer])
         for dev, geo in geometries.items():
             a = g["devices"][dev]["styles"][style]["rc_view"]["ohm"]
             b = geo.solve(sheet, contact)["ohm"]
-            assert not gate_res.compare(a, b)["pass"], f"{dev} [{style}] {what} x2: A {a} B {b}"
+            assert not gate_res.compare(a, b)["pass"], f"{dev} [{style}] {what} x{factor:g}: A {a} B {b}"
 
 
 def test_missing_layer_is_an_error_naming_it(pdk, rundir):
@@ -110,7 +146,8 @@ def test_missing_netlist_is_an_error_naming_it(pdk, rundir, which):
         if other != which:
             shutil.copy(src / f"{CELL}.{other}.spice", dst)
     with pytest.raises(FlowError, match=rf"nom/{CELL}\.{which}\.spice: no such netlist"):
-        gate_res.build(built(f"{CELL}.gds"), CELL, rundir / "ext", ["nom"])
+        gate_res.build(built(f"{CELL}.gds"), CELL, rundir / "ext", ["nom"],
+                       gate_res.budgets_of(built("sizing.json"), CELL))
 
 
 # -- one synthetic poly finger, fed at one end or at both -----------------------------------------

@@ -72,7 +72,9 @@ def test_mim_one_grid_step_larger_moves_both_routes_by_its_area(pdk, rundir):
         res[name] = mim_plates.run(gds, cell, rundir / name / "nom", "nom")
         assert res[name]["agree"], res[name]["problems"]
     plate = res["base"]["plate_f_per_um2"]
-    key = next(k for k in res["base"]["pairs"] if "IN" in k.split("|"))
+    # CIN's pair: the largest plate on IN (CP and CF share the IN plate)
+    key = max((k for k in res["base"]["pairs"] if "IN" in k.split("|")),
+              key=lambda k: res["base"]["pairs"][k]["area_um2"])
     d_area = GRID * cin["l"]                       # the top plate grows with capm: w + 5 nm
     for route in ("magic_f", "geometry_f"):
         moved = res["wider"]["pairs"][key][route] - res["base"]["pairs"][key][route]

@@ -63,9 +63,21 @@ def test_supply_resistance_netlist_agrees_with_squares(style):
     for name, sp in rc.items():
         ref = sq[sp["port"]]["ohm"]
         assert squares.agrees(sp["ohm"], ref), f"{style} {name}: {sp['ohm']:.2f} vs {ref:.2f} ohm"
-        # the same comparison must reject a 50% offset either way
-        assert not squares.agrees(sp["ohm"] * 1.5, ref)
-        assert not squares.agrees(sp["ohm"], ref * 1.5)
+        # the same comparison must reject a factor of 2 either way, on either figure
+        for k in (2.0, 0.5):
+            assert not squares.agrees(sp["ohm"] * k, ref), (style, name, k)
+            assert not squares.agrees(sp["ohm"], ref * k), (style, name, k)
+
+
+@pytest.mark.parametrize("style", STYLES)
+def test_supply_resistance_comparison_rejects_a_50_percent_offset(style):
+    """Tighter than a factor of 2: holds only while the RC view and squares agree within ~5%."""
+    rc = built_json(f"ext/{style}/{CELL}.rc.json")["supply_paths"]
+    sq = built_json("squares.json")["styles"][style]
+    for name, sp in rc.items():
+        ref = sq[sp["port"]]["ohm"]
+        assert not squares.agrees(sp["ohm"] * 1.5, ref), (style, name)
+        assert not squares.agrees(sp["ohm"], ref * 1.5), (style, name, sp["ohm"], ref)
 
 
 def test_reduced_view_matches_unreduced_in_the_band(pdk, rundir):

@@ -10,7 +10,7 @@ from .errors import FlowError
 
 REQUIRED = {"cell", "pins", "devices"}
 # the devices each cell's netlist template and layout generator place
-DEVICES = {"lna_fb": {"mn", "mp", "mpr", "mnr", "mn2", "rf", "rref", "rbp", "cin", "cp", "cbyp"},
+DEVICES = {"lna_fb": {"mn", "mp", "mnr", "rref", "rbn", "rpu", "rpd", "rf", "cf", "cin", "cp", "cbyp"},
            "lna_cs": {"mn", "mp", "mpr", "mnr", "mn2", "r1", "rl", "rb", "rbp", "rref", "cin", "cp",
                       "crl", "cbyp"},
            "lna_cg": {"mn", "mns", "mnr", "rl", "rds", "rdr", "rref", "rf", "cin", "cf", "cbyp"}}

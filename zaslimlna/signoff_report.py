@@ -50,19 +50,24 @@ def gate_res_section(cell: str, build: Path = BUILD) -> list[str]:
            "N fingers (1/N A into each, their mean voltage: the noise-equivalent series resistance) "
            "to the MiM top plate on the gate net. RC view: Magic's network, with the half-finger "
            "lump Magic hangs each gate terminal on (rs W/(2L)) replaced by the distributed "
-           "in-channel part rs W/(3 L N) (fingers contacted at one end). Squares: the drawn "
+           "in-channel part rs W/(k L N) (k = 3 for fingers contacted at one end, 12 at both). "
+           "Squares: the drawn "
            "poly (the channel poly fed uniformly), licon, li, metals and cuts solved on the GDS "
-           "(signoff/gate_squares.py). Gate: within "
-           f"{100 * g['tolerance']:.0f}% ({'pass' if g['pass'] else 'FAIL'}).", "",
-           "| style | device (gate -> plate) | fingers | RC network (ohm) | in-channel (ohm) | "
-           "RC view (ohm) | squares (ohm) | difference |", "|---|---|---|---|---|---|---|---|"]
+           "(signoff/gate_squares.py). Gate: the routes within "
+           f"{100 * g['tolerance']:.0f}% of each other "
+           f"({'pass' if g['routes_agree'] else 'FAIL'}), and both at most the sizing's budget "
+           f"per gate path ({'pass' if g['within_budget'] else 'FAIL'}).", "",
+           "| style | device (gate -> plate) | fingers, ends | RC network (ohm) | in-channel (ohm) | "
+           "RC view (ohm) | squares (ohm) | difference | budget (ohm) |",
+           "|---|---|---|---|---|---|---|---|---|"]
     for dev, d in g["devices"].items():
         for st, r in sorted(d["styles"].items()):
             a = r["rc_view"]
-            out.append(f"| {st} | {dev} ({d['net']} -> {d['cap']}) | {a['fingers']} | "
+            out.append(f"| {st} | {dev} ({d['net']} -> {d['cap']}) | {a['fingers']}, {a['ends']} | "
                        f"{a['network_ohm']:.2f} | {a['in_channel_ohm']:.2f} | {a['ohm']:.2f} | "
                        f"{r['squares']['ohm']:.2f} | {100 * r['diff']:+.1f}%"
-                       f"{'' if r['pass'] else ' FAIL'} |")
+                       f"{'' if r['pass'] else ' FAIL'} | {r['budget_ohm']:.2f}"
+                       f"{'' if r['within_budget'] else ' OVER'} |")
     for dev, d in g["devices"].items():
         st = "nom" if "nom" in d["styles"] else sorted(d["styles"])[0]
         parts = sorted(d["styles"][st]["squares"]["ohm_by_layer"].items(), key=lambda kv: -kv[1])

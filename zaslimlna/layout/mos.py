@@ -7,6 +7,10 @@ rows > 1 folds the fingers into rows mirrored in pairs so that two rows share on
 
 Pins: G (met1 gate bus), S (met1 source bus), D (met2 drain bus or strap), B (body region:
 the diffusion; tie it with a guard ring / tap).
+
+mos_two_end: the low-gate-resistance form for input devices: every finger contacted at both
+ends (a contacted poly bar between and around the rows), sources and drains strapped in met2
+bands across each row (no source bus), gate buses in met1 with met2 strips over them.
 """
 from . import rules
 from .block import Block, Pin, Rect
@@ -131,3 +135,154 @@ def _row(kind: str, fw: float, l: float, nf: int, source_bus: float, gate_bus: f
                      "D": Pin("met2", dbus), "B": Pin("diff", diff)})
     return blk
 
+
+
+# -- fingers contacted at both ends ------------------------------------------------------------
+LICON_ROWS = 3     # rows of poly contacts in each gate bar: the contact resistance is per cut
+# Gate-path cut pitches, each a little over the cut plus the space at which Magic's cifinput
+# merges neighbouring cuts into one contact region (pc, mcon: 0.17/0.19; via: 0.17): merged, a
+# bar's whole contact row is ONE extresist node at its middle and the poly bar runs to it.
+GATE_PITCH = {"licon": 0.35, "mcon": 0.38, "via": 0.35}
+# the met2 source and drain bands held this far inside the diffusion, off the gate strips beside
+# it: the drain band against a gate strip is Miller capacitance
+BAND_INSET = 0.3
+# the drain band is narrow (it carries the drain current to the OUT column, no supply path) and
+# the source band takes the rest of the finger: the source band is the supply path, lumped end to
+# end by Magic's extresist (a strap fed through a row of vias), so the wider the better
+DRAIN_BAND = 0.8
+
+
+def mos_two_end(model: str, w: float, l: float, nf: int, rows: int,
+                licon_rows: int = LICON_ROWS, name: str | None = None) -> Block:
+    """Fingers in `rows` stacked rows, each finger's poly contacted at BOTH ends.
+
+    Between and around the rows run rows + 1 poly bars (licon_rows rows of contacts each), with
+    li, mcons and a met1 gate bus on every bar and a met2 gate strip over the bus (via1 rows):
+    a gate fed from above (via2 onto the strips) or from the bus ends reaches every finger at
+    both ends. Sources and drains: li/met1 strips on every contact column, strapped by a met2
+    source band (most of each row) and a narrow met2 drain band (its top), via1 where a strip
+    crosses its band. Every band runs the full row; the caller extends source bands to one side
+    and drain bands to the other. Local origin: the lower-left corner of the first diffusion's
+    column, bar 0 starting at y = 0.
+
+    Attributes on the returned Block: s_bands, d_bands (met2, per row), g_strips (met2 over
+    each bar), g_buses (met1, each bar), diffs (per row), core (diffusions and bars: the box a
+    ring goes round), kind ("n"/"p").
+    """
+    if model not in MODELS:
+        raise FlowError(f"mos: unsupported model `{model}` (have {sorted(MODELS)})")
+    kind = MODELS[model]
+    if rows < 1 or nf % rows or (nf // rows) % 2:
+        raise FlowError(f"mos {model}: nf={nf} must split into {rows} rows of an even count")
+    fw = rules.snap(w / nf)
+    if abs(fw * nf - w) > 1e-6:
+        raise FlowError(f"mos {model}: w={w}/nf={nf} is not on the {rules.GRID} um grid")
+    if fw < 1.0:
+        raise FlowError(f"mos {model}: finger width {fw} um leaves no room for two met2 bands")
+    if l < rules.width("poly"):
+        raise FlowError(f"mos {model}: l={l} below poly width {rules.width('poly')}")
+    per_row = nf // rows
+    blk = Block(name or f"{model.split('__')[1]}_w{w:g}_l{l:g}_nf{nf}_2end")
+    lic = rules.cut("licon")
+    enc_diff = rules.enclosure("diff", "licon", end=True)
+    to_gate = rules.space("diff_licon", "gate")
+    pitch = rules.snap(l + 2 * to_gate + lic)
+    col = [enc_diff + lic / 2 + i * pitch for i in range(per_row + 1)]
+    xd = rules.snap(col[-1] + lic / 2 + enc_diff)
+    gate_x = [rules.snap(x + lic / 2 + to_gate) for x in col[:-1]]
+    # poly contact to diffusion (licon.14; p: psdm.5a as Magic counts it), and the gate li
+    # strap at li.3 from the S/D li strips that overhang the diffusion
+    li_end = rules.enclosure("li", "licon", end=True)
+    s_pd = rules.snap_up(max(rules.space("poly_licon", "pdiff" if kind == "p" else "diff"),
+                             rules.space("li") + li_end - enc_diff) + 0.005)
+    lic_pitch = GATE_PITCH["licon"]
+    block_h = rules.snap(licon_rows * lic + (licon_rows - 1) * (lic_pitch - lic))
+    gap = rules.snap(2 * s_pd + block_h)          # diffusion to diffusion across a bar
+    poly_end = rules.enclosure("poly", "licon", end=True)
+    m1 = rules.space("met1")
+
+    diffs, s_bands, d_bands, g_strips, g_buses = [], [], [], [], []
+    via = rules.cut("via")
+    v_end = max(rules.enclosure("met1", "via", end=True), rules.enclosure("met2", "via", end=True))
+    m1_half = rules.snap(via / 2 + rules.enclosure("met1", "via"))
+    for r in range(rows):
+        d0 = rules.snap(gap + r * (fw + gap))
+        diff = blk.add("diff", Rect(0, d0, xd, d0 + fw))
+        diffs.append(diff)
+        d_lo = rules.snap(d0 + fw - BAND_INSET - max(DRAIN_BAND, rules.snap(fw / 2 - 0.1 - BAND_INSET)
+                                                      if fw < 2 * (DRAIN_BAND + BAND_INSET + 0.3) else DRAIN_BAND))
+        sb = blk.add("met2", Rect(0, d0 + BAND_INSET, col[-1] + m1_half, d_lo - rules.space("met2", huge=True) - 0.02))
+        db = blk.add("met2", Rect(col[1] - m1_half, d_lo, xd, d0 + fw - BAND_INSET))
+        s_bands.append(sb)
+        d_bands.append(db)
+        for i, x in enumerate(col):
+            blk.cuts("licon", Rect(x - lic / 2, d0 + enc_diff, x + lic / 2, d0 + fw - enc_diff))
+            blk.add("li", Rect(x - lic / 2, d0 + enc_diff - li_end, x + lic / 2, d0 + fw - enc_diff + li_end))
+            # a drain strip's met1 only over its band's half, its other half collected in li: the
+            # drain is no supply path, and met1 drain strips beside the source strips the whole
+            # finger long are output capacitance
+            m0 = d0 if i % 2 == 0 else rules.snap(db.y0 - 0.2)
+            blk.cuts("mcon", Rect(x - lic / 2, max(m0, d0 + enc_diff), x + lic / 2, d0 + fw - enc_diff))
+            blk.add("met1", Rect(x - m1_half, m0, x + m1_half, d0 + fw))
+            band = sb if i % 2 == 0 else db
+            blk.cuts("via", Rect(x - via / 2, band.y0 + v_end, x + via / 2, band.y1 - v_end))
+
+    # bars: bar k lies in [k (fw + gap), k (fw + gap) + gap]
+    npc_enc = rules.enclosure("npc", "licon")
+    m1_enc = rules.enclosure("met1", "mcon")
+    top = rules.snap(rows * (fw + gap) + gap)
+    for k in range(rows + 1):
+        a = rules.snap(k * (fw + gap))
+        ly0 = rules.snap(a + s_pd)
+        bar = Rect(gate_x[0], ly0 - poly_end, gate_x[-1] + l, ly0 + block_h + poly_end)
+        blk.add("poly", bar)
+        region = Rect(bar.x0 + poly_end, ly0, bar.x1 - poly_end, ly0 + block_h)
+        blk.cuts("licon", region, lic_pitch, lic_pitch)
+        blk.add("npc", region.grown(npc_enc))
+        li = blk.add("li", Rect(region.x0 - li_end, region.y0, region.x1 + li_end, region.y1))
+        blk.cuts("mcon", Rect(li.x0 + rules.enclosure("met1", "mcon", end=True), li.y0,
+                              li.x1 - rules.enclosure("met1", "mcon", end=True), li.y1),
+                 GATE_PITCH["mcon"], GATE_PITCH["mcon"])
+        bus = Rect(0, rules.snap(a + m1), xd, rules.snap(a + gap - m1))
+        if bus.y0 > li.y0 - m1_enc or bus.y1 < li.y1 + m1_enc:
+            raise FlowError(f"mos {model}: gate bus {bus} does not enclose its mcons")
+        g_buses.append(blk.add("met1", bus))
+        g_strips.append(blk.add("met2", bus))
+        blk.cuts("via", bus.grown(-v_end), GATE_PITCH["via"], GATE_PITCH["via"])
+    for x in gate_x:  # each finger one strip through every row and bar
+        blk.add("poly", Rect(x, rules.snap(s_pd - poly_end), x + l, rules.snap(top - s_pd + poly_end)))
+
+    # implants over the rows (the bars between them too), low-Vt over every gate, well for p
+    core = Rect(0, 0, xd, top)
+    rows_box = Rect(0, diffs[0].y0, xd, diffs[-1].y1)
+    sdm = "nsdm" if kind == "n" else "psdm"
+    blk.add(sdm, rows_box.grown(rules.enclosure(sdm, "diff")))
+    blk.add("lvtn", rows_box.grown(rules.enclosure("lvtn", "gate")))
+    if kind == "p":
+        blk.add("nwell", rows_box.grown(rules.enclosure("nwell", "pdiff")))
+    blk.s_bands, blk.d_bands, blk.g_strips, blk.g_buses = s_bands, d_bands, g_strips, g_buses
+    blk.diffs, blk.core, blk.kind, blk.finger_w = diffs, core, kind, fw
+    blk.pins.update({"B": Pin("diff", rows_box)})
+    return blk
+
+
+def shifted(blk: Block, dx: float, dy: float) -> dict:
+    """A two-ended device's band/strip/bus lists moved with its placement (Block.place moves
+    shapes and pins only)."""
+    move = (lambda r: r.moved(dx, dy))
+    return {"s_bands": [move(r) for r in blk.s_bands], "d_bands": [move(r) for r in blk.d_bands],
+            "g_strips": [move(r) for r in blk.g_strips], "g_buses": [move(r) for r in blk.g_buses],
+            "diffs": [move(r) for r in blk.diffs], "core": move(blk.core)}
+
+
+def rows_for(nf: int, w: float, l: float, max_width: float) -> int:
+    """The fewest rows (each an even finger count) whose row fits max_width um."""
+    lic = rules.cut("licon")
+    pitch = rules.snap(l + 2 * rules.space("diff_licon", "gate") + lic)
+    edge = 2 * rules.enclosure("diff", "licon", end=True) + lic
+    for rows in range(1, nf + 1):
+        if nf % rows or (nf // rows) % 2:
+            continue
+        if edge + (nf // rows) * pitch <= max_width + 1e-9:
+            return rows
+    raise FlowError(f"mos: nf={nf} (l={l}) has no even split whose row fits {max_width:.2f} um")

@@ -27,6 +27,7 @@ WIDTH = {
     "npc": 0.27,  # npc.1
     "rpm": 1.27,  # rpm.1a
     "capm": 1.00,  # capm.1
+    "met5": 1.60,  # m5.1
 }
 
 # Cuts have one exact size (square), except the poly-resistor licon slot.
@@ -36,6 +37,7 @@ CUT = {
     "via": 0.15,  # via.1a
     "via2": 0.20,  # via2.1a
     "via3": 0.20,  # via3.1
+    "via4": 0.80,  # via4.1
 }
 RES_LICON_SLOT = (0.19, 2.0)  # licon.1b, licon.1c: poly-resistor contact slot (w, l)
 
@@ -66,6 +68,8 @@ SPACE = {
     ("met3", "met3"): 0.30,  # m3.2
     ("via3", "via3"): 0.20,  # via3.2
     ("met4", "met4"): 0.30,  # m4.2
+    ("via4", "via4"): 0.80,  # via4.2
+    ("met5", "met5"): 1.60,  # m5.2
     ("nsdm", "nsdm"): 0.38,  # nsd.1
     ("psdm", "psdm"): 0.38,  # psd.1
     ("lvtn", "lvtn"): 0.38,  # lvtn.2
@@ -98,6 +102,8 @@ ENCLOSURE = {
     ("met3", "via2"): (0.065, 0.065),  # m3.4
     ("met3", "via3"): (0.06, 0.09),  # via3.4, via3.5
     ("met4", "via3"): (0.065, 0.065),  # m4.3
+    ("met4", "via4"): (0.19, 0.19),  # via4.4
+    ("met5", "via4"): (0.31, 0.31),  # m5.3
     ("met3", "capm"): (0.14, 0.14),  # capm.3
     ("capm", "via3"): (0.14, 0.14),  # capm.4
     ("nsdm", "diff"): (0.125, 0.125),  # nsd.5a

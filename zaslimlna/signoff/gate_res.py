@@ -1,5 +1,6 @@
-"""Gate-path resistance of the input devices by two routes, held within 30%:
-`python3 -m zaslimlna.signoff.gate_res GDS CELL EXTDIR OUT.json`.
+"""Gate-path resistance of the input devices by two routes, held within 30% of each other and
+both inside the budget the cell's sizing allots each gate path:
+`python3 -m zaslimlna.signoff.gate_res GDS CELL EXTDIR SIZING.json OUT.json`.
 
 Route A (the RC view, Magic's extraction): per RC-corner style, the DC resistance of
 EXTDIR/<style>/CELL.rcx.spice's resistor network from the device's gate terminals to its MiM's
@@ -7,17 +8,24 @@ top-plate terminal. The fingers are N parallel devices: 1/N A into each gate ter
 node(s) at 0 V, the figure is the MEAN gate voltage (the noise-equivalent series resistance: a
 uniformly tapped end-fed bus reads 1/3 of its end-to-end value). The lumped device hides the poly
 over the channel: Magic's extresist puts each gate terminal at the middle of its channel and
-hangs it on one resistor of W/2 squares of poly (rs*W/(2L), 344 ohm on a 5 um nominal finger),
-a lump where the channel is a distributed line fed along its width. That lump is taken out (the
-terminal resistors of the unreduced CELL.rcx_full.spice, held to rs*W/(2L) within 10%) and the
-distributed in-channel part put in analytically: rs * (W / L) / 3 for a finger contacted at one
-end (/ 12 at both), over N^2 summed per finger, i.e. / N for equal fingers; rs is the tech file's
-poly sheet resistance.
+hangs it on one resistor of W/2 squares of poly to each contacted end (rs*W/(2L), 344 ohm on a
+5 um nominal finger): one resistor for a finger contacted at one end, a T of two for a finger
+contacted at both. The T is exact at the ends (through resistance rs W/L, the injected current
+split in half) but puts the terminal rs W/(4L) above the ends' mean, where the distributed line
+fed along its width sits rs W/(12 L) above it (one end: rs W/(2L) against rs W/(3L)). So the
+lump, the parallel of the terminal's resistors in the unreduced CELL.rcx_full.spice (held to
+rs*W/(2L) / ends within 10%), is taken out to the extent of its channel part, rs*W/(2L) / ends
+(what it holds beyond that is the poly from the diffusion edge to a bar's contacts, real and
+kept: 0.115 um a side with mos_two_end's bars), and the distributed in-channel part put in
+analytically: rs * (W / L) / 3 for a finger contacted at one end, / 12 at both, over N^2 summed
+per finger, i.e. / N for equal fingers; rs is the tech file's poly sheet resistance.
 Route B (squares, no Magic): gate_squares.py on the drawn GDS, the channel poly solved with the
 rest.
-Gate: the larger of A and B within 30% of the smaller, for every device and style; the JSON
-says "pass".
+Gate: the larger of A and B within 30% of the smaller, and the larger at most the budget
+(SIZING.json `r_gate_budget_ohm`, ohm per device: the NF budget's share for this path), for every
+device and style; the JSON says "pass".
 """
+import json
 import statistics
 import time
 from collections import Counter
@@ -38,13 +46,13 @@ LUMP_TOL = 0.10
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 # Per laid-out cell, each input device: its model, gate net, the MiM whose top plate (the
 # extracted device's first terminal, c0: capm and the met4 on it) is on that net, the device type
-# route B feeds, and the ends each finger is contacted at (mos.py: one poly bar, one end).
+# route B feeds, and the ends each finger is contacted at (mos.mos_two_end: a bar at both ends).
 GATES = {
     "lna_fb": {
         "MN": {"model": "sky130_fd_pr__nfet_01v8_lvt", "net": "GN", "cap": "CIN", "device": "nfet",
-               "ends": 1},
+               "ends": 2},
         "MP": {"model": "sky130_fd_pr__pfet_01v8_lvt", "net": "GP", "cap": "CP", "device": "pfet",
-               "ends": 1},
+               "ends": 2},
     },
 }
 ENDS_FACTOR = {1: 3.0, 2: 12.0}
@@ -126,30 +134,34 @@ def rc_route(styledir: Path, cell: str, gate: dict, poly_ohm_sq: float) -> dict:
     for a, b, r in full.resistors:
         by_node.setdefault(a, []).append(r)
         by_node.setdefault(b, []).append(r)
+    ends = gate["ends"]
     for d in out["rcx_full"]["fingers"]:
         rs = by_node.get(d.nodes[1], [])
-        if len(rs) != 1 or out["rcx_full"]["taps"][d.nodes[1]] != 1:
+        if len(rs) != ends or out["rcx_full"]["taps"][d.nodes[1]] != 1:
             raise FlowError(f"{styledir / f'{cell}.rcx_full.spice'}: gate terminal {d.nodes[1]} of "
-                            f"{d.name} hangs on {len(rs)} resistors (one, its own, expected)")
+                            f"{d.name} hangs on {len(rs)} resistors ({ends}, its own to each "
+                            f"contacted end, expected)")
         w, l = _size(d, styledir / f"{cell}.rcx_full.spice")
-        lumps.append(rs[0])
-        expect.append(poly_ohm_sq * w / (2 * l))
+        lumps.append(1.0 / sum(1.0 / r for r in rs))
+        expect.append(poly_ohm_sq * w / (2 * l) / ends)
     ratio = statistics.median(a / b for a, b in zip(lumps, expect))
     if abs(ratio - 1) > LUMP_TOL:
         raise FlowError(f"{styledir / f'{cell}.rcx_full.spice'}: the gate terminals' resistors are "
-                        f"{ratio:.3f} x rs*W/(2L) (median): not the half-finger lump route A "
-                        f"takes out")
+                        f"{ratio:.3f} x rs*W/(2L)/{ends} (median): not the half-finger lump "
+                        f"route A takes out")
     lump = sum(lumps) / n ** 2
+    removed = sum(expect) / n ** 2          # the channel's share of the lump (module docstring)
     in_channel = sum(poly_ohm_sq * (w / l) / ENDS_FACTOR[gate["ends"]]
                      for w, l in (_size(d, styledir) for d in out["rcx"]["fingers"])) / n ** 2
     cap = out["rcx"]["plates"]
-    network = out["rcx"]["ohm"] - lump
+    network = out["rcx"]["ohm"] - removed
     return {
         "fingers": n, "plate_nodes": sorted({d.nodes[0] for d in cap}),
         "plate_um2": round(sum(w * l for w, l in (_size(d, styledir) for d in cap)), 1),
         "as_extracted_ohm": round(out["rcx"]["ohm"], 4),
         "as_extracted_full_ohm": round(out["rcx_full"]["ohm"], 4),
         "magic_gate_lump_ohm": round(lump, 4), "magic_lump_vs_half_finger": round(ratio, 4),
+        "removed_lump_ohm": round(removed, 4),
         "network_ohm": round(network, 4), "in_channel_ohm": round(in_channel, 4),
         "ohm": round(network + in_channel, 4), "poly_ohm_per_sq": poly_ohm_sq,
         "ends": gate["ends"],
@@ -171,7 +183,33 @@ def compare(a: float, b: float, tol: float = TOL) -> dict:
     return {"diff": round((a - b) / b, 4), "pass": bool(max(a, b) <= (1 + tol) * min(a, b))}
 
 
-def build(gds, cell: str, extdir: Path, styles: list[str], tech: Path | None = None) -> dict:
+def budgets_of(sizing: Path, cell: str) -> dict:
+    """{device: ohm} from the sizing record; a missing or garbled record, or a device without a
+    positive budget, is an error naming the file."""
+    sizing = Path(sizing)
+    try:
+        rec = json.loads(sizing.read_text())
+    except (OSError, ValueError) as exc:
+        raise FlowError(f"{sizing}: cannot read the sizing record ({exc})") from None
+    got = rec.get("r_gate_budget_ohm") if isinstance(rec, dict) else None
+    if not isinstance(got, dict):
+        raise FlowError(f"{sizing}: no `r_gate_budget_ohm` (ohm per gate path of {cell})")
+    out = {}
+    for dev in gates_of(cell):
+        v = got.get(dev)
+        if not isinstance(v, (int, float)) or isinstance(v, bool) or not v > 0:
+            raise FlowError(f"{sizing}: r_gate_budget_ohm.{dev} is {v!r}, not a positive number of ohm")
+        out[dev] = float(v)
+    return out
+
+
+def within_budget(a: float, b: float, budget: float) -> dict:
+    """Both routes at most the budget: the larger decides (either route may be the one over)."""
+    return {"budget_ohm": budget, "within_budget": bool(max(a, b) <= budget)}
+
+
+def build(gds, cell: str, extdir: Path, styles: list[str], budgets: dict,
+          tech: Path | None = None) -> dict:
     """Both routes per device and style, and the verdict."""
     t0 = time.monotonic()
     result = {"cell": cell, "gds": str(Path(gds).resolve()), "tolerance": TOL, "devices": {}}
@@ -191,16 +229,20 @@ def build(gds, cell: str, extdir: Path, styles: list[str], tech: Path | None = N
             if a["fingers"] != geo.fingers:
                 raise FlowError(f"gate_res {cell} {dev} [{style}]: {a['fingers']} fingers in the "
                                 f"RC view, {geo.fingers} on the GDS")
-            rows[style] = {"rc_view": a, "squares": b, **compare(a["ohm"], b["ohm"])}
+            rows[style] = {"rc_view": a, "squares": b, **compare(a["ohm"], b["ohm"]),
+                           **within_budget(a["ohm"], b["ohm"], budgets[dev])}
         result["devices"][dev] = {**gate, "geometry": geo.summary(), "styles": rows}
-    result["pass"] = all(r["pass"] for d in result["devices"].values() for r in d["styles"].values())
+    rows = [r for d in result["devices"].values() for r in d["styles"].values()]
+    result["routes_agree"] = all(r["pass"] for r in rows)
+    result["within_budget"] = all(r["within_budget"] for r in rows)
+    result["pass"] = result["routes_agree"] and result["within_budget"]
     result["seconds"] = round(time.monotonic() - t0, 2)
     return result
 
 
-def main(gds, cell, extdir, out_json):
+def main(gds, cell, extdir, sizing, out_json):
     from .. import spec as speclib
-    r = build(gds, cell, Path(extdir), speclib.rc_styles(speclib.load()))
+    r = build(gds, cell, Path(extdir), speclib.rc_styles(speclib.load()), budgets_of(sizing, cell))
     for dev, d in r["devices"].items():
         for style, row in d["styles"].items():
             a, b = row["rc_view"], row["squares"]
@@ -209,12 +251,15 @@ def main(gds, cell, extdir, out_json):
                   f"{a['ohm']:.2f} ohm (network {a['network_ohm']:.2f} + in-channel "
                   f"{a['in_channel_ohm']:.2f}), squares {b['ohm']:.2f} ohm "
                   f"({', '.join(f'{k} {v:.2f}' for k, v in top)}), {100 * row['diff']:+.1f}% "
-                  f"{'ok' if row['pass'] else 'DISAGREE'}")
+                  f"{'ok' if row['pass'] else 'DISAGREE'}; budget {row['budget_ohm']:.2f} ohm "
+                  f"{'ok' if row['within_budget'] else 'OVER'}")
     write_json(Path(out_json), r)
-    if not r["pass"]:
+    if not r["routes_agree"]:
         print(f"gate_res {cell}: the two routes differ by more than {100 * TOL:.0f}%")
+    if not r["within_budget"]:
+        print(f"gate_res {cell}: a gate path is over the budget of {sizing}")
     return r["pass"]
 
 
 if __name__ == "__main__":
-    cli(main, "python3 -m zaslimlna.signoff.gate_res GDS CELL EXTDIR OUT.json", 4)
+    cli(main, "python3 -m zaslimlna.signoff.gate_res GDS CELL EXTDIR SIZING.json OUT.json", 5)

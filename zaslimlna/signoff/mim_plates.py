@@ -10,7 +10,9 @@ Two routes for what that takes away, per pair of nets, in each RC-corner style:
   magic:    the C-only view extracted with the kit's own tech file minus the flow's C-only view
   geometry: the area of met4 over each capm polygon (KLayout boolean on the GDS) times the tech
             file's `defaultoverlap allm4 metal4 allm3 metal3` of the style (read, not typed),
-            given to the net pair of the MiM device of that size in the extracted netlist
+            given to the net pair of the MiM device of that size in the extracted netlist; where
+            two MiMs on different net pairs share a size (lna_fb: CF and CBYP), to the one whose
+            place in Magic's .ext lies on the polygon
 `python3 -m zaslimlna.signoff.mim_plates GDS CELL STYLEDIR STYLE` writes STYLEDIR/CELL.plates.json
 and fails when the two differ by more than TOLERANCE on any pair.
 """
@@ -55,14 +57,36 @@ def mim_devices(netlist: Path, cell: str) -> list[dict]:
     return out
 
 
+def mim_places(ext: Path) -> list[dict]:
+    """The MiMs of a Magic .ext: lower-left corner (um), top and bottom nets, w and l (um)."""
+    text = need_file(ext, "Magic .ext file").read_text().splitlines()
+    unit = None
+    out = []
+    for line in text:
+        words = line.split()
+        if words[:1] == ["scale"]:
+            unit = float(words[3]) * 1e-8          # lscale: internal units (0.005 um) in 1e-8 um
+        if words[:3] == ["device", "csubckt", MIM]:
+            if unit is None:
+                raise FlowError(f"{ext}: a device line before the `scale` line")
+            quoted = [w.strip('"') for w in words if w.startswith('"')]
+            size = {k: float(v) * unit for k, v in (w.split("=") for w in words if w[:2] in ("w=", "l="))}
+            out.append({"x": float(words[3]) * unit, "y": float(words[4]) * unit,
+                        "top": rc_network.base_name(quoted[1]),
+                        "bottom": rc_network.base_name(quoted[2]), **size})
+    return out
+
+
 def pair(a: str, b: str) -> tuple[str, str]:
     return tuple(sorted((a, b)))
 
 
-def geometry_route(gds: Path, cell: str, devices: list[dict], plate_f_um2: float) -> dict:
+def geometry_route(gds: Path, cell: str, devices: list[dict], plate_f_um2: float,
+                   places: list[dict] | None = None) -> dict:
     """Per net pair of the MiMs: area of met4 over each capm polygon x the plate capacitance.
-    Each capm polygon is given to the device of its size (w, l); a size that two devices on
-    different net pairs share, or a polygon of no device's size, is an error."""
+    Each capm polygon is given to the device of its size (w, l); where two devices on different
+    net pairs share that size, to the one of `places` (mim_places) whose corner lies on the
+    polygon; a polygon still matching none or several pairs is an error."""
     layout = kdb.Layout()
     layout.read(str(need_file(gds, "GDS file")))
     top = layout.cell(cell)
@@ -83,6 +107,11 @@ def geometry_route(gds: Path, cell: str, devices: list[dict], plate_f_um2: float
         w, l = box.width() * dbu, box.height() * dbu
         owners = {pair(d["top"], d["bottom"]) for d in devices
                   if {round(d["w"], 3), round(d["l"], 3)} == {round(w, 3), round(l, 3)}}
+        if len(owners) > 1 and places:
+            at = {pair(m["top"], m["bottom"]) for m in places
+                  if box.left * dbu - 0.01 <= m["x"] <= box.right * dbu + 0.01
+                  and box.bottom * dbu - 0.01 <= m["y"] <= box.top * dbu + 0.01}
+            owners &= at
         if len(owners) != 1:
             raise FlowError(f"{gds}: capm polygon {w:g} x {l:g} um at {box.left * dbu:g}, "
                             f"{box.bottom * dbu:g} matches {len(owners)} MiM net pairs {sorted(owners)}")
@@ -116,7 +145,7 @@ def run(gds: Path, cell: str, styledir: Path, style: str) -> dict:
     d = Path(styledir)
     plate = magic_tech.overlap_cap(magic_tech.variant(style), *PLATE_OVERLAP)
     devices = mim_devices(d / f"{cell}.lvs.spice", cell)
-    geom = geometry_route(gds, cell, devices, plate)
+    geom = geometry_route(gds, cell, devices, plate, mim_places(d / f"{cell}.c.ext"))
     magic = magic_route(d / f"{cell}.kit_pex.spice", d / f"{cell}.pex.spice", cell)
     res = {"cell": cell, "style": style, "plate_f_per_um2": plate, "devices": devices,
            **compare(magic, geom)}

@@ -2,18 +2,18 @@
 
     python -m zaslimlna.sizing.report_lna_fb FORM OUT.md
 
-Measured figures are read where the flow has made them (bench JSON of the form, squares.json,
-the RC views' rc.json, layout.json); a missing one is said, not invented.
+Measured figures are read where the flow has made them (bench JSON of the form, the Monte Carlo
+runs, gate_res.json, squares.json, the RC views' rc.json, layout.json); a missing one is said,
+not invented.
 """
 import math
 import sys
 
-from .. import BUILD
+from .. import BUILD, spec as speclib
 from . import report_common
-from .report_common import read_json
+from .report_common import fmt, read_json
 
 B = BUILD / "lna_fb"
-
 
 
 def measured(form: str, what: str) -> dict:
@@ -30,20 +30,45 @@ def measured(form: str, what: str) -> dict:
     return out
 
 
+def mc_runs(form: str) -> dict:
+    """{(view, section, temp): {row: (mean, sigma, n)}} of the form's Monte Carlo runs."""
+    out = {}
+    for view in ("pre", "post"):
+        for path in sorted((B / f"mc-{form}" / view).glob("*.json")):
+            data = read_json(path)
+            if not data or "samples" not in data:
+                continue
+            rows = {}
+            for k, v in data["samples"].items():
+                v = [x for x in v if x is not None]
+                if len(v) > 1:
+                    m = sum(v) / len(v)
+                    s = math.sqrt(sum((x - m) ** 2 for x in v) / (len(v) - 1))
+                    rows[k] = (m, s, len(v))
+            out[(view, data["section"], int(data["temp"]))] = rows
+    return out
+
+
 def _hand_vs_measured(corners: list[dict], hand: str, sim: dict, digits: int) -> list[str]:
     """Table rows: corner, temperature, the hand figure, the pre and post (RC) simulation."""
-    fmt = lambda v: "-" if v is None else f"{v:.{digits}f}"
-    return [f"| {x['corner']} | {x['temp_c']} | {fmt(x[hand])} | "
-            f"{fmt(sim.get(('pre', x['corner'], x['temp_c'])))} | "
-            f"{fmt(sim.get(('post', x['corner'], x['temp_c'])))} |" for x in corners]
+    return [f"| {x['corner']} | {x['temp_c']} | {fmt(x[hand], digits)} | "
+            f"{fmt(sim.get(('pre', x['corner'], x['temp_c'])), digits)} | "
+            f"{fmt(sim.get(('post', x['corner'], x['temp_c'])), digits)} |" for x in corners]
+
+
+def _res(model: str) -> str:
+    return model.split("__")[-1]
 
 
 def render(rec: dict, spec: dict, form: str) -> str:
     c = spec["conditions"]
     t = rec["targets"]
+    b = t["budget"]
+    p = rec["params"]["devices"] if "params" in rec else None
     corners = rec["corners"]
     tt = next(x for x in corners if x["corner"] == "tt" and x["temp_c"] == 27)
-    db = lambda a: 20 * math.log10(a)
+    dbf = lambda a: 20 * math.log10(a)
+    hot = int(max(c["temps_c"]))
     out = ["# lna_fb: sizing from theory", "",
            "Made by `make sizing CELL=lna_fb` (zaslimlna/sizing/lna_fb.py writes params/lna_fb.yaml "
            "and build/lna_fb/sizing.json) and this report by `make signoff FORM=full` "
@@ -51,61 +76,60 @@ def render(rec: dict, spec: dict, form: str) -> str:
            "params/sizing/lna_fb.yaml. Device data: params/devices/ (gm/Id tables, fitted gamma, "
            "poly-resistor tables), all at the corner-temperature named.", "",
            "## Topology", "", t["topology"], "",
-           "## Equations (low frequency: coupling capacitors short, device capacitances open)", "",
-           "- Input match: Rin = (Rf + ro) / (1 + Gm ro); Rf = Rin_t (1 + Gm ro) - ro with "
-           f"Rin_t = {t['rin_target_ohm']} ohm (below Rs = {c['source_ohm']} ohm: Rin rises with "
-           "temperature and toward f_hi). Gm = gmn + gmp, ro = 1/(gdsn + gdsp).",
-           "- Voltage gain: Av = (Gm Rf - 1) ro / (ro + Rf).",
-           "- NF bound (zaslimlna/sizing/nf_bounds.py, derived from the notes' two-port method): "
-           "F = 1 + (T/T0) (H_f^2 Gf + H_d^2 (gamma_n gmn + gamma_p gmp)) / (H_s^2 G) with the "
-           "nodal transfers of the source, Rf and drain noise to OUT. Assumptions: low frequency "
-           "(no gate noise, no Miller, coupling dividers lossless), drain noise 4kT gamma_gm gm "
-           "with the fitted gamma of the corner at the device's gm/Id, the source at 290 K, bias "
-           "resistors, substrate, gate and wiring resistance left out: a lower bound.",
-           "- Current (hand model, tables only): Iref = (VDD - Vgs(MNR)) / RREF; MN2 into MPR with "
-           "(Vds(MN2) - Vds(MNR)) gds/Id; MPR into MP (x k) with (Vsd(MP) - Vsd(MPR)) gds/Id, "
-           "Vsd(MPR) = Vsg(MPR), Vsd(MP) = VDD - Vout, Vout = Vgs(MN).", "",
-           "## Search", "",
-           f"gm/Id of the NMOS and PMOS searched; each pair at the core current that puts the "
-           f"hand model's worst corner at {t['current_share']:.0%} of the current limit; kept: "
-           f"gate capacitance at typical <= {t['cgg_budget_f'] * 1e12:.2f} pF; chosen: the lowest "
-           "worst-corner NF bound.", "",
-           "| gm/Id n | gm/Id p | worst NF bound dB | Cgg pF | note |", "|---|---|---|---|---|"]
-    for gn, gp, nf, cgg, note in rec["tried"]:
-        if nf is None:
-            continue
-        mark = "**chosen**" if (gn, gp) == (rec["gm_id_n"], rec["gm_id_p"]) else (
-            "over the C budget" if note == "C" else "")
-        out.append(f"| {gn:g} | {gp:g} | {nf:.2f} | {cgg * 1e12:.2f} | {mark} |")
-    skipped = [r for r in rec["tried"] if r[2] is None]
-    if skipped:
-        out += ["", f"{len(skipped)} pairs left the tables (a corner's density outside the gm/Id "
-                "or gamma range), e.g. " + skipped[0][4].split(": ", 1)[-1][:80] + "."]
-    out += ["", "## The design (typical, 27 C)", "",
-            f"- MN: nfet_01v8_lvt, L = {rec['l_um']} um, "
-            f"{rec['nf_n']} fingers of {t['finger_um']} um = {rec['wn']:g} um, gm/Id {rec['gm_id_n']:g} S/A",
-            f"- MP: pfet_01v8_lvt, {rec['nf_p']} fingers = {rec['wp']:g} um, gm/Id {rec['gm_id_p']:g} S/A",
-            f"- core current {rec['core_tt27'] * 1e3:.3f} mA; reference {tt['i_ref_ua']:.1f} uA in "
-            f"each of two branches (k = {rec['k']:g}): the bias costs {2 * tt['i_ref_ua'] / 1e3:.3f} mA "
-            f"of {tt['i_total_ma']:.3f} mA",
-            f"- gmn {tt['gmn'] * 1e3:.1f} mS, gmp {tt['gmp'] * 1e3:.1f} mS, ro {tt['ro']:.0f} ohm",
-            f"- RF {rec['rf_model'].split('__')[1]}, l = {rec['rf_l']} um, {tt['rf']:.0f} ohm; "
-            f"Rin {tt['rin']:.1f} ohm; Av {tt['av']:.2f} ({db(tt['av']):.1f} dB)",
-            f"- RREF {rec['bias_res_model'].split('__')[1]} l = {rec['rref_l']} um; RBP l = {rec['rbp_l']} um "
-            f"({t['rbp_ohm'] / 1e3:g} kohm)",
-            f"- CIN {rec['cin_f'] * 1e12:.2f} pF ({rec['cin_side']} um square: its reactance alone "
-            f"gives S11 {t['cin_s11_db']} dB at {c['band_hz'][0] / 1e9:g} GHz); CP {rec['cp_f'] * 1e12:.2f} pF "
-            f"({rec['cp_side']} um: {t['cp_divider']:.0%} of the input on the PMOS gate); CBYP "
-            f"{rec['cbyp_f'] * 1e12:.2f} pF ({rec['cbyp_w']} x {rec['cbyp_l']} um, the column under CP)",
-            f"- gate capacitance at the input {rec['cgg_tt27'] * 1e12:.2f} pF", "",
-            "## Over the corner-temperatures (hand)", "",
-            "| corner | T C | I total mA | core mA | Vout V | gm/Id n, p | Gm mS | Rf ohm | Rin ohm | Av dB | gamma n, p | NF bound dB |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+           "## Equations", "",
+           "- Sizes (typical 27 C tables): MN's width for gm/Id "
+           f"{t['gm_id_n']:g} S/A at {t['i_core_a'] * 1e3:g} mA; MNR {t['ref_fingers']} fingers, "
+           "k = nf(MN)/nf(MNR); RREF = units x (VDD - Vgs(MNR at Iref)) / Iref, Iref = I/k; MP's "
+           f"width the one whose Vsg at I puts OUT at {t['vout_target_v']:g} V, Vsg = alpha (VDD - Vout), "
+           f"alpha = {t['alpha']:g}; RPU = RPD alpha / (1 - alpha) in {t['rpu_series']} units.",
+           "- Input match (low frequency: coupling MiMs and CF short, device capacitances open): "
+           "Rin = (Rf + ro) / (1 + Gm ro); Rf = Rin_t (1 + Gm ro) - ro with "
+           f"Rin_t = {t['rin_target_ohm']} ohm. Gm = gmn + gmp, ro = 1/(gdsn + gdsp). "
+           "Voltage gain Av = (Gm Rf - 1) ro / (ro + Rf).",
+           "- NF bound (zaslimlna/sizing/nf_bounds.py): the shunt-feedback inverter's low-frequency "
+           "noise factor with the fitted gamma of the corner at the device's gm/Id; bias resistors, "
+           "gate noise, wiring left out: a lower bound.",
+           "- Current (hand model, tables only): Iref = (VDD - Vgs(MNR)) / RREF; I_MN = k Iref "
+           "(1 + lam (Vout - Vtab)) / (1 + lam (Vgs(MNR) - Vtab)); Vout = VDD - Vsg(MP) / alpha; "
+           "Idd = I_MN + Iref. lam = gds/Id of the table row, Vtab the tables' |Vds|.",
+           "- Current mismatch (Pelgrom, the kit's coefficients): sigma of Vth = A_VT / sqrt(W L) "
+           "for MNR and MN; RREF's unit: body A_R / sqrt(w l), head A_head / sqrt(w); "
+           "dIref/Iref = -a dR/R - b dVt(MNR), a = Vr / (Vr + 1/(gm/Id)), b = 1 / (Vr + 1/(gm/Id)); "
+           "dI_MN/I_MN = dIref/Iref + (gm/Id) (dVt(MNR) - dVt(MN)). Coefficients read from "
+           + "; ".join(f"{v}" for v in rec["mismatch_sources"].values()) + ": "
+           + ", ".join(f"{k} = {rec['mismatch_kit'][k]:g}" for k in ("a_vt_n", "a_r_body", "a_r_head", "rhead_ps"))
+           + ". Left out: MP's and the divider's mismatch (they move OUT, which moves MN's "
+           "current only through lam).", ""]
+    # the design
+    out += ["## The design (typical, 27 C)", "",
+            f"- MN: nfet_01v8_lvt, L = {rec['l_um']} um, {rec['nf_n']} fingers of {t['finger_um']} um = "
+            f"{rec['wn']:g} um (the table's width {rec['w_n_exact']:.1f} um, to a multiple of "
+            f"{t['row_fingers']} fingers); gm/Id at the hand point {tt['gm_id_n']:.1f} S/A",
+            f"- MP: pfet_01v8_lvt, {rec['nf_p']} fingers = {rec['wp']:g} um (the table's "
+            f"{rec['w_p_exact']:.1f} um for Vsg {rec['vsg_target_v']:.3f} V); gm/Id {tt['gm_id_p']:.1f} S/A",
+            f"- MNR: {rec['nf_r']} fingers = {rec['w_ref']:g} um, k = {rec['k']:g}; RREF "
+            f"{rec['rref_units']} x {_res(rec['rref_model'])} l = {rec['rref_l']} um in parallel "
+            f"({rec['rref_unit_ohm'] / rec['rref_units']:.0f} ohm)",
+            f"- Iref {tt['i_ref_ua']:.1f} uA, MN {tt['i_mn_ma']:.3f} mA, Idd {tt['i_total_ma']:.3f} mA; "
+            f"Vgs(MNR) {tt['vgs_mnr_v']:.3f} V, Vout {tt['vout_v']:.3f} V, Vsg(MP) {tt['vsg_mp_v']:.3f} V",
+            f"- RBN l = {rec['rbn_l']} um ({t['rbn_ohm'] / 1e3:g} kohm); RPD l = {rec['rpd_l']} um "
+            f"({t['rpd_ohm'] / 1e3:g} kohm); RPU {rec['rpu_series']} x l = {rec['rpu_l']} um in series "
+            f"({rec['rpu_unit_ohm'] * rec['rpu_series'] / 1e3:.0f} kohm)",
+            f"- RF {_res(rec['rf_model'])}, l = {rec['rf_l']} um, {tt['rf']:.0f} ohm; Rin {tt['rin']:.1f} ohm; "
+            f"Av {tt['av']:.2f} ({dbf(tt['av']):.1f} dB); gmn {tt['gmn'] * 1e3:.1f} mS, gmp "
+            f"{tt['gmp'] * 1e3:.1f} mS, ro {tt['ro']:.0f} ohm",
+            f"- gate capacitance at the input {rec['cgg_tt27'] * 1e12:.2f} pF"]
+    if p:
+        out.append("- MiM (sides um): " + ", ".join(
+            f"{n.upper()} {p[n]['w']:g} x {p[n]['l']:g}" for n in ("cin", "cp", "cf", "cbyp")))
+    out += ["", "## Over the corner-temperatures (hand)", "",
+            "| corner | T C | Idd mA | Iref uA | Vout V | alpha | gm/Id n, p | Gm mS | Rf ohm | Rin ohm | Av dB | gamma n, p | NF bound dB |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for x in corners:
-        out.append(f"| {x['corner']} | {x['temp_c']} | {x['i_total_ma']:.3f} | {x['i_core_ma']:.3f} | "
-                   f"{x['vout_v']:.3f} | {x['gm_id_n']:.1f}, {x['gm_id_p']:.1f} | "
+        out.append(f"| {x['corner']} | {x['temp_c']} | {x['i_total_ma']:.3f} | {x['i_ref_ua']:.1f} | "
+                   f"{x['vout_v']:.3f} | {x['alpha']:.4f} | {x['gm_id_n']:.1f}, {x['gm_id_p']:.1f} | "
                    f"{(x['gmn'] + x['gmp']) * 1e3:.1f} | {x['rf']:.0f} | {x['rin']:.1f} | "
-                   f"{db(x['av']):.1f} | {x['gamma_n']:.2f}, {x['gamma_p']:.2f} | {x['nf_bound_db']:.2f} |")
+                   f"{dbf(x['av']):.1f} | {x['gamma_n']:.2f}, {x['gamma_p']:.2f} | {x['nf_bound_db']:.2f} |")
     # current: hand against measured
     lo, hi = rec["claimed_current_ma"]
     cur = measured(form, "idd_ma")
@@ -113,8 +137,92 @@ def render(rec: dict, spec: dict, form: str) -> str:
             f"Claimed: the hand model's range widened by its stated accuracy "
             f"({rec['current_model_tol']:.0%}): **{lo:.3f} to {hi:.3f} mA** (tests/test_sizing.py "
             "holds every measured corner-temperature inside it).", "",
-            "| corner | T C | hand mA | pre mA | post (RC) mA |", "|---|---|---|---|---|"]
-    out += _hand_vs_measured(corners, "i_total_ma", cur, 3)
+            "| corner | T C | hand mA | pre mA | post (RC) mA | pre / hand |", "|---|---|---|---|---|---|"]
+    for x, row in zip(corners, _hand_vs_measured(corners, "i_total_ma", cur, 3)):
+        pre = cur.get(("pre", x["corner"], x["temp_c"]))
+        out.append(row + (f" {100 * (pre / x['i_total_ma'] - 1):+.2f} % |" if pre else " - |"))
+    # mismatch
+    m3 = rec["current_3sigma"]
+    out += ["", "## Current mismatch: Pelgrom against the Monte Carlo", "",
+            f"Hand: the worst corner-temperature with {t['sigmas']} sigma is {m3['corner']} "
+            f"{m3['temp_c']} C: {m3['i_a'] * 1e3:.3f} mA x (1 + {t['sigmas']} x "
+            f"{100 * m3['sigma_rel']:.2f} %) = **{m3['i_3sigma_a'] * 1e3:.3f} mA** against "
+            f"{m3['limit_a'] * 1e3:g} mA.", "",
+            "| corner | T C | sigma(Idd) hand % | MNR Vth % | MN Vth % | RREF % |", "|---|---|---|---|---|---|"]
+    for x in corners:
+        pr = x["sigma_parts_rel"]
+        out.append(f"| {x['corner']} | {x['temp_c']} | {100 * x['sigma_i_rel']:.2f} | "
+                   f"{100 * pr['MNR Vth']:.2f} | {100 * pr['MN Vth']:.2f} | {100 * pr['RREF']:.2f} |")
+    mc = mc_runs(form)
+    out += ["", "Fixed-seed Monte Carlo (the kit's <corner>_mm sections, process and mismatch; "
+            "sigma with n - 1):", "",
+            "| view | section | T C | n | Idd mean mA | sigma mA | sigma % | hand sigma % | mean + 3 sigma mA | NF mean dB | NF mean + 3 sigma dB | gain mean - 3 sigma dB |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    if not mc:
+        out.append("| - | (no Monte Carlo runs in build/lna_fb/mc-" + form + ") | | | | | | | | | | |")
+    for (view, sec, temp), rows in sorted(mc.items()):
+        i = rows.get("idd_ma")
+        nf = rows.get("nf_db")
+        g = rows.get("gain_db")
+        hand = next((x["sigma_i_rel"] for x in corners if x["corner"] == sec.removesuffix("_mm")
+                     and x["temp_c"] == temp), None)
+        out.append(f"| {view} | {sec} | {temp} | {i[2] if i else '-'} | {fmt(i and i[0], 3)} | "
+                   f"{fmt(i and i[1], 4)} | {fmt(i and 100 * i[1] / i[0], 2)} | "
+                   f"{fmt(hand and 100 * hand, 2)} | {fmt(i and i[0] + 3 * i[1], 3)} | "
+                   f"{fmt(nf and nf[0], 3)} | {fmt(nf and nf[0] + 3 * nf[1], 3)} | "
+                   f"{fmt(g and g[0] - 3 * g[1], 2)} |")
+    # NF against MiM
+    area_lim = speclib.limit(next(r for r in spec["rows"] if r["id"] == "area_mm2"))
+    ref = t["area_ref"]
+    out += ["", "## Coupling capacitors: NF against MiM area", "",
+            f"Each row of sides simulated pre layout at {rec.get('nf_corner', 'ss').upper()} {hot} C "
+            "(the small-signal bench, worst NF over the band), without and with the layout budget "
+            "below in place (a copy of the rendered netlist with the gate resistances in series "
+            "between each coupling MiM and its gate and the capacitance from IN to VSS; the product "
+            "template carries no ideal element). Cell area estimate: total MiM x the old layout's "
+            f"{ref['cell_mm2']} mm2 per {ref['mim_pf']} pF, held to {t['area_share']:g} x "
+            f"{area_lim} mm2. GN budget: what the row's pre-layout NF leaves for MN's gate path. "
+            "Chosen: the lowest NF that fits.", "",
+            "| CIN, CP, CF, CBYP sides um | total MiM pF | plates mm2 | cell estimate mm2 | NF pre dB | NF with budget dB | S11 with budget dB | GN budget ohm | |",
+            "|---|---|---|---|---|---|---|---|---|"]
+    for k, r in enumerate(rec["mim_rows"]):
+        s = r["sides_um"]
+        mark = "**chosen**" if k == rec["mim_choice"] else ("" if r["fits"] else "over the area")
+        out.append(f"| {s['cin']:g}, {s['cp']:g}, {s['cf']:g}, {s['cbyp']:g} | {r['total_pf']:.1f} | "
+                   f"{r['plate_mm2']:.4f} | {r['area_mm2']:.4f} | {r['pre']['nf_db']:.3f} | "
+                   f"{r['with_budget']['nf_db']:.3f} | {r['with_budget']['s11_db']:.2f} | "
+                   f"{r['budget']['r_gate_budget_ohm']['MN']:.2f} | {mark} |")
+    # the budget
+    bu = rec["budget"]
+    ch = rec["mim_rows"][rec["mim_choice"]]
+    nf_lim = speclib.limit(next(r for r in spec["rows"] if r["id"] == "nf_db"))
+    g = bu["r_gate_budget_ohm"]
+    out += ["", "## NF budget of the layout", "",
+            f"The layout's share at SS {hot} C: {nf_lim:g} dB - {b['margin_db']:g} dB kept back - "
+            f"{ch['pre']['nf_db']:.3f} dB pre layout = **{bu['share_db']:.3f} dB**, allotted with the "
+            "old layout's measured post-layout sensitivities (its RC view at SS 125 C: "
+            f"{b['sens_db_per_ohm']['MN']} dB per ohm in GN's path, {b['sens_db_per_ohm']['MP']} dB "
+            f"per ohm in GP's, {b['sens_db_per_0p1pf_in']} dB per 0.1 pF at IN).", "",
+            "| item | budget | NF share dB |", "|---|---|---|",
+            f"| extra capacitance IN-VSS | {bu['c_in_f'] * 1e12:.2f} pF | {bu['c_in_db']:.3f} |",
+            f"| source paths (MN, MP) | {rec['r_source_max']['mn']:.2f} ohm, {rec['r_source_max']['mp']:.2f} ohm "
+            f"({b['source_r_share']['MN']:.0%}, {b['source_r_share']['MP']:.0%} of gm; hand bound) | {bu['source_db']:.3f} |",
+            f"| gate path GP (MP) `r_gate_budget_ohm.MP` | {g['MP']:.2f} ohm | {bu['r_gate_db']['MP']:.3f} |",
+            f"| gate path GN (MN) `r_gate_budget_ohm.MN` | {g['MN']:.2f} ohm | {bu['r_gate_db']['MN']:.3f} |",
+            "", f"Simulated with the gate and IN budget in place: NF {ch['with_budget']['nf_db']:.3f} dB "
+            f"(+{ch['with_budget']['nf_db'] - ch['pre']['nf_db']:.3f} dB against the "
+            f"{bu['c_in_db'] + bu['r_gate_db']['MN'] + bu['r_gate_db']['MP']:.3f} dB the old "
+            "sensitivities predict).", ""]
+    gr = read_json(B / "gate_res.json")
+    style = speclib.rc_style(spec, "ss")
+    out += [f"Extracted gate paths ({style}, the style paired with SS; build/lna_fb/gate_res.json):", "",
+            "| path | budget ohm | RC view ohm | squares ohm | |", "|---|---|---|---|---|"]
+    for dev in ("MN", "MP"):
+        row = ((gr or {}).get("devices", {}).get(dev, {}).get("styles", {}).get(style))
+        rc = row["rc_view"]["ohm"] if row else None
+        sq = row["squares"]["ohm"] if row else None
+        verdict = "-" if rc is None else ("inside" if rc <= g[dev] else "OVER")
+        out.append(f"| {dev} | {g[dev]:.2f} | {fmt(rc, 2)} | {fmt(sq, 2)} | {verdict} |")
     # NF bound against simulated NF
     nf = measured(form, "nf_db")
     out += ["", "## NF bound against the simulated NF", "",
@@ -125,8 +233,6 @@ def render(rec: dict, spec: dict, form: str) -> str:
     out += _hand_vs_measured(corners, "nf_bound_db", nf, 2)
     # source paths
     out += ["", "## Source paths: allowed against the layout", "",
-            f"Allowed: what costs a device {t['source_r_share']:.0%} of its gm "
-            f"(R = {t['source_r_share']} / gm at typical).", "",
             "| path | allowed ohm | squares (nom) ohm | RC view (nom) ohm |", "|---|---|---|---|"]
     sq = read_json(B / "squares.json")
     rc = read_json(B / "ext" / "nom" / "lna_fb.rc.json")
@@ -134,20 +240,21 @@ def render(rec: dict, spec: dict, form: str) -> str:
         s = sq["styles"]["nom"][pin]["ohm"] if sq else None
         r = rc["supply_paths"][key]["ohm"] if rc else None
         out.append(f"| {dev.upper()} sources -> {pin} | {rec['r_source_max'][dev]:.2f} | "
-                   f"{'-' if s is None else f'{s:.2f}'} | {'-' if r is None else f'{r:.2f}'} |")
+                   f"{fmt(s, 2)} | {fmt(r, 2)} |")
     lay = read_json(B / "layout.json")
     out += ["", "## Area", ""]
     if lay and "split_um2" in lay:
         sp = lay["split_um2"]
         out += [f"Cell {lay['width_um']:.2f} x {lay['height_um']:.2f} um = {lay['area_mm2']:.5f} mm2 "
-                f"(limit {next(r for r in spec['rows'] if r['id'] == 'area_mm2')['limit']} mm2). "
+                f"(limit {area_lim} mm2; the sizing's estimate {ch['area_mm2']:.4f} mm2). "
                 "Footprints (um2; the MiM plates sit over the core, so they overlap the devices):", "",
                 "| MiM plates | devices (under MiM) | poly resistors | tap rings | not under a plate (routing, lanes) |",
                 "|---|---|---|---|---|",
                 f"| {sp['mim_plates']:.0f} | {sp['devices']:.0f} ({sp['devices_under_mim']:.0f}) | "
                 f"{sp['resistors']:.0f} | {sp['tap_rings']:.0f} | {sp['outside_mim']:.0f} |"]
     else:
-        out.append("(no layout figures in build/lna_fb/layout.json)")
+        out.append(f"(no layout figures in build/lna_fb/layout.json; the sizing's estimate "
+                   f"{ch['area_mm2']:.4f} mm2)")
     return "\n".join(out) + "\n"
 
 

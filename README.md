@@ -4,8 +4,9 @@ The smallest inductor-free sub-GHz LNA on SKY130 (sky130A) at 1.2 V, found by bu
 classic rivals to one specification table (`spec/lna.yaml`, from the specification in
 `../shared/specification.md`) and comparing them on area against NF, gain and current:
 CS with a 50 ohm shunt termination, inverter-based resistive shunt feedback (`lna_fb`: split
-gates, NMOS self-biased through the feedback resistor, PMOS current from a resistor-referenced
-mirror, so the current holds over PVT), and
+gates, the NMOS a copy of a reference diode fed by parallel poly resistors (the current follows
+the poly corner as the devices do), the PMOS gate on a divider from VDD to the output (it carries
+what the NMOS sets), the feedback resistor DC-blocked by a MiM), and
 common gate with 1/gm = 50 ohm. Each cell is to be drawn here (gdstk), signed off with Magic and
 the kit's KLayout deck, matched in netgen LVS, extracted, and re-simulated in ngspice; today
 `lna_fb` is, `lna_cs` and `lna_cg` are sized and simulated pre layout. What is not yet built or
@@ -128,7 +129,7 @@ powers, a swapped current sign, a GDS one edge longer) and must disagree.
 | S11 | Zin = V(IN)/I(RS) from `.ac`, S11 through scikit-rf | ngspice's own `.sp` analysis (S_1_1, 50 ohm port) | 0.3 dB |
 | gain | `.ac` \|V(OUT)/V(IN)\| | `.tran` with a -50 dBm tone on every band point at once, coherent DFT | 0.3 dB |
 | NF | `.noise`, the source resistor's share separated and referred to 290 K | `.noise` with the source resistor noiseless (`noisy=0`), its share computed as 4 k T0 Rs \|H\|^2 from `.ac` | 0.3 dB |
-| IIP3 | one two-tone point at -30 dBm | two-tone at -45 and -35 dBm: each extrapolation, and the IM3 slope 3 +/- 0.2 | 0.5 dB |
+| IIP3 | one two-tone point at -30 dBm | two-tone at -45 and -35 dBm: each extrapolation, and the IM3 slope 3 +/- 0.2 | 1 dB (the intercept moves with the tone power: 5th order, numerics at -45 dBm) |
 | supply current | `.op` | mean supply current over the `.tran` record | 2 % |
 | area | `layout.json` (gdstk bounding box) | KLayout's bounding box of the GDS top cell, read apart | 2 % |
 

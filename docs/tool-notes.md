@@ -62,7 +62,15 @@ netgen 1.5.321 with the kit's sky130A_setup.tcl, lna_fb against copies of its sc
 - `setseed N` then `mc_source` draws a repeatable sample (seed N twice gives the same 2.570 mA); `reset` after `mc_source` threw the draw away (every sample equal). A sample costs about 0.1 s of re-parse on top of its analyses: the model load is paid once.
 - The kit's Vth mismatch of nfet_01v8_lvt: `delvto` gets sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt (5.456e-3 V um, combined/continuous/models_global.spice) x mismatch_factor x AGAUSS(0,1,1) / sqrt(l w mult): Pelgrom with A_VT = 5.5 mV um on the total width under `ngbehavior=hsa`. lna_fb's 360 x 0.35 um input device: 0.49 mV. An extracted layout has one instance per finger, each with its own draw: the same spread in total.
 - Each `mc_source` builds a new circuit and keeps the previous one, with every plot: on lna_fb's RC view the resident memory grew about 0.5 GB a sample (9.4 GB after 18 samples; two 30-sample runs side by side were killed by the kernel). `destroy all` and `remcirc` at the end of each sample hold it at 0.7 GB with the same numbers.
-- The supply current's mismatch spread is the bias mirror's (10-20 um devices and res_high_po RREF), about 4% one sigma on lna_fb, not the large core's.
+- The supply current's mismatch spread is the bias reference's, not the large core's: with the old PMOS mirror (10-20 um devices and res_high_po RREF) about 4% one sigma on lna_fb; with MN copied from the reference diode MNR (20 x 0.35 um, k = 22) 1.9% at ff_mm 125 C (30 samples; the Pelgrom estimate of zaslimlna/sizing/lna_fb.py 2.2%, four fifths of it MNR's Vth).
 
 ## Two-tone convergence
 - The IM3 products of the two-tone bench sit about 55 dB under its tones at -30 dBm; with ngspice's default reltol (1e-3) Newton's error is of their size, and it split the lower and upper products 2.7 dB on lna_fb's RC view at SS -40 C. `reports/lna_fb/two_tone_study.md` (`make two_tone_study`, variants in `benches/two_tone_study.yaml`) gives each setting's effect at that pair: reltol, trtol (a reltol tight enough makes the solver take steps between the tstep grid points, and `linearize` then interpolates the record), the step, and the settling time, whose effect on the split swings at the 10 MHz tone spacing while the mean of the two sides holds.
+
+## lna_fb split-gate layout
+- Magic's cifinput merges neighbouring cuts into one contact region (pc and mcon: `grow 85`/`95` then shrink, so cuts at the minimum space 0.17/0.19 um merge; via1 at 0.17, via2 and via3 at 0.2), and `extresist` makes a contact region ONE node at its middle. A gate bar with its contacts in rows at minimum pitch became a single contact in the bar's middle, the bar's poly (48 ohm/sq) running to it from every finger: the RC view read 12.3 ohm for MN's gate path where squares on the GDS read 1.3. With the gate-path cuts a little past the merge distance (licon 0.35, mcon 0.38, via1 0.35, via2/via3 0.45 um pitch: `mos.GATE_PITCH`, `lna_fb.SPREAD_PITCH`) every cut is its own node and the two routes agree within 16% at every style.
+- A finger contacted at both ends: `extresist` hangs its gate terminal on a T, two resistors of rs (W/2 + s)/L to the two bars, s the poly from the diffusion edge to the bar's contacts (0.115 um here: the lump read 1.046 x rs W/(4L)). The T is exact at its ends; its terminal sits rs W/(4L) above the ends' mean where the distributed line sits rs W/(12 L) above it, so the RC view (and the post-layout benches) carry rs W/(6 L N) too much per device, as with one end (rs W/(2L) against W/(3L)): 1.5 ohm on MN's gate at hrhc. `gate_res.py` route A takes out the channel's share of the T and keeps the stubs.
+- KLayout `capm.2b` sizes every capm by 0.14 um and flags two such plates closer than 1.2 um unless met3 covers the gap, whatever the nets: two MiMs on one shared met3 plate at capm.2a (0.84 um) need met3 over the whole corner zone of the gap, out to 1.2 um past the end of the shorter plate. Where that met3 would come within capm.11 (Magic: 1.34 um) of another plate's capm, set the two capm 1.48 um apart instead (lna_fb: CF under CP, beside CBYP).
+- Magic's full deck checks latch-up spacing (`LU.2`: every n-diffusion within 15 um of a p+ tap); the KLayout deck has no such rule. A device block 30 um from the substrate ring needs a tap strip of its own (lna_fb: a p+ strip under MN's VSS column).
+- Supply paths on the two-ended devices (sources strapped by met2 bands into a column beside the device): the RC view reads more than squares by a fixed amount, 0.036 ohm on MN's 0.47 (VSS, nominal) and 0.18 ohm on MP's 1.30 (VDD), nearly all of it in the contact/diffusion part (the metal part is 0.12-0.13 ohm by squares); spacing the S/D cuts past the cifinput merge distance changes nothing. With the metal this low the offset is 8% and 14%: inside the 30% agreement, but past what `tests/test_rc_view.py` asks of its 1.5x bite (the RC view within +5% of squares).
+- Magic's drain/source-band lumping and the output capacitance: met1 drain strips beside the source strips the whole finger long, and gate metal over the drain bands, were most of OUT's wiring capacitance (260 fF); drain met1 over the narrow drain band only and the gate islands as combs over the gate strips took it to 158 fF (GN-OUT 46 -> 25 fF, the Miller part).

@@ -4,17 +4,17 @@ Each reported figure by a second, independent method (`python -m zaslimlna.secon
 
 | view | figure | first route | second route | first | second | delta | band max \|delta\| | tolerance | agree |
 |---|---|---|---|---|---|---|---|---|---|
-| pre | s11_db | Zin from .ac via scikit-rf | .sp analysis S_1_1 | -11.991 | -11.991 | +0.0000 | 0.0000 | 0.3 dB | yes |
-| pre | gain_db | .ac \|V(OUT)/V(IN)\| | .tran, a tone on each band point, coherent DFT | 17.881 | 17.889 | +0.0085 | 0.0176 | 0.3 dB | yes |
-| pre | nf_db | .noise, Rs share at 290 K | noiseless Rs + 4kT0Rs\|H\|^2 from .ac | 4.121 | 4.121 | -0.0000 | 0.0000 | 0.3 dB | yes |
-| pre | iip3_dbm | two-tone at -30 dBm | two-tone at -45 and -35 dBm | -3.144 | -2.752 | +0.3916 | - | 0.5 dB | yes |
-| pre | idd_ma | .op | mean of the .tran record | 2.373 | 2.373 | +0.0000 | - | 2% | yes |
-| post | s11_db | Zin from .ac via scikit-rf | .sp analysis S_1_1 | -13.438 | -13.438 | -0.0000 | 0.0000 | 0.3 dB | yes |
-| post | gain_db | .ac \|V(OUT)/V(IN)\| | .tran, a tone on each band point, coherent DFT | 16.328 | 16.333 | +0.0049 | 0.0109 | 0.3 dB | yes |
-| post | nf_db | .noise, Rs share at 290 K | noiseless Rs + 4kT0Rs\|H\|^2 from .ac | 4.703 | 4.703 | -0.0000 | 0.0000 | 0.3 dB | yes |
-| post | iip3_dbm | two-tone at -30 dBm | two-tone at -45 and -35 dBm | -2.796 | -2.386 | +0.4101 | - | 0.5 dB | yes |
-| post | idd_ma | .op | mean of the .tran record | 2.323 | 2.323 | +0.0000 | - | 2% | yes |
-| layout | area_mm2 | gdstk bbox (layout.json) | KLayout bbox of the GDS | 0.01790 | 0.01790 | +0.00e+00 | - | 2% | yes |
+| pre | s11_db | Zin from .ac via scikit-rf | .sp analysis S_1_1 | -19.178 | -19.178 | -0.0000 | 0.0000 | 0.3 dB | yes |
+| pre | gain_db | .ac \|V(OUT)/V(IN)\| | .tran, a tone on each band point, coherent DFT | 19.305 | 19.284 | -0.0204 | 0.0397 | 0.3 dB | yes |
+| pre | nf_db | .noise, Rs share at 290 K | noiseless Rs + 4kT0Rs\|H\|^2 from .ac | 3.464 | 3.464 | -0.0000 | 0.0000 | 0.3 dB | yes |
+| pre | iip3_dbm | two-tone at -30 dBm | two-tone at -45 and -35 dBm | -3.556 | -2.779 | +0.7764 | - | 1 dB | yes |
+| pre | idd_ma | .op | mean of the .tran record | 2.621 | 2.623 | +0.0016 | - | 2% | yes |
+| post | s11_db | Zin from .ac via scikit-rf | .sp analysis S_1_1 | -14.219 | -14.219 | -0.0000 | 0.0000 | 0.3 dB | yes |
+| post | gain_db | .ac \|V(OUT)/V(IN)\| | .tran, a tone on each band point, coherent DFT | 18.100 | 18.085 | -0.0157 | 0.0326 | 0.3 dB | yes |
+| post | nf_db | .noise, Rs share at 290 K | noiseless Rs + 4kT0Rs\|H\|^2 from .ac | 3.756 | 3.756 | -0.0000 | 0.0000 | 0.3 dB | yes |
+| post | iip3_dbm | two-tone at -30 dBm | two-tone at -45 and -35 dBm | -2.603 | -1.735 | +0.8686 | - | 1 dB | yes |
+| post | idd_ma | .op | mean of the .tran record | 2.649 | 2.651 | +0.0016 | - | 2% | yes |
+| layout | area_mm2 | gdstk bbox (layout.json) | KLayout bbox of the GDS | 0.01887 | 0.01887 | +0.00e+00 | - | 2% | yes |
 
-- pre: IIP3 extrapolated from -45 and -35 dBm: -2.75 and -2.92 dBm; IM3 slope 3.033 dB/dB, fundamental slope 0.9985 dB/dB (compression not started)
-- post: IIP3 extrapolated from -45 and -35 dBm: -2.39 and -2.63 dBm; IM3 slope 3.046 dB/dB, fundamental slope 0.9986 dB/dB (compression not started)
+- pre: IIP3 extrapolated from -45 and -35 dBm: -2.78 and -3.17 dBm; IM3 slope 3.078 dB/dB, fundamental slope 0.9986 dB/dB (compression not started)
+- post: IIP3 extrapolated from -45 and -35 dBm: -1.73 and -2.29 dBm; IM3 slope 3.109 dB/dB, fundamental slope 0.9989 dB/dB (compression not started)

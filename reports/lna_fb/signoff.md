@@ -4,7 +4,7 @@ Made by `make signoff CELL=lna_fb FORM=full`; figures from the JSON files in bui
 
 ## Layout
 
-- Bounding box 166.06 x 107.78 um = 17898 um2 = 0.01790 mm2 (guard ring and bypass capacitor included)
+- Bounding box 180.96 x 104.26 um = 18867 um2 = 0.01887 mm2 (guard ring and bypass capacitor included)
 - Magic DRC, full deck: 0 errors
 - KLayout sky130A_mr.drc (feol, beol, offgrid): 0 errors
 - Guard ring closed around the input device: yes
@@ -14,10 +14,10 @@ Extracted devices (fingers extract as nf=1 devices; netgen merges them):
 
 | device | extracted | schematic |
 |---|---|---|
-| sky130_fd_pr__cap_mim_m3_1 | 3 | 3 |
-| sky130_fd_pr__nfet_01v8_lvt | 76 | 3 |
-| sky130_fd_pr__pfet_01v8_lvt | 92 | 2 |
-| sky130_fd_pr__res_high_po_0p35 | 2 | 2 |
+| sky130_fd_pr__cap_mim_m3_1 | 4 | 4 |
+| sky130_fd_pr__nfet_01v8_lvt | 92 | 2 |
+| sky130_fd_pr__pfet_01v8_lvt | 72 | 1 |
+| sky130_fd_pr__res_high_po_0p35 | 14 | 14 |
 | sky130_fd_pr__res_high_po_2p85 | 1 | 1 |
 
 ## Extraction: RC view
@@ -26,62 +26,72 @@ Post-layout = Magic's RC extraction (extresist, substrate left out) with Magic's
 
 | style | nodes (Magic -> view) | resistors | capacitors | RC view devices = C-only view's |
 |---|---|---|---|---|
-| hrhc | 12058 -> 820 | 18791 -> 6954 | 4539 -> 1152 | yes |
-| lrlc | 12058 -> 820 | 18791 -> 6954 | 4136 -> 1128 | yes |
-| nom | 12058 -> 820 | 18791 -> 6954 | 4452 -> 1128 | yes |
+| hrhc | 16144 -> 912 | 25204 -> 8837 | 5481 -> 1892 | yes |
+| lrlc | 16144 -> 912 | 25204 -> 8837 | 4629 -> 1892 | yes |
+| nom | 16144 -> 912 | 25204 -> 8837 | 4716 -> 1892 | yes |
 
 Supply paths of the input devices (sources shorted, to the pin): the DC resistance read from the RC netlist against squares x sheet resistance counted on the layout (squares.py, the tech file's values; gate: within 30%).
 
 | style | path | RC netlist (ohm) | squares (ohm) | difference |
 |---|---|---|---|---|
-| hrhc | nfet_01v8_lvt sources -> VSS | 0.89 | 0.87 | +2.3% |
-| hrhc | pfet_01v8_lvt sources -> VDD | 4.39 | 4.22 | +4.1% |
-| lrlc | nfet_01v8_lvt sources -> VSS | 0.29 | 0.29 | -0.0% |
-| lrlc | pfet_01v8_lvt sources -> VDD | 2.02 | 1.94 | +4.1% |
-| nom | nfet_01v8_lvt sources -> VSS | 0.54 | 0.53 | +1.6% |
-| nom | pfet_01v8_lvt sources -> VDD | 2.93 | 2.82 | +4.1% |
+| hrhc | nfet_01v8_lvt sources -> VSS | 0.73 | 0.67 | +9.1% |
+| hrhc | pfet_01v8_lvt sources -> VDD | 2.10 | 1.85 | +13.5% |
+| lrlc | nfet_01v8_lvt sources -> VSS | 0.30 | 0.28 | +7.0% |
+| lrlc | pfet_01v8_lvt sources -> VDD | 0.92 | 0.81 | +13.2% |
+| nom | nfet_01v8_lvt sources -> VSS | 0.50 | 0.46 | +8.4% |
+| nom | pfet_01v8_lvt sources -> VDD | 1.48 | 1.30 | +13.5% |
 
 MiM plate correction (signoff/mim_plates.py, signoff/stacked_tech.py): the views are extracted with capm in its place in Magic's planeorder, so the met4-over-met3 plate capacitance between a MiM's own plates is not added on top of the MiM. What that takes away, per net pair: Magic with the kit's tech file minus the flow's C-only view, against the met4-over-capm area times the tech file's met4-met3 plate capacitance (gate: within 10%).
 
 | style | plates (nets) | met4 over capm (um2) | plate C (aF/um2) | Magic route (pF) | geometry route (pF) | difference |
 |---|---|---|---|---|---|---|
-| hrhc | GN|GP | 2809.0 | 191.00 | 0.5365 | 0.5365 | 0.00% |
-| hrhc | GN|IN | 11556.2 | 191.00 | 2.2072 | 2.2072 | 0.00% |
-| hrhc | VDD|VSS | 2464.5 | 191.00 | 0.4707 | 0.4707 | 0.00% |
-| lrlc | GN|GP | 2809.0 | 57.60 | 0.1618 | 0.1618 | 0.00% |
-| lrlc | GN|IN | 11556.2 | 57.60 | 0.6656 | 0.6656 | 0.00% |
-| lrlc | VDD|VSS | 2464.5 | 57.60 | 0.1419 | 0.1420 | 0.00% |
-| nom | GN|GP | 2809.0 | 84.03 | 0.2360 | 0.2360 | 0.00% |
-| nom | GN|IN | 11556.2 | 84.03 | 0.9711 | 0.9711 | 0.00% |
-| nom | VDD|VSS | 2464.5 | 84.03 | 0.2071 | 0.2071 | 0.00% |
+| hrhc | FB|IN | 1521.0 | 191.00 | 0.2905 | 0.2905 | 0.00% |
+| hrhc | GN|IN | 10000.0 | 191.00 | 1.9100 | 1.9100 | 0.00% |
+| hrhc | GP|IN | 4032.2 | 191.00 | 0.7702 | 0.7702 | 0.00% |
+| hrhc | VDD|VSS | 1521.0 | 191.00 | 0.2912 | 0.2905 | 0.25% |
+| lrlc | FB|IN | 1521.0 | 57.60 | 0.0876 | 0.0876 | 0.00% |
+| lrlc | GN|IN | 10000.0 | 57.60 | 0.5760 | 0.5760 | 0.00% |
+| lrlc | GP|IN | 4032.2 | 57.60 | 0.2323 | 0.2323 | 0.00% |
+| lrlc | VDD|VSS | 1521.0 | 57.60 | 0.0881 | 0.0876 | 0.59% |
+| nom | FB|IN | 1521.0 | 84.03 | 0.1278 | 0.1278 | 0.00% |
+| nom | GN|IN | 10000.0 | 84.03 | 0.8403 | 0.8403 | 0.00% |
+| nom | GP|IN | 4032.2 | 84.03 | 0.3388 | 0.3388 | 0.00% |
+| nom | VDD|VSS | 1521.0 | 84.03 | 0.1284 | 0.1278 | 0.47% |
 
-Gate paths of the input devices (signoff/gate_res.py): from the gate terminals of the N fingers (1/N A into each, their mean voltage: the noise-equivalent series resistance) to the MiM top plate on the gate net. RC view: Magic's network, with the half-finger lump Magic hangs each gate terminal on (rs W/(2L)) replaced by the distributed in-channel part rs W/(3 L N) (fingers contacted at one end). Squares: the drawn poly (the channel poly fed uniformly), licon, li, metals and cuts solved on the GDS (signoff/gate_squares.py). Gate: within 30% (pass).
+Gate paths of the input devices (signoff/gate_res.py): from the gate terminals of the N fingers (1/N A into each, their mean voltage: the noise-equivalent series resistance) to the MiM top plate on the gate net. RC view: Magic's network, with the half-finger lump Magic hangs each gate terminal on (rs W/(2L)) replaced by the distributed in-channel part rs W/(k L N) (k = 3 for fingers contacted at one end, 12 at both). Squares: the drawn poly (the channel poly fed uniformly), licon, li, metals and cuts solved on the GDS (signoff/gate_squares.py). Gate: the routes within 30% of each other (pass), and both at most the sizing's budget per gate path (pass).
 
-| style | device (gate -> plate) | fingers | RC network (ohm) | in-channel (ohm) | RC view (ohm) | squares (ohm) | difference |
-|---|---|---|---|---|---|---|---|
-| hrhc | MN (GN -> CIN) | 72 | 8.01 | 3.69 | 11.70 | 12.36 | -5.3% |
-| lrlc | MN (GN -> CIN) | 72 | 3.05 | 2.79 | 5.84 | 6.31 | -7.3% |
-| nom | MN (GN -> CIN) | 72 | 5.28 | 3.19 | 8.47 | 9.03 | -6.2% |
-| hrhc | MP (GP -> CP) | 88 | 9.48 | 3.02 | 12.50 | 13.09 | -4.5% |
-| lrlc | MP (GP -> CP) | 88 | 4.63 | 2.28 | 6.91 | 7.35 | -5.9% |
-| nom | MP (GP -> CP) | 88 | 6.88 | 2.61 | 9.49 | 10.01 | -5.2% |
+| style | device (gate -> plate) | fingers, ends | RC network (ohm) | in-channel (ohm) | RC view (ohm) | squares (ohm) | difference | budget (ohm) |
+|---|---|---|---|---|---|---|---|---|
+| hrhc | MN (GN -> CIN) | 88, 2 | 0.92 | 0.75 | 1.67 | 1.82 | -7.9% | 3.94 |
+| lrlc | MN (GN -> CIN) | 88, 2 | 0.29 | 0.57 | 0.86 | 0.98 | -11.7% | 3.94 |
+| nom | MN (GN -> CIN) | 88, 2 | 0.58 | 0.65 | 1.23 | 1.36 | -9.6% | 3.94 |
+| hrhc | MP (GP -> CP) | 72, 2 | 1.20 | 0.92 | 2.12 | 2.24 | -5.4% | 10.00 |
+| lrlc | MP (GP -> CP) | 72, 2 | 0.44 | 0.70 | 1.13 | 1.23 | -7.5% | 10.00 |
+| nom | MP (GP -> CP) | 72, 2 | 0.78 | 0.80 | 1.58 | 1.69 | -6.5% | 10.00 |
 
-Where MN's squares count sits (nom, ohm): poly over the channel 3.20, licon_poly 2.11, met1 2.00, met2 0.54, poly 0.53, via 0.21, via3 0.14, via2 0.14, mcon 0.09, met4 0.05, li 0.03.
+Where MN's squares count sits (nom, ohm): poly over the channel 0.66, poly 0.30, licon_poly 0.30, met4 0.03, mcon 0.03, via3 0.02, via 0.01, via2 0.01.
 
-Where MP's squares count sits (nom, ohm): met2 3.43, poly over the channel 2.61, licon_poly 1.73, met1 1.19, poly 0.51, via2 0.14, via3 0.14, via 0.12, mcon 0.07, met4 0.05, li 0.02.
+Where MP's squares count sits (nom, ohm): poly over the channel 0.81, poly 0.40, licon_poly 0.36, met4 0.04, mcon 0.04, via3 0.02, via2 0.01, via 0.01.
 
 Capacitance per net (nom, fF): the C-only extraction, Magic's RC netlist as written (coupling moved to ground and partly counted twice, see docs/tool-notes.md), and the RC view (gate: within 10% of C-only).
 
 | net | C-only | Magic RC as written | RC view | RC view vs C-only |
 |---|---|---|---|---|
-| BN | 6.5 | 9.1 | 6.6 | +1.7% |
-| BP | 15.1 | 27.0 | 15.2 | +0.5% |
-| GN | 131.8 | 167.9 | 132.6 | +0.6% |
-| GP | 99.6 | 167.3 | 99.6 | +0.0% |
-| IN | 194.3 | 214.6 | 194.3 | -0.0% |
-| OUT | 197.8 | 306.6 | 199.8 | +1.1% |
-| VDD | 260.5 | 392.1 | 260.6 | +0.0% |
-| VSS | 529.2 | 908.3 | 532.3 | +0.6% |
+| BN | 27.5 | 41.4 | 27.7 | +0.8% |
+| FB | 27.3 | 51.3 | 27.4 | +0.3% |
+| GN | 110.4 | 153.3 | 111.8 | +1.2% |
+| GP | 97.4 | 185.1 | 97.4 | +0.0% |
+| IN | 321.0 | 398.9 | 321.0 | +0.0% |
+| OUT | 158.1 | 265.3 | 160.1 | +1.3% |
+| VDD | 230.1 | 363.0 | 230.2 | +0.0% |
+| VSS | 490.9 | 978.8 | 494.9 | +0.8% |
+| a_25001_17850 | 1.6 | 0.6 | 1.6 | +1.9% |
+| a_25441_8096 | 1.5 | 0.6 | 1.6 | +1.7% |
+| a_25881_17850 | 1.6 | 0.6 | 1.6 | +1.6% |
+| a_26321_8096 | 1.5 | 0.6 | 1.6 | +1.7% |
+| a_26761_17850 | 1.6 | 0.6 | 1.6 | +1.6% |
+| a_27201_8096 | 1.6 | 0.6 | 1.6 | +1.6% |
+| a_27641_17850 | 1.6 | 0.6 | 1.6 | +1.6% |
 
 ## Pre- and post-layout figures
 
@@ -89,46 +99,46 @@ Worst over 0.3-0.9 GHz. post C-only = the benches on Magic's C-only netlist (dia
 
 | corner | view | idd_ma | gain_db | s11_db | nf_db | iip3_dbm | f3db_hi_ghz | psrr_db | rev_iso_db | p1db_dbm |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt -40 C | pre | 2.13 | 18.48 | -11.25 | 3.13 | -2.72 | 1.59 | 2.91 | -20.03 | -13.98 |
-| tt -40 C | post C-only | 2.13 | 17.41 | -11.67 | 3.24 | -2.55 | 1.29 | 2.91 | -20.14 | -13.83 |
-| tt -40 C | post RC | 2.10 | 16.98 | -12.64 | 3.64 | -2.58 | 1.22 | 3.56 | -20.45 | -13.93 |
-| tt +27 C | pre | 2.37 | 17.88 | -11.99 | 4.12 | -3.14 | 1.55 | 3.23 | -20.21 | -14.28 |
-| tt +27 C | post C-only | 2.37 | 16.77 | -12.44 | 4.27 | -2.78 | 1.27 | 3.22 | -20.32 | -13.95 |
-| tt +27 C | post RC | 2.32 | 16.33 | -13.44 | 4.70 | -2.80 | 1.20 | 3.83 | -20.61 | -14.08 |
-| tt +125 C | pre | 2.64 | 17.12 | -12.92 | 5.42 | -4.16 | 1.49 | 3.52 | -20.54 | -15.06 |
-| tt +125 C | post C-only | 2.64 | 15.95 | -13.35 | 5.61 | -3.54 | 1.23 | 3.51 | -20.65 | -14.66 |
-| tt +125 C | post RC | 2.58 | 15.51 | -13.80 | 6.06 | -3.52 | 1.18 | 4.05 | -20.93 | -14.77 |
-| ss -40 C | pre | 1.91 | 18.00 | -11.82 | 3.25 | -2.76 | 1.50 | 2.52 | -19.98 | -13.99 |
-| ss -40 C | post C-only | 1.90 | 16.36 | -12.47 | 3.44 | -2.41 | 1.18 | 2.49 | -20.08 | -13.70 |
-| ss -40 C | post RC | 1.84 | 15.61 | -14.04 | 3.98 | -2.35 | 1.11 | 3.28 | -20.45 | -13.78 |
-| ss +27 C | pre | 2.16 | 17.44 | -12.53 | 4.27 | -3.11 | 1.46 | 2.87 | -20.17 | -14.20 |
-| ss +27 C | post C-only | 2.14 | 15.76 | -13.18 | 4.50 | -2.47 | 1.16 | 2.85 | -20.27 | -13.77 |
-| ss +27 C | post RC | 2.07 | 15.01 | -13.61 | 5.08 | -2.36 | 1.10 | 3.59 | -20.62 | -13.83 |
-| ss +125 C | pre | 2.41 | 16.68 | -13.45 | 5.59 | -3.99 | 1.41 | 3.18 | -20.51 | -14.85 |
-| ss +125 C | post C-only | 2.39 | 14.95 | -12.32 | 5.88 | -2.95 | 1.14 | 3.16 | -20.60 | -14.12 |
-| ss +125 C | post RC | 2.30 | 14.21 | -11.30 | 6.49 | -2.78 | 1.08 | 3.82 | -20.93 | -14.14 |
-| ff -40 C | pre | 2.37 | 18.89 | -10.77 | 3.02 | -2.71 | 1.70 | 3.36 | -20.07 | -14.00 |
-| ff -40 C | post C-only | 2.39 | 18.11 | -11.07 | 3.09 | -2.63 | 1.40 | 3.38 | -20.18 | -13.90 |
-| ff -40 C | post RC | 2.36 | 17.86 | -11.68 | 3.38 | -2.70 | 1.32 | 3.94 | -20.44 | -14.00 |
-| ff +27 C | pre | 2.61 | 18.27 | -11.51 | 3.99 | -3.24 | 1.65 | 3.62 | -20.24 | -14.44 |
-| ff +27 C | post C-only | 2.63 | 17.45 | -11.85 | 4.09 | -3.00 | 1.36 | 3.63 | -20.35 | -14.20 |
-| ff +27 C | post RC | 2.59 | 17.19 | -12.49 | 4.41 | -3.07 | 1.30 | 4.15 | -20.60 | -14.38 |
-| ff +125 C | pre | 2.93 | 17.54 | -12.38 | 5.22 | -4.46 | 1.60 | 3.88 | -20.58 | -15.33 |
-| ff +125 C | post C-only | 2.95 | 16.67 | -12.73 | 5.36 | -4.05 | 1.33 | 3.88 | -20.67 | -15.09 |
-| ff +125 C | post RC | 2.90 | 16.41 | -13.35 | 5.69 | -4.09 | 1.28 | 4.36 | -20.91 | -15.21 |
+| tt -40 C | pre | 2.49 | 20.11 | -18.21 | 2.53 | -3.51 | 1.47 | 9.47 | -21.81 | -16.51 |
+| tt -40 C | post C-only | 2.49 | 19.14 | -15.16 | 2.66 | -2.50 | 1.30 | 9.49 | -21.46 | -16.03 |
+| tt -40 C | post RC | 2.53 | 18.94 | -15.45 | 2.77 | -2.87 | 1.27 | 9.57 | -21.60 | -16.29 |
+| tt +27 C | pre | 2.62 | 19.30 | -19.18 | 3.46 | -3.56 | 1.43 | 9.74 | -21.99 | -16.24 |
+| tt +27 C | post C-only | 2.62 | 18.29 | -14.21 | 3.64 | -2.38 | 1.27 | 9.76 | -21.62 | -15.65 |
+| tt +27 C | post RC | 2.65 | 18.10 | -14.22 | 3.76 | -2.60 | 1.24 | 9.82 | -21.75 | -15.89 |
+| tt +125 C | pre | 2.71 | 17.94 | -14.40 | 4.78 | -5.04 | 1.43 | 9.87 | -22.33 | -16.42 |
+| tt +125 C | post C-only | 2.71 | 16.92 | -11.60 | 5.01 | -3.62 | 1.26 | 9.87 | -21.92 | -15.67 |
+| tt +125 C | post RC | 2.73 | 16.74 | -11.47 | 5.13 | -3.67 | 1.24 | 9.93 | -22.04 | -15.85 |
+| ss -40 C | pre | 2.39 | 19.83 | -19.00 | 2.56 | -6.26 | 1.41 | 9.09 | -21.78 | -18.16 |
+| ss -40 C | post C-only | 2.37 | 18.47 | -14.22 | 2.75 | -4.56 | 1.23 | 9.12 | -21.22 | -17.28 |
+| ss -40 C | post RC | 2.40 | 18.16 | -14.28 | 2.90 | -5.32 | 1.19 | 9.23 | -21.41 | -17.89 |
+| ss +27 C | pre | 2.53 | 19.08 | -19.65 | 3.50 | -4.35 | 1.37 | 9.40 | -21.97 | -16.80 |
+| ss +27 C | post C-only | 2.51 | 17.67 | -13.27 | 3.77 | -2.70 | 1.19 | 9.42 | -21.39 | -16.07 |
+| ss +27 C | post RC | 2.53 | 17.38 | -13.09 | 3.92 | -3.20 | 1.16 | 9.51 | -21.57 | -16.43 |
+| ss +125 C | pre | 2.63 | 18.02 | -15.04 | 4.82 | -4.57 | 1.33 | 9.59 | -22.33 | -16.50 |
+| ss +125 C | post C-only | 2.61 | 16.55 | -11.30 | 5.15 | -2.51 | 1.16 | 9.60 | -21.68 | -15.53 |
+| ss +125 C | post RC | 2.63 | 16.28 | -11.04 | 5.31 | -2.72 | 1.14 | 9.68 | -21.84 | -15.81 |
+| ff -40 C | pre | 2.59 | 20.25 | -17.70 | 2.51 | -2.87 | 1.56 | 9.90 | -21.83 | -15.99 |
+| ff -40 C | post C-only | 2.61 | 19.48 | -15.08 | 2.60 | -2.10 | 1.38 | 9.94 | -21.57 | -15.55 |
+| ff -40 C | post RC | 2.64 | 19.37 | -15.40 | 2.68 | -2.26 | 1.35 | 9.98 | -21.68 | -15.73 |
+| ff +27 C | pre | 2.71 | 19.34 | -17.65 | 3.44 | -4.50 | 1.53 | 10.11 | -22.00 | -16.20 |
+| ff +27 C | post C-only | 2.72 | 18.54 | -14.14 | 3.56 | -3.54 | 1.36 | 10.13 | -21.72 | -15.68 |
+| ff +27 C | post RC | 2.75 | 18.43 | -14.24 | 3.65 | -3.65 | 1.33 | 10.17 | -21.83 | -15.84 |
+| ff +125 C | pre | 2.78 | 17.36 | -12.50 | 4.77 | -2.80 | 1.63 | 10.04 | -22.32 | -15.83 |
+| ff +125 C | post C-only | 2.80 | 16.61 | -10.67 | 4.95 | -1.64 | 1.43 | 10.04 | -22.01 | -15.14 |
+| ff +125 C | post RC | 2.82 | 16.51 | -10.64 | 5.04 | -1.60 | 1.41 | 10.08 | -22.11 | -15.21 |
 
 Units: mA, dB, dB, dB, dBm, GHz, dB, dB, dBm. The check against spec/lna.yaml: `make check CELL=lna_fb FORM=full`.
 
 
 ## NF sensitivity to gate resistance and input capacitance
 
-On the RC view at SS +125 C (hrhc), the small-signal bench on copies (zaslimlna/sensitivity.py): 5 ohm in series between each gate path's MiM top plate and the rest of its net, 0.1 pF from IN to ground; unchanged, the worst NF over the band is 6.485 dB. Second route: .ac transfers only, the amplifier's output noise held, the signal's transfer lowered and the added resistor's own 4kTR (within a factor 2).
+On the RC view at SS +125 C (hrhc), the small-signal bench on copies (zaslimlna/sensitivity.py): 5 ohm in series between each gate path's MiM top plate and the rest of its net, 0.1 pF from IN to ground; unchanged, the worst NF over the band is 5.309 dB. Second route: .ac transfers only, the amplifier's output noise held, the signal's transfer lowered and the added resistor's own 4kTR (within a factor 2).
 
 | added | worst NF (dB) | change | per unit | second route | of it, the resistor's own noise |
 |---|---|---|---|---|---|
-| 5 ohm in GN (MN, at CIN's plate) | 6.792 | +0.307 dB | 0.0613 dB/ohm | 0.0775 dB/ohm | 0.0285 dB/ohm |
-| 5 ohm in GP (MP, at CP's plate) | 6.522 | +0.037 dB | 0.0073 dB/ohm | 0.0065 dB/ohm | 0.0033 dB/ohm |
-| 0.1 pF IN to ground | 6.541 | +0.056 dB | 0.0559 dB per 0.1 pF | - | - |
+| 5 ohm in GN (MN, at CIN's plate) | 5.451 | +0.142 dB | 0.0283 dB/ohm | 0.0355 dB/ohm | 0.0227 dB/ohm |
+| 5 ohm in GP (MP, at CP's plate) | 5.346 | +0.036 dB | 0.0073 dB/ohm | 0.0070 dB/ohm | 0.0038 dB/ohm |
+| 0.1 pF IN to ground | 5.370 | +0.061 dB | 0.0611 dB per 0.1 pF | - | - |
 
 ## Monte Carlo
 
@@ -140,37 +150,37 @@ tt_mm +27 C: mismatch only, process typical.
 
 | figure | unit | mean | sigma | min | max | held | limit | verdict | worst sample |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_db | dB | 17.895 | 0.142 | 17.651 | 18.148 | mean - 3 sigma = 17.470 | >= 14 | pass | 17.651 |
-| nf_db | dB | 4.114 | 0.063 | 4.003 | 4.221 | mean + 3 sigma = 4.302 | <= 5.5 | pass | 4.221 |
-| s11_db | dB | -11.968 | 0.177 | -12.228 | -11.596 | mean + 3 sigma = -11.436 | <= -10 | pass | -11.596 |
-| idd_ma | mA | 2.389 | 0.100 | 2.231 | 2.556 | mean + 3 sigma = 2.688 | <= 3 | pass | 2.556 |
+| gain_db | dB | 19.287 | 0.087 | 19.098 | 19.431 | mean - 3 sigma = 19.026 | >= 14 | pass | 19.098 |
+| nf_db | dB | 3.470 | 0.032 | 3.417 | 3.540 | mean + 3 sigma = 3.565 | <= 5.5 | pass | 3.540 |
+| s11_db | dB | -19.162 | 0.166 | -19.638 | -18.891 | mean + 3 sigma = -18.663 | <= -10 | pass | -18.891 |
+| idd_ma | mA | 2.611 | 0.058 | 2.481 | 2.717 | mean + 3 sigma = 2.784 | <= 3 | pass | 2.717 |
 
-ss_mm +125 C: process plus mismatch where nf_db is worst (6.45, margin -17.3%).
+ss_mm +125 C: process plus mismatch where nf_db is worst (6.49, margin -18.0%).
 
 | figure | unit | mean | sigma | min | max | held | limit | verdict | worst sample |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_db | dB | 16.697 | 0.123 | 16.483 | 16.921 | mean - 3 sigma = 16.328 | >= 14 | pass | 16.483 |
-| nf_db | dB | 5.585 | 0.065 | 5.468 | 5.694 | mean + 3 sigma = 5.781 | <= 5.5 | MISS | 5.694 |
-| s11_db | dB | -13.430 | 0.140 | -13.630 | -13.134 | mean + 3 sigma = -13.009 | <= -10 | pass | -13.134 |
-| idd_ma | mA | 2.419 | 0.085 | 2.285 | 2.566 | mean + 3 sigma = 2.675 | <= 3 | pass | 2.566 |
+| gain_db | dB | 18.006 | 0.079 | 17.836 | 18.135 | mean - 3 sigma = 17.770 | >= 14 | pass | 17.836 |
+| nf_db | dB | 4.822 | 0.033 | 4.767 | 4.895 | mean + 3 sigma = 4.922 | <= 5.5 | pass | 4.895 |
+| s11_db | dB | -15.015 | 0.189 | -15.433 | -14.650 | mean + 3 sigma = -14.448 | <= -10 | pass | -14.650 |
+| idd_ma | mA | 2.617 | 0.048 | 2.509 | 2.707 | mean + 3 sigma = 2.761 | <= 3 | pass | 2.707 |
 
 ff_mm +125 C: process plus mismatch where idd_ma is worst (2.93, margin +2.3%).
 
 | figure | unit | mean | sigma | min | max | held | limit | verdict | worst sample |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_db | dB | 17.544 | 0.086 | 17.391 | 17.705 | mean - 3 sigma = 17.287 | >= 14 | pass | 17.391 |
-| nf_db | dB | 5.218 | 0.056 | 5.116 | 5.313 | mean + 3 sigma = 5.386 | <= 5.5 | pass | 5.313 |
-| s11_db | dB | -12.369 | 0.108 | -12.527 | -12.135 | mean + 3 sigma = -12.044 | <= -10 | pass | -12.135 |
-| idd_ma | mA | 2.948 | 0.096 | 2.796 | 3.115 | mean + 3 sigma = 3.236 | <= 3 | MISS | 3.115 |
+| gain_db | dB | 17.340 | 0.083 | 17.164 | 17.479 | mean - 3 sigma = 17.090 | >= 14 | pass | 17.164 |
+| nf_db | dB | 4.782 | 0.035 | 4.724 | 4.859 | mean + 3 sigma = 4.887 | <= 5.5 | pass | 4.859 |
+| s11_db | dB | -12.491 | 0.111 | -12.758 | -12.306 | mean + 3 sigma = -12.157 | <= -10 | pass | -12.306 |
+| idd_ma | mA | 2.773 | 0.052 | 2.656 | 2.870 | mean + 3 sigma = 2.929 | <= 3 | pass | 2.870 |
 
-ff_mm -40 C: process plus mismatch where s11_db is worst (-10.78, margin +7.8%).
+ff_mm -40 C: process plus mismatch where s11_db is worst (-10.77, margin +7.7%).
 
 | figure | unit | mean | sigma | min | max | held | limit | verdict | worst sample |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_db | dB | 18.885 | 0.139 | 18.633 | 19.124 | mean - 3 sigma = 18.468 | >= 14 | pass | 18.633 |
-| nf_db | dB | 3.012 | 0.056 | 2.915 | 3.109 | mean + 3 sigma = 3.180 | <= 5.5 | pass | 3.109 |
-| s11_db | dB | -10.745 | 0.188 | -11.029 | -10.358 | mean + 3 sigma = -10.182 | <= -10 | pass | -10.358 |
-| idd_ma | mA | 2.388 | 0.116 | 2.203 | 2.577 | mean + 3 sigma = 2.736 | <= 3 | pass | 2.577 |
+| gain_db | dB | 20.234 | 0.097 | 20.021 | 20.398 | mean - 3 sigma = 19.943 | >= 14 | pass | 20.021 |
+| nf_db | dB | 2.516 | 0.028 | 2.468 | 2.578 | mean + 3 sigma = 2.601 | <= 5.5 | pass | 2.578 |
+| s11_db | dB | -17.749 | 0.258 | -18.333 | -17.258 | mean + 3 sigma = -16.976 | <= -10 | pass | -17.258 |
+| idd_ma | mA | 2.575 | 0.067 | 2.425 | 2.698 | mean + 3 sigma = 2.777 | <= 3 | pass | 2.698 |
 
 ### post RC
 
@@ -178,37 +188,37 @@ tt_mm +27 C: mismatch only, process typical.
 
 | figure | unit | mean | sigma | min | max | held | limit | verdict | worst sample |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_db | dB | 16.330 | 0.156 | 15.937 | 16.603 | mean - 3 sigma = 15.862 | >= 14 | pass | 15.937 |
-| nf_db | dB | 4.701 | 0.059 | 4.597 | 4.847 | mean + 3 sigma = 4.879 | <= 5.5 | pass | 4.847 |
-| s11_db | dB | -13.453 | 0.168 | -13.861 | -13.108 | mean + 3 sigma = -12.950 | <= -10 | pass | -13.108 |
-| idd_ma | mA | 2.326 | 0.085 | 2.116 | 2.498 | mean + 3 sigma = 2.579 | <= 3 | pass | 2.498 |
+| gain_db | dB | 18.078 | 0.065 | 17.977 | 18.229 | mean - 3 sigma = 17.882 | >= 14 | pass | 17.977 |
+| nf_db | dB | 3.763 | 0.023 | 3.710 | 3.798 | mean + 3 sigma = 3.832 | <= 5.5 | pass | 3.798 |
+| s11_db | dB | -14.204 | 0.103 | -14.389 | -13.915 | mean + 3 sigma = -13.896 | <= -10 | pass | -13.915 |
+| idd_ma | mA | 2.638 | 0.043 | 2.560 | 2.741 | mean + 3 sigma = 2.767 | <= 3 | pass | 2.741 |
 
-ss_mm +125 C: process plus mismatch where nf_db is worst (6.45, margin -17.3%).
+ss_mm +125 C: process plus mismatch where nf_db is worst (6.49, margin -18.0%).
 
 | figure | unit | mean | sigma | min | max | held | limit | verdict | worst sample |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_db | dB | 14.211 | 0.138 | 13.863 | 14.456 | mean - 3 sigma = 13.798 | >= 14 | MISS | 13.863 |
-| nf_db | dB | 6.483 | 0.061 | 6.372 | 6.631 | mean + 3 sigma = 6.665 | <= 5.5 | MISS | 6.631 |
-| s11_db | dB | -11.275 | 0.232 | -11.748 | -10.753 | mean + 3 sigma = -10.580 | <= -10 | pass | -10.753 |
-| idd_ma | mA | 2.304 | 0.071 | 2.127 | 2.449 | mean + 3 sigma = 2.517 | <= 3 | pass | 2.449 |
+| gain_db | dB | 16.259 | 0.059 | 16.169 | 16.393 | mean - 3 sigma = 16.082 | >= 14 | pass | 16.169 |
+| nf_db | dB | 5.317 | 0.024 | 5.262 | 5.353 | mean + 3 sigma = 5.389 | <= 5.5 | pass | 5.353 |
+| s11_db | dB | -11.021 | 0.088 | -11.168 | -10.775 | mean + 3 sigma = -10.757 | <= -10 | pass | -10.775 |
+| idd_ma | mA | 2.618 | 0.035 | 2.556 | 2.700 | mean + 3 sigma = 2.724 | <= 3 | pass | 2.700 |
 
 ff_mm +125 C: process plus mismatch where idd_ma is worst (2.93, margin +2.3%).
 
 | figure | unit | mean | sigma | min | max | held | limit | verdict | worst sample |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_db | dB | 16.410 | 0.105 | 16.142 | 16.596 | mean - 3 sigma = 16.093 | >= 14 | pass | 16.142 |
-| nf_db | dB | 5.690 | 0.055 | 5.593 | 5.827 | mean + 3 sigma = 5.854 | <= 5.5 | MISS | 5.827 |
-| s11_db | dB | -13.354 | 0.103 | -13.613 | -13.158 | mean + 3 sigma = -13.047 | <= -10 | pass | -13.158 |
-| idd_ma | mA | 2.902 | 0.084 | 2.684 | 3.058 | mean + 3 sigma = 3.154 | <= 3 | MISS | 3.058 |
+| gain_db | dB | 16.485 | 0.062 | 16.396 | 16.634 | mean - 3 sigma = 16.301 | >= 14 | pass | 16.396 |
+| nf_db | dB | 5.045 | 0.025 | 4.986 | 5.083 | mean + 3 sigma = 5.121 | <= 5.5 | pass | 5.083 |
+| s11_db | dB | -10.618 | 0.080 | -10.754 | -10.391 | mean + 3 sigma = -10.377 | <= -10 | pass | -10.391 |
+| idd_ma | mA | 2.809 | 0.039 | 2.740 | 2.901 | mean + 3 sigma = 2.926 | <= 3 | pass | 2.901 |
 
-ff_mm -40 C: process plus mismatch where s11_db is worst (-10.78, margin +7.8%).
+ff_mm -40 C: process plus mismatch where s11_db is worst (-10.77, margin +7.7%).
 
 | figure | unit | mean | sigma | min | max | held | limit | verdict | worst sample |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_db | dB | 17.864 | 0.170 | 17.433 | 18.157 | mean - 3 sigma = 17.353 | >= 14 | pass | 17.433 |
-| nf_db | dB | 3.383 | 0.053 | 3.290 | 3.515 | mean + 3 sigma = 3.543 | <= 5.5 | pass | 3.515 |
-| s11_db | dB | -11.695 | 0.179 | -12.144 | -11.337 | mean + 3 sigma = -11.158 | <= -10 | pass | -11.337 |
-| idd_ma | mA | 2.361 | 0.100 | 2.114 | 2.562 | mean + 3 sigma = 2.660 | <= 3 | pass | 2.562 |
+| gain_db | dB | 19.344 | 0.073 | 19.232 | 19.516 | mean - 3 sigma = 19.124 | >= 14 | pass | 19.232 |
+| nf_db | dB | 2.686 | 0.021 | 2.637 | 2.717 | mean + 3 sigma = 2.748 | <= 5.5 | pass | 2.717 |
+| s11_db | dB | -15.416 | 0.087 | -15.548 | -15.253 | mean + 3 sigma = -15.156 | <= -10 | pass | -15.253 |
+| idd_ma | mA | 2.627 | 0.050 | 2.531 | 2.748 | mean + 3 sigma = 2.778 | <= 3 | pass | 2.748 |
 
 Gain and NF over the 30 samples of tt_mm_27, pre and post RC overlaid (dashed: mean -/+ 3 sigma, the side held): ![Monte Carlo histogram](mc_hist.svg)
 
@@ -218,12 +228,12 @@ The kit's skewed model sections sf, fs at -40, +27, +125 C, both benches, pre an
 
 | figure | unit | limit | binding worst | skewed worst, pre | skewed worst, post RC |
 |---|---|---|---|---|---|
-| nf_db | dB | <= 5.5 | 6.49 (ss +125 C post) | 5.47 (fs +125 C) | 6.12 (fs +125 C) |
-| s11_db | dB | <= -10 | -10.77 (ff -40 C pre) | -11.12 (sf -40 C) | -12.51 (sf -40 C) |
-| gain_db | dB | >= 14 | 14.21 (ss +125 C post) | 16.86 (fs +125 C) | 15.28 (fs +125 C) |
-| idd_ma | mA | <= 3 | 2.93 (ff +125 C pre) | 2.74 (fs +125 C) | 2.69 (fs +125 C) |
-| iip3_dbm | dBm | >= -10 | -4.46 (ff +125 C pre) | -5.71 (fs +125 C) | -5.08 (fs +125 C) |
-| f3db_hi_ghz | GHz | >= 1.2 | 1.08 (ss +125 C post) | 1.51 (fs +125 C) | 1.18 (sf +125 C) |
-| rev_iso_db | dB | - | -19.98 (ss -40 C pre) | -19.98 (sf -40 C) | -20.39 (sf -40 C) |
-| psrr_db | dB | - | 2.52 (ss -40 C pre) | 2.44 (sf -40 C) | 3.09 (sf -40 C) |
-| p1db_dbm | dBm | - | -15.33 (ff +125 C pre) | -15.59 (fs +125 C) | -15.35 (fs +125 C) |
+| nf_db | dB | <= 5.5 | 5.31 (ss +125 C post) | 5.03 (fs +125 C) | 5.41 (fs +125 C) |
+| s11_db | dB | <= -10 | -10.64 (ff +125 C post) | -10.89 (fs +125 C) | -9.05 (fs +125 C) |
+| gain_db | dB | >= 14 | 16.28 (ss +125 C post) | 16.20 (fs +125 C) | 15.12 (fs +125 C) |
+| idd_ma | mA | <= 3 | 2.82 (ff +125 C post) | 2.79 (sf +125 C) | 2.83 (sf +125 C) |
+| iip3_dbm | dBm | >= -10 | -6.26 (ss -40 C pre) | -8.63 (sf -40 C) | -8.39 (sf -40 C) |
+| f3db_hi_ghz | GHz | >= 1.2 | 1.14 (ss +125 C post) | 1.42 (sf +125 C) | 1.23 (sf +125 C) |
+| rev_iso_db | dB | - | -21.41 (ss -40 C post) | -21.74 (sf -40 C) | -21.51 (sf -40 C) |
+| psrr_db | dB | - | 9.09 (ss -40 C pre) | 8.96 (sf -40 C) | 9.07 (sf -40 C) |
+| p1db_dbm | dBm | - | -18.16 (ss -40 C pre) | -19.34 (sf -40 C) | -19.53 (sf -40 C) |

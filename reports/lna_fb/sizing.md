@@ -4,127 +4,117 @@ Made by `make sizing CELL=lna_fb` (zaslimlna/sizing/lna_fb.py writes params/lna_
 
 ## Topology
 
-Inverter with resistive shunt feedback, split gates. The NMOS gate takes the input through CIN and its DC from OUT through RF (the NMOS is diode-connected at DC, so OUT sits at Vgs_n, about VDD/2 at every corner); the PMOS gate takes the input through CP and its DC from a reference mirror (RBP), which sets the current: Iref = (VDD - Vgs(MNR)) / RREF, mirrored by MN2 into the PMOS diode MPR, and by MPR into MP with the finger ratio k.
+Inverter with resistive shunt feedback, split gates, each device biased on its own. RF in series with the MiM CF from OUT to IN: CF blocks DC, so RF sets the match and the gain and no bias. The NMOS gate GN takes the input through CIN and its DC from a reference diode MNR through RBN: MN copies Iref = (VDD - Vgs(MNR)) / RREF by the finger ratio k, and RREF is `units` equal narrow res_high_po units in parallel, so Iref follows the poly corner the way 1/R does and the reference's Vgs falls with temperature as MN's does. The PMOS gate GP takes the input through CP and its DC from the divider RPU (VDD-GP) / RPD (GP-OUT): MP carries what MN sets at whatever Vsg that takes, and OUT follows, Vsd(MP) = Vsg / alpha with alpha = RPU / (RPU + RPD). No mirror of the PMOS and no path from OUT to GN at DC: the current is set by a resistor and a finger ratio (2.39 to 2.78 mA simulated over the 9 corner-temperatures, pre layout).
 
-## Equations (low frequency: coupling capacitors short, device capacitances open)
+## Equations
 
-- Input match: Rin = (Rf + ro) / (1 + Gm ro); Rf = Rin_t (1 + Gm ro) - ro with Rin_t = 37 ohm (below Rs = 50 ohm: Rin rises with temperature and toward f_hi). Gm = gmn + gmp, ro = 1/(gdsn + gdsp).
-- Voltage gain: Av = (Gm Rf - 1) ro / (ro + Rf).
-- NF bound (zaslimlna/sizing/nf_bounds.py, derived from the notes' two-port method): F = 1 + (T/T0) (H_f^2 Gf + H_d^2 (gamma_n gmn + gamma_p gmp)) / (H_s^2 G) with the nodal transfers of the source, Rf and drain noise to OUT. Assumptions: low frequency (no gate noise, no Miller, coupling dividers lossless), drain noise 4kT gamma_gm gm with the fitted gamma of the corner at the device's gm/Id, the source at 290 K, bias resistors, substrate, gate and wiring resistance left out: a lower bound.
-- Current (hand model, tables only): Iref = (VDD - Vgs(MNR)) / RREF; MN2 into MPR with (Vds(MN2) - Vds(MNR)) gds/Id; MPR into MP (x k) with (Vsd(MP) - Vsd(MPR)) gds/Id, Vsd(MPR) = Vsg(MPR), Vsd(MP) = VDD - Vout, Vout = Vgs(MN).
-
-## Search
-
-gm/Id of the NMOS and PMOS searched; each pair at the core current that puts the hand model's worst corner at 96% of the current limit; kept: gate capacitance at typical <= 1.60 pF; chosen: the lowest worst-corner NF bound.
-
-| gm/Id n | gm/Id p | worst NF bound dB | Cgg pF | note |
-|---|---|---|---|---|
-| 10 | 7 | 6.02 | 1.18 |  |
-| 10 | 7.5 | 5.76 | 1.28 |  |
-| 10 | 8 | 5.72 | 1.35 |  |
-| 10 | 8.5 | 5.51 | 1.46 |  |
-| 10 | 9 | 5.37 | 1.57 |  |
-| 10 | 9.5 | 5.21 | 1.69 | over the C budget |
-| 10 | 10 | 5.15 | 1.82 | over the C budget |
-| 10 | 10.5 | 5.01 | 1.96 | over the C budget |
-| 10 | 11 | 4.87 | 2.14 | over the C budget |
-| 11 | 7 | 5.72 | 1.22 |  |
-| 11 | 7.5 | 5.49 | 1.32 |  |
-| 11 | 8 | 5.26 | 1.44 |  |
-| 11 | 8.5 | 5.15 | 1.53 |  |
-| 11 | 9 | 5.06 | 1.63 | over the C budget |
-| 11 | 9.5 | 4.93 | 1.75 | over the C budget |
-| 11 | 10 | 4.80 | 1.89 | over the C budget |
-| 11 | 10.5 | 4.76 | 2.01 | over the C budget |
-| 11 | 11 | 4.64 | 2.19 | over the C budget |
-| 12 | 7 | 5.27 | 1.33 |  |
-| 12 | 7.5 | 5.16 | 1.41 |  |
-| 12 | 8 | 5.01 | 1.51 |  |
-| 12 | 8.5 | 4.88 | 1.62 | over the C budget |
-| 12 | 9 | 4.82 | 1.70 | over the C budget |
-| 12 | 9.5 | 4.69 | 1.82 | over the C budget |
-| 12 | 10 | 4.62 | 1.95 | over the C budget |
-| 12 | 10.5 | 4.50 | 2.10 | over the C budget |
-| 12 | 11 | 4.41 | 2.26 | over the C budget |
-| 13 | 7 | 4.97 | 1.44 |  |
-| 13 | 7.5 | 4.81 | 1.54 |  |
-| 13 | 8 | 4.75 | 1.61 | over the C budget |
-| 13 | 8.5 | 4.62 | 1.73 | over the C budget |
-| 13 | 9 | 4.55 | 1.81 | over the C budget |
-| 13 | 9.5 | 4.45 | 1.93 | over the C budget |
-| 13 | 10 | 4.40 | 2.04 | over the C budget |
-| 13 | 10.5 | 4.30 | 2.19 | over the C budget |
-| 13 | 11 | 4.26 | 2.33 | over the C budget |
-| 14 | 7 | 4.72 | 1.57 | **chosen** |
-| 14 | 7.5 | 4.57 | 1.67 | over the C budget |
-| 14 | 8 | 4.51 | 1.74 | over the C budget |
-| 14 | 8.5 | 4.42 | 1.83 | over the C budget |
-| 14 | 9 | 4.33 | 1.94 | over the C budget |
-| 14 | 9.5 | 4.24 | 2.06 | over the C budget |
-| 14 | 10 | 4.17 | 2.17 | over the C budget |
-| 14 | 10.5 | 4.14 | 2.28 | over the C budget |
-| 14 | 11 | 4.05 | 2.46 | over the C budget |
-| 15 | 7 | 4.46 | 1.76 | over the C budget |
-| 15 | 7.5 | 4.39 | 1.82 | over the C budget |
-| 15 | 8 | 4.32 | 1.89 | over the C budget |
-| 15 | 8.5 | 4.21 | 2.00 | over the C budget |
-| 15 | 9 | 4.15 | 2.09 | over the C budget |
-| 15 | 9.5 | 4.08 | 2.19 | over the C budget |
-| 15 | 10 | 4.02 | 2.30 | over the C budget |
-| 15 | 10.5 | 3.94 | 2.45 | over the C budget |
-| 15 | 11 | 3.90 | 2.60 | over the C budget |
-| 16 | 7 | 4.28 | 1.94 | over the C budget |
-| 16 | 7.5 | 4.18 | 2.03 | over the C budget |
-| 16 | 8 | 4.12 | 2.10 | over the C budget |
-| 16 | 8.5 | 4.04 | 2.19 | over the C budget |
-| 16 | 9 | 3.96 | 2.30 | over the C budget |
-| 16 | 9.5 | 3.89 | 2.40 | over the C budget |
-| 16 | 10 | 3.84 | 2.52 | over the C budget |
-| 16 | 10.5 | 3.80 | 2.62 | over the C budget |
-| 16 | 11 | 3.75 | 2.77 | over the C budget |
-
-36 pairs left the tables (a corner's density outside the gm/Id or gamma range), e.g. R = 163 ohm is outside the table (200 to 3788 ohm).
+- Sizes (typical 27 C tables): MN's width for gm/Id 14.2 S/A at 2.55 mA; MNR 4 fingers, k = nf(MN)/nf(MNR); RREF = units x (VDD - Vgs(MNR at Iref)) / Iref, Iref = I/k; MP's width the one whose Vsg at I puts OUT at 0.55 V, Vsg = alpha (VDD - Vout), alpha = 0.95; RPU = RPD alpha / (1 - alpha) in 8 units.
+- Input match (low frequency: coupling MiMs and CF short, device capacitances open): Rin = (Rf + ro) / (1 + Gm ro); Rf = Rin_t (1 + Gm ro) - ro with Rin_t = 41.5 ohm. Gm = gmn + gmp, ro = 1/(gdsn + gdsp). Voltage gain Av = (Gm Rf - 1) ro / (ro + Rf).
+- NF bound (zaslimlna/sizing/nf_bounds.py): the shunt-feedback inverter's low-frequency noise factor with the fitted gamma of the corner at the device's gm/Id; bias resistors, gate noise, wiring left out: a lower bound.
+- Current (hand model, tables only): Iref = (VDD - Vgs(MNR)) / RREF; I_MN = k Iref (1 + lam (Vout - Vtab)) / (1 + lam (Vgs(MNR) - Vtab)); Vout = VDD - Vsg(MP) / alpha; Idd = I_MN + Iref. lam = gds/Id of the table row, Vtab the tables' |Vds|.
+- Current mismatch (Pelgrom, the kit's coefficients): sigma of Vth = A_VT / sqrt(W L) for MNR and MN; RREF's unit: body A_R / sqrt(w l), head A_head / sqrt(w); dIref/Iref = -a dR/R - b dVt(MNR), a = Vr / (Vr + 1/(gm/Id)), b = 1 / (Vr + 1/(gm/Id)); dI_MN/I_MN = dIref/Iref + (gm/Id) (dVt(MNR) - dVt(MN)). Coefficients read from $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice: sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt; $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice: sw_mm_sky130_fd_pr__res_high_po; $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice: sw_mm_sky130_fd_pr__res_generic_po_head; $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice: rhead_ps: a_vt_n = 0.005456, a_r_body = 0.0206, a_r_head = 0.063, rhead_ps = 345.831. Left out: MP's and the divider's mismatch (they move OUT, which moves MN's current only through lam).
 
 ## The design (typical, 27 C)
 
-- MN: nfet_01v8_lvt, L = 0.35 um, 72 fingers of 5.0 um = 360 um, gm/Id 14 S/A
-- MP: pfet_01v8_lvt, 88 fingers = 440 um, gm/Id 7 S/A
-- core current 2.197 mA; reference 99.9 uA in each of two branches (k = 22): the bias costs 0.200 mA of 2.371 mA
-- gmn 30.4 mS, gmp 15.3 mS, ro 547 ohm
-- RF res_high_po_2p85, l = 2.42 um, 419 ohm; Rin 37.1 ohm; Av 10.29 (20.2 dB)
-- RREF res_high_po_0p35 l = 4.26 um; RBP l = 19.13 um (20 kohm)
-- CIN 23.10 pF (107.5 um square: its reactance alone gives S11 -13.0 dB at 0.3 GHz); CP 5.64 pF (53.0 um: 88% of the input on the PMOS gate); CBYP 4.97 pF (53.0 x 46.5 um, the column under CP)
-- gate capacitance at the input 1.57 pF
+- MN: nfet_01v8_lvt, L = 0.35 um, 88 fingers of 5.0 um = 440 um (the table's width 440.0 um, to a multiple of 4 fingers); gm/Id at the hand point 14.2 S/A
+- MP: pfet_01v8_lvt, 72 fingers = 360 um (the table's 364.7 um for Vsg 0.617 V); gm/Id 6.2 S/A
+- MNR: 4 fingers = 20 um, k = 22; RREF 4 x res_high_po_0p35 l = 18.54 um in parallel (4853 ohm)
+- Iref 116.0 uA, MN 2.505 mA, Idd 2.621 mA; Vgs(MNR) 0.637 V, Vout 0.555 V, Vsg(MP) 0.612 V
+- RBN l = 29.18 um (30 kohm); RPD l = 19.13 um (20 kohm); RPU 8 x l = 46.77 um in series (380 kohm)
+- RF res_high_po_2p85, l = 4.02 um, 601 ohm; Rin 41.5 ohm; Av 13.48 (22.6 dB); gmn 35.7 mS, gmp 15.5 mS, ro 498 ohm
+- gate capacitance at the input 1.66 pF
+- MiM (sides um): CIN 100 x 100, CP 63.5 x 63.5, CF 39 x 39, CBYP 39 x 39
 
 ## Over the corner-temperatures (hand)
 
-| corner | T C | I total mA | core mA | Vout V | gm/Id n, p | Gm mS | Rf ohm | Rin ohm | Av dB | gamma n, p | NF bound dB |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 2.107 | 1.914 | 0.661 | 16.9, 8.8 | 49.2 | 410 | 34.6 | 20.7 | 1.58, 0.81 | 2.58 |
-| tt | 27 | 2.371 | 2.172 | 0.640 | 14.0, 7.1 | 45.8 | 419 | 37.1 | 20.2 | 1.74, 0.86 | 3.41 |
-| tt | 125 | 2.632 | 2.430 | 0.615 | 11.4, 5.6 | 41.3 | 438 | 41.5 | 19.6 | 1.91, 0.91 | 4.55 |
-| ss | -40 | 1.839 | 1.653 | 0.680 | 17.4, 9.7 | 44.8 | 409 | 36.0 | 20.3 | 1.57, 0.79 | 2.75 |
-| ss | 27 | 2.122 | 1.930 | 0.660 | 14.4, 7.6 | 42.5 | 417 | 38.1 | 19.9 | 1.74, 0.84 | 3.58 |
-| ss | 125 | 2.397 | 2.201 | 0.636 | 11.6, 6.0 | 38.7 | 436 | 42.1 | 19.4 | 1.91, 0.90 | 4.72 |
-| ff | -40 | 2.380 | 2.180 | 0.641 | 16.4, 8.0 | 53.2 | 412 | 33.6 | 21.0 | 1.58, 0.83 | 2.45 |
-| ff | 27 | 2.626 | 2.421 | 0.620 | 13.7, 6.5 | 48.9 | 420 | 36.4 | 20.5 | 1.74, 0.86 | 3.27 |
-| ff | 125 | 2.879 | 2.671 | 0.595 | 11.2, 5.2 | 43.8 | 439 | 41.1 | 19.7 | 1.91, 0.92 | 4.39 |
+| corner | T C | Idd mA | Iref uA | Vout V | alpha | gm/Id n, p | Gm mS | Rf ohm | Rin ohm | Av dB | gamma n, p | NF bound dB |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 2.493 | 113.6 | 0.479 | 0.9500 | 16.6, 7.7 | 57.7 | 587 | 37.9 | 23.2 | 1.58, 0.83 | 2.04 |
+| tt | 27 | 2.621 | 116.0 | 0.555 | 0.9500 | 14.2, 6.2 | 51.1 | 601 | 41.5 | 22.6 | 1.74, 0.86 | 2.84 |
+| tt | 125 | 2.709 | 116.3 | 0.670 | 0.9501 | 11.9, 4.9 | 43.7 | 631 | 47.9 | 21.7 | 1.90, 0.92 | 4.01 |
+| ss | -40 | 2.382 | 111.6 | 0.389 | 0.9500 | 16.5, 8.3 | 56.2 | 585 | 37.9 | 23.2 | 1.59, 0.82 | 2.07 |
+| ss | 27 | 2.518 | 114.2 | 0.468 | 0.9500 | 14.1, 6.6 | 49.8 | 599 | 41.4 | 22.6 | 1.74, 0.85 | 2.88 |
+| ss | 125 | 2.615 | 114.7 | 0.586 | 0.9501 | 11.8, 5.2 | 42.7 | 629 | 47.4 | 21.8 | 1.91, 0.91 | 4.06 |
+| ff | -40 | 2.601 | 115.2 | 0.566 | 0.9500 | 16.7, 7.0 | 59.0 | 590 | 38.1 | 23.2 | 1.57, 0.84 | 2.02 |
+| ff | 27 | 2.721 | 117.5 | 0.640 | 0.9500 | 14.4, 5.7 | 52.3 | 603 | 41.8 | 22.6 | 1.73, 0.87 | 2.81 |
+| ff | 125 | 2.799 | 117.5 | 0.751 | 0.9501 | 12.1, 4.6 | 44.7 | 633 | 48.5 | 21.6 | 1.89, 0.92 | 3.97 |
 
 ## Supply current: the claimed range against the simulation
 
-Claimed: the hand model's range widened by its stated accuracy (8%): **1.692 to 3.109 mA** (tests/test_sizing.py holds every measured corner-temperature inside it).
+Claimed: the hand model's range widened by its stated accuracy (2%): **2.334 to 2.855 mA** (tests/test_sizing.py holds every measured corner-temperature inside it).
 
-| corner | T C | hand mA | pre mA | post (RC) mA |
+| corner | T C | hand mA | pre mA | post (RC) mA | pre / hand |
+|---|---|---|---|---|---|
+| tt | -40 | 2.493 | 2.492 | 2.526 | -0.06 % |
+| tt | 27 | 2.621 | 2.621 | 2.649 | +0.01 % |
+| tt | 125 | 2.709 | 2.708 | 2.728 | -0.04 % |
+| ss | -40 | 2.382 | 2.386 | 2.398 | +0.19 % |
+| ss | 27 | 2.518 | 2.527 | 2.533 | +0.36 % |
+| ss | 125 | 2.615 | 2.626 | 2.626 | +0.41 % |
+| ff | -40 | 2.601 | 2.588 | 2.639 | -0.51 % |
+| ff | 27 | 2.721 | 2.708 | 2.752 | -0.47 % |
+| ff | 125 | 2.799 | 2.782 | 2.819 | -0.60 % |
+
+## Current mismatch: Pelgrom against the Monte Carlo
+
+Hand: the worst corner-temperature with 3 sigma is ff 125 C: 2.799 mA x (1 + 3 x 2.18 %) = **2.982 mA** against 3 mA.
+
+| corner | T C | sigma(Idd) hand % | MNR Vth % | MN Vth % | RREF % |
+|---|---|---|---|---|---|
+| tt | -40 | 3.03 | 2.92 | 0.70 | 0.39 |
+| tt | 27 | 2.58 | 2.48 | 0.60 | 0.39 |
+| tt | 125 | 2.15 | 2.05 | 0.50 | 0.38 |
+| ss | -40 | 2.99 | 2.88 | 0.69 | 0.39 |
+| ss | 27 | 2.54 | 2.44 | 0.59 | 0.39 |
+| ss | 125 | 2.11 | 2.02 | 0.50 | 0.38 |
+| ff | -40 | 3.07 | 2.96 | 0.70 | 0.39 |
+| ff | 27 | 2.62 | 2.52 | 0.60 | 0.39 |
+| ff | 125 | 2.18 | 2.09 | 0.51 | 0.38 |
+
+Fixed-seed Monte Carlo (the kit's <corner>_mm sections, process and mismatch; sigma with n - 1):
+
+| view | section | T C | n | Idd mean mA | sigma mA | sigma % | hand sigma % | mean + 3 sigma mA | NF mean dB | NF mean + 3 sigma dB | gain mean - 3 sigma dB |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| post | ff_mm | -40 | 30 | 2.627 | 0.0505 | 1.92 | 3.07 | 2.778 | 2.686 | 2.748 | 19.12 |
+| post | ff_mm | 125 | 30 | 2.809 | 0.0392 | 1.39 | 2.18 | 2.926 | 5.045 | 5.121 | 16.30 |
+| post | ss_mm | 125 | 30 | 2.618 | 0.0353 | 1.35 | 2.11 | 2.724 | 5.317 | 5.389 | 16.08 |
+| post | tt_mm | 27 | 30 | 2.638 | 0.0429 | 1.63 | 2.58 | 2.767 | 3.763 | 3.832 | 17.88 |
+| pre | ff_mm | -40 | 30 | 2.575 | 0.0673 | 2.61 | 3.07 | 2.777 | 2.516 | 2.601 | 19.94 |
+| pre | ff_mm | 125 | 30 | 2.773 | 0.0521 | 1.88 | 2.18 | 2.929 | 4.782 | 4.887 | 17.09 |
+| pre | ss_mm | 125 | 30 | 2.617 | 0.0480 | 1.83 | 2.11 | 2.761 | 4.822 | 4.922 | 17.77 |
+| pre | tt_mm | 27 | 30 | 2.611 | 0.0578 | 2.21 | 2.58 | 2.784 | 3.470 | 3.565 | 19.03 |
+
+## Coupling capacitors: NF against MiM area
+
+Each row of sides simulated pre layout at SS 125 C (the small-signal bench, worst NF over the band), without and with the layout budget below in place (a copy of the rendered netlist with the gate resistances in series between each coupling MiM and its gate and the capacitance from IN to VSS; the product template carries no ideal element). Cell area estimate: total MiM x the old layout's 0.0179 mm2 per 33.7 pF, held to 0.95 x 0.02 mm2. GN budget: what the row's pre-layout NF leaves for MN's gate path. Chosen: the lowest NF that fits.
+
+| CIN, CP, CF, CBYP sides um | total MiM pF | plates mm2 | cell estimate mm2 | NF pre dB | NF with budget dB | S11 with budget dB | GN budget ohm | |
+|---|---|---|---|---|---|---|---|---|
+| 80, 50, 35, 39 | 23.4 | 0.0116 | 0.0125 | 4.965 | 5.174 | -13.53 | 1.49 |  |
+| 90, 57, 37, 39 | 28.6 | 0.0142 | 0.0152 | 4.876 | 5.130 | -14.06 | 2.94 |  |
+| 100, 63.5, 39, 39 | 34.3 | 0.0171 | 0.0182 | 4.815 | 5.100 | -14.45 | 3.94 | **chosen** |
+| 105, 67, 40, 39 | 37.5 | 0.0186 | 0.0199 | 4.790 | 5.087 | -14.62 | 4.35 | over the area |
+| 115, 73, 42, 39 | 43.9 | 0.0218 | 0.0233 | 4.752 | 5.069 | -14.89 | 4.97 | over the area |
+
+## NF budget of the layout
+
+The layout's share at SS 125 C: 5.5 dB - 0.15 dB kept back - 4.815 dB pre layout = **0.535 dB**, allotted with the old layout's measured post-layout sensitivities (its RC view at SS 125 C: 0.061 dB per ohm in GN's path, 0.007 dB per ohm in GP's, 0.056 dB per 0.1 pF at IN).
+
+| item | budget | NF share dB |
+|---|---|---|
+| extra capacitance IN-VSS | 0.20 pF | 0.112 |
+| source paths (MN, MP) | 0.84 ohm, 3.88 ohm (3%, 6% of gm; hand bound) | 0.112 |
+| gate path GP (MP) `r_gate_budget_ohm.MP` | 10.00 ohm | 0.070 |
+| gate path GN (MN) `r_gate_budget_ohm.MN` | 3.94 ohm | 0.240 |
+
+Simulated with the gate and IN budget in place: NF 5.100 dB (+0.284 dB against the 0.422 dB the old sensitivities predict).
+
+Extracted gate paths (hrhc, the style paired with SS; build/lna_fb/gate_res.json):
+
+| path | budget ohm | RC view ohm | squares ohm | |
 |---|---|---|---|---|
-| tt | -40 | 2.107 | 2.133 | 2.097 |
-| tt | 27 | 2.371 | 2.373 | 2.323 |
-| tt | 125 | 2.632 | 2.640 | 2.577 |
-| ss | -40 | 1.839 | 1.915 | 1.844 |
-| ss | 27 | 2.122 | 2.156 | 2.068 |
-| ss | 125 | 2.397 | 2.405 | 2.302 |
-| ff | -40 | 2.380 | 2.369 | 2.357 |
-| ff | 27 | 2.626 | 2.612 | 2.589 |
-| ff | 125 | 2.879 | 2.934 | 2.900 |
+| MN | 3.94 | 1.67 | 1.82 | inside |
+| MP | 10.00 | 2.12 | 2.24 | inside |
 
 ## NF bound against the simulated NF
 
@@ -132,29 +122,27 @@ Hand bound (this design's hand operating point) beside the simulated worst-over-
 
 | corner | T C | bound dB | pre NF dB | post (RC) NF dB |
 |---|---|---|---|---|
-| tt | -40 | 2.58 | 3.13 | 3.64 |
-| tt | 27 | 3.41 | 4.12 | 4.70 |
-| tt | 125 | 4.55 | 5.42 | 6.06 |
-| ss | -40 | 2.75 | 3.25 | 3.98 |
-| ss | 27 | 3.58 | 4.27 | 5.08 |
-| ss | 125 | 4.72 | 5.59 | 6.49 |
-| ff | -40 | 2.45 | 3.02 | 3.38 |
-| ff | 27 | 3.27 | 3.99 | 4.41 |
-| ff | 125 | 4.39 | 5.22 | 5.69 |
+| tt | -40 | 2.04 | 2.53 | 2.77 |
+| tt | 27 | 2.84 | 3.46 | 3.76 |
+| tt | 125 | 4.01 | 4.78 | 5.13 |
+| ss | -40 | 2.07 | 2.56 | 2.90 |
+| ss | 27 | 2.88 | 3.50 | 3.92 |
+| ss | 125 | 4.06 | 4.82 | 5.31 |
+| ff | -40 | 2.02 | 2.51 | 2.68 |
+| ff | 27 | 2.81 | 3.44 | 3.65 |
+| ff | 125 | 3.97 | 4.77 | 5.04 |
 
 ## Source paths: allowed against the layout
 
-Allowed: what costs a device 5% of its gm (R = 0.05 / gm at typical).
-
 | path | allowed ohm | squares (nom) ohm | RC view (nom) ohm |
 |---|---|---|---|
-| MN sources -> VSS | 1.64 | 0.53 | 0.54 |
-| MP sources -> VDD | 3.26 | 2.82 | 2.93 |
+| MN sources -> VSS | 0.84 | 0.46 | 0.50 |
+| MP sources -> VDD | 3.88 | 1.30 | 1.48 |
 
 ## Area
 
-Cell 166.06 x 107.78 um = 0.01790 mm2 (limit 0.02 mm2). Footprints (um2; the MiM plates sit over the core, so they overlap the devices):
+Cell 180.96 x 104.26 um = 0.01887 mm2 (limit 0.02 mm2; the sizing's estimate 0.0182 mm2). Footprints (um2; the MiM plates sit over the core, so they overlap the devices):
 
 | MiM plates | devices (under MiM) | poly resistors | tap rings | not under a plate (routing, lanes) |
 |---|---|---|---|---|
-| 17100 | 573 (573) | 64 | 274 | 798 |
+| 17275 | 305 (16) | 740 | 276 | 1592 |
