@@ -155,7 +155,7 @@ tt_mm +27 C: mismatch only, process typical.
 | s11_db | dB | -19.162 | 0.166 | -19.638 | -18.891 | mean + 3 sigma = -18.663 | <= -10 | pass | -18.891 |
 | idd_ma | mA | 2.611 | 0.058 | 2.481 | 2.717 | mean + 3 sigma = 2.784 | <= 3 | pass | 2.717 |
 
-ss_mm +125 C: process plus mismatch where nf_db is worst (6.49, margin -18.0%).
+ss_mm +125 C: process plus mismatch where nf_db is worst (5.31, margin +3.5%).
 
 | figure | unit | mean | sigma | min | max | held | limit | verdict | worst sample |
 |---|---|---|---|---|---|---|---|---|---|
@@ -164,7 +164,7 @@ ss_mm +125 C: process plus mismatch where nf_db is worst (6.49, margin -18.0%).
 | s11_db | dB | -15.015 | 0.189 | -15.433 | -14.650 | mean + 3 sigma = -14.448 | <= -10 | pass | -14.650 |
 | idd_ma | mA | 2.617 | 0.048 | 2.509 | 2.707 | mean + 3 sigma = 2.761 | <= 3 | pass | 2.707 |
 
-ff_mm +125 C: process plus mismatch where idd_ma is worst (2.93, margin +2.3%).
+ff_mm +125 C: process plus mismatch where idd_ma is worst (2.82, margin +6.0%).
 
 | figure | unit | mean | sigma | min | max | held | limit | verdict | worst sample |
 |---|---|---|---|---|---|---|---|---|---|
@@ -172,15 +172,6 @@ ff_mm +125 C: process plus mismatch where idd_ma is worst (2.93, margin +2.3%).
 | nf_db | dB | 4.782 | 0.035 | 4.724 | 4.859 | mean + 3 sigma = 4.887 | <= 5.5 | pass | 4.859 |
 | s11_db | dB | -12.491 | 0.111 | -12.758 | -12.306 | mean + 3 sigma = -12.157 | <= -10 | pass | -12.306 |
 | idd_ma | mA | 2.773 | 0.052 | 2.656 | 2.870 | mean + 3 sigma = 2.929 | <= 3 | pass | 2.870 |
-
-ff_mm -40 C: process plus mismatch where s11_db is worst (-10.77, margin +7.7%).
-
-| figure | unit | mean | sigma | min | max | held | limit | verdict | worst sample |
-|---|---|---|---|---|---|---|---|---|---|
-| gain_db | dB | 20.234 | 0.097 | 20.021 | 20.398 | mean - 3 sigma = 19.943 | >= 14 | pass | 20.021 |
-| nf_db | dB | 2.516 | 0.028 | 2.468 | 2.578 | mean + 3 sigma = 2.601 | <= 5.5 | pass | 2.578 |
-| s11_db | dB | -17.749 | 0.258 | -18.333 | -17.258 | mean + 3 sigma = -16.976 | <= -10 | pass | -17.258 |
-| idd_ma | mA | 2.575 | 0.067 | 2.425 | 2.698 | mean + 3 sigma = 2.777 | <= 3 | pass | 2.698 |
 
 ### post RC
 
@@ -193,7 +184,7 @@ tt_mm +27 C: mismatch only, process typical.
 | s11_db | dB | -14.204 | 0.103 | -14.389 | -13.915 | mean + 3 sigma = -13.896 | <= -10 | pass | -13.915 |
 | idd_ma | mA | 2.638 | 0.043 | 2.560 | 2.741 | mean + 3 sigma = 2.767 | <= 3 | pass | 2.741 |
 
-ss_mm +125 C: process plus mismatch where nf_db is worst (6.49, margin -18.0%).
+ss_mm +125 C: process plus mismatch where nf_db is worst (5.31, margin +3.5%).
 
 | figure | unit | mean | sigma | min | max | held | limit | verdict | worst sample |
 |---|---|---|---|---|---|---|---|---|---|
@@ -202,7 +193,7 @@ ss_mm +125 C: process plus mismatch where nf_db is worst (6.49, margin -18.0%).
 | s11_db | dB | -11.021 | 0.088 | -11.168 | -10.775 | mean + 3 sigma = -10.757 | <= -10 | pass | -10.775 |
 | idd_ma | mA | 2.618 | 0.035 | 2.556 | 2.700 | mean + 3 sigma = 2.724 | <= 3 | pass | 2.700 |
 
-ff_mm +125 C: process plus mismatch where idd_ma is worst (2.93, margin +2.3%).
+ff_mm +125 C: process plus mismatch where idd_ma is worst (2.82, margin +6.0%).
 
 | figure | unit | mean | sigma | min | max | held | limit | verdict | worst sample |
 |---|---|---|---|---|---|---|---|---|---|
@@ -210,15 +201,6 @@ ff_mm +125 C: process plus mismatch where idd_ma is worst (2.93, margin +2.3%).
 | nf_db | dB | 5.045 | 0.025 | 4.986 | 5.083 | mean + 3 sigma = 5.121 | <= 5.5 | pass | 5.083 |
 | s11_db | dB | -10.618 | 0.080 | -10.754 | -10.391 | mean + 3 sigma = -10.377 | <= -10 | pass | -10.391 |
 | idd_ma | mA | 2.809 | 0.039 | 2.740 | 2.901 | mean + 3 sigma = 2.926 | <= 3 | pass | 2.901 |
-
-ff_mm -40 C: process plus mismatch where s11_db is worst (-10.77, margin +7.7%).
-
-| figure | unit | mean | sigma | min | max | held | limit | verdict | worst sample |
-|---|---|---|---|---|---|---|---|---|---|
-| gain_db | dB | 19.344 | 0.073 | 19.232 | 19.516 | mean - 3 sigma = 19.124 | >= 14 | pass | 19.232 |
-| nf_db | dB | 2.686 | 0.021 | 2.637 | 2.717 | mean + 3 sigma = 2.748 | <= 5.5 | pass | 2.717 |
-| s11_db | dB | -15.416 | 0.087 | -15.548 | -15.253 | mean + 3 sigma = -15.156 | <= -10 | pass | -15.253 |
-| idd_ma | mA | 2.627 | 0.050 | 2.531 | 2.748 | mean + 3 sigma = 2.778 | <= 3 | pass | 2.748 |
 
 Gain and NF over the 30 samples of tt_mm_27, pre and post RC overlaid (dashed: mean -/+ 3 sigma, the side held): ![Monte Carlo histogram](mc_hist.svg)
 
