@@ -1,5 +1,5 @@
-"""Planted faults: a real edit to a copy in a run folder; each passes only when the named check
-fails for the named reason."""
+"""Planted faults: a real edit to a copy in a run folder (the faults themselves: tests/faults/);
+each passes only when the named check fails for the named reason."""
 import json
 import shutil
 
@@ -8,14 +8,18 @@ import subprocess
 import sys
 from pathlib import Path
 
-from zaslimlna import ROOT, bench, cellparams, faults, netlist, spec as speclib
+from zaslimlna import ROOT, bench, spec as speclib
 from zaslimlna.check import judge
 from conftest import BUILD, LAID_OUT, built, fail_unbuilt
+from faults.broken_guard_ring import break_guard_ring
+from faults.licon_on_gate import cut_licon_poly_spacing
+from faults.open_feedback_resistor import open_feedback_resistor
+from faults.quarter_device import quarter_device
 
 per_cell = pytest.mark.parametrize("cell", LAID_OUT)
 # the net each laid-out cell's net-opened fault cuts, and the key device its mis-sized fault
 # quarters: named per cell, so a newly laid-out cell without one fails until it has one
-OPENED_NET = {"lna_fb": faults.open_feedback_resistor}
+OPENED_NET = {"lna_fb": open_feedback_resistor}
 KEY_DEVICE = {"lna_fb": "mn"}
 
 
@@ -34,7 +38,7 @@ def _copy_gds(rundir: Path, cell: str) -> Path:
 @per_cell
 def test_licon_to_poly_spacing_cut_fails_both_drc_decks(pdk, rundir, cell):
     bad = rundir / f"{cell}.gds"
-    expect = faults.cut_licon_poly_spacing(_copy_gds(rundir, cell), bad, cell)["expect"]
+    expect = cut_licon_poly_spacing(_copy_gds(rundir, cell), bad, cell)["expect"]
     for tool in ("magic", "klayout"):
         out = rundir / f"drc_{tool}.json"
         proc = _run([f"zaslimlna.signoff.drc_{tool}", bad, cell, out], rundir)
@@ -65,7 +69,7 @@ def test_net_opened_in_the_layout_fails_lvs(pdk, rundir, cell):
 @per_cell
 def test_broken_guard_ring_fails_ring_check(pdk, rundir, cell):
     bad = rundir / f"{cell}.gds"
-    faults.break_guard_ring(_copy_gds(rundir, cell), bad, cell)
+    break_guard_ring(_copy_gds(rundir, cell), bad, cell)
     out = rundir / "ring.json"
     proc = _run(["zaslimlna.signoff.ring_check", bad, cell, out], rundir)
     assert proc.returncode != 0, "ring check passed a broken guard ring"
@@ -78,10 +82,7 @@ def test_key_device_missized_misses_its_rows(pdk, rundir, cell):
     misses a row."""
     if cell not in KEY_DEVICE:
         pytest.fail(f"{cell}: no key device named for the mis-sized fault")
-    params = cellparams.load(cell)
-    mn = params["devices"][KEY_DEVICE[cell]]
-    mn["w"], mn["nf"] = mn["w"] / 4, mn["nf"] // 4      # the real edit: a quarter of the fingers
-    net = netlist.write(cell, rundir / f"{cell}.spice", params)
+    net = quarter_device(cell, KEY_DEVICE[cell], rundir / f"{cell}.spice")
     # judged as the check judges: at every temperature of the corner (the bias holds the current,
     # so a quarter of MN shows where gm/Id is lowest, hot)
     res = bench.run(cell, net, "pre", "tt", "short", rundir / "tt.json", rundir / "sim",
@@ -97,10 +98,7 @@ def test_common_gate_input_width_divided_by_four_misses_s11_and_nf(pdk, rundir):
     then netlist) misses both S11 (1/gm is no longer 50 ohm) and NF in the spec check."""
     cell = "lna_cg"
     rows = {r["id"]: r for r in speclib.load()["rows"]}
-    params = cellparams.load(cell)
-    mn = params["devices"]["mn"]
-    mn["w"], mn["nf"] = mn["w"] / 4, mn["nf"] // 4      # the real edit: a quarter of the fingers
-    net = netlist.write(cell, rundir / f"{cell}.spice", params)
+    net = quarter_device(cell, "mn", rundir / f"{cell}.spice")
     # judged as the check judges: at every temperature of the corner (the sink holds MN's current,
     # so a quarter of MN moves gm only as far as gm/Id falls at 4x the density: most when hot)
     temps = [27, 125]

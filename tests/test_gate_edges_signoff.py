@@ -16,12 +16,13 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from zaslimlna import ROOT, cellparams, faults, kit
+from zaslimlna import ROOT, cellparams, kit
 from zaslimlna.errors import FlowError
 from zaslimlna.layout import rules
 from zaslimlna.signoff import drc_klayout, drc_magic, extract, lvs
 from zaslimlna.signoff.ring_check import region
 from conftest import CELL, built
+from faults.broken_guard_ring import RING_LAYERS, break_guard_ring
 
 FIXTURES = ROOT / "tests" / "fixtures"
 
@@ -33,7 +34,9 @@ def _copy(name: str, rundir: Path) -> Path:
 
 
 def _edit_one_line(path: Path, old: str, new: str) -> Path:
-    """Replace `old` (found exactly once) by `new` in place; the file must differ in one line."""
+    """Deliberate test fault: `old` (found once) replaced by `new` in a copy, one line off what passes.
+
+    In place, on a copy in the run folder; the file must differ in exactly one line."""
     text = path.read_text()
     assert text.count(old) == 1, f"{old!r} occurs {text.count(old)} times in {path.name}, not once"
     edited = text.replace(old, new)
@@ -50,7 +53,7 @@ def _run(args) -> subprocess.CompletedProcess:
 
 
 # ---------------------------------------------------------------- Magic DRC report
-# What Magic's drc(full) said for zaslimlna.faults.cut_licon_poly_spacing on this GDS.
+# What Magic's drc(full) said for cut_licon_poly_spacing (tests/faults/licon_on_gate.py) here.
 MAGIC_RULE_LINE = "1\tDiffusion contact to gate < 0.055um (licon.11)"
 MAGIC_CASES = {  # id: (new text for the `total 0` line, words the reason must hold)
     "total_1": ("total 1", ["total 1"]),
@@ -221,7 +224,7 @@ def test_lvs_mn_width_at_netgen_tolerance(pdk, rundir, side, where):
 # ---------------------------------------------------------------- guard ring, 0.01 um gap
 RING_GAP = 0.01
 RING_CASES = {  # id: (layers cut, ring_check's open layers)
-    "all_ring_layers": (faults.RING_LAYERS, ["tap&psdm", "li"]),
+    "all_ring_layers": (RING_LAYERS, ["tap&psdm", "li"]),
     "tap_and_psdm": (("tap", "psdm"), ["tap&psdm"]),
     "psdm_only": (("psdm",), ["tap&psdm"]),
     "li_only": (("li",), ["li"]),
@@ -257,10 +260,10 @@ def test_ring_gap_of_0p01um_fails(pdk, rundir, case):
     assert rules.snap(RING_GAP) == RING_GAP, "the gap must be drawable on the grid"
     good, bad = rundir / f"{CELL}.good.gds", rundir / f"{CELL}.gds"
     shutil.copyfile(built(f"{CELL}.gds"), good)
-    fault = faults.break_guard_ring(good, bad, CELL, gap=RING_GAP, layers=layers)
+    fault = break_guard_ring(good, bad, CELL, gap=RING_GAP, layers=layers)
     assert fault["expect"]["ring_check"] == opened
     # the slot is RING_GAP tall on the layers cut and absent from the others
-    for name in faults.RING_LAYERS:
+    for name in RING_LAYERS:
         gone = _shapes(good, name) - _shapes(bad, name)
         if name in layers:
             assert not gone.is_empty() and gone.bbox().height() == round(RING_GAP / DBU), (name, gone.bbox())

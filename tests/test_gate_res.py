@@ -83,7 +83,7 @@ def test_missing_or_garbled_budget_is_an_error_naming_the_file(rundir, record, w
 
 
 def _scaled_tech(rundir, magic_types: set[str], factor: float, name: str):
-    """A copy of the kit's Magic tech file with the `resist` lines of these types scaled."""
+    """Deliberate test fault: a copy of the kit's tech file with these types' `resist` scaled."""
     out, hits = [], 0
     for line in magic_tech.tech_file().read_text().splitlines():
         words = line.split("#", 1)[0].split()
@@ -112,13 +112,16 @@ def geometries(pdk):
     ("poly", {"allpolynonres"}, ("poly",), 2.0),
     ("metal", {"allli", "allm1", "allm2", "allm3", "allm4"}, ("li", "met1", "met2", "met3", "met4"), 100.0),
 ])
-def test_scaled_sheet_resistance_disagrees(geometries, rundir, what, types, scaled, factor):
+def test_scaled_sheet_resistance_disagrees(geometries, rundir, monkeypatch, what, types, scaled,
+                                           factor):
     g = built_json("gate_res.json")
     tech = _scaled_tech(rundir, types, factor, what)
+    kit_sheets = {style: tech_values(magic_tech.variant(style))[0] for style in STYLES}
+    monkeypatch.setattr(magic_tech, "tech_file", lambda: tech)   # the copy in the kit's place
     for style in STYLES:
         variant = magic_tech.variant(style)
-        sheet, contact = tech_values(variant, tech)
-        kit_sheet, _ = tech_values(variant)
+        sheet, contact = tech_values(variant)
+        kit_sheet = kit_sheets[style]
         for layer in scaled:
             assert sheet[layer] == pytest.approx(factor * kit_sheet[layer])
         for dev, geo in geometries.items():

@@ -81,26 +81,28 @@ def test_mim_one_grid_step_larger_moves_both_routes_by_its_area(pdk, rundir):
         assert moved == pytest.approx(d_area * plate, rel=0.10), (route, moved, d_area * plate)
 
 
-def test_tech_without_the_plate_capacitance_fails_loudly(rundir):
+def test_tech_without_the_plate_capacitance_fails_loudly(rundir, monkeypatch):
     text = magic_tech.tech_file().read_text()
     cut = "\n".join(ln for ln in text.splitlines()
                     if not ln.split()[:5] == ["defaultoverlap", *mim_plates.PLATE_OVERLAP])
     tech = rundir / "no_plate.tech"
     tech.write_text(cut)
+    monkeypatch.setattr(magic_tech, "tech_file", lambda: tech)   # the copy in the kit's place
     with pytest.raises(FlowError, match="no `defaultoverlap allm4 metal4 allm3 metal3` line"):
-        magic_tech.overlap_cap("", *mim_plates.PLATE_OVERLAP, tech=tech)
+        magic_tech.overlap_cap("", *mim_plates.PLATE_OVERLAP)
 
 
-def test_tech_without_planeorder_lines_fails_loudly(rundir):
+def test_tech_without_planeorder_lines_fails_loudly(rundir, monkeypatch):
     text = magic_tech.tech_file().read_text()
     cut = "\n".join(ln for ln in text.splitlines() if not ln.split()[:2] == ["planeorder", "cap1"])
     kit = rundir / "no_cap1.tech"
     kit.write_text(cut)
+    monkeypatch.setattr(magic_tech, "tech_file", lambda: kit)   # the copy in the kit's place
     with pytest.raises(FlowError, match=r"no `planeorder` line for \['cap1'\]"):
-        stacked_tech.ensure(kit, rundir / "out.tech")
+        stacked_tech.ensure(rundir / "out.tech")
     kit.write_text(text.replace("planeorder metal3 \t6", "planeorder metal3 \tsix"))
     with pytest.raises(FlowError, match="is not a number"):
-        stacked_tech.ensure(kit, rundir / "out.tech")
+        stacked_tech.ensure(rundir / "out.tech")
 
 
 def test_stacked_tech_moves_only_the_mim_planes(rundir):

@@ -72,7 +72,7 @@ def mcon_part(contact, fingers=1):
     return contact["mcon"] / (len(CUT_Y) * fingers)
 
 
-def test_tech_file_values(pdk, rundir):
+def test_tech_file_values(pdk, rundir, monkeypatch):
     sheet, contact = rs()
     assert sheet["met1"] == pytest.approx(0.125)
     assert sheet["li"] == pytest.approx(12.8)
@@ -84,8 +84,9 @@ def test_tech_file_values(pdk, rundir):
     text = magic_tech.tech_file().read_text()
     broken = rundir / "broken.tech"
     broken.write_text("\n".join(ln for ln in text.splitlines() if not ln.split()[:2] == ["contact", "mcon"]))
+    monkeypatch.setattr(magic_tech, "tech_file", lambda: broken)   # the copy in the kit's place
     with pytest.raises(FlowError, match=r"broken\.tech: no `contact` line for mcon"):
-        magic_tech.contact_resistances("", tech=broken)
+        magic_tech.contact_resistances("")
 
 
 def test_straight_line(pdk, rundir):

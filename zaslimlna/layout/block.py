@@ -1,7 +1,8 @@
 """A generated layout block: a flat gdstk cell plus named pin rectangles.
 
 Generators return a Block; a parent copies child blocks in flat (`place`), so the final
-cell has no hierarchy for Magic/KLayout/LVS to black-box, and faults can edit shapes directly.
+cell has no hierarchy for Magic/KLayout/LVS to black-box, and an edit of its copy reaches
+shapes directly.
 """
 import math
 from dataclasses import dataclass

@@ -52,7 +52,7 @@ def gds(name: str) -> tuple[int, int]:
 
 
 def name_of(layer: int, datatype: int) -> str | None:
-    """Inverse lookup for readers (checks, faults); None for layers not in the map."""
+    """Inverse lookup for readers (the checks); None for layers not in the map."""
     for name, pair in DRAWING.items():
         if pair == (layer, datatype):
             return name

@@ -208,8 +208,7 @@ def within_budget(a: float, b: float, budget: float) -> dict:
     return {"budget_ohm": budget, "within_budget": bool(max(a, b) <= budget)}
 
 
-def build(gds, cell: str, extdir: Path, styles: list[str], budgets: dict,
-          tech: Path | None = None) -> dict:
+def build(gds, cell: str, extdir: Path, styles: list[str], budgets: dict) -> dict:
     """Both routes per device and style, and the verdict."""
     t0 = time.monotonic()
     result = {"cell": cell, "gds": str(Path(gds).resolve()), "tolerance": TOL, "devices": {}}
@@ -218,7 +217,7 @@ def build(gds, cell: str, extdir: Path, styles: list[str], budgets: dict,
         rows = {}
         for style in styles:
             variant = magic_tech.variant(style)
-            sheet, contact = tech_values(variant, tech)
+            sheet, contact = tech_values(variant)
             a = rc_route(Path(extdir) / style, cell, gate, sheet["poly"])
             b = {**geo.solve(sheet, contact), "sheet_ohm_per_sq": sheet,
                  "contact_ohm_per_cut": contact}

@@ -46,12 +46,12 @@ POLY_SHEET = {"poly": "allpolynonres"}
 POLY_CONTACT = {"licon_poly": "pc"}
 
 
-def tech_values(variant: str = "", tech: Path | None = None) -> tuple[dict, dict]:
+def tech_values(variant: str = "") -> tuple[dict, dict]:
     """(ohm per square, ohm per cut) of the gate path's layers and cuts in one corner."""
-    sheet = {**magic_tech.sheet_resistances(variant, tech),
-             **magic_tech._pick(variant, "resist", POLY_SHEET, tech)}
-    contact = {**magic_tech.contact_resistances(variant, tech),
-               **magic_tech._pick(variant, "contact", POLY_CONTACT, tech)}
+    sheet = {**magic_tech.sheet_resistances(variant),
+             **magic_tech._pick(variant, "resist", POLY_SHEET)}
+    contact = {**magic_tech.contact_resistances(variant),
+               **magic_tech._pick(variant, "contact", POLY_CONTACT)}
     return ({k: sheet[k] for k in CONDUCTORS}, {r: contact[r] for *_, r in CUTS})
 
 
@@ -264,10 +264,9 @@ def _pieces(channel: np.ndarray, ei: np.ndarray, ej: np.ndarray) -> int:
     return len(np.unique(comp[channel]))
 
 
-def gate_resistance(gds, cell: str, net: str, device: str, variant: str = "",
-                    tech: Path | None = None) -> dict:
-    """One net's gate path in one corner (`tech`: another tech file, for tests)."""
+def gate_resistance(gds, cell: str, net: str, device: str, variant: str = "") -> dict:
+    """One net's gate path in one corner."""
     geo = Geometry(gds, cell, net, device)
-    sheet, contact = tech_values(variant, tech)
+    sheet, contact = tech_values(variant)
     return {**geo.summary(), **geo.solve(sheet, contact), "variant": variant or "nominal",
             "sheet_ohm_per_sq": sheet, "contact_ohm_per_cut": contact}

@@ -83,7 +83,7 @@ def judge(text: str, cell: str) -> dict:
 
 
 def judge_file(report: Path, cell: str) -> dict:
-    """`judge` on a saved report (e.g. a copy of lvs.txt edited for a test)."""
+    """`judge` on a saved netgen report (the OUT.txt `main` keeps, or a copy of it)."""
     return judge(need_file(report, "netgen report").read_text(), cell)
 
 

@@ -36,22 +36,21 @@ def tech_file() -> Path:
     return kit.pdk_root() / "libs.tech/magic/sky130A.tech"
 
 
-def sheet_resistances(variant: str = "", tech: Path | None = None) -> dict[str, float]:
-    """Ohm per square of li, met1..met5 and the source/drain diffusions in one corner
-    (`tech`: another tech file, for tests; default the kit's)."""
-    return _pick(variant, "resist", SHEET, tech)
+def sheet_resistances(variant: str = "") -> dict[str, float]:
+    """Ohm per square of li, met1..met5 and the source/drain diffusions in one corner (the kit's
+    tech file, `tech_file()`)."""
+    return _pick(variant, "resist", SHEET)
 
 
-def contact_resistances(variant: str = "", tech: Path | None = None) -> dict[str, float]:
+def contact_resistances(variant: str = "") -> dict[str, float]:
     """Ohm per cut of licon (on n/p diffusion), mcon and via..via4 in one corner."""
-    return _pick(variant, "contact", CONTACT, tech)
+    return _pick(variant, "contact", CONTACT)
 
 
-def overlap_cap(variant: str, types: str, plane: str, other_types: str, other_plane: str,
-                tech: Path | None = None) -> float:
+def overlap_cap(variant: str, types: str, plane: str, other_types: str, other_plane: str) -> float:
     """F per um^2 of a `defaultoverlap` line (the tech file writes aF/um^2) in one corner: e.g.
     ("allm4", "metal4", "allm3", "metal3"), met4 over met3. No line is an error, never a zero."""
-    path = Path(tech) if tech else tech_file()
+    path = tech_file()
     table = _parse(path)
     if variant not in table:
         raise FlowError(f"{path}: extract style has no variant `({variant})`")
@@ -63,8 +62,8 @@ def overlap_cap(variant: str, types: str, plane: str, other_types: str, other_pl
     return hits[-1] * 1e-18
 
 
-def _pick(variant: str, kind: str, wanted: dict[str, str], tech: Path | None) -> dict[str, float]:
-    path = Path(tech) if tech else tech_file()
+def _pick(variant: str, kind: str, wanted: dict[str, str]) -> dict[str, float]:
+    path = tech_file()
     table = _parse(path)
     if variant not in table:
         raise FlowError(f"{path}: extract style has no variant `({variant})` "

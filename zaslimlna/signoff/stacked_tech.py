@@ -41,9 +41,10 @@ def stacked_text(kit_text: str, where: str) -> str:
     return "".join(lines)
 
 
-def ensure(kit: Path | None = None, out: Path = OUT) -> Path:
-    """Write the stacked copy if it is absent or differs (atomically: parallel extractions)."""
-    kit = Path(kit) if kit else magic_tech.tech_file()
+def ensure(out: Path = OUT) -> Path:
+    """Write the stacked copy of the kit's tech file if it is absent or differs (atomically:
+    parallel extractions)."""
+    kit = magic_tech.tech_file()
     try:
         text = stacked_text(kit.read_text(), str(kit))
     except OSError as exc:

@@ -146,7 +146,11 @@ temperature (`zaslimlna/noise.py`: also kT, noise bandwidth, Friis, pads, shot n
 - `params/` sizes (one source for netlist and layout), `netlists/` Jinja2 netlists,
   `benches/` bench templates and settings, `spec/` the specification table,
   `zaslimlna/` the glue (`layout/` generators, `signoff/` Magic/KLayout/netgen scripts),
-  `tests/` pytest, `tests/cases/` inputs the project writes itself, `reports/` committed reports.
+  `tests/` pytest, `tests/cases/` inputs the project writes itself, `tests/faults/` the planted
+  faults (deliberate test faults, each an edit to a copy in a test's run folder: a licon slid onto
+  a gate, the feedback resistor opened, the guard ring broken, a device at a quarter of its
+  fingers; `zaslimlna/` holds no fault code and no test-only parameter,
+  `tests/test_no_fault_code_in_product.py`), `reports/` committed reports.
 - Never committed: GDS, waveforms, extraction output, logs (`.gitignore`).
 
 ## Packages
