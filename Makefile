@@ -111,9 +111,12 @@ $(EXT)/%/$(CELL).plates.json: $(EXT)/%/$(CELL).kit_pex.spice $(GDS) zaslimlna/si
 $(EXT)/%/$(CELL).rcx.spice: $(EXT)/%/$(CELL).magic_rc.spice $(RC_SRC)
 	$(PY) -m zaslimlna.signoff.rc_view $(CELL) $(EXT)/$*
 
+# netgen on the nominal LVS netlist, and the port order of the schematic and of every extracted
+# netlist (LVS, C-only and RC view of each style) against params/$(CELL).yaml `pins`
+LVS_VIEWS = $(foreach s,$(RC_STYLES),$(foreach v,lvs pex rcx,$(EXT)/$(s)/$(CELL).$(v).spice))
 lvs: $(B)/lvs.json
-$(B)/lvs.json: $(EXT)/nom/$(CELL).lvs.spice $(SCHEM) zaslimlna/signoff/lvs.py
-	$(PY) -m zaslimlna.signoff.lvs $< $(SCHEM) $(CELL) $@
+$(B)/lvs.json: $(EXT)/nom/$(CELL).lvs.spice $(SCHEM) $(LVS_VIEWS) params/$(CELL).yaml zaslimlna/signoff/lvs.py
+	$(PY) -m zaslimlna.signoff.lvs $< $(SCHEM) $(CELL) $@ $(LVS_VIEWS)
 
 # second route for the supply-path resistance: squares of the drawn metal x the tech's sheet R
 squares: $(B)/squares.json

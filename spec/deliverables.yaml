@@ -95,11 +95,12 @@ entries:
   - id: lvs_{cell}
     cells: *laid
     section: Build order, step 5; Proof
-    what: "{cell}: netgen LVS of the extracted netlist, unique match with pins and sizes, no property errors, no black box"
+    what: "{cell}: netgen LVS of the extracted netlist, unique match with pins and sizes, no property errors, no black box; every netlist's port order that of the cell's pins"
     artifacts: ["build/{cell}/lvs.json"]
     proof:
       gates: ["build/{cell}/lvs.json"]
-      tests: ["tests/test_signoff_gates.py::test_lvs_unique_match_without_property_errors[{cell}]"]
+      tests: ["tests/test_signoff_gates.py::test_lvs_unique_match_without_property_errors[{cell}]",
+              "tests/test_lvs_alone.py::test_flow_lvs_holds_every_netlist_to_the_pin_order[{cell}]"]
   - id: extraction_{cell}
     cells: *laid
     section: Build order, step 5

@@ -10,10 +10,11 @@ from . import lna_fb
 CELLS = {"lna_fb": lna_fb.build}  # cell name -> generator reading params/<cell>.yaml
 
 
-def write(cell: str, out: Path) -> dict:
+def write(cell: str, out: Path, params: dict | None = None) -> dict:
+    """The cell's GDS from params/<cell>.yaml, or from `params` (a dict of the same form)."""
     if cell not in CELLS:
         raise FlowError(f"no layout generator for cell `{cell}` (have {', '.join(CELLS)})")
-    block = CELLS[cell]()
+    block = CELLS[cell](params)
     if block.cell.name != cell:
         raise FlowError(f"generator for `{cell}` made a cell named `{block.cell.name}`")
     lib = gdstk.Library(unit=1e-6, precision=1e-9)

@@ -112,7 +112,9 @@ def _row(kind: str, fw: float, l: float, nf: int, source_bus: float, gate_bus: f
     for x in gate_x:
         blk.add("poly", Rect(x, -endcap, x + l, bar.y1))
     blk.add("poly", bar)
-    lic_xs = [x + l / 2 - lic / 2 for x in gate_x]
+    # centred on the gate, on the grid: an L of an odd number of grid steps (0.355) would put
+    # the cut's edges on half steps, which the GDS rounds into a 0.165 um cut (licon.1)
+    lic_xs = [rules.snap(x + l / 2 - lic / 2) for x in gate_x]
     for x in lic_xs:
         blk.add("licon", Rect(x, plic_y0, x + lic, plic_y0 + lic))
     npc = rules.enclosure("npc", "licon")

@@ -58,10 +58,11 @@ def write_json(path: Path, data: dict):
     path.write_text(json.dumps(data, indent=2, sort_keys=True) + "\n")
 
 
-def cli(main, usage: str, nargs: int):
-    """Entry point: usage errors exit 2, nokit and flow errors print and exit 1."""
+def cli(main, usage: str, nargs: int, more: bool = False):
+    """Entry point: usage errors exit 2, nokit and flow errors print and exit 1. `more`: nargs or
+    more arguments."""
     argv = sys.argv[1:]
-    if len(argv) != nargs:
+    if len(argv) < nargs if more else len(argv) != nargs:
         print(f"usage: {usage}", file=sys.stderr)
         sys.exit(2)
     try:

@@ -10,7 +10,8 @@ the kit's own for the plate correction's first route (mim_plates.py). Writes int
   CELL.magic_rc.spice  Magic's RC netlist as written (input of rc_view.py, not simulated)
   CELL.c.ext, CELL.rc.ext, CELL.res.ext   Magic's extraction files that rc_view.py reads
   CELL.devices.json    device types against the schematic's
-Fails when a device type of the schematic is missing from the extraction (e.g. a dropped resistor).
+Fails when a device type of the schematic is missing from the extraction (e.g. a dropped resistor),
+or when a netlist's ports differ from the schematic's.
 """
 import tempfile
 import time
@@ -103,7 +104,9 @@ def extract(gds: Path, cell: str, schem: Path, outdir: Path, style: str = "nom")
               "seconds": round(time.monotonic() - t0, 2)}
     write_json(out["devices"], report)  # written before the verdict, so a failure is on record
     require_types(types, cell)
-    for name, ports in (("pex", pex_ports), ("RC", raw_ports)):
+    # Magic takes the ports from the schematic (readspice); their order against params/<cell>.yaml
+    # `pins` is the LVS step's gate (lvs.py), over these netlists and the RC view
+    for name, ports in (("LVS", lay_ports), ("pex", pex_ports), ("RC", raw_ports)):
         if ports != schem_ports:
             raise FlowError(f"{cell}: {name} ports {ports} differ from schematic {schem_ports}")
     return report

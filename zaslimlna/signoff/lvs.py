@@ -1,28 +1,52 @@
-"""netgen LVS: `python3 -m zaslimlna.signoff.lvs LAYOUT.spice SCHEM.spice CELL OUT.json`.
+"""netgen LVS: `python3 -m zaslimlna.signoff.lvs LAYOUT.spice SCHEM.spice CELL OUT.json [VIEW.spice ...]`.
 
 Pass only on a unique match AND no property errors AND the top cell's pins matched AND no own
-cell left a black box: netgen ends "Circuits match uniquely." even when W/L differ, so the report
-text is read in full. The report stays beside the JSON as OUT.txt; `judge_file` reads a copy.
+cell left a black box AND the port order: netgen ends "Circuits match uniquely." even when W/L
+differ, so the report text is read in full. The report stays beside the JSON as OUT.txt;
+`judge_file` reads a copy.
+
+Port order: netgen pairs the top cell's pins by name, so a `.subckt` line with two ports swapped
+passes it, while the benches instantiate the cell by position, in the order of `pins` in
+params/CELL.yaml. The `.subckt CELL` line of LAYOUT, SCHEM and each VIEW (the flow passes the LVS
+netlist, the C-only and the RC view of every extraction style) must list exactly those pins in that
+order; a missing or garbled netlist (no `.subckt CELL` line, an unreadable port list) fails too,
+each with a line naming the file.
 """
 import re
 import tempfile
 import time
 from pathlib import Path
 
-from .. import kit
+from .. import cellparams, kit
 from .common import cli, need_file, run, write_json
 from ..errors import FlowError
 
 
-def compare(layout: Path, schem: Path, cell: str, out_json: Path) -> dict:
-    layout, schem = need_file(layout, "layout netlist"), need_file(schem, "schematic netlist")
-    setup = kit.netgen_setup(kit.pdk_root())
-    exe = kit.tool("netgen")
+def compare(layout: Path, schem: Path, cell: str, out_json: Path, views: list[Path] = (),
+            params: Path | None = None) -> dict:
+    """netgen on LAYOUT against SCHEM, and the port order of LAYOUT, SCHEM and every VIEW against
+    the pins of params/CELL.yaml (or `params`). Writes OUT.json (and OUT.txt, netgen's report)."""
     out_json = Path(out_json)
+    out_json.unlink(missing_ok=True)  # a stale verdict must not survive a failed run
     report_txt = out_json.with_suffix(".txt").resolve()
     report_txt.parent.mkdir(parents=True, exist_ok=True)
     report_txt.unlink(missing_ok=True)  # a stale report must not be judged
+    pins, pins_file = cell_pins(cell, params)
+    order = port_order(cell, [layout, schem, *views], pins, pins_file)
     t0 = time.monotonic()
+    if any(order["ports"][str(Path(n))] is None for n in (layout, schem)):
+        # no netgen run without both netlists readable; the verdict still goes on record
+        result = {"match": False, "property_errors": False, "property_lines": [], "pins_ok": False,
+                  "black_boxes": [], "devices": {}, "final_result": [], "reasons": [],
+                  "verdict": "", "pass": False}
+        _add_port_order(result, order)
+        result.update({"cell": cell, "layout": str(layout), "schematic": str(schem), "report": None,
+                       "seconds": 0.0})
+        write_json(out_json, result)
+        raise FlowError(f"lvs {cell}: {result['verdict']}")
+    layout, schem = need_file(layout, "layout netlist"), need_file(schem, "schematic netlist")
+    setup = kit.netgen_setup(kit.pdk_root())
+    exe = kit.tool("netgen")
     with tempfile.TemporaryDirectory(prefix="lvs_") as tmp:
         log = run([exe, "-batch", "lvs", f"{layout} {cell}", f"{schem} {cell}", str(setup),
                    str(report_txt)], cwd=Path(tmp))
@@ -30,10 +54,122 @@ def compare(layout: Path, schem: Path, cell: str, out_json: Path) -> dict:
         raise FlowError(f"netgen wrote no report {report_txt}:\n{log[-2000:]}")
     # the console says what the report file may not (undefined subcircuits), so both are judged
     result = judge(report_txt.read_text() + "\n" + log, cell)
+    _add_port_order(result, order)
     result.update({"cell": cell, "layout": str(layout), "schematic": str(schem),
                    "report": str(report_txt), "seconds": round(time.monotonic() - t0, 2)})
     write_json(out_json, result)
     return result
+
+
+# ---------------------------------------------------------------- port order
+# A node name as a .subckt line may carry it: no `=` (a parameter), no brackets of an expression,
+# no comma or quote. Magic's own names (a_25881_17850#, X0/a_1_2#) pass.
+_NODE = re.compile(r"^[^\s=(){}\[\],;'\"]+$")
+_SUBCKT = re.compile(r"^\s*\.subckt\s", re.I)
+
+
+def cell_pins(cell: str, params: Path | None = None) -> tuple[list[str], str]:
+    """`pins` of params/CELL.yaml (or `params`), in order, and the file they came from."""
+    data = cellparams.load(cell, Path(params) if params else None)
+    path = Path(params).resolve() if params else cellparams.ROOT / "params" / f"{cell}.yaml"
+    path = str(path.relative_to(cellparams.ROOT) if path.is_relative_to(cellparams.ROOT) else path)
+    pins = data["pins"]
+    if (not isinstance(pins, list) or not pins or not all(isinstance(p, str) and _NODE.match(p) for p in pins)
+            or len(set(pins)) != len(pins)):
+        raise FlowError(f"{path}: `pins` must be a list of distinct node names, is {pins!r}")
+    return pins, path
+
+
+def read_ports(path: Path, cell: str) -> list[str]:
+    """The ports of the one `.subckt CELL` line of a SPICE netlist (`+` continuation lines joined);
+    FlowError naming the file when it is missing, unreadable, has no or several such lines, or a
+    port list that is not plain node names (empty, a parameter, a duplicate)."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path}: no such netlist")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise FlowError(f"{path}: unreadable netlist ({exc})") from None
+    text = re.sub(r"\n[ \t]*\+", " ", text)
+    lines = [line for line in text.splitlines()
+             if _SUBCKT.match(line) and len(line.split()) > 1 and line.split()[1] == cell]
+    if not lines:
+        raise FlowError(f"{path}: no `.subckt {cell}` line")
+    if len(lines) > 1:
+        raise FlowError(f"{path}: {len(lines)} `.subckt {cell}` lines, not one")
+    words = lines[0].split()[2:]
+    bad = [w for w in words if not _NODE.match(w)]
+    if not words or bad or len(set(words)) != len(words):
+        why = ("no ports" if not words else f"not node names: {' '.join(bad)}" if bad
+               else "a port listed twice")
+        raise FlowError(f"{path}: unreadable port list in `{lines[0].strip()[:120]}` ({why})")
+    return words
+
+
+def port_order(cell: str, netlists: list[Path], pins: list[str], pins_file: str = "params") -> dict:
+    """Each netlist's `.subckt CELL` ports against `pins`, in order: {"pins", "ports" (file ->
+    ports or None), "lines" (one failure line per file), "pass"}."""
+    ports, lines = {}, []
+    for path in dict.fromkeys(Path(n) for n in netlists):  # each file once, in order
+        try:
+            got = read_ports(path, cell)
+        except FlowError as exc:
+            ports[str(path)] = None
+            lines.append(f"port order: {exc}")
+            continue
+        ports[str(path)] = got
+        if got != pins:
+            lines.append(f"port order: {path}: `.subckt {cell} {' '.join(got)}` against "
+                         f"{pins_file} pins {' '.join(pins)}")
+    return {"pins": pins, "pins_file": pins_file, "ports": ports, "lines": lines, "pass": not lines}
+
+
+def _add_port_order(result: dict, order: dict):
+    """Fold the port-order check into netgen's verdict (the one `pass` of lvs.json)."""
+    netgen_pass = result["pass"]
+    result["netgen_pass"] = netgen_pass
+    result["port_order"] = order
+    result["port_order_ok"] = order["pass"]
+    result["reasons"] = result["reasons"] + order["lines"]
+    result["pass"] = netgen_pass and order["pass"]
+    if result["pass"]:
+        result["verdict"] = (PASS_VERDICT + f", ports in the order of {order['pins_file']} pins"
+                             f" ({len(order['ports'])} netlists)")
+    else:
+        result["verdict"] = "fail: " + "; ".join(result["reasons"])
+
+
+PASS_VERDICT = "pass: circuits match uniquely, no property errors, pins matched, no own black box"
+
+
+# ---------------------------------------------------------------- the kit's tolerances
+def netgen_tolerance(setup: Path, model: str, prop: str) -> dict:
+    """The tolerance netgen's setup file gives property `prop` (w, l) of device `model`: the
+    `property ... tolerance {w 0.01} {l 0.01}` line of the block whose `set devices` /
+    `lappend devices` list names the model. netgen fails a property when 2|a - b| / (a + b) (the
+    difference over the mean) exceeds it. Returns {"tolerance", "line" (number), "text"}."""
+    setup = need_file(setup, "netgen setup file")
+    devices, found = [], {}
+    for no, line in enumerate(setup.read_text().splitlines(), 1):
+        words = line.replace("{", " ").replace("}", " ").split()
+        if words[:2] == ["set", "devices"]:
+            devices = words[2:]
+        elif words[:2] == ["lappend", "devices"]:
+            devices += words[2:]
+        elif "tolerance" in words and model in devices:
+            for value in re.findall(rf"\{{{re.escape(prop)}\s+([0-9.eE+-]+)\}}", line):
+                found.setdefault(float(value), (no, line.strip()))
+    if len(found) != 1:
+        raise FlowError(f"{setup}: {len(found)} different `{prop}` tolerances for {model} "
+                        f"({sorted(found)}), not one")
+    (tol, (no, text)), = found.items()
+    return {"tolerance": tol, "line": no, "text": text, "file": str(setup)}
+
+
+def netgen_delta(a: float, b: float) -> float:
+    """netgen's relative difference of two property values: 2|a - b| / (a + b)."""
+    return 2 * abs(a - b) / (a + b)
 
 
 # netgen 1.5.321's phrases (docs/tool-notes.md). Any one of these fails the gate on its own:
@@ -75,8 +211,7 @@ def judge(text: str, cell: str) -> dict:
     if boxes:
         reasons.append("black box of own cell(s) " + ", ".join(boxes))
     ok = not reasons
-    verdict = ("pass: circuits match uniquely, no property errors, pins matched, no own black box"
-               if ok else "fail: " + "; ".join(reasons))
+    verdict = PASS_VERDICT if ok else "fail: " + "; ".join(reasons)
     return {"match": match, "property_errors": property_errors, "property_lines": prop_lines,
             "pins_ok": pins_ok, "black_boxes": boxes, "devices": devices,
             "final_result": finals, "reasons": reasons, "verdict": verdict, "pass": ok}
@@ -112,11 +247,12 @@ def _top_summary(text: str, cell: str) -> dict:
     return devices
 
 
-def main(layout, schem, cell, out_json):
-    result = compare(Path(layout), Path(schem), cell, Path(out_json))
+def main(layout, schem, cell, out_json, *views):
+    result = compare(Path(layout), Path(schem), cell, Path(out_json), [Path(v) for v in views])
     print(f"lvs {cell}: {result['verdict']} ({result['seconds']} s)")
     return result["pass"]
 
 
 if __name__ == "__main__":
-    cli(main, "python3 -m zaslimlna.signoff.lvs LAYOUT.spice SCHEM.spice CELL OUT.json", 4)
+    cli(main, "python3 -m zaslimlna.signoff.lvs LAYOUT.spice SCHEM.spice CELL OUT.json [VIEW.spice ...]",
+        4, more=True)

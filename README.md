@@ -44,7 +44,7 @@ flow stops with `nokit: <why>` and a non-zero exit.
 | `make drc` | Magic full DRC and KLayout `sky130A_mr.drc` (feol, beol, offgrid): `build/lna_fb/drc_*.json` |
 | `make extract` | Magic extraction, one process per RC-corner style (nom, hrhc, lrlc): in `build/lna_fb/ext/<style>/` the LVS netlist, the C-only view `lna_fb.pex.spice` (diagnostic) and the RC view `lna_fb.rcx.spice` (the post view: Magic's resistor network with Magic's capacitances put back, quick nodes eliminated exactly at DC; `zaslimlna/signoff/rc_view.py`, why in `docs/tool-notes.md`) |
 | `make plates` | the MiM plate correction by two routes per RC-corner style: the views are extracted with a copy of the kit's tech file whose `planeorder` puts the MiM planes above their bottom metals (`zaslimlna/signoff/stacked_tech.py`), so Magic no longer adds met4-over-met3 capacitance between a MiM's own plates; what that removes, Magic with the kit's file minus the flow's C-only view, against met4-over-capm area x the tech file's plate capacitance (`mim_plates.py`), within 10%: `build/lna_fb/ext/<style>/lna_fb.plates.json` |
-| `make lvs` | netgen, extracted vs schematic: `build/lna_fb/lvs.json` |
+| `make lvs` | netgen, extracted vs schematic (unique match, no property error past the kit's tolerances, pins matched by name), and the `.subckt` port order of the schematic and of the LVS, C-only and RC netlists of every style held to `pins` in `params/lna_fb.yaml` (the benches instantiate by position; netgen passes a swap): `build/lna_fb/lvs.json` |
 | `make ring` | guard-ring closure around the input device: `build/lna_fb/ring.json` |
 | `make squares` | supply-path resistance counted on the layout (squares x the tech file's sheet R), the second route for the RC view's |
 | `make gate_res` | the input devices' gate paths (gate terminals of the N fingers, 1/N A each, mean voltage, to the MiM top plate) by two routes held within 30%: the RC view of every style with Magic's half-finger gate lump replaced by the distributed in-channel poly rs W/(3 L N) (`zaslimlna/signoff/gate_res.py`), and squares on the GDS with the channel poly in the solve (`gate_squares.py`): `build/lna_fb/gate_res.json` |
@@ -133,11 +133,15 @@ powers, a swapped current sign, a GDS one edge longer) and must disagree.
 | supply current | `.op` | mean supply current over the `.tran` record | 2 % |
 | area | `layout.json` (gdstk bounding box) | KLayout's bounding box of the GDS top cell, read apart | 2 % |
 
-Every gate bites at its edge: `tests/test_gate_edges.py` (each binding row at its limit passes,
-0.01 past it on the failing side is a MISS named in the one list; NaN, a missing corner or
-view fail), `tests/test_gate_edges_signoff.py` (the DRC, LVS, ring and extraction gates fed
-reports and layouts one step past clean), `tests/test_band_worst.py` (max NF and S11, min gain,
-the lowest -3 dB edge; `worst` in `spec/lna.yaml` is held to each row's `dir`).
+Every gate bites at its edge: `tests/test_gate_edges.py` (each binding row at its limit passes, 0.01
+past it on the failing side is a MISS named in the one list; NaN, a missing corner or view fail),
+`tests/test_gate_edges_signoff.py` (the DRC, LVS, ring and extraction gates fed reports and layouts
+one step past clean), `tests/test_lvs_alone.py` (on every laid-out cell, damages only LVS sees: a
+MOSFET's W and L, a poly resistor's L and a MiM's W just past the tolerance read from the kit's
+netgen setup, in the layout and in the extracted netlist, each passing both DRC decks and the ring
+check, with its twin just inside passing LVS; ports swapped in a `.subckt` line; pin labels
+swapped), `tests/test_band_worst.py` (max NF and S11, min gain, the lowest -3 dB edge; `worst` in
+`spec/lna.yaml` is held to each row's `dir`).
 
 NF uses the standard definition: the 50 ohm source's noise at 290 K whatever the simulation
 temperature (`zaslimlna/noise.py`: also kT, noise bandwidth, Friis, pads, shot noise).

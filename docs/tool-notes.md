@@ -39,11 +39,18 @@ Additions to `../shared/kit-notes.md`, measured here.
 
 ## netgen report phrases (issue 8)
 netgen 1.5.321 with the kit's sky130A_setup.tcl, lna_fb against copies of its schematic (runs in ~0.1 s); `zaslimlna/signoff/lvs.py` `judge` fails on each of these alone:
-- Property error (XMN w = 364 against 360 extracted): the top cell's summary ends `Netlists match uniquely with property errors.`, then `sky130_fd_pr__nfet_01v8_lvt:0 vs. sky130_fd_pr__nfet_01v8_lvt:MN:` and ` w circuit1: 360   circuit2: 364   (delta=1.1%, cutoff=1%)`; the report ends `Final result: Circuits match uniquely.` then `Property errors were found.` and `The following cells had property errors:`. The last word is still "match uniquely": a gate that reads only the final result passes a wrong W. The printed delta is the difference over the second (schematic) circuit's value (4/364 printed 1.1%, 4/356 1.12%); w = 363 and 357 pass, 364 and 356 fail (tolerance {w 0.01} for the FETs in the setup file).
+- Property error (XMN w = 364 against 360 extracted): the top cell's summary ends `Netlists match uniquely with property errors.`, then `sky130_fd_pr__nfet_01v8_lvt:0 vs. sky130_fd_pr__nfet_01v8_lvt:MN:` and ` w circuit1: 360   circuit2: 364   (delta=1.1%, cutoff=1%)`; the report ends `Final result: Circuits match uniquely.` then `Property errors were found.` and `The following cells had property errors:`. The last word is still "match uniquely": a gate that reads only the final result passes a wrong W. netgen compares the difference over the MEAN of the two values, 2|a - b| / (a + b), with the tolerance (not the difference over the schematic's value): against 360 extracted, w = 363.61 passes and 363.62 fails (the edge 360 x 1.005/0.995 = 363.618; over the schematic's value it would sit at 363.636, over the layout's at 363.6), 356.42 passes and 356.41 fails (edge 356.418), and the printed delta is that ratio (4/362 = 1.10% for 364, 4/358 = 1.12% for 356); w = 363 and 357 pass, 364 and 356 fail (tolerance {w 0.01} for the FETs in the setup file).
 - Pin mismatch (an extra schematic pin EXTRA): `Netlists match uniquely with port errors.`, a pin row `(no matching pin)                          |EXTRA`, `Cell pin lists for lna_fb and lna_fb altered to match.`, `Final result: Top level cell failed pin matching.`; earlier, twice, `Cell lna_fb (1) disconnected node: EXTRA`.
 - Kit devices are black boxes by design (the netlists carry no device models): `Circuit 1 cell sky130_fd_pr__nfet_01v8_lvt and Circuit 2 cell ... are black boxes.` and twice `Warning: Equate pins:  cell sky130_fd_pr__nfet_01v8_lvt is a placeholder, treated as a black box.`; on the console `Call to undefined subcircuit X` / `Creating placeholder cell definition.`. The same lines naming a cell that is not `sky130_fd_pr__*` mean an own cell went uncompared.
 - The console prints the final result on two lines (`Final result: ` then `Circuits match uniquely.`); the report file on one. `lvs.py` judges the report and the console together.
 - A clean report ends `Final result: Circuits match uniquely.` then a line `.`.
+- netgen pairs the top cell's pins by NAME: a `.subckt lna_fb OUT IN VDD VSS` line in the schematic (or in the extracted netlist) passes with "Cell pin lists are equivalent." and "Circuits match uniquely.", while the benches instantiate the cell by position. `lvs.py` therefore also holds the `.subckt` port order of the schematic and of the LVS, C-only and RC netlists of every style to `pins` in params/<cell>.yaml (`make lvs` passes them all); a swap fails with `port order: <file>: `.subckt lna_fb OUT IN VDD VSS` against params/lna_fb.yaml pins IN OUT VDD VSS`, a missing or garbled netlist with `port order: <file>: no such netlist` / `no `.subckt lna_fb` line` / `unreadable port list ...`. Magic takes the extracted netlist's port order from the schematic (`readspice`), so a swap in the template reaches every view and only this check sees it.
+- Pin labels swapped in the GDS (IN on OUT's net and back): `Netlists match uniquely.`, then the pin table `IN |OUT **Mismatch**`, `OUT |IN **Mismatch**`, `Cell pin lists for lna_fb and lna_fb altered to match.`, `Final result: Top level cell failed pin matching.`
+
+## LVS alone: sizes just past netgen's tolerance
+The kit's sky130A_setup.tcl gives every class the same tolerance, read by `lvs.netgen_tolerance` (`tests/test_lvs_alone.py`): MOSFETs `property "-circuit1 $dev" tolerance {w 0.01} {l 0.01}` (line 183, the `(MOS) transistors` block), res_high_po `tolerance {l 0.01} {w 0.01}` (line 54, `Resistors (except metal)`), MiM `tolerance {l 0.01} {w 0.01}` (line 311, `MiM capacitors`); the circuit2 lines repeat them. netgen adds W over parallel fingers (`parallel {w add}`) and drops nf, so one finger's W is a fraction of a per cent of a many-finger device: the damage moves a device's total W (all fingers, one 5 nm step per finger: MNR's nf 4 moves in 20 nm steps). Parallel devices merge only at the same L (`parallel {l critical}`): one finger at another L stays apart, and netgen reports its L and the W the merged rest lacks (`l circuit1: 0.355 circuit2: 0.35`, `w circuit1: 5 circuit2: 20`). Resistors in series add L (`series {l add}`), so a single-instance resistor shows its own L.
+On lna_fb (moves upward, the smallest drawable step past, the largest inside): MNR W 20 -> 20.22 fails (`w circuit1: 20.22 circuit2: 20 (delta=1.09%, cutoff=1%)`), 20.2 passes (0.995%); MNR L 0.35 -> 0.355 fails (`l circuit1: 0.355 circuit2: 0.35 (delta=1.42%, cutoff=1%)`), and one 5 nm step is already past, so the inside twin is a netlist edit, 0.353 (0.85%); RF (res_high_po_2p85) L 4.02 -> 4.065 fails (`delta=1.11%`), 4.06 passes (0.99%); CBYP (MiM) W 39 -> 39.395 fails (`delta=1.01%`), 39.39 passes (0.995%). Each damaged layout passes Magic DRC, the KLayout deck and the ring check.
+- The one-end MOS row put its gate contacts at the gate's centre without snapping: at L = 0.355 (an odd number of grid steps) the cut's edges fell on half steps and the GDS wrote a 0.165 um cut (licon.1 in Magic, licon.3 in KLayout). `mos._row` snaps them now; at L = 0.35 the layout is unchanged (KLayout's LayoutDiff of the GDS: identical).
 
 ## Second routes (issue 8)
 - ngspice 45 `.sp` needs at least two port sources ("Only one RF Port is found, we need at least two!"). A port is `V... n+ n- dc 0 ac 1 portnum K z0 R`: in `.ac` it is an EMF behind R (a matched 50 ohm load reads 0.5), and in `.noise` that R makes no noise (a port driving a 50 ohm resistor gives only the resistor's noise). The second route's port 2 terminates a separate 50 ohm resistor, so the LNA's output keeps the bench's 200 fF alone: on lna_fb a port on OUT would load it with 50 ohm and move S11 through the feedback. `.sp` S11 and the scikit-rf S11 of Zin agree to 1e-5 dB.
