@@ -167,32 +167,16 @@ def test_netgen_report_one_line_off_fails(rundir, case):
 
 
 # ---------------------------------------------------------------- LVS property edge, real netgen
-def _netgen_tolerance(setup: Path, model: str, prop: str) -> float:
-    """The kit's netgen tolerance of `prop` for `model`: the `property ... tolerance {w 0.01}` lines
-    of the block whose `set devices` / `lappend devices` list names the model."""
-    devices, found = [], set()
-    for line in setup.read_text().splitlines():
-        words = line.replace("{", " ").replace("}", " ").split()
-        if words[:2] == ["set", "devices"]:
-            devices = words[2:]
-        elif words[:2] == ["lappend", "devices"]:
-            devices += words[2:]
-        elif "tolerance" in words and model in devices:
-            found.update(float(m) for m in re.findall(rf"\{{{prop} ([0-9.eE+-]+)\}}", line))
-    assert len(found) == 1, f"{setup}: {prop} tolerance of {model}: {found}"
-    return found.pop()
-
-
 def _mn_widths(pdk) -> dict:
     """XMN's W from params/ and netgen's w tolerance from the kit, and the whole-um widths just
     inside and just past the tolerance on each side."""
     mn = cellparams.load(CELL)["devices"]["mn"]
-    w, tol = float(mn["w"]), _netgen_tolerance(kit.netgen_setup(pdk), mn["model"], "w")
+    w, tol = float(mn["w"]), lvs.netgen_tolerance(kit.netgen_setup(pdk), mn["model"], "w")["tolerance"]
     out = {"w": w, "tol": tol,
            ("max", "past"): math.ceil(w * (1 + tol)), ("max", "inside"): math.floor(w * (1 + tol)),
            ("min", "past"): math.floor(w * (1 - tol)), ("min", "inside"): math.ceil(w * (1 - tol))}
-    # netgen's delta is taken on the schematic's value (it printed 1.1% for 360 vs 364, 1.12% for
-    # 360 vs 356): the edge is then w/(1 -+ tol). Either way it must sit between inside and past.
+    # netgen's delta is over the mean of the two values (lvs.netgen_delta), so its edge lies
+    # between w(1 +- tol) and w/(1 -+ tol): both must sit between inside and past.
     for side, edges in (("max", (w * (1 + tol), w / (1 - tol))), ("min", (w * (1 - tol), w / (1 + tol)))):
         lo, hi = sorted((out[side, "past"], out[side, "inside"]))
         assert all(lo < e < hi for e in edges), (side, lo, hi, edges)
