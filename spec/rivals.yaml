@@ -1,4 +1,4 @@
-# The rivals of the comparison (../shared/brief.md), one entry each. `delivered` is the LNA the
+# The rivals of the comparison (the specification), one entry each. `delivered` is the LNA the
 # open-rows list of `make check` is for (the one CI prints, no release while it holds a row),
 # until the comparison names a winner; a rival's misses are its findings, printed by `make check
 # CELL=<rival>` with the cause its sizing record states (build/<cell>/sizing.json `causes`).

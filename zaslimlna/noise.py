@@ -1,6 +1,6 @@
 """Noise arithmetic: kTB, noise bandwidth, noise factor/figure/temperature, Friis, resistive pads.
 
-The equations of the notes (shared/references/rfic-notes-noise-lna-mixers.txt) are images that
+The equations of the notes (RF Integrated Circuits: Notes, Unit 3) are images that
 were lost in the text copy; each one used here is derived again in the comment beside it.
 """
 import numpy as np
