@@ -7,12 +7,14 @@
 #   make second_route CELL=lna_fb [FORM=...]   every reported figure again by a second method
 #   make mc CELL=lna_fb [FORM=...]             fixed-seed Monte Carlo, pre and post (30 runs full, 8 short)
 #   make gamma devices [FORM=short|full]   channel-noise gamma and gm/Id tables of the kit devices
+#   make rivals [FORM=...]                 the rivals beside the delivered LNA: pre benches, check, sizing report
 # the main job, not the first rule of the file (which is the include's, build/vars.mk)
 .DEFAULT_GOAL := all
 CELL    ?= lna_fb
 FORM    ?= full
 PY      ?= python3
 NPROC   := $(shell nproc)
+$(if $(filter 0,$(.SHELLSTATUS)),,$(error `nproc` failed: no core count for make -j))
 CORNERS := tt ss ff
 B       := build/$(CELL)
 BENCH   := $(B)/bench-$(FORM)
@@ -24,7 +26,8 @@ LAYOUT_SRC := $(wildcard zaslimlna/layout/*.py) params/$(CELL).yaml
 EXTRACT_SRC := zaslimlna/signoff/extract.py zaslimlna/signoff/extract.tcl zaslimlna/signoff/stacked_tech.py
 RC_SRC  := $(addprefix zaslimlna/signoff/,rc_view.py rc_restore.py rc_reduce.py rc_network.py magic_ext.py spice_read.py)
 
-# RC_<corner> (the extraction style spec/lna.yaml pairs with each model section), RC_STYLES,
+# FORMS (what FORM may name), RC_<corner> (the extraction style spec/lna.yaml pairs with each model
+# section), RC_STYLES,
 # DEV_CORNERS_<form> and DEVICES (the single-device benches), SKEWED_<form> (the skewed model
 # sections the form's LNA benches run: sf fs in full, none in short)
 VARS_MK := build/vars.mk
@@ -32,22 +35,38 @@ $(VARS_MK): spec/lna.yaml spec/rivals.yaml benches/devices.yaml benches/second_r
              zaslimlna/second_route.py zaslimlna/rivals.py zaslimlna/make_vars.py
 	@mkdir -p $(@D)
 	$(PY) -m zaslimlna.make_vars > $@.tmp && mv $@.tmp $@
--include $(VARS_MK)
+# make_vars imports the packages `install` brings (scikit-rf and the rest), so a fresh machine cannot
+# make build/vars.mk before installing: the goals that need no variable of it (install, kit, clean,
+# release) and those whose recipes call make again after `install` (all, test) leave it out; every
+# other goal includes it, and a failing make_vars stops make (never empty corner and cell lists).
+NO_VARS_GOALS := all test install kit clean release
+ifneq ($(filter-out $(NO_VARS_GOALS),$(or $(MAKECMDGOALS),$(.DEFAULT_GOAL))),)
+include $(VARS_MK)
+# a FORM no form of the specification names would leave the form's lists empty: nothing to run
+ifneq ($(FORMS),)
+ifneq ($(words $(FORM)) $(filter $(FORMS),$(FORM)),1 $(FORM))
+$(error FORM=$(FORM) is not a form of spec/lna.yaml (one of: $(FORMS)))
+endif
+endif
+endif
 
-.PHONY: all install kit release plates two_tone_study gate_res sensitivity sizing sizing_report mc netlist layout drc extract lvs ring squares post post_c pre signoff second_route check gamma devices test clean
+.PHONY: all install kit release rivals plates two_tone_study gate_res sensitivity sizing sizing_report mc netlist layout drc extract lvs ring squares post post_c pre signoff second_route check gamma devices test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 # keep every intermediate file (Magic's RC netlist is read again by the tests)
 .SECONDARY:
 
 # the rivals other than the delivered LNA, held pre layout: benches, findings, sizing report
+# (a goal of its own, so that `all` and `test` read the rival list after `install`)
 OTHERS := $(filter-out $(DELIVERED),$(RIVALS))
+rivals:
+	$(foreach c,$(OTHERS),$(MAKE) -j$(NPROC) pre check sizing_report CELL=$(c) FORM=$(FORM) &&) true
 
 # the main job: the full form of every cell, the tests (whose report proves deliverables built),
 # then the one list of what is unmet for the full form
 all: install
 	$(MAKE) -j$(NPROC) signoff second_route check gamma devices FORM=full
-	$(foreach c,$(OTHERS),$(MAKE) -j$(NPROC) pre check sizing_report CELL=$(c) FORM=full &&) true
+	$(MAKE) rivals FORM=full
 	$(MAKE) test
 	$(PY) -m zaslimlna.unmet --form full
 
@@ -58,9 +77,10 @@ release:
 
 install: build/.installed
 build/.installed: pyproject.toml
-	$(PY) -m pip install -q -e . 2>&1 | grep -v "Running pip as the 'root'" || true
+	@mkdir -p build
+	PIP_ROOT_USER_ACTION=ignore $(PY) -m pip install -q -e .
 	$(PY) -c "import numpy, scipy, skrf, gdstk, spicelib, pytest, jinja2, yaml, klayout.db, matplotlib"
-	@mkdir -p build && touch $@
+	touch $@
 
 # `nokit` and a non-zero exit when PDK_ROOT/sky130A or a tool is missing
 kit:
@@ -154,7 +174,17 @@ $(BENCH)/post_c/%.json: $(EXT)/$$(RC_$$*)/$(CELL).pex.spice $(BENCH_SRC)
 # 27 C, and <corner>_mm where the committed full form is worst), each view/<kit section>_<temp>.json,
 # the post view on the RC view of that corner's extraction style. Read here, not in build/vars.mk:
 # the plan follows the committed report, which the full-form sign-off rewrites.
-MC_PLAN := $(if $(LAID_OUT_$(CELL)),$(shell $(PY) -m zaslimlna.mc plan --cell $(CELL) --form $(FORM)))
+# A plan that cannot be made (or names no run) stops make: a Monte Carlo left out is never a pass.
+ifneq ($(LAID_OUT_$(CELL)),)
+MC_PLAN_CMD := $(PY) -m zaslimlna.mc plan --cell $(CELL) --form $(FORM)
+MC_PLAN := $(shell $(MC_PLAN_CMD))
+ifneq ($(.SHELLSTATUS),0)
+$(error the Monte Carlo plan of $(CELL) failed: `$(MC_PLAN_CMD)` exited $(.SHELLSTATUS))
+endif
+ifeq ($(strip $(MC_PLAN)),)
+$(error the Monte Carlo plan of $(CELL) is empty: `$(MC_PLAN_CMD)` names no run for a laid-out cell)
+endif
+endif
 MC     := $(B)/mc-$(FORM)
 MC_SRC := benches/lna_benches.yaml benches/bench_mc.spice.j2 spec/lna.yaml zaslimlna/mc.py \
           zaslimlna/bench.py zaslimlna/band.py
@@ -251,7 +281,7 @@ $(DEVDIR)/tables/%.json: benches/device_table.spice.j2 zaslimlna/device_table.py
 test: install
 	$(MAKE) kit
 	$(MAKE) -j$(NPROC) signoff second_route check gamma devices FORM=short
-	$(foreach c,$(OTHERS),$(MAKE) -j$(NPROC) pre check sizing_report CELL=$(c) FORM=short &&) true
+	$(MAKE) rivals FORM=short
 	$(PY) -m pytest -q tests --junitxml=build/pytest.xml
 
 clean:

@@ -1,6 +1,6 @@
 """Make variables from the data files: `python -m zaslimlna.make_vars > build/vars.mk`.
 
-RC_<corner>, RC_STYLES, DEV_CORNERS_<form> from spec/lna.yaml; DEVICES from benches/devices.yaml;
+FORMS (the forms a FORM= may name), RC_<corner>, RC_STYLES, DEV_CORNERS_<form> from spec/lna.yaml; DEVICES from benches/devices.yaml;
 SECOND_CORNER (the model section the second routes run) from benches/second_route.yaml;
 RIVALS, DELIVERED, LAID_OUT_<cell> from spec/rivals.yaml.
 """
@@ -16,7 +16,7 @@ def main(argv=None) -> int:
               "benches/devices.yaml, benches/second_route.yaml)", file=sys.stderr)
         return 2
     try:
-        print(spec.make_vars(spec.load()) + device_bench.make_vars(device_bench.settings())
+        print(f"FORMS := {' '.join(spec.FORMS)}\n" + spec.make_vars(spec.load()) + device_bench.make_vars(device_bench.settings())
               + second_route.make_vars(second_route.settings()) + rivals.make_vars(rivals.load()),
               end="")
     except FlowError as exc:
