@@ -27,9 +27,8 @@ EXTRACT_SRC := zaslimlna/signoff/extract.py zaslimlna/signoff/extract.tcl zaslim
 RC_SRC  := $(addprefix zaslimlna/signoff/,rc_view.py rc_restore.py rc_reduce.py rc_network.py magic_ext.py spice_read.py)
 
 # FORMS (what FORM may name), RC_<corner> (the extraction style spec/lna.yaml pairs with each model
-# section), RC_STYLES,
-# DEV_CORNERS_<form> and DEVICES (the single-device benches), SKEWED_<form> (the skewed model
-# sections the form's LNA benches run: sf fs in full, none in short)
+# section), RC_STYLES, DEV_CORNERS_<form> and DEVICES (the single-device benches), SKEWED_<form>
+# (the skewed model sections the form's LNA benches run: sf fs in full, none in short)
 VARS_MK := build/vars.mk
 $(VARS_MK): spec/lna.yaml spec/rivals.yaml benches/devices.yaml benches/second_route.yaml zaslimlna/spec.py zaslimlna/device_bench.py \
              zaslimlna/second_route.py zaslimlna/rivals.py zaslimlna/make_vars.py
