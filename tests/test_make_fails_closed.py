@@ -31,8 +31,10 @@ def make(tree, *args, env=None):
 
 
 def stand_in_python(path, on_pip: str = "", on_plan: str = ""):
-    """A `PY` for make: `-m pip` and `-m zaslimlna.mc plan` run the given shell lines (when
-    given), anything else the test's Python. Never installs anything."""
+    """Deliberate test bug: a stand-in for make's PY, written to `path`.
+
+    `-m pip` and `-m zaslimlna.mc plan` run the given shell lines (when given), anything else the
+    test's Python. It never installs anything."""
     lines = ["#!/bin/sh",
              "# Deliberate test bug: a stand-in interpreter for make's PY "
              "(tests/test_make_fails_closed.py)"]
