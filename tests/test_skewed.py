@@ -175,7 +175,10 @@ def test_report_has_the_skewed_table_beside_the_binding_one(tmp_path, spec):
         for name in (f"{CELL}.rc.json", f"{CELL}.plates.json"):
             shutil.copy(built(f"ext/{style}/{name}"), tmp_path / CELL / "ext" / style)
     shutil.copy(built(f"ext/nom/{CELL}.devices.json"), tmp_path / CELL / "ext" / "nom")
-    full_form_results(tmp_path, spec, planted_worst)
+    b = full_form_results(tmp_path, spec, planted_worst)
+    (b / "post_c").mkdir()
+    for corner in spec["conditions"]["corners"]:   # the full form runs the C-only view too
+        shutil.copy(b / "post" / f"{corner}.json", b / "post_c")
     text = signoff_report.render(CELL, "full", tmp_path)
     lines = text.splitlines()
     head = ("## Skewed sections (informative, gate nothing): sf: fast NMOS, slow PMOS; "

@@ -1,27 +1,36 @@
 """Write the short sign-off report of a cell from the flow's JSON files.
 
     python -m zaslimlna.signoff_report CELL FORM OUT.md
+
+Every input is read strictly (zaslimlna/report_inputs.py): a missing file, key or figure is a
+FlowError naming the file and what is missing. What the form does not run (a bench at a
+corner-temperature, the C-only view, the skewed sections) is said where it would stand.
 """
-import json
 import os
 import sys
 from pathlib import Path
 
 from . import BUILD, ROOT, mc, mc_plot, skewed, spec as speclib
 from .errors import FlowError
+from .report_inputs import read_json
 
 FIGS = ("idd_ma", "gain_db", "s11_db", "nf_db", "iip3_dbm", "f3db_hi_ghz", "psrr_db", "rev_iso_db",
         "p1db_dbm")
 
 
-def _read(path: Path) -> dict:
-    try:
-        return json.loads(path.read_text())
-    except (OSError, ValueError) as exc:
-        raise FlowError(f"{path}: cannot read sign-off result: {exc}") from None
+def _read(path: Path):
+    return read_json(path, "sign-off result")
 
 
 VIEW_NAMES = {"pre": "pre", "post_c": "post C-only", "post": "post RC"}
+# the forms that run the C-only view's benches (the Makefile's SIGNOFF_IN: a diagnostic beside
+# the RC view, run in the full form only)
+C_ONLY_FORMS = ("full",)
+
+
+def form_views(form: str) -> tuple[str, ...]:
+    """The views whose benches the form runs, in the table's order."""
+    return tuple(v for v in VIEW_NAMES if v != "post_c" or form in C_ONLY_FORMS)
 
 
 def plate_section(cell: str, styles: list[str], build: Path = BUILD) -> list[str]:
@@ -55,19 +64,19 @@ def gate_res_section(cell: str, build: Path = BUILD) -> list[str]:
            "poly (the channel poly fed uniformly), licon, li, metals and cuts solved on the GDS "
            "(signoff/gate_squares.py). Gate: the routes within "
            f"{100 * g['tolerance']:.0f}% of each other "
-           f"({'pass' if g['routes_agree'] else 'FAIL'}), and both at most the sizing's budget "
-           f"per gate path ({'pass' if g['within_budget'] else 'FAIL'}).", "",
+           f"({'pass' if g.flag('routes_agree') else 'FAIL'}), and both at most the sizing's budget "
+           f"per gate path ({'pass' if g.flag('within_budget') else 'FAIL'}).", "",
            "| style | device (gate -> plate) | fingers, ends | RC network (ohm) | in-channel (ohm) | "
            "RC view (ohm) | squares (ohm) | difference | budget (ohm) |",
            "|---|---|---|---|---|---|---|---|---|"]
     for dev, d in g["devices"].items():
         for st, r in sorted(d["styles"].items()):
             a = r["rc_view"]
-            out.append(f"| {st} | {dev} ({d['net']} -> {d['cap']}) | {a['fingers']}, {a['ends']} | "
+            out.append(f"| {st} | {dev} ({d['net']} -> {d['cap']}) | {a.num('fingers')}, {a.num('ends')} | "
                        f"{a['network_ohm']:.2f} | {a['in_channel_ohm']:.2f} | {a['ohm']:.2f} | "
                        f"{r['squares']['ohm']:.2f} | {100 * r['diff']:+.1f}%"
-                       f"{'' if r['pass'] else ' FAIL'} | {r['budget_ohm']:.2f}"
-                       f"{'' if r['within_budget'] else ' OVER'} |")
+                       f"{'' if r.flag('pass') else ' FAIL'} | {r['budget_ohm']:.2f}"
+                       f"{'' if r.flag('within_budget') else ' OVER'} |")
     for dev, d in g["devices"].items():
         st = "nom" if "nom" in d["styles"] else sorted(d["styles"])[0]
         parts = sorted(d["styles"][st]["squares"]["ohm_by_layer"].items(), key=lambda kv: -kv[1])
@@ -94,9 +103,75 @@ def sensitivity_section(cell: str, build: Path = BUILD) -> list[str]:
                    f"{x['nf_db']:.3f} | {x['dnf_db']:+.3f} dB | {x['db_per_ohm']:.4f} dB/ohm | "
                    f"{x['predicted_db_per_ohm']:.4f} dB/ohm | {x['own_noise_db_per_ohm']:.4f} dB/ohm |")
     c = s["in_cap"]
+    # the second route and the own-noise share are the added resistors': a capacitor has neither
     out.append(f"| {s['delta_f'] * 1e12:g} pF IN to ground | {c['nf_db']:.3f} | {c['dnf_db']:+.3f} dB | "
-               f"{c['db_per_0p1pf']:.4f} dB per 0.1 pF | - | - |")
+               f"{c['db_per_0p1pf']:.4f} dB per 0.1 pF | not made (the route is the added "
+               "resistors') | none (a capacitor adds no noise) |")
     return out + [""]
+
+
+def device_rows(devs) -> list[str]:
+    """Extracted against schematic count per device type; a type on one side only says why, from
+    the file's own lists (extra_types, missing_types; R and C: the extraction's parasitics)."""
+    ext, sch = devs["extracted_devices"], devs["schematic_devices"]
+    extra, lost = set(devs["extra_types"]), set(devs["missing_types"])
+    out = []
+    for k in [*ext, *(k for k in sch if k not in ext)]:
+        if k in ext:
+            got = ext.num(k)
+        elif k in lost:
+            got = "none (missing_types: the extraction lost it)"
+        else:
+            raise devs.fail("extracted_devices", f"has no {k}, which schematic_devices has and "
+                                                 "missing_types does not list")
+        if k in sch:
+            want = sch.num(k)
+        elif k in ("R", "C"):
+            want = "none (the extraction's parasitic elements)"
+        elif k in extra:
+            want = "none (extra_types: not in the schematic)"
+        else:
+            raise devs.fail("schematic_devices", f"has no {k}, which extracted_devices has and "
+                                                 "extra_types does not list")
+        out.append(f"| {k} | {got} | {want} |")
+    return out
+
+
+def figures_section(cell: str, form: str, spec: dict, build: Path = BUILD) -> list[str]:
+    """Per binding corner-temperature and view the form runs, the worst figures over the band.
+    A figure the form runs there and the bench file lacks is a FlowError; one whose bench the
+    form does not run there says so (spec/lna.yaml forms), as does a view it does not run."""
+    b = build / cell / f"bench-{form}"
+    rows = {r["id"]: r for r in spec["rows"]}
+    views = form_views(form)
+    pairs = speclib.all_pairs(spec, form)
+    ran = {r["bench"]: speclib.corner_list(spec, form, r["bench"]) for k, r in rows.items()
+           if k in FIGS}
+    not_run = f"not run in the {form} form"
+    legend = ""
+    partial = {bench: p for bench, p in ran.items() if p != pairs}
+    if partial:
+        legend += (f" A cell `{not_run}` is a figure whose bench the {form} form does not run at "
+                   f"that corner-temperature (spec/lna.yaml forms.{form}: "
+                   + "; ".join(f"{bench} at " + ", ".join(f"{k} {t:+d} C" for k, t in p)
+                               for bench, p in partial.items()) + ").")
+    for v in VIEW_NAMES:
+        if v not in views:
+            legend += (f" The {VIEW_NAMES[v]} view is not run in the {form} form (the Makefile "
+                       "runs its benches in the full form only).")
+    out = ["", "## Pre- and post-layout figures", "",
+           "Worst over 0.3-0.9 GHz. post C-only = the benches on Magic's C-only netlist (diagnostic); "
+           "post RC = on the RC view above (the view the check holds)." + legend, ""]
+    hdr = "| corner | view | " + " | ".join(FIGS) + " |"
+    out += [hdr, "|" + "---|" * (len(FIGS) + 2)]
+    files = {(v, c): _read(b / v / f"{c}.json") for v in views for c in spec["conditions"]["corners"]}
+    for corner, temp in pairs:
+        for view in views:
+            data = files[(view, corner)]["temps"][str(temp)]
+            cells = [f"{data[k]:.2f}" if (corner, temp) in ran[rows[k]["bench"]] else not_run
+                     for k in FIGS]
+            out.append(f"| {corner} {temp:+d} C | {VIEW_NAMES[view]} | " + " | ".join(cells) + " |")
+    return out
 
 
 def render(cell: str, form: str, build: Path = BUILD, out_path: Path | None = None) -> str:
@@ -115,16 +190,15 @@ def render(cell: str, form: str, build: Path = BUILD, out_path: Path | None = No
            "## Layout", "",
            f"- Bounding box {lay['width_um']:.2f} x {lay['height_um']:.2f} um = "
            f"{lay['area_um2']:.0f} um2 = {lay['area_mm2']:.5f} mm2 (guard ring and bypass capacitor included)",
-           f"- Magic DRC, full deck: {dm['errors']} errors",
-           f"- KLayout sky130A_mr.drc (feol, beol, offgrid): {dk['errors']} errors",
-           f"- Guard ring closed around the input device: {'yes' if ring.get('pass') else 'NO'}",
-           f"- LVS (netgen, extracted vs schematic): {lvs.get('verdict', '?')}; "
-           f"property errors: {'YES' if lvs.get('property_errors') else 'none'}; "
-           f"pins: {'matched' if lvs.get('pins_ok') else 'NOT matched'}", "",
+           f"- Magic DRC, full deck: {dm.num('errors')} errors",
+           f"- KLayout sky130A_mr.drc (feol, beol, offgrid): {dk.num('errors')} errors",
+           f"- Guard ring closed around the input device: {'yes' if ring.flag('pass') else 'NO'}",
+           f"- LVS (netgen, extracted vs schematic): {lvs['verdict']}; "
+           f"property errors: {'YES' if lvs.flag('property_errors') else 'none'}; "
+           f"pins: {'matched' if lvs.flag('pins_ok') else 'NOT matched'}", "",
            "Extracted devices (fingers extract as nf=1 devices; netgen merges them):", "",
            "| device | extracted | schematic |", "|---|---|---|"]
-    for k, v in devs.get("extracted_devices", {}).items():
-        out.append(f"| {k} | {v} | {devs.get('schematic_devices', {}).get(k, '-')} |")
+    out += device_rows(devs)
     out += ["", "## Extraction: RC view", "",
             "Post-layout = Magic's RC extraction (extresist, substrate left out) with Magic's own "
             "capacitances put back (rc_restore.py) and quick internal nodes eliminated, exact at DC "
@@ -137,8 +211,8 @@ def render(cell: str, form: str, build: Path = BUILD, out_path: Path | None = No
         r = rc[st]["reduction"]
         d = rc[st]["devices"]
         same = "yes" if not d["differences"] else f"NO ({len(d['differences'])} differ)"
-        out.append(f"| {st} | {r['nodes_in']} -> {r['nodes_out']} | {r['resistors_in']} -> "
-                   f"{r['resistors_out']} | {r['capacitors_in']} -> {r['capacitors_out']} | {same} |")
+        out.append(f"| {st} | {r.num('nodes_in')} -> {r.num('nodes_out')} | {r.num('resistors_in')} -> "
+                   f"{r.num('resistors_out')} | {r.num('capacitors_in')} -> {r.num('capacitors_out')} | {same} |")
     out += ["", "Supply paths of the input devices (sources shorted, to the pin): the DC resistance "
             "read from the RC netlist against squares x sheet resistance counted on the layout "
             "(squares.py, the tech file's values; gate: within 30%).", "",
@@ -158,23 +232,11 @@ def render(cell: str, form: str, build: Path = BUILD, out_path: Path | None = No
             "| net | C-only | Magic RC as written | RC view | RC view vs C-only |", "|---|---|---|---|---|"]
     for n in nets:
         c0 = nom["per_net_f"]["c_only"][n]
-        raw = nom["per_net_f"]["magic_rc"].get(n, 0.0)
-        rcv = nom["per_net_f"]["rc"].get(n, 0.0)
+        raw = nom["per_net_f"]["magic_rc"][n]
+        rcv = nom["per_net_f"]["rc"][n]
         out.append(f"| {n} | {c0 * 1e15:.1f} | {raw * 1e15:.1f} | {rcv * 1e15:.1f} | "
                    f"{100 * (rcv - c0) / c0:+.1f}% |")
-    views = [v for v in ("pre", "post_c", "post")
-             if all((b / f"bench-{form}" / v / f"{c}.json").is_file() for c in spec["conditions"]["corners"])]
-    out += ["", "## Pre- and post-layout figures", "",
-            "Worst over 0.3-0.9 GHz. post C-only = the benches on Magic's C-only netlist (diagnostic); "
-            "post RC = on the RC view above (the view the check holds). A `-` is a figure the form "
-            "does not run there (spec/lna.yaml forms).", ""]
-    hdr = "| corner | view | " + " | ".join(FIGS) + " |"
-    out += [hdr, "|" + "---|" * (len(FIGS) + 2)]
-    for corner, temp in speclib.all_pairs(spec, form):
-        for view in views:
-            data = _read(b / f"bench-{form}" / view / f"{corner}.json")["temps"].get(str(temp), {})
-            cells = [f"{data[k]:.2f}" if k in data else "-" for k in FIGS]
-            out.append(f"| {corner} {temp:+d} C | {VIEW_NAMES[view]} | " + " | ".join(cells) + " |")
+    out += figures_section(cell, form, spec, build)
     out += ["", "Units: mA, dB, dB, dB, dBm, GHz, dB, dB, dBm. The check against spec/lna.yaml: "
             f"`make check CELL={cell} FORM={form}`.", ""]
     out += sensitivity_section(cell, build)
@@ -192,7 +254,22 @@ def _shown(path: Path) -> str:
 
 
 def _num(g: dict, k: str, fmt: str = ".3f") -> str:
-    return format(g[k], fmt) if k in g else "-"
+    """A gate's statistic; a run the gate fails as short or NaN has none, and says so."""
+    return format(g[k], fmt) if k in g else f"none ({g['status']})"
+
+
+def read_mc_runs(cell: str, form: str, spec: dict, build: Path = BUILD) -> None:
+    """Each planned Monte Carlo run the build holds, read strictly before mc.results judges it:
+    unreadable, or without `samples` of every row the gate holds as a list of numbers (null: a
+    NaN sample, which the gate fails), is a FlowError naming the file. A run not made is named
+    by the report and fails `make check`."""
+    rows = mc.settings()["rows"]
+    for e in mc.plan(cell, form, spec):
+        path = build / cell / f"mc-{form}" / e["view"] / f"{e['key']}.json"
+        if path.exists():
+            samples = read_json(path, f"Monte Carlo run {e['key']} ({e['view']})").obj("samples")
+            for rid in rows:
+                samples.seq(rid).numbers()
 
 
 def mc_section(cell: str, form: str, spec: dict, build: Path = BUILD,
@@ -206,6 +283,7 @@ def mc_section(cell: str, form: str, spec: dict, build: Path = BUILD,
     out = ["## Monte Carlo", ""]
     if not entries:
         return out + [f"No Monte Carlo for {cell}: it has no layout (spec/rivals.yaml).", ""]
+    read_mc_runs(cell, form, spec, build)
     found, _ = mc.results(cell, form, spec, build)
     gates = {}
     for e, rid, g in found:
@@ -240,7 +318,7 @@ def mc_section(cell: str, form: str, spec: dict, build: Path = BUILD,
                 row = rows[rid]
                 lim = speclib.limit(row)
                 lim_text = f"{'>=' if row['dir'] == 'min' else '<='} {lim:g}"
-                held = f"{g['side']} = {g['edge']:.3f}" if "edge" in g else "-"
+                held = f"{g['side']} = {g['edge']:.3f}" if "edge" in g else f"none ({g['status']})"
                 verdict = g["status"] if g["status"] in ("pass", "MISS") else \
                     f"{g['status']} ({g['why']})"
                 out.append(f"| {rid} | {row['unit']} | {_num(g, 'mean')} | {_num(g, 'sigma')} | "
@@ -269,8 +347,22 @@ def _report_path(cell: str, form: str, build: Path = BUILD) -> Path:
     return build / cell / f"signoff-{form}.md"
 
 
-def _at(w) -> str:
-    return f"{w[0]:.2f} ({w[1]})" if w else "-"
+def _at(w, bench_dir: Path, what: str) -> str:
+    if w is None:
+        raise FlowError(f"{bench_dir}: no finite {what}")
+    return f"{w[0]:.2f} ({w[1]})"
+
+
+def read_skewed(bench_dir: Path, spec: dict, form: str) -> None:
+    """Every figure of every skewed section and temperature the form runs, read strictly before
+    skewed.table folds them (it passes over a figure that is not there)."""
+    for view in skewed.VIEWS:
+        for section in speclib.skewed_sections(spec, form):
+            data = _read(Path(bench_dir) / view / f"{section}.json")
+            for t in speclib.temps(spec, form, "smallsig", section):
+                figs = data["temps"][str(t)]
+                for row in skewed.figure_rows(spec):
+                    figs.num(row["id"])
 
 
 def skewed_section(bench_dir: Path, spec: dict, form: str) -> list[str]:
@@ -285,6 +377,7 @@ def skewed_section(bench_dir: Path, spec: dict, form: str) -> list[str]:
         return [head, "", f"Not run in the {form} form (spec/lna.yaml forms.{form}.skewed: none); "
                 f"`make signoff FORM=full` runs {names} at every temperature.", ""]
     temps = ", ".join(f"{int(t):+d}" for t in spec["conditions"]["temps_c"])
+    read_skewed(bench_dir, spec, form)
     res = skewed.table(bench_dir, spec, form)
     styles = ", ".join(f"{k} with {speclib.rc_style(spec, k)}" for k in sections)
     out = [head, "",
@@ -298,9 +391,13 @@ def skewed_section(bench_dir: Path, spec: dict, form: str) -> list[str]:
            "|---|---|---|---|---|---|"]
     for row, bind, views in res["rows"]:
         lim = speclib.limit(row)
-        lim_text = "-" if lim is None else f"{'>=' if row['dir'] == 'min' else '<='} {lim:g}"
-        out.append(f"| {row['id']} | {row['unit']} | {lim_text} | {_at(bind)} | "
-                   f"{_at(views['pre'])} | {_at(views['post'])} |")
+        lim_text = "none in the specification" if lim is None else \
+            f"{'>=' if row['dir'] == 'min' else '<='} {lim:g}"
+        rid = row["id"]
+        out.append(f"| {rid} | {row['unit']} | {lim_text} | "
+                   f"{_at(bind, bench_dir, f'{rid} at the binding corners')} | "
+                   f"{_at(views['pre'], bench_dir, f'{rid} of the skewed sections, pre')} | "
+                   f"{_at(views['post'], bench_dir, f'{rid} of the skewed sections, post')} |")
     return out + [""]
 
 
