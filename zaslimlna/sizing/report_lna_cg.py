@@ -3,42 +3,39 @@
     python -m zaslimlna.sizing.report_lna_cg FORM OUT.md
 
 Measured figures are read from the form's pre-layout bench JSON (build/lna_cg/bench-FORM/pre/);
-a missing one is said, not invented. The rival has no layout in this issue: no post or area
-columns.
+a missing one is a FlowError naming the file, one the form does not run there says so. The
+rival has no layout (spec/rivals.yaml laid_out: false): no post or area columns.
 """
 import math
 import sys
 
-from .. import BUILD, spec as speclib
+from .. import spec as speclib
 from . import report_common
-from .report_common import fmt, measured_pre
+from .report_common import Measured, fmt, no_layout, skew_not_run
 
 CELL = "lna_cg"
-B = BUILD / CELL
 # the binding rows a corner-temperature measures, and how its band is folded (spec/lna.yaml)
 ROWS = ("nf_db", "s11_db", "gain_db", "idd_ma", "iip3_dbm")
+# a sized search point's note (lna_cg.py `search`): why it was not kept, "" if it was
+NOTES = {"": "", "S11": "S11 over the limit", "fault": "W/4 fault hidden",
+         "S11,fault": "S11; W/4 fault hidden"}
 
 
-
-
-
-def _res(r: dict) -> str:
+def _res(r) -> str:
     name = r["model"].split("__")[1]
-    return f"{name} l = {r['l']} um" + (f" x {r['parallel']} in parallel" if r["parallel"] > 1 else "")
+    n = r.num("parallel")
+    return f"{name} l = {r.num('l')} um" + (f" x {n} in parallel" if n > 1 else "")
 
 
-def _row_check(spec: dict, sim: dict) -> list[tuple]:
-    """(row, limit, worst measured, where, corner-temperatures missed of measured) for each
-    binding row the benches measure."""
+def _row_check(spec: dict, sim: Measured) -> list[tuple]:
+    """(row, limit, worst measured, where, (corner-temperatures missed, measured)) for each
+    binding row the benches measure, over the pairs the form runs its bench at."""
     out = []
     for r in spec["rows"]:
         if r["id"] not in ROWS:
             continue
         lim = speclib.limit(r)
-        vals = [(f[r["id"]], k) for k, f in sim.items() if r["id"] in f]
-        if not vals:
-            out.append((r, lim, None, None, None))
-            continue
+        vals = [(v, k) for k, v in sim.figures(r["id"])]
         worst = max(vals) if r["dir"] == "max" else min(vals)
         missed = sum(1 for v, _ in vals if (v > lim if r["dir"] == "max" else v < lim))
         out.append((r, lim, worst[0], worst[1], (missed, len(vals))))
@@ -49,8 +46,9 @@ def render(rec: dict, spec: dict, form: str) -> str:
     c = spec["conditions"]
     t = rec["targets"]
     corners = rec["corners"]
-    tt = next(x for x in corners if x["corner"] == "tt" and x["temp_c"] == 27)
-    sim = measured_pre(CELL, form)
+    no_layout(CELL, "the schematic's figures only")
+    tt = rec.find("corners", "tt 27 C", lambda x: x["corner"] == "tt" and x["temp_c"] == 27)
+    sim = Measured(CELL, form, spec)
     db20 = lambda a: 20 * math.log10(a)
     rs = c["source_ohm"]
     out = ["# lna_cg: sizing from theory", "",
@@ -64,7 +62,7 @@ def render(rec: dict, spec: dict, form: str) -> str:
            "Load: " + t["load"], "",
            "## Equations (low frequency: CIN short, device capacitances open)", "",
            "- Input match: the resistance into MN's source, Rin = (ro + RL) / (1 + gs ro), gs = gm + gmb "
-           f"= gm (1 + eta), eta = {rec['eta']} (the notes' 1/gm with the body effect and MN's ro). "
+           f"= gm (1 + eta), eta = {rec.num('eta')} (the notes' 1/gm with the body effect and MN's ro). "
            f"Target at typical 27 C: {rec['rin_target']:g} ohm; there the hand design has gm "
            f"{tt['gm'] * 1e3:.2f} mS, gmb {tt['gmb'] * 1e3:.2f} mS, ro {tt['ro']:.0f} ohm, RL "
            f"{tt['r_rl']:.0f} ohm: Rin = ({tt['ro']:.0f} + {tt['r_rl']:.0f}) / (1 + "
@@ -79,7 +77,7 @@ def render(rec: dict, spec: dict, form: str) -> str:
            f"signal: hand worst over the band {tt['gain_db']:.1f} dB.",
            "- Headroom (gate at VDD): Vs = VDD - Vgs(MN), Vgs raised eta Vs by the body; Vds(MN) = "
            "VDD - Id RL - Vs and Vds(MNS) = Vs - Id RDS, each >= Vdsat (tables) + "
-           f"{t['vds_margin_v']} V at every corner-temperature: RL and RDS are the largest values "
+           f"{t.num('vds_margin_v')} V at every corner-temperature: RL and RDS are the largest values "
            "that allow it.",
            "- NF bound (zaslimlna/sizing/nf_bounds.py cg_factor, the notes' 1 + gamma/alpha at gm "
            "Rs = 1 with gm Rs != 1, the body effect and the load): F = 1 + (T/T0) [gamma_gm gm G / "
@@ -95,9 +93,9 @@ def render(rec: dict, spec: dict, form: str) -> str:
            "## Search", "",
            "MN's gm/Id, the sink's gm/Id and the match target searched; each candidate sized and "
            "biased at every corner-temperature as above. Kept: hand S11 <= "
-           f"{t['s11_max_db']} dB at both band edges at every corner-temperature, and the W/4 copy "
+           f"{t.num('s11_max_db')} dB at both band edges at every corner-temperature, and the W/4 copy "
            f"of MN (the brief's planted fault, at the sink's current) with hand S11 >= "
-           f"{t['fault_s11_min_db']} dB at its worst corner-temperature. Chosen: the lowest "
+           f"{t.num('fault_s11_min_db')} dB at its worst corner-temperature. Chosen: the lowest "
            "worst-corner hand NF. Above gm/Id ~16 the W/4 copy's gm falls too little (its density "
            "x4 stays near weak inversion) for its S11 to miss; a lower Rin target fails S11 at -40 C "
            "(gm/Id, so gs, rises 17% at the bias current), a higher one costs NF.", "",
@@ -106,44 +104,45 @@ def render(rec: dict, spec: dict, form: str) -> str:
     chosen = (rec["gm_id_main"], rec["gm_id_sink"], rec["rin_target"])
     for r in rec["tried"]:
         key = (r["gm_id_main"], r["gm_id_sink"], r["rin_target_ohm"])
-        if "worst_nf_db" not in r:
-            out.append(f"| {key[0]:g} | {key[1]:g} | {key[2]:g} | - | - | - | - | - | {r['note'][:60]} |")
+        if "worst_nf_db" not in r:      # not sized: the note says why
+            out.append(f"| {key[0]:g} | {key[1]:g} | {key[2]:g} | "
+                       + "not sized | " * 5 + f"{r['note'][:60]} |")
             continue
-        note = "**chosen**" if key == chosen else {"S11": "S11 over the limit",
-                                                  "fault": "W/4 fault hidden",
-                                                  "S11,fault": "S11; W/4 fault hidden"}.get(r["note"], "")
+        if r["note"] not in NOTES:
+            raise r.fail("note", f"is {str(r['note'])!r}, not one of {sorted(NOTES)}")
+        note = "**chosen**" if key == chosen else NOTES[r["note"]]
         out.append(f"| {key[0]:g} | {key[1]:g} | {key[2]:g} | {r['worst_nf_db']:.2f} | "
                    f"{r['worst_bound_db']:.2f} | {r['worst_s11_db']:.1f} | {r['worst_gain_db']:.1f} | "
                    f"{r['fault_s11_db']:.1f} | {note} |")
-    fw = t["finger_um"]
+    fw = t.num("finger_um")
     i_lim = speclib.limit(next(r for r in spec["rows"] if r["id"] == "idd_ma"))
     out += ["", "## The design (typical, 27 C)", "",
-            f"- MN: nfet_01v8_lvt, L = {rec['l_um']} um, {rec['nf_m']} fingers of {fw} um = "
+            f"- MN: nfet_01v8_lvt, L = {rec.num('l_um')} um, {rec.num('nf_m')} fingers of {fw} um = "
             f"{rec['w_main']:g} um, gm/Id {tt['gm_id']:.1f} S/A (searched {rec['gm_id_main']:g}), "
             f"Id {tt['i_d_ma']:.3f} mA (the width from the table at that gm/Id for gm = the match's "
             f"gs / (1 + eta)); gate at VDD, source S at {tt['vs_v']:.3f} V, drain OUT at "
             f"{tt['vout_v']:.3f} V (Vds {tt['vds_main_v']:.3f} V, Vdsat {tt['vdsat_main_v']:.3f} V)",
             f"- RL: {_res(rec['rl'])}, {tt['r_rl']:.0f} ohm to VDD",
-            f"- sink MNS: {rec['nf_s']} fingers = {rec['w_sink']:g} um at gm/Id {tt['gm_id_sink']:.1f} "
+            f"- sink MNS: {rec.num('nf_s')} fingers = {rec['w_sink']:g} um at gm/Id {tt['gm_id_sink']:.1f} "
             f"(searched {rec['gm_id_sink']:g}), Vds {tt['vds_sink_v']:.3f} V (Vdsat "
             f"{tt['vdsat_sink_v']:.3f} V); RDS {_res(rec['rds'])}, {tt['r_rds']:.0f} ohm "
             f"({tt['i_d_ma'] * tt['r_rds'] / 1e3:.3f} V): its noise at S {tt['g_sink_noise'] * 1e3:.2f} "
             f"mS against the source's {1e3 / rs:.0f} mS",
-            f"- reference: MNR {rec['nf_r']} fingers = {rec['w_ref']:g} um (k = {rec['k']:g}), RDR "
+            f"- reference: MNR {rec.num('nf_r')} fingers = {rec['w_ref']:g} um (k = {rec['k']:g}), RDR "
             f"{_res(rec['rdr'])} ({tt['r_rdr']:.0f} ohm = k RDS), RREF {_res(rec['rref'])} "
             f"({tt['r_rref']:.0f} ohm), Iref {tt['i_ref_ua']:.1f} uA, V(GR) {tt['vgr_v']:.3f} V",
             f"- sink gate filter: RF {_res(rec['rf'])}, CF {rec['cf_f'] * 1e12:.2f} pF "
-            f"({rec['cf_side']} um square), corner {t['filter_hz'] / 1e6:g} MHz",
-            f"- CIN {rec['cin_f'] * 1e12:.2f} pF ({rec['cin_side']} um square: its reactance alone "
-            f"gives S11 {t['cin_s11_db']} dB at {c['band_hz'][0] / 1e9:g} GHz); CBYP "
-            f"{t['cbyp_f'] * 1e12:g} pF ({rec['cbyp_side']} um square, VDD to VSS)",
+            f"({rec.num('cf_side')} um square), corner {t['filter_hz'] / 1e6:g} MHz",
+            f"- CIN {rec['cin_f'] * 1e12:.2f} pF ({rec.num('cin_side')} um square: its reactance alone "
+            f"gives S11 {t.num('cin_s11_db')} dB at {c['band_hz'][0] / 1e9:g} GHz); CBYP "
+            f"{t['cbyp_f'] * 1e12:g} pF ({rec.num('cbyp_side')} um square, VDD to VSS)",
             f"- current {tt['i_total_ma']:.3f} mA of {i_lim:g}: the match fixes gm, so the CG "
             "cannot turn the rest of the budget into noise or gain", "",
             "## Over the corner-temperatures (hand)", "",
             "| corner | T C | I mA | Id mA | Vs V | Vds MN V | gm/Id | gs mS | Rin ohm | RL ohm | "
             "Av dB (LF) | gain dB (band) | S11 dB | W/4 Rin ohm | W/4 S11 dB |", "|---" * 15 + "|"]
     for x in corners:
-        out.append(f"| {x['corner']} | {x['temp_c']} | {x['i_total_ma']:.3f} | {x['i_d_ma']:.3f} | "
+        out.append(f"| {x['corner']} | {x.num('temp_c')} | {x['i_total_ma']:.3f} | {x['i_d_ma']:.3f} | "
                    f"{x['vs_v']:.3f} | {x['vds_main_v']:.3f} | {x['gm_id']:.1f} | {x['gs'] * 1e3:.1f} | "
                    f"{x['rin']:.1f} | {x['r_rl']:.0f} | {db20(x['av']):.1f} | {x['gain_db']:.1f} | "
                    f"{x['s11_db']:.1f} | {x['fault_rin']:.0f} | {x['fault_s11_db']:.1f} |")
@@ -154,8 +153,8 @@ def render(rec: dict, spec: dict, form: str) -> str:
             "holds every simulated corner-temperature inside it).", "",
             "| corner | T C | hand mA | pre mA |", "|---|---|---|---|"]
     for x in corners:
-        f = sim.get((x["corner"], x["temp_c"]), {})
-        out.append(f"| {x['corner']} | {x['temp_c']} | {x['i_total_ma']:.3f} | {fmt(f.get('idd_ma'), 3)} |")
+        out.append(f"| {x['corner']} | {x.num('temp_c')} | {x['i_total_ma']:.3f} | "
+                   f"{sim.cell('idd_ma', x['corner'], x['temp_c'], 3)} |")
     out += ["", "## NF: the notes' bound with the fitted gamma against the simulated NF", "",
             "The bound at the hand operating point (channel, body effect, load), the hand estimate "
             "(and the sink), the simulated NF (worst and best over the band). tests/test_nf_bound.py "
@@ -164,37 +163,40 @@ def render(rec: dict, spec: dict, form: str) -> str:
             "| corner | T C | MN gm/Id | gamma_gm (fitted) | channel alone dB | bound dB | hand dB | "
             "pre NF worst dB | pre NF best dB |", "|---|---|---|---|---|---|---|---|---|"]
     for x in corners:
-        f = sim.get((x["corner"], x["temp_c"]), {})
-        best = min(f["band"]["nf_db"]) if f else None
-        out.append(f"| {x['corner']} | {x['temp_c']} | {x['gm_id']:.1f} | {x['gamma']:.2f} | "
+        c, tc = x["corner"], x["temp_c"]
+        best = min(sim.value("band", c, tc).seq("nf_db").numbers(null_ok=False))
+        out.append(f"| {c} | {x.num('temp_c')} | {x['gm_id']:.1f} | {x['gamma']:.2f} | "
                    f"{x['nf_channel_db']:.2f} | {x['nf_bound_db']:.2f} | {x['nf_hand_db']:.2f} | "
-                   f"{fmt(f.get('nf_db'), 2)} | {fmt(best, 2)} |")
+                   f"{sim.cell('nf_db', c, tc, 2)} | {fmt(best, 2)} |")
     out += ["", "## Gain, S11, IIP3: hand against the simulation", "",
             "| corner | T C | hand gain dB | pre gain dB | hand S11 dB | pre S11 dB | pre IIP3 dBm | "
             "pre -3 dB edge GHz |", "|---|---|---|---|---|---|---|---|"]
     for x in corners:
-        f = sim.get((x["corner"], x["temp_c"]), {})
-        out.append(f"| {x['corner']} | {x['temp_c']} | {x['gain_db']:.1f} | {fmt(f.get('gain_db'), 1)} | "
-                   f"{x['s11_db']:.1f} | {fmt(f.get('s11_db'), 1)} | {fmt(f.get('iip3_dbm'), 1)} | "
-                   f"{fmt(f.get('f3db_hi_ghz'), 2)} |")
+        c, tc = x["corner"], x["temp_c"]
+        out.append(f"| {c} | {x.num('temp_c')} | {x['gain_db']:.1f} | {sim.cell('gain_db', c, tc, 1)} | "
+                   f"{x['s11_db']:.1f} | {sim.cell('s11_db', c, tc, 1)} | {sim.cell('iip3_dbm', c, tc, 1)} | "
+                   f"{sim.cell('f3db_hi_ghz', c, tc, 2)} |")
     out += ["", "The hand gain runs 0.3-1.2 dB above the simulated (most at FF 125 C, where MN's "
             "Vds is least): the tables give MN's ro at Vds = 0.6 V, MN works at 0.2-0.4 V where "
             "BSIM's gds is ~1.5x (Rin up, Av down). The hand S11 leaves out the junctions at S: "
             "0.1-0.8 dB below the simulated.", ""]
-    skew = measured_pre(CELL, form, skewed=True)
-    if skew:
-        out += ["Skewed sections (informative, they gate nothing; spec/lna.yaml skewed_corners):", "",
+    head = "Skewed sections (informative, they gate nothing; spec/lna.yaml skewed_corners)"
+    if speclib.skewed_sections(spec, form):
+        skew = Measured(CELL, form, spec, skewed=True)
+        out += [f"{head}:", "",
                 "| section | T C | I mA | NF dB | S11 dB | gain dB | IIP3 dBm |",
                 "|---|---|---|---|---|---|---|"]
-        for (k, tc), f in sorted(skew.items()):
-            out.append(f"| {k} | {tc} | {fmt(f.get('idd_ma'), 3)} | {fmt(f.get('nf_db'), 2)} | "
-                       f"{fmt(f.get('s11_db'), 1)} | {fmt(f.get('gain_db'), 1)} | "
-                       f"{fmt(f.get('iip3_dbm'), 1)} |")
+        for (k, tc), f in skew.items():
+            out.append(f"| {k} | {tc} | {fmt(f['idd_ma'], 3)} | {fmt(f['nf_db'], 2)} | "
+                       f"{fmt(f['s11_db'], 1)} | {fmt(f['gain_db'], 1)} | "
+                       f"{fmt(f['iip3_dbm'], 1)} |")
         out.append("")
+    elif speclib.skewed_sections(spec):
+        out += [f"{head}: {skew_not_run(form)}.", ""]
     out += ["## The brief's planted fault (MN's width / 4)", "",
             "Hand: the W/4 copy at the sink's current (the bias holds Id, so gm falls only as gm/Id "
             "does at 4x the density): its S11 per corner-temperature is in the hand table above, "
-            f"worst {rec['fault_s11_db']:.1f} dB (kept >= {t['fault_s11_min_db']} by the search). "
+            f"worst {rec['fault_s11_db']:.1f} dB (kept >= {t.num('fault_s11_min_db')} by the search). "
             "It misses S11 where gm/Id is lowest, hot; at 27 C it sits at the -10 dB edge. Its NF "
             "bound rises by "
             f"{tt['fault_nf_bound_db'] - tt['nf_bound_db']:.1f} dB at typical 27 C.", "",
@@ -202,9 +204,9 @@ def render(rec: dict, spec: dict, form: str) -> str:
     out += ["| row | limit | worst pre | at | met | corner-temperatures missed |",
             "|---|---|---|---|---|---|"]
     for r, lim, worst, where, missed in _row_check(spec, sim):
-        at = "-" if where is None else f"{where[0].upper()} {where[1]} C"
-        met = "-" if missed is None else ("yes" if not missed[0] else "**no**")
-        count = "-" if missed is None else f"{missed[0]} of {missed[1]}"
+        at = f"{where[0].upper()} {where[1]} C"
+        met = "yes" if not missed[0] else "**no**"
+        count = f"{missed[0]} of {missed[1]}"
         out.append(f"| {r['id']} | {lim:g} | {fmt(worst, 2)} | {at} | {met} | {count} |")
     out += ["", "Causes (the design record's `causes`, from the hand analysis):", ""]
     for row, why in rec["causes"].items():

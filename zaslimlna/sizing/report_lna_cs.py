@@ -2,21 +2,18 @@
 
     python -m zaslimlna.sizing.report_lna_cs FORM OUT.md
 
-A rival without a layout in this issue: the measured columns are the schematic's (pre) benches
-of the form, build/lna_cs/bench-<FORM>/pre/<corner>.json; a missing figure is said, not invented.
+A rival without a layout (spec/rivals.yaml laid_out: false): the measured columns are the
+schematic's (pre) benches of the form, build/lna_cs/bench-<FORM>/pre/<corner>.json; a missing
+figure is a FlowError naming the file, one the form does not run there says so.
 """
 import math
 import sys
 
-from .. import BUILD, spec as speclib
+from .. import spec as speclib
 from . import report_common
-from .report_common import fmt, measured_pre
+from .report_common import Measured, fmt, no_layout, skew_not_run
 
 CELL = "lna_cs"
-B = BUILD / CELL
-
-
-
 
 
 def _search_table(rec: dict) -> list[str]:
@@ -52,9 +49,10 @@ def render(rec: dict, spec: dict, form: str) -> str:
     t = rec["targets"]
     rs = c["source_ohm"]
     corners = rec["corners"]
-    tt = next(x for x in corners if x["corner"] == "tt" and x["temp_c"] == 27)
+    no_layout(CELL, "the schematic's figures only")
+    tt = rec.find("corners", "tt 27 C", lambda x: x["corner"] == "tt" and x["temp_c"] == 27)
     hot = max((x for x in corners if x["corner"] == "tt"), key=lambda x: x["temp_c"])
-    sim = measured_pre(CELL, form)
+    sim = Measured(CELL, form, spec)
     db20 = lambda a: 20 * math.log10(a)
     f_lo, f_hi = rec["band_f"][0], rec["band_f"][-1]
     rp = rs * tt["r1"] / (rs + tt["r1"])
@@ -80,7 +78,7 @@ def render(rec: dict, spec: dict, form: str) -> str:
         if "none" in v:
             out.append(f"| {name}: {v['what']} | none: {v['none']} | | | | | | | | |")
             continue
-        gp = "-" if v["gm_id_p"] is None else f"{v['gm_id_p']:g}"
+        gp = "no PMOS" if v.maybe("gm_id_p") is None else f"{v['gm_id_p']:g}"   # null: the variant has none
         out.append(f"| {name}: {v['what']} | {v['gm_id_n']:g}, {gp} | {v['wn']:g}, {v['wp']:g} | "
                    f"{v['r1_ohm']:g} | {v['rl_ohm']:.0f} | {v['core_tt27_ma']:.2f} | "
                    f"{v['gm_signal_tt27_ms']:.1f} | {v['cin_eff_fhi_tt27_pf']:.2f} | "
@@ -104,7 +102,7 @@ def render(rec: dict, spec: dict, form: str) -> str:
     out += ["", "## Equations", "",
             "Low frequency (coupling capacitors short, device capacitances open):", "",
             f"- Input match: Rin = R1 || RB/(1 + A0) ~ R1. R1 = {tt['r1']:.1f} ohm at TT 27 C "
-            f"({rec['r1']['n']} fingers of {rec['r1']['model'].split('__')[1]}, l = {rec['r1']['l']} um, "
+            f"({rec['r1'].num('n')} fingers of {rec['r1']['model'].split('__')[1]}, l = {rec['r1'].num('l')} um, "
             f"in parallel), above Rs = {rs} ohm: |S11| at low frequency = (R1 - Rs)/(R1 + Rs) = "
             f"{db20((tt['r1'] - rs) / (tt['r1'] + rs)):.1f} dB; RB/(1 + A0) = "
             f"{tt['rb'] / (1 + tt['av0']) / 1e3:.2f} kohm.",
@@ -149,29 +147,29 @@ def render(rec: dict, spec: dict, form: str) -> str:
             "(e.g. the PMOS below gm/Id 5 at FF 125 C), or the gain target is out of reach.", ""]
     out += _search_table(rec)
     out += ["", "## The design (typical, 27 C)", "",
-            f"- MN: nfet_01v8_lvt, L = {rec['l_um']} um, {rec['nf_n']} fingers of {t['finger_um']} um "
+            f"- MN: nfet_01v8_lvt, L = {rec.num('l_um')} um, {rec.num('nf_n')} fingers of {t.num('finger_um')} um "
             f"= {rec['wn']:g} um, gm/Id {rec['gm_id_n']:g} S/A; gmn {tt['gmn'] * 1e3:.1f} mS",
-            f"- MP: pfet_01v8_lvt, {rec['nf_p']} fingers = {rec['wp']:g} um, gm/Id {rec['gm_id_p']:g} "
+            f"- MP: pfet_01v8_lvt, {rec.num('nf_p')} fingers = {rec['wp']:g} um, gm/Id {rec['gm_id_p']:g} "
             f"S/A; gmp {tt['gmp'] * 1e3:.1f} mS; ro = 1/(gdsn + gdsp) = "
             f"{1 / (tt['gdsn'] + tt['gdsp']):.0f} ohm",
             f"- core current {rec['core_tt27'] * 1e3:.3f} mA (the sizing point); hand at TT 27 C "
             f"{tt['i_core_ma']:.3f} mA in the pair, {tt['i_ref_ua']:.1f} + {tt['i_mpr_ua']:.1f} uA in "
             f"the two reference branches (k = {rec['k']:g}), {tt['i_total_ma']:.3f} mA in all; OUT at "
             f"{tt['vout_v']:.3f} V",
-            f"- R1: {rec['r1']['n']} x {rec['r1']['model'].split('__')[1]} l = {rec['r1']['l']} um "
+            f"- R1: {rec['r1'].num('n')} x {rec['r1']['model'].split('__')[1]} l = {rec['r1'].num('l')} um "
             f"in parallel = {tt['r1']:.1f} ohm (searched: {rec['r1_target_ohm']:g} ohm)",
-            f"- RL: {rec['rl']['n']} x {rec['rl']['model'].split('__')[1]} l = {rec['rl']['l']} um "
-            f"= {tt['rl']:.0f} ohm; CRL {rec['crl_f'] * 1e12:.2f} pF ({rec['crl_side']} um square: "
+            f"- RL: {rec['rl'].num('n')} x {rec['rl']['model'].split('__')[1]} l = {rec['rl'].num('l')} um "
+            f"= {tt['rl']:.0f} ohm; CRL {rec['crl_f'] * 1e12:.2f} pF ({rec.num('crl_side')} um square: "
             f"|X| = {t['crl_x_ratio']:g} RL at {f_lo / 1e9:g} GHz)",
-            f"- CIN {rec['cin_f'] * 1e12:.2f} pF ({rec['cin_side']} um square), CP {rec['cp_f'] * 1e12:.2f} pF "
-            f"({rec['cp_side']} um): {t['gate_divider']:.0%} of V(IN) on the gates against "
+            f"- CIN {rec['cin_f'] * 1e12:.2f} pF ({rec.num('cin_side')} um square), CP {rec['cp_f'] * 1e12:.2f} pF "
+            f"({rec.num('cp_side')} um): {t['gate_divider']:.0%} of V(IN) on the gates against "
             f"Cgg + Cgd A (MN {tt['cgg_n'] * 1e12:.2f} + {tt['cgd_n'] * 1e12:.3f} A pF, MP "
             f"{tt['cgg_p'] * 1e12:.2f} + {tt['cgd_p'] * 1e12:.3f} A pF); CBYP {t['cbyp_f'] * 1e12:g} pF "
-            f"({rec['cbyp_side']} um)",
-            f"- Bias: RREF {rec['bias_res_model'].split('__')[1]} l = {rec['rref_l']} um into MNR "
-            f"({rec['nf_nr']} fingers); MN2 ({rec['nf_nr']} fingers) into MPR ({rec['nf_pr']} "
-            f"fingers); RB l = {rec['rb_l']} um ({rec['rb_ohm'] / 1e3:.1f} kohm, OUT to GN: "
-            f"{t['rb_over_rs']:g} Rs (1 + A)); RBP l = {rec['rbp_l']} um ({rec['rbp_ohm'] / 1e3:g} kohm)",
+            f"({rec.num('cbyp_side')} um)",
+            f"- Bias: RREF {rec['bias_res_model'].split('__')[1]} l = {rec.num('rref_l')} um into MNR "
+            f"({rec.num('nf_nr')} fingers); MN2 ({rec.num('nf_nr')} fingers) into MPR ({rec.num('nf_pr')} "
+            f"fingers); RB l = {rec.num('rb_l')} um ({rec['rb_ohm'] / 1e3:.1f} kohm, OUT to GN: "
+            f"{t['rb_over_rs']:g} Rs (1 + A)); RBP l = {rec.num('rbp_l')} um ({rec['rbp_ohm'] / 1e3:g} kohm)",
             f"- MiM in all: {(rec['cin_f'] + rec['cp_f'] + rec['crl_f'] + t['cbyp_f']) * 1e12:.1f} pF",
             "", "## Over the corner-temperatures: hand against the pre-layout benches", "",
             "Hand: this design's hand model at the corner-temperature. Sim: the schematic's benches "
@@ -180,30 +178,33 @@ def render(rec: dict, spec: dict, form: str) -> str:
             "gain hand dB | gain sim dB | S11 hand dB | S11 sim dB | IIP3 sim dBm | -3 dB sim GHz |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for x in corners:
-        m = sim.get((x["corner"], x["temp_c"]), {})
-        out.append(f"| {x['corner']} | {x['temp_c']} | {x['gm_id_n']:.1f}, {x['gm_id_p']:.1f} | "
+        c, tc = x["corner"], x["temp_c"]
+        out.append(f"| {c} | {x.num('temp_c')} | {x['gm_id_n']:.1f}, {x['gm_id_p']:.1f} | "
                    f"{(x['gmn'] + x['gmp']) * 1e3:.1f} | {x['r1']:.1f} | "
                    f"{x['gamma_n']:.2f}, {x['gamma_p']:.2f} | {x['i_total_ma']:.3f} | "
-                   f"{fmt(m.get('idd_ma'), 3)} | {min(x['gain_band_db']):.2f} | "
-                   f"{fmt(m.get('gain_db'), 2)} | {max(x['s11_band_db']):.2f} | "
-                   f"{fmt(m.get('s11_db'), 2)} | {fmt(m.get('iip3_dbm'), 2)} | "
-                   f"{fmt(m.get('f3db_hi_ghz'), 2)} |")
-    skew = measured_pre(CELL, form, skewed=True)
-    if skew:
-        out += ["", "Skewed model sections (informative, they gate nothing; spec/lna.yaml "
-                "skewed_corners), the same benches:", "",
+                   f"{sim.cell('idd_ma', c, tc, 3)} | {min(x['gain_band_db']):.2f} | "
+                   f"{sim.cell('gain_db', c, tc, 2)} | {max(x['s11_band_db']):.2f} | "
+                   f"{sim.cell('s11_db', c, tc, 2)} | {sim.cell('iip3_dbm', c, tc, 2)} | "
+                   f"{sim.cell('f3db_hi_ghz', c, tc, 2)} |")
+    head = ("Skewed model sections (informative, they gate nothing; spec/lna.yaml "
+            "skewed_corners), the same benches")
+    if speclib.skewed_sections(spec, form):
+        skew = Measured(CELL, form, spec, skewed=True)
+        out += ["", f"{head}:", "",
                 "| section | T C | I mA | gain dB | S11 dB | NF dB | IIP3 dBm |", "|---|---|---|---|---|---|---|"]
-        for (k, tc), m in sorted(skew.items()):
-            out.append(f"| {k} | {tc} | {fmt(m.get('idd_ma'), 3)} | {fmt(m.get('gain_db'), 2)} | "
-                       f"{fmt(m.get('s11_db'), 2)} | {fmt(m.get('nf_db'), 2)} | "
-                       f"{fmt(m.get('iip3_dbm'), 2)} |")
+        for (k, tc), m in skew.items():
+            out.append(f"| {k} | {tc} | {fmt(m['idd_ma'], 3)} | {fmt(m['gain_db'], 2)} | "
+                       f"{fmt(m['s11_db'], 2)} | {fmt(m['nf_db'], 2)} | "
+                       f"{fmt(m['iip3_dbm'], 2)} |")
+    elif speclib.skewed_sections(spec):
+        out += ["", f"{head}: {skew_not_run(form)}."]
     lo, hi = rec["claimed_current_ma"]
+    idd = [v for _, v in sim.figures("idd_ma")]
     out += ["", "## Supply current: the claimed range", "",
             f"Claimed: the hand model's range over the corner-temperatures widened by its stated "
             f"accuracy ({rec['current_model_tol']:.0%}): **{lo:.3f} to {hi:.3f} mA** "
             "(tests/test_sizing.py holds every simulated corner-temperature inside it). Simulated: "
-            + (f"{min(m['idd_ma'] for m in sim.values()):.3f} to "
-               f"{max(m['idd_ma'] for m in sim.values()):.3f} mA." if sim else "(no bench JSON)."),
+            + f"{min(idd):.3f} to {max(idd):.3f} mA.",
             "", "## The notes' bound against the simulated NF", "",
             "The bound at this design's hand operating point, with the fitted gamma_gm of the "
             "corner-temperature at each device's gm/Id, beside the simulated NF (pre; its best "
@@ -213,19 +214,17 @@ def render(rec: dict, spec: dict, form: str) -> str:
             "| corner | T C | gamma_gm n | gamma_gm p | bound dB | sim NF best dB | sim NF worst dB | sim - bound dB |",
             "|---|---|---|---|---|---|---|---|"]
     for x in corners:
-        m = sim.get((x["corner"], x["temp_c"]))
-        best = min(m["band"]["nf_db"]) if m else None
-        out.append(f"| {x['corner']} | {x['temp_c']} | {x['gamma_n']:.2f} | {x['gamma_p']:.2f} | "
-                   f"{x['nf_bound_db']:.2f} | {fmt(best, 2)} | {fmt(m and m['nf_db'], 2)} | "
-                   f"{fmt(None if best is None else best - x['nf_bound_db'], 2)} |")
+        c, tc = x["corner"], x["temp_c"]
+        best = min(sim.value("band", c, tc).seq("nf_db").numbers(null_ok=False))
+        out.append(f"| {c} | {x.num('temp_c')} | {x['gamma_n']:.2f} | {x['gamma_p']:.2f} | "
+                   f"{x['nf_bound_db']:.2f} | {fmt(best, 2)} | {sim.cell('nf_db', c, tc, 2)} | "
+                   f"{fmt(best - x['nf_bound_db'], 2)} |")
     out += ["", "## Rows this design misses, and why", ""]
     misses = []
     for row in spec["rows"]:
-        if row.get("stretch") or row["id"] == "area_mm2" or row["bench"] not in ("smallsig", "two_tone"):
+        if row["stretch"] or row["id"] == "area_mm2" or row["bench"] not in ("smallsig", "two_tone"):
             continue
-        vals = [m[row["id"]] for m in sim.values() if row["id"] in m]
-        if not vals:
-            continue
+        vals = [v for _, v in sim.figures(row["id"])]
         worst = max(vals) if row["dir"] == "max" else min(vals)
         bad = worst > lim[row["id"]] if row["dir"] == "max" else worst < lim[row["id"]]
         if bad:
@@ -235,7 +234,7 @@ def render(rec: dict, spec: dict, form: str) -> str:
                    + ("**missed**" if bad else "met"))
     out += ["- area_mm2: not laid out in this issue.", ""]
     for rid in misses:
-        out.append(f"**{rid}**: {rec['causes'].get(rid, '(no cause stated: a defect of this record)')}")
+        out.append(f"**{rid}**: {rec['causes'][rid]}")
         out.append("")
     out += ["## What limits it", "",
             "The input capacitance against S11 at the top of the band. Every pF at the input "
