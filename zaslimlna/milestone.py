@@ -9,50 +9,61 @@ corner-temperature, the hand current model's range), what each rival's pre-layou
 gives over the 9 corner-temperatures (worst, and where), and the decision with its reason
 (spec/lna.yaml `milestone.decisions`: confirmed; a limit never changes). The limits are then frozen (spec/lna.limits.frozen, zaslimlna/freeze.py).
 """
-import json
+import math
 import sys
 from pathlib import Path
 
 from . import BUILD, rivals, spec as speclib
 from .check import fmt, judge, limit_text, worst
 from .errors import FlowError
+from .report_inputs import read_json
 
 FORM = "full"
+# the rows the hand analysis gives no figure for, by their bench, and why (the sizing records
+# are small-signal models of the schematic)
+NO_HAND = {"two_tone": "none (the hand models are small-signal)",
+           "layout": "none (the hand models draw no layout)"}
 
 
-def _read(path: Path) -> dict:
-    try:
-        return json.loads(path.read_text())
-    except (OSError, ValueError):
-        raise FlowError(f"{path}: missing (run `make sizing` / `make pre FORM={FORM}` for the "
-                        "rival first)") from None
+def _read(path: Path, what: str):
+    return read_json(path, f"{what} (`make sizing` / `make pre FORM={FORM}` for the rival makes it)")
 
 
-def pre_worst(cell: str, row: dict, spec: dict, build: Path) -> tuple[str, float] | None:
-    """The row's worst over the corner-temperatures its bench runs in the full form, pre layout."""
+def pre_worst(cell: str, row: dict, spec: dict, build: Path,
+              riv: dict | None = None) -> tuple[str, float] | None:
+    """The row's worst over the corner-temperatures its bench runs in the full form, pre layout;
+    None for the area of a rival spec/rivals.yaml says is not laid out."""
     if row["bench"] == "layout":
-        lay = build / cell / "layout.json"       # a laid-out rival's drawn area (issue 7)
-        return ("laid out", _read(lay)[row["id"]]) if lay.is_file() else None
+        if not rivals.entry(cell, riv)["laid_out"]:
+            return None
+        lay = _read(build / cell / "layout.json", "the layout's figures")   # the drawn area
+        return ("laid out", lay.num(row["id"]))
     seen = []
     for corner, temp in speclib.corner_list(spec, FORM, row["bench"]):
-        data = _read(build / cell / f"bench-{FORM}" / "pre" / f"{corner}.json")
-        seen.append((f"{corner} {temp:+d}C", data["temps"][str(temp)].get(row["id"])))
+        data = _read(build / cell / f"bench-{FORM}" / "pre" / f"{corner}.json",
+                     f"the pre-layout bench result of {corner}")
+        figs = data["temps"][str(temp)]
+        v = figs.num(row["id"])
+        if math.isnan(v):
+            raise figs.fail(row["id"], "is NaN")
+        seen.append((f"{corner} {temp:+d}C", v))
     return worst(seen, row)
 
 
 def hand(cell: str, row: dict, build: Path) -> str:
-    """What the cell's sizing record says of the row by hand (the bound, the current range)."""
-    rec = _read(build / cell / "sizing.json")
+    """What the cell's sizing record says of the row by hand (the bound, the current range, the
+    small-signal model's figure at its worst corner-temperature)."""
+    rec = _read(build / cell / "sizing.json", "the sizing record")
     if row["id"] == "nf_db":
         at = max(rec["corners"], key=lambda c: c["nf_bound_db"])
         return f"LF bound >= {rec['worst_nf_db']:.2f} dB ({at['corner']} {at['temp_c']:+d}C)"
     if row["id"] == "idd_ma":
         lo, hi = rec["claimed_current_ma"]
         return f"{lo:.2f}-{hi:.2f} mA"
+    if row["bench"] in NO_HAND:
+        return NO_HAND[row["bench"]]
     key = f"worst_{row['id']}"          # the hand model's figure at its worst corner-temperature
-    if key in rec:
-        return f"{rec[key]:.2f} {row['unit']}"
-    return "-"
+    return f"{rec[key]:.2f} {row['unit']}"
 
 
 def render(spec: dict, riv: dict, build: Path = BUILD) -> str:
@@ -80,7 +91,7 @@ def render(spec: dict, riv: dict, build: Path = BUILD) -> str:
             continue
         cols = []
         for c in cells:
-            w = pre_worst(c, row, spec, build)
+            w = pre_worst(c, row, spec, build, riv)
             verdict = judge(w[1], row) if w else ""
             if not w:
                 sim = "not laid out"
