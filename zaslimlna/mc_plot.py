@@ -7,7 +7,6 @@ benches/lna_benches.yaml) and writes a small SVG that is byte-identical from run
 a fixed hash salt for its ids): the full form's goes to reports/<cell>/mc_hist.svg, the short
 form's to build/<cell>/mc_hist-short.svg (`out_path`).
 """
-import json
 import sys
 from pathlib import Path
 
@@ -15,6 +14,7 @@ import numpy as np
 
 from . import BUILD, ROOT, mc, spec as speclib
 from .errors import FlowError
+from .report_inputs import read_json
 
 FIGS = ("gain_db", "nf_db")
 VIEW_NAMES = {"pre": "pre", "post": "post RC"}
@@ -42,19 +42,16 @@ def load(cell: str, form: str, build: Path = BUILD) -> dict:
     out = {}
     for view in mc.VIEWS:
         path = build / cell / f"mc-{form}" / view / f"{k}.json"
-        try:
-            data = json.loads(path.read_text())
-        except (OSError, ValueError) as exc:
-            raise FlowError(f"{path}: cannot read the Monte Carlo run ({exc}); run `python -m "
-                            f"zaslimlna.mc run ... --view {view} --key {k} --form {form}`"
-                            ) from None
-        s = data.get("samples", {})
+        s = read_json(path, f"the Monte Carlo run (`python -m zaslimlna.mc run ... --view {view} "
+                            f"--key {k} --form {form}` makes it)").obj("samples")
+        out[view] = {}
         for fig in FIGS:
-            v = np.asarray([np.nan if x is None else x for x in s.get(fig, [])], float)
+            raw = s.seq(fig).numbers()
+            v = np.asarray([np.nan if x is None else x for x in raw], float)
             if v.size != n or not np.isfinite(v).all():
-                raise FlowError(f"{path}: {fig} has {v.size} samples (the {form} form runs {n}) "
-                                "or a NaN sample")
-        out[view] = s
+                raise FlowError(f"{path}: samples.{fig} has {v.size} samples (the {form} form "
+                                f"runs {n}) or a NaN sample")
+            out[view][fig] = raw
     return out
 
 
