@@ -16,6 +16,10 @@ PY      ?= python3
 NPROC   := $(shell nproc)
 $(if $(filter 0,$(.SHELLSTATUS)),,$(error `nproc` failed: no core count for make -j))
 CORNERS := tt ss ff
+# a report writer run through report_data: build/commit.json (the commit the report is made at) first,
+# and a committed report's inputs copied beside it (reports/<dir>/data/<stem>/), from which
+# tests/test_report_data.py makes it again
+REPORT_DATA := $(PY) -m zaslimlna.report_data
 B       := build/$(CELL)
 BENCH   := $(B)/bench-$(FORM)
 SCHEM   := $(B)/$(CELL).spice
@@ -49,7 +53,7 @@ endif
 endif
 endif
 
-.PHONY: all install kit release rivals plates two_tone_study gate_res sensitivity sizing sizing_report mc netlist layout drc extract lvs ring squares post post_c pre signoff second_route check gamma devices test clean
+.PHONY: all install kit release rivals milestone plates two_tone_study gate_res sensitivity sizing sizing_report mc netlist layout drc extract lvs ring squares post post_c pre signoff second_route check gamma devices test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 # keep every intermediate file (Magic's RC netlist is read again by the tests)
@@ -66,8 +70,14 @@ rivals:
 all: install
 	$(MAKE) -j$(NPROC) signoff second_route check gamma devices FORM=full
 	$(MAKE) rivals FORM=full
+	$(MAKE) milestone
 	$(MAKE) test
 	$(PY) -m zaslimlna.unmet --form full
+
+# the first milestone: per binding row the limit, each rival's hand figure and full-form pre worst
+# (read from build/: run after the full form of every rival)
+milestone:
+	$(REPORT_DATA) reports/milestone1.md -- zaslimlna.milestone reports/milestone1.md
 
 # no release while the one list holds anything (a row with three recorded attempts and an
 # out-of-reach analysis excepted); reads what the last `make` built and tested
@@ -196,7 +206,7 @@ $(MC)/post/%.json: $(EXT)/$$(RC_$$(firstword $$(subst _, ,$$*)))/$(CELL).rcx.spi
 # the histogram of gain and NF over the mismatch-only run (the plan's first two: pre, post)
 MC_SVG := $(if $(filter full,$(FORM)),reports/$(CELL)/mc_hist.svg,$(B)/mc_hist-$(FORM).svg)
 $(MC_SVG): $(addprefix $(MC)/,$(wordlist 1,2,$(MC_PLAN))) zaslimlna/mc_plot.py
-	$(PY) -m zaslimlna.mc_plot $(CELL) $(FORM) $@
+	$(REPORT_DATA) $@ -- zaslimlna.mc_plot $(CELL) $(FORM) $@
 
 # the C-only view's benches run in the full form only (a diagnostic beside the RC view)
 SIGNOFF_IN := $(B)/drc_magic.json $(B)/drc_klayout.json $(B)/ring.json $(B)/lvs.json \
@@ -211,9 +221,9 @@ signoff: $(REPORT) $(SIZING_MD)
 # a rival without a layout (spec/rivals.yaml laid_out: false) reports beside its pre-layout benches
 sizing_report: $(SIZING_MD)
 $(SIZING_MD): $(B)/sizing.json $(if $(LAID_OUT_$(CELL)),$(SIGNOFF_IN),pre) zaslimlna/sizing/report_$(CELL).py
-	$(PY) -m zaslimlna.sizing.report_$(CELL) $(FORM) $@
+	$(REPORT_DATA) $@ -- zaslimlna.sizing.report_$(CELL) $(FORM) $@
 $(REPORT): $(SIGNOFF_IN)
-	$(PY) -m zaslimlna.signoff_report $(CELL) $(FORM) $@
+	$(REPORT_DATA) $@ -- zaslimlna.signoff_report $(CELL) $(FORM) $@
 
 # Second routes (zaslimlna/second_route.py): each reported figure again by another method, at one
 # model section and temperature (benches/second_route.yaml), pre and post (the RC view
@@ -229,7 +239,7 @@ $(SECOND)/post.json: $(EXT)/$$(RC_$$(SECOND_CORNER))/$(CELL).rcx.spice $(SECOND_
 	$(PY) -m zaslimlna.second_route run --cell $(CELL) --netlist $< --view post --out $@
 $(SECOND_MD): $(SECOND)/pre.json $(SECOND)/post.json $(BENCH)/pre/$$(SECOND_CORNER).json \
               $(BENCH)/post/$$(SECOND_CORNER).json $(B)/layout.json $(GDS)
-	$(PY) -m zaslimlna.second_route report --cell $(CELL) --form $(FORM) --out $@
+	$(REPORT_DATA) $@ -- zaslimlna.second_route report --cell $(CELL) --form $(FORM) --out $@
 
 # the two-tone bench tightened 10x in reltol at the pair where its IM3 products split most
 # (lna_benches.yaml two_tone.convergence; tests/test_two_tone_convergence.py holds it)
@@ -240,9 +250,11 @@ $(B)/two_tone_tight.json: $(TIGHT_VIEW) benches/lna_benches.yaml benches/bench_t
 # the two-tone bench's convergence study (on demand: several minutes a variant), on the RC view of
 # the pair benches/two_tone_study.yaml names
 two_tone_study: reports/lna_fb/two_tone_study.md
-reports/lna_fb/two_tone_study.md: benches/two_tone_study.yaml benches/lna_benches.yaml benches/bench_two_tone.spice.j2 \
+build/lna_fb/two_tone_study.json: benches/two_tone_study.yaml benches/lna_benches.yaml benches/bench_two_tone.spice.j2 \
                                   zaslimlna/two_tone_study.py zaslimlna/bench.py build/lna_fb/ext/hrhc/lna_fb.rcx.spice
-	$(PY) -m zaslimlna.two_tone_study $@
+	$(PY) -m zaslimlna.two_tone_study run $@
+reports/lna_fb/two_tone_study.md: build/lna_fb/two_tone_study.json zaslimlna/two_tone_study.py
+	$(REPORT_DATA) $@ -- zaslimlna.two_tone_study report $< $@
 
 # the table and the open-rows list; open rows fail only from the first release on
 # the delivered LNA's open rows; a rival's findings with the causes of its sizing record
@@ -268,7 +280,7 @@ gamma: $(GAMMA_YAML)
 $(DEVDIR)/gamma/%.json: benches/device_gamma.spice.j2 zaslimlna/gamma.py zaslimlna/noise.py $(DEV_SRC) | kit
 	$(PY) -m zaslimlna.gamma run --device $(basename $*) --corner $(subst .,,$(suffix $*)) --form $(FORM) --out $@
 $(GAMMA_YAML) $(GAMMA_MD) &: $(foreach p,$(DEV_PAIRS),$(DEVDIR)/gamma/$(p).json)
-	$(PY) -m zaslimlna.gamma merge --form $(FORM) --yaml $(GAMMA_YAML) --md $(GAMMA_MD) $^
+	$(REPORT_DATA) $(GAMMA_MD) $(GAMMA_YAML) -- zaslimlna.gamma merge --form $(FORM) --yaml $(GAMMA_YAML) --md $(GAMMA_MD) $^
 
 # the JSON beside each device-corner run lists the tables it wrote; res.<corner>: the poly resistors
 devices: $(foreach p,$(DEV_PAIRS),$(DEVDIR)/tables/$(p).json) $(foreach c,$(DEV_CORNERS),$(DEVDIR)/tables/res.$(c).json)

@@ -1,6 +1,7 @@
 """The two-tone bench's convergence: its .tran record run alone under other solver settings.
 
-    python -m zaslimlna.two_tone_study OUT.md       (`make two_tone_study`; several minutes a variant)
+    python -m zaslimlna.two_tone_study run OUT.json      (`make two_tone_study`; minutes a variant)
+    python -m zaslimlna.two_tone_study report IN.json OUT.md
     python -m zaslimlna.two_tone_study --tight CELL NETLIST OUT.json
                     (the bench tightened `convergence.tighten` times in reltol at the pair
                      lna_benches.yaml two_tone.convergence names; `make test` runs it)
@@ -21,6 +22,7 @@ from pathlib import Path
 from . import BUILD, ROOT, RUNS, bench, ngspice, rf, spec as speclib, yamlio
 from .errors import FlowError
 from .netlist import render_template
+from .report_data import made_at
 
 STUDY = ROOT / "benches" / "two_tone_study.yaml"
 KNOBS = ("reltol", "trtol", "settle", "tstep")
@@ -88,42 +90,71 @@ def tight(cell: str, netlist: Path, out: Path) -> dict:
     return res
 
 
-def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) == 4 and argv[0] == "--tight":
-        try:
-            r = tight(argv[1], Path(argv[2]), Path(argv[3]))
-        except FlowError as exc:
-            print(f"error: {exc}", file=sys.stderr)
-            return 1
-        print(f"two-tone tightened: split {r['split_db']:.2f} dB, IIP3 {r['iip3_worse_dbm']:.3f} dBm "
-              f"({r['seconds']:.0f} s)")
-        return 0
-    if len(argv) != 1:
-        print("usage: python -m zaslimlna.two_tone_study OUT.md", file=sys.stderr)
-        return 2
+def run_study(out: Path) -> dict:
+    """Every variant of benches/two_tone_study.yaml, two at a time; the results beside the study."""
+    study = yamlio.load_file(STUDY, "two-tone study")
     try:
-        study = yamlio.load_file(STUDY, "two-tone study")
         variants = study["variants"]
-        with ProcessPoolExecutor(max_workers=2) as pool:
-            res = list(pool.map(_one, [(study, k, v) for k, v in enumerate(variants)]))
-    except (FlowError, KeyError) as exc:
-        print(f"error: {STUDY}: {exc}", file=sys.stderr)
-        return 1
+    except KeyError as exc:
+        raise FlowError(f"{STUDY}: no `variants`") from exc
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        res = list(pool.map(_one, [(study, k, v) for k, v in enumerate(variants)]))
+    data = {"study": study, "results": res}
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(data, indent=1))
+    return data
+
+
+def render(path: Path) -> list[str]:
+    """The report of a study run (`run`); a run of another study than today's yaml is refused."""
+    try:
+        data = json.loads(Path(path).read_text())
+        study, res = data["study"], data["results"]
+    except (OSError, ValueError, KeyError, TypeError) as exc:
+        raise FlowError(f"{path}: the two-tone study's results are missing or garbled ({exc})") from None
+    if study != yamlio.load_file(STUDY, "two-tone study"):
+        raise FlowError(f"{path}: made from another {STUDY.name} than today's: run `make two_tone_study`")
+    if len(res) != len(study["variants"]):
+        raise FlowError(f"{path}: {len(res)} results for {len(study['variants'])} variants")
     out = [f"# {study['cell']}: two-tone bench convergence", "",
-           f"Made by `make two_tone_study` (`python -m zaslimlna.two_tone_study`, variants in "
-           f"benches/two_tone_study.yaml) on the {study['view']} view at {study['corner'].upper()} "
-           f"{study['temp']} C: the bench's two-tone record alone, each variant changing the "
-           "settings it names (lna_benches.yaml two_tone otherwise).", "",
+           f"Made by `make two_tone_study` (`python -m zaslimlna.two_tone_study run`, variants in "
+           f"benches/two_tone_study.yaml, then `report`) at {made_at()}, on the {study['view']} "
+           f"view at {study['corner'].upper()} {study['temp']} C: the bench's two-tone record "
+           "alone, each variant changing the settings it names (lna_benches.yaml two_tone "
+           "otherwise).", "",
            "| variant | IM3 lower (uV) | IM3 upper (uV) | split (dB) | IIP3 worse side (dBm) | "
            "IIP3 mean of sides (dBm) | run (s) |", "|---|---|---|---|---|---|---|"]
-    for v, r in zip(variants, res):
-        out.append(f"| {v['name']} | {r['a_im3_lo_v'] * 1e6:.2f} | {r['a_im3_hi_v'] * 1e6:.2f} | "
-                   f"{r['split_db']:.2f} | {r['iip3_worse_dbm']:.3f} | {r['iip3_mean_dbm']:.3f} | "
-                   f"{r['seconds']:.0f} |")
-    Path(argv[0]).parent.mkdir(parents=True, exist_ok=True)
-    Path(argv[0]).write_text("\n".join(out) + "\n")
-    print("\n".join(out))
+    for k, (v, r) in enumerate(zip(study["variants"], res)):
+        try:
+            out.append(f"| {v['name']} | {r['a_im3_lo_v'] * 1e6:.2f} | {r['a_im3_hi_v'] * 1e6:.2f} | "
+                       f"{r['split_db']:.2f} | {r['iip3_worse_dbm']:.3f} | {r['iip3_mean_dbm']:.3f} | "
+                       f"{r['seconds']:.0f} |")
+        except (KeyError, TypeError, ValueError) as exc:
+            raise FlowError(f"{path}: result {k} ({v.get('name')}) is garbled ({exc})") from None
+    return out
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if len(argv) == 4 and argv[0] == "--tight":
+            r = tight(argv[1], Path(argv[2]), Path(argv[3]))
+            print(f"two-tone tightened: split {r['split_db']:.2f} dB, IIP3 {r['iip3_worse_dbm']:.3f} "
+                  f"dBm ({r['seconds']:.0f} s)")
+        elif len(argv) == 2 and argv[0] == "run":
+            run_study(Path(argv[1]))
+        elif len(argv) == 3 and argv[0] == "report":
+            out = render(Path(argv[1]))
+            Path(argv[2]).parent.mkdir(parents=True, exist_ok=True)
+            Path(argv[2]).write_text("\n".join(out) + "\n")
+            print("\n".join(out))
+        else:
+            print("usage: python -m zaslimlna.two_tone_study run OUT.json | report IN.json OUT.md | "
+                  "--tight CELL NETLIST OUT.json", file=sys.stderr)
+            return 2
+    except FlowError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
     return 0
 
 
