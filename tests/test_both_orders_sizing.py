@@ -6,7 +6,9 @@ corners and temperatures reversed), once last. What is held: the claimed current
 (common.claim), the hand worst gain, S11 and NF and the current at 3 sigma of each rival, the
 hottest corner the NF budget is taken at, the search's least-NF choice, the worst corners each
 `causes` sentence names, and what the sizing reports print from the records (tests/cases/
-sizing_record_<cell>.json: records the sizing code wrote, trimmed, their long texts shortened).
+sizing_record_<cell>.json: records the sizing code wrote, trimmed, their long texts shortened,
+read back strictly as the reports' CLI reads them, beside bench and layout files planted in the
+test's folder).
 """
 import copy
 import json
@@ -14,11 +16,13 @@ import math
 
 import pytest
 
-from zaslimlna import spec as speclib
+from zaslimlna import mc as mclib, spec as speclib
 from zaslimlna.errors import FlowError
+from zaslimlna.report_inputs import read_json
 from zaslimlna.sizing import common, lna_cg, lna_cs, lna_fb, report_common, report_lna_cg
 from zaslimlna.sizing import report_lna_cs, report_lna_fb
-from both_orders import ORDERS, write_json
+from zaslimlna.sizing.report_common import Measured
+from both_orders import BASE, ORDERS, ends, write_json
 from conftest import CASES
 
 SPEC = speclib.load()
@@ -377,22 +381,53 @@ def test_lna_cg_causes_worst_corners_both_orders(order):
 
 
 # ---- the sizing reports ------------------------------------------------------------------------
+# A report reads its inputs strictly (zaslimlna/report_inputs.py): the record is handed to render
+# as the CLI reads build/<cell>/sizing.json (a Doc), and the benches and the layout's files are
+# planted under report_common.BUILD (the test's folder), where report_common.Measured and the
+# writers read them. Measured reads a view's pairs in name order: (corner, temperature) sorted.
+
+def _record(build, cell: str, change=None):
+    """tests/cases/sizing_record_<cell>.json, changed by `change`, written to build/<cell>/
+    sizing.json and read back as the report's CLI reads it."""
+    data = json.loads((CASES / f"sizing_record_{cell}.json").read_text())
+    if change is not None:
+        change(data)
+    return read_json(write_json(build / cell / "sizing.json", data), "the sizing record")
+
+
+def _bench(build, cell: str, form: str, figures, view: str = "pre") -> None:
+    """build/<cell>/bench-<form>/<view>/<corner>.json at every corner and temperature of the
+    table: BASE's figures and a flat band, with figures((corner, temp)) in their place."""
+    c = SPEC["conditions"]
+    for corner in c["corners"]:
+        temps = {str(t): {**BASE, "band": {"nf_db": [BASE["nf_db"]] * 3}, **figures((corner, t))}
+                 for t in c["temps_c"]}
+        write_json(build / cell / f"bench-{form}" / view / f"{corner}.json",
+                   {"corner": corner, "temps": temps})
+
+
+def _read_order(cell: str, form: str, key: str) -> list:
+    """The pairs in the order the product's Measured hands `key`'s figures on."""
+    return [p for p, _ in Measured(cell, form, SPEC).figures(key)]
+
 
 @pytest.mark.parametrize("order", ORDERS)
 @pytest.mark.parametrize("rid", ["nf_db", "gain_db", "iip3_dbm"])
-def test_report_lna_cg_row_check_worst_both_orders(rid, order):
-    """Each row's worst pre-layout figure, where, and how many corner-temperatures miss."""
+def test_report_lna_cg_row_check_worst_both_orders(tmp_path, monkeypatch, rid, order):
+    """Each row's worst pre-layout figure, where, and how many corner-temperatures miss: the
+    worst the first pair Measured reads, then the last (the full form: every pair for each row)."""
     row = ROWS[rid]
     lim = speclib.limit(row)
     side = 1 if row["dir"] == "max" else -1
-    sim = {k: {rid: lim + side * plant(k, 2.0, -1.0, 0.5)} for k in _pairs(order)}
+    worst, best = ends(sorted(speclib.corner_list(SPEC, "full", row["bench"])), order)
+    monkeypatch.setattr(report_common, "BUILD", tmp_path)
+    _bench(tmp_path, "lna_cg", "full",
+           lambda k: {rid: lim + side * (2.0 if k == worst else -1.0 if k == best else 0.5)})
+    assert ends(_read_order("lna_cg", "full", rid), order) == (worst, best)
+    sim = Measured("lna_cg", "full", SPEC)
     got = {r["id"]: (worst, where, missed) for r, _, worst, where, missed
            in report_lna_cg._row_check(SPEC, sim)}
-    assert got[rid] == (pytest.approx(lim + side * 2.0), WORST_AT, (8, 9))
-
-
-def _record(name: str) -> dict:
-    return json.loads((CASES / name).read_text())
+    assert got[rid] == (pytest.approx(lim + side * 2.0), worst, (8, 9))
 
 
 @pytest.mark.parametrize("order", ORDERS)
@@ -405,23 +440,23 @@ def test_report_lna_cs_search_table_least_nf_both_orders(order):
     assert "| 9 | **6.40 (80)** |" in text
 
 
-def _rival_bench(build, cell: str, order: str) -> None:
+def _rival_bench(monkeypatch, build, cell: str, order: str) -> tuple:
     """build/<cell>/bench-short/pre/<corner>.json: the largest current and the worst NF and gain
-    at the first file's first temperature (the files are read in name order: ff.json first),
-    then at the last file's last; each band's best NF at its first point, then at its last."""
-    corners, temps = sorted(SPEC["conditions"]["corners"]), SPEC["conditions"]["temps_c"]
-    far, near = ((corners[0], temps[0]), (corners[-1], temps[-1]))[:: 1 if order == "worst_first" else -1]
-    for corner in corners:
-        figs = {}
-        for t in temps:
-            k = (corner, t)
-            nf = 8.3 if k == far else 5.0 if k == near else 6.0
-            band = [nf - 1.9, nf - 0.5, nf]
-            figs[str(t)] = {"idd_ma": 3.4 if k == far else 1.2 if k == near else 2.5, "nf_db": nf,
-                            "gain_db": 12.5 if k == far else 19.0 if k == near else 16.0,
-                            "band": {"nf_db": band if order == "worst_first" else band[::-1]}}
-        write_json(build / cell / "bench-short" / "pre" / f"{corner}.json",
-                   {"corner": corner, "temps": figs})
+    at the first pair Measured reads (FF -40 C), then at the last (TT 125 C); each band's best NF
+    at its first point, then at its last. Returns (the worst pair, the best)."""
+    far, near = ends(sorted(speclib.corner_list(SPEC, "short", "smallsig")), order)
+
+    def figures(k):
+        nf = 8.3 if k == far else 5.0 if k == near else 6.0
+        band = [nf - 1.9, nf - 0.5, nf]
+        return {"idd_ma": 3.4 if k == far else 1.2 if k == near else 2.5, "nf_db": nf,
+                "gain_db": 12.5 if k == far else 19.0 if k == near else 16.0,
+                "band": {"nf_db": band if order == "worst_first" else band[::-1]}}
+    monkeypatch.setattr(report_common, "BUILD", build)
+    _bench(build, cell, "short", figures)
+    for key in ("idd_ma", "nf_db", "gain_db"):
+        assert ends(_read_order(cell, "short", key), order) == (far, near)
+    return far, near
 
 
 def _row(text: str, start: str, ncells: int) -> list[str]:
@@ -437,23 +472,25 @@ def _row(text: str, start: str, ncells: int) -> list[str]:
 def test_report_lna_cs_worsts_both_orders(tmp_path, monkeypatch, order):
     """The hottest typical corner, the runner-up variant (least worst NF), the per-corner hand
     worst gain and S11 over the band, the simulated current range and each row's worst."""
-    rec = _record("sizing_record_lna_cs.json")
-    tt = [c for c in rec["corners"] if c["corner"] == "tt"]
-    hot, cold = (next(c for c in tt if c["temp_c"] == t) for t in (125, -40))
-    hot["gamma_n"], cold["gamma_n"] = 1.777, 1.111
-    rest = [c for c in rec["corners"] if c["corner"] != "tt"]
-    rec["corners"] = (sorted(tt, key=lambda c: -c["temp_c"]) + rest if order == "worst_first"
-                      else rest + sorted(tt, key=lambda c: c["temp_c"]))
-    others = [(k, v) for k, v in rec["variants"].items() if k != "inverter"]
-    (a, va), (b, vb) = others
-    va["worst_nf_db"], vb["worst_nf_db"] = (8.1, 8.9) if order == "worst_first" else (8.9, 8.1)
+    def change(rec):
+        tt = [c for c in rec["corners"] if c["corner"] == "tt"]
+        hot, cold = (next(c for c in tt if c["temp_c"] == t) for t in (125, -40))
+        hot["gamma_n"], cold["gamma_n"] = 1.777, 1.111
+        rest = [c for c in rec["corners"] if c["corner"] != "tt"]
+        rec["corners"] = (sorted(tt, key=lambda c: -c["temp_c"]) + rest if order == "worst_first"
+                          else rest + sorted(tt, key=lambda c: c["temp_c"]))
+        (_, va), (_, vb) = [(k, v) for k, v in rec["variants"].items() if k != "inverter"]
+        va["worst_nf_db"], vb["worst_nf_db"] = (8.1, 8.9) if order == "worst_first" else (8.9, 8.1)
+        ss = next(c for c in rec["corners"] if (c["corner"], c["temp_c"]) == ("ss", 27))
+        band_gain, band_s11 = [13.2, 15.0, 16.0], [-9.7, -12.0, -14.0]
+        ss["gain_band_db"] = band_gain if order == "worst_first" else band_gain[::-1]
+        ss["s11_band_db"] = band_s11 if order == "worst_first" else band_s11[::-1]
+        # the rows the planted benches miss each have their cause
+        rec["causes"].update(gain_db="the planted gain", idd_ma="the planted current")
+    _rival_bench(monkeypatch, tmp_path, "lna_cs", order)
+    rec = _record(tmp_path, "lna_cs", change)
+    a, b = (k for k in rec["variants"] if k != "inverter")
     runner = a if order == "worst_first" else b
-    ss = next(c for c in rec["corners"] if (c["corner"], c["temp_c"]) == ("ss", 27))
-    band_gain, band_s11 = [13.2, 15.0, 16.0], [-9.7, -12.0, -14.0]
-    ss["gain_band_db"] = band_gain if order == "worst_first" else band_gain[::-1]
-    ss["s11_band_db"] = band_s11 if order == "worst_first" else band_s11[::-1]
-    monkeypatch.setattr(report_common, "BUILD", tmp_path)
-    _rival_bench(tmp_path, "lna_cs", order)
     text = report_lna_cs.render(rec, SPEC, "short")
     assert "1.78 at TT 125 C" in text and "1.11 at TT" not in text
     assert f"over the next ({runner})" in text
@@ -467,14 +504,44 @@ def test_report_lna_cs_worsts_both_orders(tmp_path, monkeypatch, order):
     assert "- idd_ma: simulated worst 3.40 mA against <= 3: **missed**" in text
 
 
+def _fb_build(build, spec: dict) -> None:
+    """What report_lna_fb reads beside its record, planted with figures of no consequence here:
+    the short form's pre and post benches, the Monte Carlo runs mc.plan names, the gate paths,
+    the squares count, the RC view's supply paths and the layout's figures."""
+    cell = report_lna_fb.CELL
+    for view in ("pre", "post"):
+        _bench(build, cell, "short", lambda k: {}, view)
+    samples = {"idd_ma": [2.0, 2.1, 2.2], "nf_db": [4.0, 4.1, 4.2], "gain_db": [16.0, 16.2, 16.4]}
+    for e in mclib.plan(cell, "short", spec):
+        write_json(build / cell / "mc-short" / e["view"] / f"{e['key']}.json", {"samples": samples})
+    path = {"rc_view": {"ohm": 5.0}, "squares": {"ohm": 4.0}}
+    write_json(build / cell / "gate_res.json", {"devices": {
+        dev: {"styles": {speclib.rc_style(spec, "ss"): path}} for dev in ("MN", "MP")}})
+    write_json(build / cell / "squares.json",
+               {"styles": {"nom": {"VSS": {"ohm": 0.5}, "VDD": {"ohm": 0.5}}}})
+    write_json(build / cell / "ext" / "nom" / f"{cell}.rc.json", {"supply_paths": {
+        "nfet_01v8_lvt:VSS": {"ohm": 0.6}, "pfet_01v8_lvt:VDD": {"ohm": 0.6}}})
+    write_json(build / cell / "layout.json", {
+        "width_um": 200.0, "height_um": 200.0, "area_mm2": 0.04,
+        "split_um2": {"mim_plates": 2e4, "devices": 8e3, "devices_under_mim": 6e3,
+                      "resistors": 3e3, "tap_rings": 2e3, "outside_mim": 1e4}})
+
+
+def _fb_plates(rec: dict) -> None:
+    """The record's MiM sides (params.devices), which the trimmed record leaves out."""
+    rec["params"] = {"devices": {n: {"w": 40.0, "l": 40.0} for n in ("cin", "cp", "cf", "cbyp")}}
+
+
 @pytest.mark.parametrize("order", ORDERS)
 def test_report_lna_fb_hottest_temperature_both_orders(tmp_path, monkeypatch, order):
     """The NF trade and the layout's share are at SS at the hottest temperature of the table."""
     spec = copy.deepcopy(SPEC)
     temps = sorted(spec["conditions"]["temps_c"])
     spec["conditions"]["temps_c"] = temps[::-1] if order == "worst_first" else temps
-    monkeypatch.setattr(report_lna_fb, "B", tmp_path / "lna_fb")
-    text = report_lna_fb.render(_record("sizing_record_lna_fb.json"), spec, "short")
+    assert ends(spec["conditions"]["temps_c"], order)[0] == 125
+    monkeypatch.setattr(report_common, "BUILD", tmp_path)
+    _fb_build(tmp_path, spec)
+    text = report_lna_fb.render(_record(tmp_path, "lna_fb", _fb_plates), spec, "short")
     assert "Each row of sides simulated pre layout at SS 125 C" in text
     assert "The layout's share at SS 125 C:" in text
 
@@ -482,9 +549,9 @@ def test_report_lna_fb_hottest_temperature_both_orders(tmp_path, monkeypatch, or
 @pytest.mark.parametrize("order", ORDERS)
 def test_report_lna_cg_best_nf_over_the_band_both_orders(tmp_path, monkeypatch, order):
     """The simulated NF's best over the band (held above the bound), and each row's worst."""
-    monkeypatch.setattr(report_common, "BUILD", tmp_path)
-    _rival_bench(tmp_path, "lna_cg", order)
-    text = report_lna_cg.render(_record("sizing_record_lna_cg.json"), SPEC, "short")
+    far, _ = _rival_bench(monkeypatch, tmp_path, "lna_cg", order)
+    text = report_lna_cg.render(_record(tmp_path, "lna_cg"), SPEC, "short")
     assert _row(text, "| ss | 27 | ", 9)[7:] == ["6.00", "4.10"]
-    far = "FF -40 C" if order == "worst_first" else "TT 125 C"
-    assert _row(text, "| nf_db | ", 6) == ["nf_db", "5.5", "8.30", far, "**no**", "8 of 9"]
+    assert far == (("ff", -40) if order == "worst_first" else ("tt", 125))
+    assert _row(text, "| nf_db | ", 6) == ["nf_db", "5.5", "8.30", f"{far[0].upper()} {far[1]} C",
+                                           "**no**", "8 of 9"]
