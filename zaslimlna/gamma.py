@@ -3,21 +3,23 @@
     python -m zaslimlna.gamma run --device nfet_01v8_lvt --corner tt --form short --out X.json
     python -m zaslimlna.gamma merge --form short --yaml gamma.yaml --md gamma.md X.json ...
 
-The drain current noise of a saturated MOSFET is written (notes 1.2, eq. for the drain noise;
-the equation is an image in the text copy, so it is derived again here):
+The drain current noise of a saturated MOSFET is written (RF Integrated Circuits: Notes, Unit 3,
+section 1.2, the drain noise equation; it is an image in the text copy, so it is derived again
+here):
     Sid = 4 k T gamma gd0        (A^2/Hz)
 gd0 being the drain-source conductance at Vds = 0 and the same Vgs. At Vds = 0 the channel is a
 plain conductance gd0 and its Johnson noise 4kT gd0 gives gamma = 1; in saturation, in a long
 device, integrating the local conductance noise along the channel (charge falling linearly in
-the square-law model) gives gamma = 2/3. Short devices: gamma above 1 (notes: 1-2).
+the square-law model) gives gamma = 2/3. Short devices: gamma above 1 (the notes, section 1.2).
 Designers also write it against gm (the form the hand sizing uses, gm being what the bias buys):
     Sid = 4 k T gamma_gm gm,   gamma_gm = gamma / alpha,   alpha = gm / gd0
-(alpha = 1 long-channel in strong inversion; it falls as the channel shortens, notes 2.1 eq. 9).
+(alpha = 1 long-channel in strong inversion; it falls as the channel shortens: the notes,
+section 2.1, eq. 9).
 In weak inversion the channel noise is shot noise 2 q Id and gm = Id / (n kT/q), so
 gamma_gm -> n/2 and gamma (gd0) -> 1/2 (gd0 = Id / (kT/q) there): the bound the gate uses.
 gm, gd0 (and the gm/Id of the targets) are BSIM4's operating-point values, inside the source and
-drain resistances; the terminal values (finite differences in tests/test_gamma.py) are 1-1.5%
-lower at W = 10 um. Sid is the terminal drain noise, all of the device's sources included.
+drain resistances; tests/test_gamma.py holds the terminal values (finite differences) to them.
+Sid is the terminal drain noise, all of the device's sources included.
 Both are read at f_gamma_hz (benches/devices.yaml), above every 1/f corner. The 1/f corner is
 where the flicker part of Sid (BSIM4's `1overf` contribution, ~1/f^EF) equals the white part.
 """
@@ -174,10 +176,11 @@ def report(data: dict) -> str:
            "drain current noise sensed through a 0 V source by a noiseless CCVS, read at "
            f"{data['f_gamma_hz'] / 1e6:g} MHz. gamma_gm = Sid/(4kT gm); gamma = Sid/(4kT gd0), "
            f"alpha = gm/gd0 with gd0 at |Vds| = {data['vds0_v']:g} V and the same Vgs; T is the "
-           "device temperature; gm, gd0 are BSIM4's operating-point values (intrinsic: the terminal "
-           "ones are 1-1.5% lower). f_c: 1/f corner (flicker part of Sid equals the white part).",
+           "device temperature; gm, gd0 are BSIM4's operating-point values (intrinsic, inside the "
+           "source and drain resistances; tests/test_gamma.py holds the terminal values, by finite "
+           "differences, to them). f_c: 1/f corner (flicker part of Sid equals the white part).",
            "", _summary(pts), "",
-           "alpha = gm/gd0 above 1 (the pfet at L = 0.35 um up to 3.4 in weak inversion) is "
+           f"alpha = gm/gd0 above 1 ({_alpha_peak(pts)}) is "
            "drain-induced barrier lowering: at Vds = 0 the drain does not lower the barrier, so "
            "gd0 at the same Vgs belongs to a smaller current than Id at the bench's Vds, and "
            "gamma against gd0 rises with alpha.", "", _windows(), ""]
@@ -214,11 +217,22 @@ def typical_table(pts: list[dict]) -> str:
     return "\n".join(out)
 
 
+def _alpha_peak(pts: list[dict]) -> str:
+    """Where alpha is highest: device, L, its value and the gm/Id there."""
+    p = max(pts, key=lambda q: q["alpha"])
+    return (f"{p['device']} at L = {p['l_um']:g} um up to {p['alpha']:.1f}, at gm/Id "
+            f"{p['gm_id']:.1f} S/A, {p['corner']} {p['temp_c']} C")
+
+
 def _windows() -> str:
     w = db.settings()["gates"]["gamma_gd0"]
     return (f"Gate: every gamma (Sid = 4 k T gamma gd0, RF Integrated Circuits: Notes, Unit 3, "
             f"section 1.2) finite and in [{w['min']:g}, {w['max']:g}]; gamma_gm finite and positive, "
             "reported with no window of its own.")
+
+
+# the summary's bands of gm/Id target (S/A): at or below, strong inversion; at or above, weak
+STRONG_GM_ID, WEAK_GM_ID = 7.5, 17.5
 
 
 def _summary(pts: list[dict]) -> str:
@@ -233,10 +247,13 @@ def _summary(pts: list[dict]) -> str:
         base = lambda p: p["device"] == dev and p["corner"] == "tt"
         by_l = ", ".join(f"{mean(lambda p, l=l: base(p) and p['l_um'] == l and p['temp_c'] == 27):.2f} at L = {l:g}"
                          for l in ls)
-        lo = mean(lambda p: base(p) and p["l_um"] == ls[0] and p["temp_c"] == 27 and p["gm_id_target"] <= 7.5)
-        hi = mean(lambda p: base(p) and p["l_um"] == ls[0] and p["temp_c"] == 27 and p["gm_id_target"] >= 17.5)
+        lo = mean(lambda p: base(p) and p["l_um"] == ls[0] and p["temp_c"] == 27
+                  and p["gm_id_target"] <= STRONG_GM_ID)
+        hi = mean(lambda p: base(p) and p["l_um"] == ls[0] and p["temp_c"] == 27
+                  and p["gm_id_target"] >= WEAK_GM_ID)
         line = (f"- {dev}, tt: gamma_gm (mean over gm/Id at 27 C) {by_l} um; at L = {ls[0]:g} um "
-                f"{lo:.2f} at gm/Id <= 7.5 (strong inversion) against {hi:.2f} at gm/Id >= 17.5 (weak)")
+                f"{lo:.2f} at gm/Id <= {STRONG_GM_ID:g} (strong inversion) against {hi:.2f} at "
+                f"gm/Id >= {WEAK_GM_ID:g} (weak)")
         if len(temps) > 1:
             line += "; over temperature " + ", ".join(
                 f"{mean(lambda p, t=t: base(p) and p['l_um'] == ls[0] and p['temp_c'] == t):.2f} at {t} C"

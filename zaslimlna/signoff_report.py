@@ -6,6 +6,7 @@ Every input is read strictly (zaslimlna/report_inputs.py): a missing file, key o
 FlowError naming the file and what is missing. What the form does not run (a bench at a
 corner-temperature, the C-only view, the skewed sections) is said where it would stand.
 """
+import inspect
 import os
 import sys
 from pathlib import Path
@@ -13,6 +14,8 @@ from pathlib import Path
 from . import BUILD, ROOT, mc, mc_plot, skewed, spec as speclib
 from .errors import FlowError
 from .report_inputs import read_json
+from .signoff import gate_res, mim_plates, rc_network
+from .signoff.squares import agrees as squares_agree
 
 FIGS = ("idd_ma", "gain_db", "s11_db", "nf_db", "iip3_dbm", "f3db_hi_ghz", "psrr_db", "rev_iso_db",
         "p1db_dbm")
@@ -20,6 +23,21 @@ FIGS = ("idd_ma", "gain_db", "s11_db", "nf_db", "iip3_dbm", "f3db_hi_ghz", "psrr
 
 def _read(path: Path):
     return read_json(path, "sign-off result")
+
+
+def _default(func, name: str) -> float:
+    """A gate's tolerance where the sign-off code holds it: its function's default."""
+    return inspect.signature(func).parameters[name].default
+
+
+def _pct(tol: float) -> str:
+    return f"{100 * tol:.0f}%"
+
+
+def band_text(spec: dict) -> str:
+    """The band the benches fold every figure over (spec/lna.yaml conditions.band_hz)."""
+    lo, hi = spec["conditions"]["band_hz"][0], spec["conditions"]["band_hz"][-1]
+    return f"{lo / 1e9:g}-{hi / 1e9:g} GHz"
 
 
 VIEW_NAMES = {"pre": "pre", "post_c": "post C-only", "post": "post RC"}
@@ -40,7 +58,7 @@ def plate_section(cell: str, styles: list[str], build: Path = BUILD) -> list[str
            "capacitance between a MiM's own plates is not added on top of the MiM. What that takes "
            "away, per net pair: Magic with the kit's tech file minus the flow's C-only view, against "
            "the met4-over-capm area times the tech file's met4-met3 plate capacitance (gate: within "
-           "10%).", "",
+           f"{_pct(mim_plates.TOLERANCE)}).", "",
            "| style | plates (nets) | met4 over capm (um2) | plate C (aF/um2) | Magic route (pF) | "
            "geometry route (pF) | difference |", "|---|---|---|---|---|---|---|"]
     for st in styles:
@@ -59,7 +77,8 @@ def gate_res_section(cell: str, build: Path = BUILD) -> list[str]:
            "N fingers (1/N A into each, their mean voltage: the noise-equivalent series resistance) "
            "to the MiM top plate on the gate net. RC view: Magic's network, with the half-finger "
            "lump Magic hangs each gate terminal on (rs W/(2L)) replaced by the distributed "
-           "in-channel part rs W/(k L N) (k = 3 for fingers contacted at one end, 12 at both). "
+           f"in-channel part rs W/(k L N) (k = {gate_res.ENDS_FACTOR[1]:g} for fingers contacted at one "
+           f"end, {gate_res.ENDS_FACTOR[2]:g} at both). "
            "Squares: the drawn "
            "poly (the channel poly fed uniformly), licon, li, metals and cuts solved on the GDS "
            "(signoff/gate_squares.py). Gate: the routes within "
@@ -160,7 +179,7 @@ def figures_section(cell: str, form: str, spec: dict, build: Path = BUILD) -> li
             legend += (f" The {VIEW_NAMES[v]} view is not run in the {form} form (the Makefile "
                        "runs its benches in the full form only).")
     out = ["", "## Pre- and post-layout figures", "",
-           "Worst over 0.3-0.9 GHz. post C-only = the benches on Magic's C-only netlist (diagnostic); "
+           f"Worst over {band_text(spec)}. post C-only = the benches on Magic's C-only netlist (diagnostic); "
            "post RC = on the RC view above (the view the check holds)." + legend, ""]
     hdr = "| corner | view | " + " | ".join(FIGS) + " |"
     out += [hdr, "|" + "---|" * (len(FIGS) + 2)]
@@ -215,7 +234,8 @@ def render(cell: str, form: str, build: Path = BUILD, out_path: Path | None = No
                    f"{r.num('resistors_out')} | {r.num('capacitors_in')} -> {r.num('capacitors_out')} | {same} |")
     out += ["", "Supply paths of the input devices (sources shorted, to the pin): the DC resistance "
             "read from the RC netlist against squares x sheet resistance counted on the layout "
-            "(squares.py, the tech file's values; gate: within 30%).", "",
+            f"(squares.py, the tech file's values; gate: within {_pct(_default(squares_agree, 'tol'))}).",
+            "",
             "| style | path | RC netlist (ohm) | squares (ohm) | difference |", "|---|---|---|---|---|"]
     for st in styles:
         for name, sp in rc[st]["supply_paths"].items():
@@ -228,7 +248,8 @@ def render(cell: str, form: str, build: Path = BUILD, out_path: Path | None = No
     nets = sorted(nom["per_net_f"]["c_only"])
     out += ["", f"Capacitance per net ({nom['style']}, fF): the C-only extraction, Magic's RC netlist "
             "as written (coupling moved to ground and partly counted twice, see docs/tool-notes.md), "
-            "and the RC view (gate: within 10% of C-only).", "",
+            f"and the RC view (gate: within {_pct(_default(rc_network.compare_caps, 'tol'))} of C-only).",
+            "",
             "| net | C-only | Magic RC as written | RC view | RC view vs C-only |", "|---|---|---|---|---|"]
     for n in nets:
         c0 = nom["per_net_f"]["c_only"][n]
@@ -237,7 +258,8 @@ def render(cell: str, form: str, build: Path = BUILD, out_path: Path | None = No
         out.append(f"| {n} | {c0 * 1e15:.1f} | {raw * 1e15:.1f} | {rcv * 1e15:.1f} | "
                    f"{100 * (rcv - c0) / c0:+.1f}% |")
     out += figures_section(cell, form, spec, build)
-    out += ["", "Units: mA, dB, dB, dB, dBm, GHz, dB, dB, dBm. The check against spec/lna.yaml: "
+    units = {r["id"]: r["unit"] for r in spec["rows"]}
+    out += ["", f"Units: {', '.join(units[k] for k in FIGS)}. The check against spec/lna.yaml: "
             f"`make check CELL={cell} FORM={form}`.", ""]
     out += sensitivity_section(cell, build)
     out += mc_section(cell, form, spec, build, out_path)
@@ -293,7 +315,7 @@ def mc_section(cell: str, form: str, spec: dict, build: Path = BUILD,
     out += [f"Fixed-seed Monte Carlo (zaslimlna/mc.py, benches/bench_mc.spice.j2): {n} samples "
             f"per run in the {form} form, seeds {sds[0]} to {sds[-1]} (benches/lna_benches.yaml "
             "mc), each `setseed`, `mc_source`, then .op/.ac/.noise; every figure the worst over "
-            "0.3-0.9 GHz of its sample, as the small-signal bench folds it. The kit's `_mm` "
+            f"{band_text(spec)} of its sample, as the small-signal bench folds it. The kit's `_mm` "
             f"sections draw the mismatch ({m['mismatch']['section']}: mismatch only, process "
             f"typical; {'/'.join(sorted(set(m['process_sections'].values())))}: process plus "
             "mismatch, at the corner-temperature where the committed full form is worst for a "

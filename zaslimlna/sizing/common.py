@@ -21,7 +21,8 @@ A rival's module zaslimlna/sizing/<cell>.py (lna_fb, lna_cs, lna_cg) provides:
                                       lines, "vectors": {name: ngspice expression}} (device
                                       names under XDUT as in the netlist template)
   bound_factor(op, corner, temp, params, spec) -> float
-                                      the notes' low-frequency noise-factor bound (linear) at a
+                                      the low-frequency noise-factor bound (linear) of RF
+                                      Integrated Circuits: Notes, Unit 3, section 2.2 at a
                                       simulated operating point `op` ({name: value} of the
                                       vectors), with the corner's fitted gamma at the device's gm/Id
 and calls common.main(sys.modules[__name__]) as its CLI:
@@ -40,7 +41,7 @@ from .. import ROOT, cellparams, spec as speclib
 from ..errors import FlowError
 
 
-# the kit devices the rivals are made of (brief): table names and the subcircuits they stand for
+# the kit devices the rivals are made of (the specification's): table names and the subcircuits they stand for
 NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
 MODEL = {NFET: "sky130_fd_pr__nfet_01v8_lvt", PFET: "sky130_fd_pr__pfet_01v8_lvt"}
 MIM = "sky130_fd_pr__cap_mim_m3_1"

@@ -2,9 +2,10 @@
 
     python -m zaslimlna.sizing.lna_cg [--check | --record FILE]     (make sizing CELL=lna_cg)
 
-Common-gate NMOS whose input resistance 1/(gm + gmb) is the 50 ohm match (notes 2.2, figures 1.3
-and 1.4). Writes params/lna_cg.yaml; `--record` writes the design record build/lna_cg/sizing.json,
-which zaslimlna/sizing/report_lna_cg.py turns into reports/lna_cg/sizing.md. Design choices, each
+Common-gate NMOS whose input resistance 1/(gm + gmb) is the match to the source (RF Integrated
+Circuits: Notes, Unit 3, section 2.2, figures 1.3 and 1.4). Writes params/lna_cg.yaml; `--record`
+writes the design record build/lna_cg/sizing.json, which zaslimlna/sizing/report_lna_cg.py turns
+into reports/lna_cg/sizing.md. Design choices, each
 with its reason: params/sizing/lna_cg.yaml. Fields under `hand_tuned` (with a reason) are kept
 from the committed params; `--check` compares instead of writing.
 
@@ -42,7 +43,7 @@ from scipy.optimize import brentq
 
 from .. import ROOT, devices, spec as speclib, yamlio
 from ..errors import FlowError
-from ..noise import KELVIN
+from ..noise import KELVIN, T0
 from . import common, kit_passives as kp
 from .common import MIM, MODEL, NFET, claim, fingers, span
 from .nf_bounds import cg_factor, db
@@ -259,7 +260,8 @@ def stage(d: dict, cur: dict, spec: dict, corner: str, temp: int, where: Path,
     # gate-drain overlap (its gate is CF's AC ground)
     c_s = om["cgg"] + (d["w_sink"] - d["w_main"]) * ov
     ss = small_signal(gs, ro, c_s, rl, c_out, d["cin_f"], spec)
-    # the brief's planted fault: MN's width / 4 at the sink's current (the bias holds Id)
+    # the specification's planted fault (spec/deliverables.yaml, Proof (planted faults)): MN's
+    # width / 4 at the sink's current (the bias holds Id)
     fault = _op(NFET, d["w_main"] / 4, cur["id"], om["vds"], om["vsb"], d, corner, temp, where)
     ss_f = small_signal(fault["gm"] * (1 + eta), 1 / fault["gds"],
                         fault["cgg"] + (d["w_sink"] - d["w_main"] / 4) * ov,
@@ -380,7 +382,7 @@ def cin_value(t: dict, spec: dict) -> float:
 
 def _verdict(d: dict, t: dict) -> str:
     """Why a candidate is out ('' when it is in): its hand S11, or its W/4 copy's S11 passing
-    (the brief's planted fault would go unseen)."""
+    (the specification's planted fault would go unseen)."""
     out = []
     if d["worst_s11_db"] > t["s11_max_db"]:
         out.append("S11")
@@ -402,7 +404,7 @@ def design(spec: dict | None = None, targets: dict | None = None,
            targets_path: Path = TARGETS) -> dict:
     """Search MN's gm/Id, the sink's gm/Id and the match target for the lowest worst-corner NF
     (hand estimate) whose hand S11 holds at every corner-temperature and whose W/4 copy (the
-    brief's planted fault) still misses S11; then size the passives."""
+    specification's planted fault) still misses S11; then size the passives."""
     spec = spec or speclib.load()
     t = targets or load_targets(targets_path)
     gamma_path = gamma_path or where / "gamma.yaml"
@@ -464,10 +466,11 @@ def params_from(d: dict) -> dict:
                         "cf": mim(d["cf_side"]), "cbyp": mim(d["cbyp_side"])}}
 
 
-HEADER = """# lna_cg: common-gate LNA matched by 1/(gm + gmb) of MN, resistor load, degenerated sink (issue 9).
+HEADER = """# lna_cg: common-gate LNA matched by 1/(gm + gmb) of MN, resistor load, degenerated sink
+# (a rival: spec/rivals.yaml).
 # WRITTEN BY `make sizing CELL=lna_cg` (zaslimlna/sizing/lna_cg.py) from spec/lna.yaml,
 # params/sizing/lna_cg.yaml and params/devices/; see reports/lna_cg/sizing.md. Do not edit a
-# field by hand unless it goes under `hand_tuned` with its reason (the sizing test enforces it).
+# field unless it goes under `hand_tuned` with its reason (the sizing test enforces it).
 # Widths are TOTAL widths in um (W = finger width * nf), lengths in um; a resistor is `parallel` copies
 # of its model at length l in parallel.
 """
@@ -494,9 +497,9 @@ def causes(d: dict, spec: dict) -> dict:
             f"it at {len(over)} of {len(rows)} corner-temperatures; the channel alone gives "
             f"{st['nf_channel_db']:.2f} dB there: 1 + (T/T0) gamma_gm gm/gs (G/gs) with the fitted "
             f"gamma_gm {st['gamma']:.2f} at MN's gm/Id {st['gm_id']:.1f} S/A, T/T0 "
-            f"{(tc + KELVIN) / 290:.2f}, and gs = gm + gmb = {st['gs'] * 1e3:.1f} mS held near "
+            f"{(tc + KELVIN) / T0:.2f}, and gs = gm + gmb = {st['gs'] * 1e3:.1f} mS held near "
             f"1/Rs by the match (no current can lower it); the load RL = {st['rl']:.0f} ohm, the "
-            f"most the 1.2 V headroom leaves (Vgs(MN) - Vdsat - margin), adds "
+            f"most the {vdd:g} V headroom leaves (Vgs(MN) - Vdsat - margin), adds "
             f"{st['nf_bound_db'] - st['nf_channel_db']:.2f} dB (4 Rs/RL = {4 * rs / st['rl']:.2f} "
             f"x T/T0 at the match)")
     gain_lim = speclib.limit(_row(spec, "gain_db"))
@@ -513,7 +516,7 @@ def causes(d: dict, spec: dict) -> dict:
             f"{c['band_hz'][0] / 1e9:g} GHz and the output pole of RL = {st['rl']:.0f} ohm with "
             f"{st['c_out'] * 1e15:.0f} fF at {c['band_hz'][1] / 1e9:g} GHz: the gate at VDD leaves "
             f"RL only Vgs(MN) - Vdsat - margin, and MN's gm/Id falls with temperature at the "
-            f"bias current; a lower density would raise it but hide the brief's W/4 fault "
+            f"bias current; a lower density would raise it but hide the planted W/4 fault "
             f"(its S11 would pass)")
     s11_lim = speclib.limit(_row(spec, "s11_db"))
     bad = [(k, st) for k, st, _ in rows if st["s11_db"] > s11_lim]
@@ -575,8 +578,8 @@ def op_deck(params: dict) -> dict:
 
 
 def bound_factor(op: dict, corner: str, temp: int, params: dict, spec: dict) -> float:
-    """The notes' bound at the simulated op: channel (fitted gamma_gm at MN's gm/Id), body effect
-    and the load resistor; the sink's noise is left out (its share hangs on its degeneration and
+    """The notes' bound (section 2.2) at the simulated op: channel (fitted gamma_gm at MN's gm/Id),
+    body effect and the load resistor; the sink's noise is left out (its share hangs on its degeneration and
     the filtered reference: leaving it out keeps the bound a bound)."""
     gam = devices.gamma(NFET, params["devices"]["mn"]["l"], op["gm"] / op["id"], corner,
                         temp)["gamma_gm"]

@@ -7,10 +7,11 @@ record zaslimlna/sizing/report_lna_cs.py turns into reports/lna_cs/sizing.md. Th
 are data: params/sizing/lna_cs.yaml. Fields listed under `hand_tuned` (with a written reason)
 are kept from the committed file; everything else is this code's.
 
-The rival: common source behind a shunt termination R1 (the notes' figure 1.1), complementary
-(current reuse, Gm = gmn + gmp), gain set by RL to an AC ground (RL + CRL to VSS). Two other
-ways to build a CS at the same current are sized by the same search for the comparison
-(`weigh`): the NMOS alone with a PMOS current-source load, and the NMOS alone with RL to VDD.
+The rival: common source behind a shunt termination R1 (RF Integrated Circuits: Notes, Unit 3,
+section 2.2, figure 1.1), complementary (current reuse, Gm = gmn + gmp), gain set by RL to an AC
+ground (RL + CRL to VSS). Two other ways to build a CS at the same current are sized by the same
+search for the comparison (`weigh`): the NMOS alone with a PMOS current-source load, and the
+NMOS alone with RL to VDD.
 
 Equations. Low frequency (coupling capacitors short, device capacitances open):
   input match   Rin = R1 || RB/(1 + A0)  ~ R1 (RB, OUT to the NMOS gate, is bias: RB/(1 + A0) >> R1)
@@ -452,10 +453,11 @@ def params_from(d: dict) -> dict:
     }
 
 
-HEADER = """# lna_cs: complementary common source behind a shunt 50 ohm termination (rival, issue 9).
+HEADER = """# lna_cs: complementary common source behind a shunt termination of Rs
+# (a rival: spec/rivals.yaml).
 # WRITTEN BY `make sizing CELL=lna_cs` (zaslimlna/sizing/lna_cs.py) from spec/lna.yaml,
 # params/sizing/lna_cs.yaml and params/devices/; see reports/lna_cs/sizing.md. Do not edit a
-# field by hand unless it goes under `hand_tuned` with its reason (the sizing test enforces it).
+# field unless it goes under `hand_tuned` with its reason (the sizing test enforces it).
 # Widths are TOTAL widths in um (W = finger width * nf), lengths in um; a resistor's `parallel`
 # is its count of equal fingers side by side.
 """
@@ -519,9 +521,9 @@ def causes(d: dict, spec: dict) -> dict:
             f"allows (hand S11 {d['worst_s11_db']:.1f} dB at {ks.upper()} {ts} C with "
             f"{ws['stage']['cin_eff_fhi'] * 1e12:.2f} pF at the input at {d['band_f'][-1] / 1e9:g} "
             f"GHz); the limit there needs Gm >= {gm_need * 1e3:.0f} mS ({i_need * 1e3:.1f} mA in "
-            f"the pair, over the 3 mA row) or R1 >= {r1_need:.0f} ohm (S11 {s11_lf:.1f} dB even at "
-            f"low frequency). With R1 = Rs the notes' 2 + 4 gamma/(gm Rs) is 3 dB before any "
-            f"device noise.")
+            f"the pair, over the {_row_limit(spec, 'idd_ma'):g} mA row) or R1 >= {r1_need:.0f} ohm "
+            f"(S11 {s11_lf:.1f} dB even at low frequency). With R1 = Rs the notes' 2 + 4 gamma/(gm "
+            f"Rs) is {db(2):.0f} dB before any device noise.")
     return out
 
 

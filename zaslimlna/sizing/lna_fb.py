@@ -502,7 +502,7 @@ HEADER = """# lna_fb: inverter with resistive shunt feedback; MN biased from a r
 # MP's gate on a divider from VDD to OUT (RPU, RPD); RF DC-blocked by CF.
 # WRITTEN BY `make sizing CELL=lna_fb` (zaslimlna/sizing/lna_fb.py) from spec/lna.yaml,
 # params/sizing/lna_fb.yaml and params/devices/; see reports/lna_fb/sizing.md. Do not edit a
-# field by hand unless it goes under `hand_tuned` with its reason (the sizing test enforces it).
+# field unless it goes under `hand_tuned` with its reason (the sizing test enforces it).
 # One source of sizes: the netlist template and the layout generator both read this file.
 # Widths are TOTAL widths in um (W = finger width * nf), lengths in um; a resistor's `units` is
 # how many equal instances sit in parallel, `series` how many in series.
@@ -551,8 +551,9 @@ def summary(d: dict) -> str:
     hi = max(v["current"]["total"] for v in d["corners"].values()) * 1e3
     return (f"lna_fb sized: MN {d['nf_n']} x {d['finger_um']:g} um, MP {d['nf_p']} x {d['finger_um']:g} um, "
             f"k {d['k']:g}; hand current {lo:.3f}-{hi:.3f} mA, {d['current_3sigma']['corner']} "
-            f"{d['current_3sigma']['temp_c']} C + 3 sigma {d['current_3sigma']['i_3sigma_a'] * 1e3:.3f} mA; "
-            f"RF {st['stage']['rf']:.0f} ohm; MiM {row['total_pf']:.1f} pF, NF at SS 125 C "
+            f"{d['current_3sigma']['temp_c']} C + {d['targets']['sigmas']:g} sigma "
+            f"{d['current_3sigma']['i_3sigma_a'] * 1e3:.3f} mA; RF {st['stage']['rf']:.0f} ohm; MiM "
+            f"{row['total_pf']:.1f} pF, NF at {NF_CORNER.upper()} {max(k[1] for k in d['corners'])} C "
             f"{row['pre']['nf_db']:.2f} dB pre, {row['with_budget']['nf_db']:.2f} dB with the layout "
             f"budget (gate R MN {g['MN']:.1f} ohm, MP {g['MP']:.1f} ohm)")
 

@@ -1,10 +1,11 @@
 """Low-frequency noise-factor bounds of the rival input stages, from the notes' noise theory.
 
-The notes (2.2, "LNA topologies: power match versus noise match") give the bounds as images;
-they are derived again here. Common ground: noise factor by the notes' 1.5 method, the
-short-circuit (here: output) noise of every source referred to that of the source resistance;
+RF Integrated Circuits: Notes, Unit 3 (section 2.2, "LNA topologies: power match versus noise
+match") gives the bounds as images; they are derived again here. Common ground: noise factor by
+the method of the notes' section 1.5, the short-circuit (here: output) noise of every source
+referred to that of the source resistance;
 the source at T0 = 290 K (standard definition), the circuit's own sources at the circuit
-temperature T, so each of their terms carries T/T0. Drain noise 4 k T gamma_gm gm (notes 1.2,
+temperature T, so each of their terms carries T/T0. Drain noise 4 k T gamma_gm gm (section 1.2,
 fitted gamma of params/devices/gamma.yaml), resistor noise 4 k T / R. "Low frequency": the
 coupling capacitors are shorts, the device capacitances open, so no gate noise, no Miller, no
 loss in the coupling dividers; every noise source left out (induced gate noise, bias

@@ -84,6 +84,27 @@ def fmt(v, digits: int) -> str:
     return f"{v:.{digits}f}"
 
 
+# the notes the hand analysis cites (../shared/references INDEX.md: title; cite with its section)
+NOTES_TITLE = "RF Integrated Circuits: Notes, Unit 3"
+VIEW_TEXT = {"pre": "pre layout", "post": "post layout (RC view)"}
+
+
+def laid_out_text(cell: str) -> str:
+    """Whether the cell is laid out, as spec/rivals.yaml says it."""
+    flag = rivals.entry(cell)["laid_out"]
+    return f"{'laid out' if flag else 'not laid out'} (spec/rivals.yaml laid_out: {str(flag).lower()})"
+
+
+def current_test_text(cell: str, spec: dict) -> str:
+    """What tests/test_sizing.py holds inside the claimed current range: the short form's
+    small-signal bench currents, at its corner-temperatures, in each view the check holds."""
+    pairs = speclib.corner_list(spec, "short", "smallsig")
+    views = " and ".join(VIEW_TEXT[v] for v in rivals.views(cell))
+    return (f"tests/test_sizing.py holds the supply current the short form's small-signal bench "
+            f"simulates, {views}, inside it at each of its {len(pairs)} corner-temperatures "
+            "(spec/lna.yaml forms.short.smallsig)")
+
+
 def no_layout(cell: str, what: str) -> None:
     """A rival's report writes no post-layout figures: a laid-out one (spec/rivals.yaml) would
     have them dropped, so it is refused."""

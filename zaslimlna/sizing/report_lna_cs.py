@@ -10,8 +10,11 @@ import math
 import sys
 
 from .. import spec as speclib
+from ..noise import T0
 from . import report_common
-from .report_common import Measured, fmt, no_layout, skew_not_run
+from .nf_bounds import db
+from .report_common import (NOTES_TITLE, Measured, current_test_text, fmt, laid_out_text, no_layout,
+                            skew_not_run)
 
 CELL = "lna_cs"
 
@@ -44,6 +47,22 @@ def _search_table(rec: dict) -> list[str]:
     return out
 
 
+def _c_for_s11(rs: float, f_hz: float, s11_db: float) -> float:
+    """The shunt capacitance across Rs (R1 = Rs) that takes |S11| to s11_db at f_hz:
+    |S11| = x / sqrt(4 + x^2), x = w C Rs."""
+    g2 = 10 ** (s11_db / 10)
+    return 2 * math.sqrt(g2 / (1 - g2)) / (2 * math.pi * f_hz * rs)
+
+
+def _off_example(tried) -> str:
+    """The first 'x' pair of the search and why (the record's note)."""
+    off = [r for r in tried if r[3] is None]
+    if not off:
+        return ""
+    gn, gp, note = off[0][0], off[0][1], str(off[0][5]).split(": ", 1)[-1]
+    return f" ({len(off)} of {len(tried)} points; e.g. gm/Id {gn:g}, {gp:g}: {note})"
+
+
 def render(rec: dict, spec: dict, form: str) -> str:
     c = spec["conditions"]
     t = rec["targets"]
@@ -62,7 +81,7 @@ def render(rec: dict, spec: dict, form: str) -> str:
            f"Made by `make sizing CELL={CELL}` (zaslimlna/sizing/{CELL}.py writes params/{CELL}.yaml "
            f"and build/{CELL}/sizing.json) and this report by `python -m zaslimlna.sizing.report_{CELL} "
            f"{form} reports/{CELL}/sizing.md` (measured columns: the schematic's benches, {form} form; "
-           "this rival has no layout in this issue, so there are no post-layout columns and no area). "
+           f"this rival is {laid_out_text(CELL)}, so there are no post-layout columns and no area). "
            f"Design choices, each with its reason: params/sizing/{CELL}.yaml. Device data: "
            "params/devices/ (gm/Id tables, fitted gamma, poly-resistor tables), all at the "
            "corner-temperature named.", "",
@@ -96,7 +115,8 @@ def render(rec: dict, spec: dict, form: str) -> str:
                 f"about half the NMOS's ({tt['gamma_n']:.2f}): the bound's device term "
                 "(gamma_n gmn + gamma_p gmp)/Gm^2 falls below gamma_n/gmn of the NMOS alone. A "
                 "PMOS current-source load carries the same PMOS noise without its gain; RL to VDD "
-                "spends the 1.2 V on the resistor; and either NMOS-only stage needs a wider NMOS "
+                f"spends the {c['supply_v']:g} V on the resistor; and either NMOS-only stage needs "
+                "a wider NMOS "
                 f"for its Gm, with more Miller capacitance (Cgd per um: NMOS {cgd_n:.2f} fF, PMOS "
                 f"{cgd_p:.2f} fF), which pulls R1 down for the match."]
     out += ["", "## Equations", "",
@@ -109,17 +129,18 @@ def render(rec: dict, spec: dict, form: str) -> str:
             f"- Voltage gain: A0 = Gm / (gdsn + gdsp + 1/RL) = {gm * 1e3:.1f} mS / "
             f"({(tt['gdsn'] + tt['gdsp']) * 1e3:.2f} + {1e3 / tt['rl']:.2f}) mS = {tt['av0']:.2f} "
             f"({db20(tt['av0']):.1f} dB) at TT 27 C.",
-            f"- NF bound (zaslimlna/sizing/nf_bounds.py cs_shunt_factor, the notes' figure 1.1 "
-            "bound with R1 != Rs, an inverter's Gm = gmn + gmp and the load's noise): F = 1 + "
+            f"- NF bound (zaslimlna/sizing/nf_bounds.py cs_shunt_factor, the bound of the notes' "
+            f"figure 1.1 ({NOTES_TITLE}, section 2.2) with R1 != Rs, an inverter's Gm = gmn + "
+            "gmp and the load's noise): F = 1 + "
             "(T/T0) [Rs/R1 + (gamma_n gmn + gamma_p gmp + g_load) Rs/(Gm Rp)^2], Rp = Rs || R1, "
             f"g_load = Re(1/(RL + 1/(j w CRL))) at {f_lo / 1e9:g} GHz, where it is least. With R1 = "
-            "Rs and one device it is the notes' F = 2 + 4 gamma/(gm Rs): never below 3 dB. At TT "
+            f"Rs and one device it is the notes' F = 2 + 4 gamma/(gm Rs): never below {db(2):.0f} dB. At TT "
             f"27 C: Rs/R1 = {rs / tt['r1']:.2f}, Rp = {rp:.1f} ohm, device term "
             f"{(tt['gamma_n'] * tt['gmn'] + tt['gamma_p'] * tt['gmp']) * rs / (gm * rp) ** 2:.2f}, "
             f"load term {tt['g_load'] * rs / (gm * rp) ** 2:.2f}: {tt['nf_bound_db']:.2f} dB. "
             "Assumptions: no gate noise, no Miller, coupling dividers lossless, RB/RBP and the "
             "reference left out, drain noise 4kT gamma_gm gm with the fitted gamma of the corner "
-            "at the device's gm/Id, the source at 290 K: a lower bound.",
+            f"at the device's gm/Id, the source at {T0:g} K: a lower bound.",
             f"- In the band (the nodal model, `nodal`): GN, GP, OUT solved with V(IN) = 1, each "
             "gate with its coupling capacitor, its gate capacitance (the tables' .ac Cgg, overlaps "
             "included) and Cgd to OUT, RB, RBP, the load branch, the drain "
@@ -127,8 +148,9 @@ def render(rec: dict, spec: dict, form: str) -> str:
             f"gain. Cgd (1 - A) with A lagging puts a conductance at the input that grows with "
             f"frequency (the notes' phase-lag argument): at {f_hi / 1e9:g} GHz, TT 27 C, Zin = "
             f"{tt['zin_fhi'][0]:.1f} {tt['zin_fhi'][1]:+.1f}j ohm against R1 = {tt['r1']:.1f}, with "
-            f"{tt['cin_eff_fhi'] * 1e12:.2f} pF of shunt capacitance (the rule of thumb: -10 dB at "
-            "about 2.4 pF with R1 = Rs).",
+            f"{tt['cin_eff_fhi'] * 1e12:.2f} pF of shunt capacitance (with R1 = Rs, {lim['s11_db']:g} "
+            f"dB at {f_hi / 1e9:g} GHz takes {_c_for_s11(rs, f_hi, lim['s11_db']) * 1e12:.2f} pF in "
+            "shunt).",
             "- Current (hand model, tables only, lna_fb's bias): Iref = (VDD - Vgs(MNR)) / RREF; "
             "MN2 into MPR with (Vds(MN2) - Vds(MNR)) gds/Id; MPR into MP (x k) with (Vsd(MP) - "
             "Vsd(MPR)) gds/Id, Vsd(MPR) = Vsg(MPR), Vsd(MP) = VDD - Vout, Vout = Vgs(MN).", "",
@@ -139,12 +161,13 @@ def render(rec: dict, spec: dict, form: str) -> str:
             f"corner-temperature's hand gain at {f_hi / 1e9:g} GHz is {t['gain_target_db']:g} dB "
             f"(the {lim['gain_db']:g} dB row with margin); CIN and CP put {t['gate_divider']:.0%} "
             f"of V(IN) on their gates. Kept: the hand S11 at or below {t['s11_target_db']:g} dB "
-            "over the band at every corner-temperature (the -10 dB row with margin). Chosen: the "
+            f"over the band at every corner-temperature (the {lim['s11_db']:g} dB row with margin). "
+            "Chosen: the "
             "lowest worst-corner NF bound. The bound falls as R1 rises and S11 rises with it, so "
             "each pair's best is its highest R1 on target; the table gives that bound (dB) and R1 "
             "(ohm) per pair, the chosen one in bold; '-' = no R1 of the search on target (too much "
-            "input capacitance); 'x' = a corner-temperature leaves the tables or the fitted gamma "
-            "(e.g. the PMOS below gm/Id 5 at FF 125 C), or the gain target is out of reach.", ""]
+            "input capacitance); 'x' = a corner-temperature leaves the tables or the fitted gamma, "
+            "or the gain target is out of reach" + _off_example(rec["tried"]) + ".", ""]
     out += _search_table(rec)
     out += ["", "## The design (typical, 27 C)", "",
             f"- MN: nfet_01v8_lvt, L = {rec.num('l_um')} um, {rec.num('nf_n')} fingers of {t.num('finger_um')} um "
@@ -203,7 +226,7 @@ def render(rec: dict, spec: dict, form: str) -> str:
     out += ["", "## Supply current: the claimed range", "",
             f"Claimed: the hand model's range over the corner-temperatures widened by its stated "
             f"accuracy ({rec['current_model_tol']:.0%}): **{lo:.3f} to {hi:.3f} mA** "
-            "(tests/test_sizing.py holds every simulated corner-temperature inside it). Simulated: "
+            f"({current_test_text(CELL, spec)}). Simulated: "
             + f"{min(idd):.3f} to {max(idd):.3f} mA.",
             "", "## The notes' bound against the simulated NF", "",
             "The bound at this design's hand operating point, with the fitted gamma_gm of the "
@@ -232,7 +255,7 @@ def render(rec: dict, spec: dict, form: str) -> str:
         out.append(f"- {row['id']}: simulated worst {worst:.2f} {row['unit']} against "
                    f"{'<=' if row['dir'] == 'max' else '>='} {lim[row['id']]:g}: "
                    + ("**missed**" if bad else "met"))
-    out += ["- area_mm2: not laid out in this issue.", ""]
+    out += [f"- area_mm2: {laid_out_text(CELL)}: no area.", ""]
     for rid in misses:
         out.append(f"**{rid}**: {rec['causes'][rid]}")
         out.append("")
@@ -240,10 +263,11 @@ def render(rec: dict, spec: dict, form: str) -> str:
             "The input capacitance against S11 at the top of the band. Every pF at the input "
             "(the pair's gates, and Cgd_n times the gain) forces R1 down toward Rs to hold "
             f"{t['s11_target_db']:g} dB at {f_hi / 1e9:g} GHz, and R1 near Rs is the notes' "
-            "factor of 2 (3 dB) before any device noise; wider devices would buy Gm at 3 mA only "
-            "with more capacitance. The current (3 mA, shared by the pair) sets Gm at the chosen "
+            f"factor of 2 ({db(2):.0f} dB) before any device noise; wider devices would buy Gm at "
+            f"{lim['idd_ma']:g} mA only with more capacitance. The current ({lim['idd_ma']:g} mA, "
+            "shared by the pair) sets Gm at the chosen "
             f"density, and the fitted gamma_gm rises with temperature (NMOS {tt['gamma_n']:.2f} at "
-            f"TT 27 C, {hot['gamma_n']:.2f} at TT 125 C, at the density the pair runs at there) "
+            f"TT 27 C, {hot['gamma_n']:.2f} at TT {hot['temp_c']} C, at the density the pair runs at there) "
             "while T/T0 multiplies every own-noise term: the hot corners miss most. "
             "The gain row is not what binds: RL is chosen for it, and a lower gain would only "
             "raise RL's share of the noise."]

@@ -12,7 +12,7 @@ import sys
 from .. import mc as mclib, spec as speclib
 from ..errors import FlowError
 from . import report_common
-from .report_common import Measured, cell_dir, fmt, not_run, read_json
+from .report_common import Measured, cell_dir, current_test_text, fmt, not_run, read_json
 
 CELL = "lna_fb"
 MC_ROWS = ("idd_ma", "nf_db", "gain_db")      # the Monte Carlo table's figures
@@ -127,8 +127,8 @@ def render(rec: dict, spec: dict, form: str) -> str:
     lo, hi = rec["claimed_current_ma"]
     out += ["", "## Supply current: the claimed range against the simulation", "",
             f"Claimed: the hand model's range widened by its stated accuracy "
-            f"({rec['current_model_tol']:.0%}): **{lo:.3f} to {hi:.3f} mA** (tests/test_sizing.py "
-            "holds every measured corner-temperature inside it).", "",
+            f"({rec['current_model_tol']:.0%}): **{lo:.3f} to {hi:.3f} mA** "
+            f"({current_test_text(CELL, spec)}).", "",
             "| corner | T C | hand mA | pre mA | post (RC) mA | pre / hand |", "|---|---|---|---|---|---|"]
     for x, row in zip(corners, _hand_vs_measured(corners, "i_total_ma", sim, "idd_ma", 3)):
         pre = sim["pre"].value("idd_ma", x["corner"], x["temp_c"])
@@ -147,9 +147,11 @@ def render(rec: dict, spec: dict, form: str) -> str:
         out.append(f"| {x['corner']} | {x.num('temp_c')} | {100 * x['sigma_i_rel']:.2f} | "
                    f"{100 * pr['MNR Vth']:.2f} | {100 * pr['MN Vth']:.2f} | {100 * pr['RREF']:.2f} |")
     mc = mc_runs(form, spec)
+    k = mclib.settings()["sigmas"]      # the sigmas the Monte Carlo gate holds each row at
     out += ["", "Fixed-seed Monte Carlo (the kit's <corner>_mm sections, process and mismatch; "
             "sigma with n - 1):", "",
-            "| view | section | T C | n | Idd mean mA | sigma mA | sigma % | hand sigma % | mean + 3 sigma mA | NF mean dB | NF mean + 3 sigma dB | gain mean - 3 sigma dB |",
+            f"| view | section | T C | n | Idd mean mA | sigma mA | sigma % | hand sigma % | mean + {k:g} "
+            f"sigma mA | NF mean dB | NF mean + {k:g} sigma dB | gain mean - {k:g} sigma dB |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for (view, sec, temp), rows in sorted(mc.items()):
         i, nf, g = (rows[k] for k in MC_ROWS)
@@ -158,9 +160,9 @@ def render(rec: dict, spec: dict, form: str) -> str:
                         and x["temp_c"] == temp)["sigma_i_rel"]
         out.append(f"| {view} | {sec} | {temp} | {i[2]} | {fmt(i[0], 3)} | "
                    f"{fmt(i[1], 4)} | {fmt(100 * i[1] / i[0], 2)} | "
-                   f"{fmt(100 * hand, 2)} | {fmt(i[0] + 3 * i[1], 3)} | "
-                   f"{fmt(nf[0], 3)} | {fmt(nf[0] + 3 * nf[1], 3)} | "
-                   f"{fmt(g[0] - 3 * g[1], 2)} |")
+                   f"{fmt(100 * hand, 2)} | {fmt(i[0] + k * i[1], 3)} | "
+                   f"{fmt(nf[0], 3)} | {fmt(nf[0] + k * nf[1], 3)} | "
+                   f"{fmt(g[0] - k * g[1], 2)} |")
     # NF against MiM
     area_lim = speclib.limit(next(r for r in spec["rows"] if r["id"] == "area_mm2"))
     ref = t["area_ref"]
@@ -187,10 +189,12 @@ def render(rec: dict, spec: dict, form: str) -> str:
     ch = rec["mim_rows"][rec["mim_choice"]]
     nf_lim = speclib.limit(next(r for r in spec["rows"] if r["id"] == "nf_db"))
     g = bu["r_gate_budget_ohm"]
+    nf_at = f"{rec['nf_corner'].upper()} {hot} C"
     out += ["", "## NF budget of the layout", "",
-            f"The layout's share at SS {hot} C: {nf_lim:g} dB - {b['margin_db']:g} dB kept back - "
+            f"The layout's share at {nf_at}: {nf_lim:g} dB - {b['margin_db']:g} dB kept back - "
             f"{ch['pre']['nf_db']:.3f} dB pre layout = **{bu['share_db']:.3f} dB**, allotted with the "
-            "old layout's measured post-layout sensitivities (its RC view at SS 125 C: "
+            "old layout's post-layout sensitivities (params/sizing/lna_fb.yaml `budget`: its RC view "
+            f"at {nf_at}: "
             f"{b['sens_db_per_ohm'].num('MN')} dB per ohm in GN's path, {b['sens_db_per_ohm'].num('MP')} dB "
             f"per ohm in GP's, {b.num('sens_db_per_0p1pf_in')} dB per 0.1 pF at IN).", "",
             "| item | budget | NF share dB |", "|---|---|---|",
