@@ -66,15 +66,15 @@ def test_check_open_row_worst_corner_both_orders(rundir, rid, order):
     assert line in text and _where(near) not in text
 
 
-def _bench_full(build, cell: str, figures: dict) -> None:
-    """build/<cell>/bench-full/pre/<corner>.json from {(corner, temp): {row: value}}."""
+def _bench_full(build, cell: str, figures: dict, view: str = "pre") -> None:
+    """build/<cell>/bench-full/<view>/<corner>.json from {(corner, temp): {row: value}}."""
     for corner in SPEC["conditions"]["corners"]:
         temps = {str(t): {**{k: v for k, v in CASE["base"].items() if k != "area_mm2"},
                           **figures.get((corner, t), {})}
                  for t in SPEC["conditions"]["temps_c"]}
-        path = build / cell / "bench-full" / "pre" / f"{corner}.json"
+        path = build / cell / "bench-full" / view / f"{corner}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps({"cell": cell, "view": "pre", "corner": corner, "temps": temps}))
+        path.write_text(json.dumps({"cell": cell, "view": view, "corner": corner, "temps": temps}))
 
 
 def _sizing(build, cell: str, nf_bounds: dict) -> None:
@@ -97,6 +97,8 @@ def test_milestone_pre_worst_both_orders(rundir, rid, order):
     for cell in riv["rivals"]:
         _bench_full(rundir, cell, figures)
         _sizing(rundir, cell, {p: 4.0 for p in pairs})
+    # the delivered cell's milestone line also gives its post-layout worst (same planted table)
+    _bench_full(rundir, CELL, figures, "post")
     (rundir / CELL / "layout.json").write_text(json.dumps({"area_mm2": CASE["base"]["area_mm2"]}))
     where = f"{far[1]} {far[2]:+d}C"
     assert milestone.pre_worst(CELL, ROWS[rid], SPEC, rundir) == (where, pytest.approx(plan[far]))

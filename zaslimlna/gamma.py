@@ -36,6 +36,7 @@ from . import ngspice, spec as speclib
 from . import device_bench as db
 from .errors import FlowError
 from .noise import K_BOLTZMANN, KELVIN
+from .report_data import made_at
 
 
 
@@ -170,7 +171,7 @@ def report(data: dict) -> str:
     pts = data["points"]
     out = ["# Channel-noise gamma of nfet_01v8_lvt and pfet_01v8_lvt",
            "",
-           f"Made by `make gamma FORM={data['form']}` (zaslimlna/gamma.py, "
+           f"Made by `make gamma FORM={data['form']}` at {made_at()} (zaslimlna/gamma.py, "
            "benches/device_gamma.spice.j2). Single device, W = "
            f"{data['w_um']:g} um in {data['nf']} fingers, |Vds| = {data['vds_v']:g} V, "
            "drain current noise sensed through a 0 V source by a noiseless CCVS, read at "

@@ -25,6 +25,7 @@ from .noise import KELVIN, T0
 from .report_inputs import read_json
 from .sizing import kit_passives
 from .sizing.common import MIM
+from .report_data import made_at
 
 FORM = "full"
 # the rows the hand analysis gives no figure for, by their bench, and why (the sizing records
@@ -138,7 +139,7 @@ def render(spec: dict, riv: dict, build: Path = BUILD) -> str:
     if not m:
         raise FlowError(f"{speclib.SPEC}: no `milestone` decisions to report")
     out = ["# First milestone: the specification table confirmed, then frozen", "",
-           "Made by `python -m zaslimlna.milestone reports/milestone1.md` from spec/lna.yaml (the "
+           f"Made by `make milestone` (`python -m zaslimlna.milestone reports/milestone1.md`) at {made_at()} from spec/lna.yaml (the "
            "decisions), the rivals' sizing records (`make sizing CELL=<cell>`: hand analysis, "
            "the low-frequency NF bound of RF Integrated Circuits: Notes, Unit 3, section 2.2, with the "
            "fitted gamma) and their pre-layout benches "

@@ -16,6 +16,7 @@ from .errors import FlowError
 from .report_inputs import read_json
 from .signoff import gate_res, mim_plates, rc_network
 from .signoff.squares import agrees as squares_agree
+from .report_data import made_at
 
 FIGS = ("idd_ma", "gain_db", "s11_db", "nf_db", "iip3_dbm", "f3db_hi_ghz", "psrr_db", "rev_iso_db",
         "p1db_dbm")
@@ -205,7 +206,7 @@ def render(cell: str, form: str, build: Path = BUILD, out_path: Path | None = No
     rc = {st: _read(b / "ext" / st / f"{cell}.rc.json") for st in styles}
     devs = _read(b / "ext" / "nom" / f"{cell}.devices.json")
     out = [f"# {cell}: sign-off report ({form} form)", "",
-           f"Made by `make signoff CELL={cell} FORM={form}`; figures from the JSON files in build/{cell}/.", "",
+           f"Made by `make signoff CELL={cell} FORM={form}` at {made_at()}; figures from the JSON files in build/{cell}/.", "",
            "## Layout", "",
            f"- Bounding box {lay['width_um']:.2f} x {lay['height_um']:.2f} um = "
            f"{lay['area_um2']:.0f} um2 = {lay['area_mm2']:.5f} mm2 (guard ring and bypass capacitor included)",

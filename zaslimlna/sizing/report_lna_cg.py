@@ -15,6 +15,7 @@ from . import report_common
 from .common import NFET, PFET
 from .report_common import (NOTES_TITLE, Measured, current_test_text, fmt, laid_out_text, no_layout,
                             skew_not_run)
+from ..report_data import made_at
 
 CELL = "lna_cg"
 # the binding rows a corner-temperature measures, and how its band is folded (spec/lna.yaml)
@@ -126,7 +127,7 @@ def render(rec: dict, spec: dict, form: str) -> str:
     limit = {r["id"]: speclib.limit(r) for r in spec["rows"]}
     vds_tab = devices.load_table(devices.table_path(NFET, rec["l_um"]))["meta"]["vds_v"]
     out = ["# lna_cg: sizing from theory", "",
-           "Made by `make sizing CELL=lna_cg` (zaslimlna/sizing/lna_cg.py writes params/lna_cg.yaml "
+           f"Made at {made_at()}: `make sizing CELL=lna_cg` (zaslimlna/sizing/lna_cg.py writes params/lna_cg.yaml "
            "and build/lna_cg/sizing.json) and this report by `python -m "
            f"zaslimlna.sizing.report_lna_cg {form} reports/lna_cg/sizing.md` (measured columns: the "
            f"pre-layout benches of the {form} form; this rival is {laid_out_text(CELL)}: no "

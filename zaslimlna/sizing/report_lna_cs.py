@@ -15,6 +15,7 @@ from . import report_common
 from .nf_bounds import db
 from .report_common import (NOTES_TITLE, Measured, current_test_text, fmt, laid_out_text, no_layout,
                             skew_not_run)
+from ..report_data import made_at
 
 CELL = "lna_cs"
 
@@ -78,7 +79,7 @@ def render(rec: dict, spec: dict, form: str) -> str:
     gm = tt["gmn"] + tt["gmp"]
     lim = {r["id"]: speclib.limit(r) for r in spec["rows"]}
     out = [f"# {CELL}: sizing from theory (a rival, pre-layout)", "",
-           f"Made by `make sizing CELL={CELL}` (zaslimlna/sizing/{CELL}.py writes params/{CELL}.yaml "
+           f"Made at {made_at()}: `make sizing CELL={CELL}` (zaslimlna/sizing/{CELL}.py writes params/{CELL}.yaml "
            f"and build/{CELL}/sizing.json) and this report by `python -m zaslimlna.sizing.report_{CELL} "
            f"{form} reports/{CELL}/sizing.md` (measured columns: the schematic's benches, {form} form; "
            f"this rival is {laid_out_text(CELL)}, so there are no post-layout columns and no area). "

@@ -13,6 +13,7 @@ from .. import mc as mclib, spec as speclib
 from ..errors import FlowError
 from . import report_common
 from .report_common import Measured, cell_dir, current_test_text, fmt, not_run, read_json
+from ..report_data import made_at
 
 CELL = "lna_fb"
 MC_ROWS = ("idd_ma", "nf_db", "gain_db")      # the Monte Carlo table's figures
@@ -64,7 +65,7 @@ def render(rec: dict, spec: dict, form: str) -> str:
     dbf = lambda a: 20 * math.log10(a)
     hot = int(max(c["temps_c"]))
     out = ["# lna_fb: sizing from theory", "",
-           "Made by `make sizing CELL=lna_fb` (zaslimlna/sizing/lna_fb.py writes params/lna_fb.yaml "
+           f"Made at {made_at()}: `make sizing CELL=lna_fb` (zaslimlna/sizing/lna_fb.py writes params/lna_fb.yaml "
            "and build/lna_fb/sizing.json) and this report by `make signoff FORM=full` "
            f"(measured columns from the {form} form). Design choices, each with its reason: "
            "params/sizing/lna_fb.yaml. Device data: params/devices/ (gm/Id tables, fitted gamma, "
