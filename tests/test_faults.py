@@ -1,5 +1,13 @@
 """Planted faults: a real edit to a copy in a run folder (the faults themselves: tests/faults/);
-each passes only when the named check fails for the named reason."""
+each passes only when the named check fails for the named reason.
+
+A device at a quarter of its width (quarter_device) is judged row by row and temperature by
+temperature, as the check judges (zaslimlna.check.judge on the band-folded figures of
+zaslimlna.bench), on the short form's temperatures of the typical corner: where the unfaulted cell
+(the short form's own run, build/<cell>/bench-short/pre/) meets a named row, the faulted copy
+misses it; where the unfaulted cell misses it already, the fault misses it too and mends nothing.
+One bench run per faulted cell serves all its rows and temperatures."""
+import functools
 import json
 import shutil
 
@@ -8,7 +16,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from zaslimlna import ROOT, bench, spec as speclib
+from zaslimlna import RUNS, ROOT, bench, spec as speclib
 from zaslimlna.check import judge
 from conftest import BUILD, LAID_OUT, built, fail_unbuilt
 from faults.broken_guard_ring import break_guard_ring
@@ -21,6 +29,20 @@ per_cell = pytest.mark.parametrize("cell", LAID_OUT)
 # quarters: named per cell, so a newly laid-out cell without one fails until it has one
 OPENED_NET = {"lna_fb": open_feedback_resistor}
 KEY_DEVICE = {"lna_fb": "mn"}
+
+SPEC = speclib.load()
+ROWS = {r["id"]: r for r in SPEC["rows"]}
+FAULT_CORNER = "tt"
+FAULT_TEMPS = speclib.temps(SPEC, "short", "smallsig", FAULT_CORNER)
+# the rows a key device at a quarter of its width must miss: those its gm holds (the sizing's
+# equations, zaslimlna/sizing/lna_fb.py: Av = (Gm Rf - 1) ro / (ro + Rf), Rin = (Rf + ro) /
+# (1 + Gm ro), and the NF bound with Gm = gmn + gmp; MN's mirror quarters its current with it)
+KEY_ROWS = ("gain_db", "s11_db", "nf_db")
+# the specification's planted fault: common-gate input width divided by 4, S11 and NF fail
+CG_ROWS = ("s11_db", "nf_db")
+# the common-gate sizing record's hand S11 of the W/4 copy against its simulation: the record's
+# unfaulted S11 sits within 0.36 dB of the short form's at the typical corner
+CG_HAND_S11_DB = 0.5
 
 
 def _run(args, rundir) -> subprocess.CompletedProcess:
@@ -76,41 +98,71 @@ def test_broken_guard_ring_fails_ring_check(pdk, rundir, cell):
     assert not json.loads(out.read_text())["pass"]
 
 
-@per_cell
-def test_key_device_missized_misses_its_rows(pdk, rundir, cell):
-    """The key (input) device at a quarter of its fingers, in params then netlist: the spec check
-    misses a row."""
+@functools.cache
+def _quarter(cell: str, device: str) -> dict:
+    """{temperature: figures} of the copy with `device` at a quarter of its width, the short
+    form's small-signal bench at FAULT_CORNER and FAULT_TEMPS (one ngspice run, kept for every
+    row and temperature of the module)."""
+    d = RUNS / f"test-faults-quarter-{cell}-{device}"
+    shutil.rmtree(d, ignore_errors=True)
+    d.mkdir(parents=True)
+    net = quarter_device(cell, device, d / f"{cell}.spice")
+    res = bench.run(cell, net, "pre", FAULT_CORNER, "short", d / f"{FAULT_CORNER}.json", d / "sim",
+                    temps={"smallsig": FAULT_TEMPS, "two_tone": []})
+    return res["temps"]
+
+
+def _unfaulted(cell: str) -> dict:
+    path = BUILD / cell / "bench-short" / "pre" / f"{FAULT_CORNER}.json"
+    return json.loads(fail_unbuilt(path, cell).read_text())["temps"]
+
+
+def _holds_the_fault_missing(cell: str, device: str, rid: str, temp: int) -> None:
+    row = ROWS[rid]
+    good = _unfaulted(cell)[str(temp)][rid]
+    bad = _quarter(cell, device)[str(temp)][rid]
+    was, now = judge(good, row), judge(bad, row)
+    lim = speclib.limit(row)
+    where = (f"{cell} {device} at W/4, {FAULT_CORNER} {temp} C: {rid} {bad:.3f} {row['unit']} "
+             f"{now} against {'>=' if row['dir'] == 'min' else '<='} {lim:g} (unfaulted "
+             f"{good:.3f}, {was})")
+    assert was in ("pass", "MISS"), where
+    assert now == "MISS", where
+    if was == "MISS":           # missed already: the fault mends nothing
+        assert (bad >= good) if row["dir"] == "max" else (bad <= good), where
+
+
+@pytest.mark.parametrize("cell, rid, temp", [
+    pytest.param(c, r, t, id=f"{c}-{r}-{t}C") for c in LAID_OUT for r in KEY_ROWS
+    for t in FAULT_TEMPS])
+def test_key_device_missized_misses_its_rows(pdk, cell, rid, temp):
+    """The key (input) device at a quarter of its fingers, in params then netlist: each row its gm
+    holds misses at each temperature."""
     if cell not in KEY_DEVICE:
         pytest.fail(f"{cell}: no key device named for the mis-sized fault")
-    net = quarter_device(cell, KEY_DEVICE[cell], rundir / f"{cell}.spice")
-    # judged as the check judges: at every temperature of the corner (the bias holds the current,
-    # so a quarter of MN shows where gm/Id is lowest, hot)
-    res = bench.run(cell, net, "pre", "tt", "short", rundir / "tt.json", rundir / "sim",
-                    temps={"smallsig": [27, 125], "two_tone": []})
-    rows = {r["id"]: r for r in speclib.load()["rows"]}
-    verdict = {(t, k): judge(f[k], rows[k]) for t, f in res["temps"].items()
-               for k in ("gain_db", "s11_db", "nf_db")}
-    assert "MISS" in verdict.values(), f"a quarter-size input NMOS still met gain, S11 and NF: {verdict}"
+    _holds_the_fault_missing(cell, KEY_DEVICE[cell], rid, temp)
 
 
-def test_common_gate_input_width_divided_by_four_misses_s11_and_nf(pdk, rundir):
-    """The specification's planted fault: the CG rival's input device at a quarter of its width (params,
-    then netlist) misses both S11 (1/gm is no longer 50 ohm) and NF in the spec check."""
+@pytest.mark.parametrize("rid, temp", [
+    pytest.param(r, t, id=f"{r}-{t}C") for r in CG_ROWS for t in FAULT_TEMPS])
+def test_common_gate_input_width_divided_by_four_misses_s11_and_nf(pdk, rid, temp):
+    """The specification's planted fault: the CG rival's input device at a quarter of its width
+    (params, then netlist) misses S11 (1/gm is no longer 50 ohm) and NF, each at each
+    temperature."""
+    _holds_the_fault_missing("lna_cg", "mn", rid, temp)
+
+
+@pytest.mark.parametrize("temp", FAULT_TEMPS)
+def test_common_gate_quarter_width_is_what_the_sizing_record_predicts(pdk, temp):
+    """The CG sizing's hand model of the W/4 copy (zaslimlna/sizing/lna_cg.py, the record's
+    fault_s11_db and fault_nf_bound_db) against its simulation: S11 within CG_HAND_S11_DB, the
+    simulated NF above the hand bound."""
     cell = "lna_cg"
-    rows = {r["id"]: r for r in speclib.load()["rows"]}
-    net = quarter_device(cell, "mn", rundir / f"{cell}.spice")
-    # judged as the check judges: at every temperature of the corner (the sink holds MN's current,
-    # so a quarter of MN moves gm only as far as gm/Id falls at 4x the density: most when hot)
-    temps = [27, 125]
-    res = bench.run(cell, net, "pre", "tt", "short", rundir / "tt.json", rundir / "sim",
-                    temps={"smallsig": temps, "two_tone": []})
-    verdict = {k: {judge(f[k], rows[k]) for f in res["temps"].values()} for k in ("s11_db", "nf_db")}
-    assert all("MISS" in v for v in verdict.values()), verdict
-    # against the unfaulted cell as the short form ran it: S11 met at each of these temperatures,
-    # NF clearly worse with the fault at each
-    good = json.loads(fail_unbuilt(BUILD / cell / "bench-short" / "pre" / "tt.json", cell)
-                      .read_text())["temps"]
-    for t in temps:
-        g, f = good[str(t)], res["temps"][str(t)]
-        assert judge(g["s11_db"], rows["s11_db"]) == "pass", (t, g["s11_db"])
-        assert f["nf_db"] > g["nf_db"] + 1.0, (t, f["nf_db"], g["nf_db"])
+    rec = json.loads(fail_unbuilt(BUILD / cell / "sizing.json", cell).read_text())
+    hand = [c for c in rec["corners"] if c["corner"] == FAULT_CORNER and c["temp_c"] == temp]
+    assert len(hand) == 1, f"{BUILD / cell / 'sizing.json'}: {FAULT_CORNER} {temp} C: {hand}"
+    hand = hand[0]
+    sim = _quarter(cell, "mn")[str(temp)]
+    assert sim["s11_db"] == pytest.approx(hand["fault_s11_db"], abs=CG_HAND_S11_DB), (
+        temp, sim["s11_db"], hand["fault_s11_db"])
+    assert sim["nf_db"] > hand["fault_nf_bound_db"], (temp, sim["nf_db"], hand["fault_nf_bound_db"])

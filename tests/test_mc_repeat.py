@@ -1,11 +1,17 @@
 """The Monte Carlo (zaslimlna/mc.py, benches/bench_mc.spice.j2) repeats, draws real mismatch,
 and its gate bites at its edges.
 
-- Repeatability: the real bench run twice with the same seeds gives the same samples to the last
-  digit (the tables ngspice writes are byte-identical); run with other seeds every figure moves.
-- Pelgrom: over the full form's count of seeds, the input device's threshold differs in every
-  sample and its sample sigma lies within a factor of 2 of A_VT / sqrt(W L), A_VT read from the
-  kit's model files at test time, W and L from params/<cell>.yaml.
+- Repeatability: a sample's figures are its seed's alone: the full form's seeds and three seeds
+  outside them run in one ngspice start, the first three seeds again in a start of their own give
+  the same samples to the last digit (the tables ngspice writes are byte-identical); the other
+  seeds move every figure.
+- Pelgrom: the A_VT the sizing reads from the kit (zaslimlna/sizing/lna_fb.py,
+  mismatch_coefficients) is the one the Monte Carlo section applies, read a second way here: the
+  `.lib` section's own includes, mismatch_factor x MC_MM_SWITCH x sw_mm_vth0_<model>, and the
+  subckt's delvto checked to scale it by AGAUSS(0,1,1) / sqrt(l w mult). Over the full form's
+  seeds the input device's threshold differs in every sample, and its sample sigma lies within a
+  factor of 2 of the sizing's own Pelgrom figure for MN (lna_fb.pelgrom, sigma_vt_mn_mv), sized
+  as params/<cell>.yaml has it.
 - The gate (mc.gate) on a standardized pattern (tests/cases/mc_gate_edges.yaml): mean -/+ 3 sigma
   exactly on the limit of spec/lna.yaml passes, 0.01 past it is a MISS, 0.01 inside passes; a NaN
   sample fails, fewer samples than the form runs fail.
@@ -15,13 +21,15 @@ and its gate bites at its edges.
 import json
 import math
 import re
+import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from zaslimlna import band, cellparams, kit, mc, spec as speclib, yamlio
+from zaslimlna import RUNS, band, cellparams, devices, kit, mc, spec as speclib, yamlio
 from zaslimlna.errors import FlowError
+from zaslimlna.sizing import lna_fb
 from conftest import CASES, CELL, built
 
 SPEC = speclib.load()
@@ -29,6 +37,8 @@ M = mc.settings()
 SECTION, TEMP = M["mismatch"]["section"], int(M["mismatch"]["temp"])
 FIGS = ("gain_db", "nf_db", "s11_db", "idd_ma", "vth_v")
 FACTOR = 2.0        # the Pelgrom estimate is a hand figure: a factor of 2 either way
+FULL = mc.seeds(M, "full")
+OTHER = [int(M["seed"]) + 1000 + k for k in range(3)]      # outside the full form's seeds
 
 
 def _mc(rundir: Path, seeds: list[int]) -> dict:
@@ -37,30 +47,41 @@ def _mc(rundir: Path, seeds: list[int]) -> dict:
     return mc.analyse(rundir, p, band.worst_of(SPEC))
 
 
-def _tables(rundir: Path) -> dict[str, str]:
-    return {f.name: f.read_text() for f in sorted(rundir.glob("*_*.txt"))}
+def _tables(rundir: Path, seeds: list[int]) -> dict[str, str]:
+    return {f"{kind}_{s}.txt": (rundir / f"{kind}_{s}.txt").read_text()
+            for s in seeds for kind in ("op", "ac", "noise")}
+
+
+@pytest.fixture(scope="module")
+def full_run(pdk):
+    """The full form's seeds, then OTHER, in one ngspice start: (run folder, samples)."""
+    d = RUNS / "test-mc_repeat-full"
+    shutil.rmtree(d, ignore_errors=True)
+    return d, _mc(d, FULL + OTHER)
 
 
 # ---- repeatability ----------------------------------------------------------------------------
 
-def test_same_seeds_repeat_other_seeds_differ(pdk, rundir):
-    base = int(M["seed"])
-    same = [base + k for k in range(3)]
-    other = [base + 1000 + k for k in range(3)]       # outside the full form's seeds
-    a, b, c = _mc(rundir / "a", same), _mc(rundir / "b", same), _mc(rundir / "c", other)
-    assert set(a) == set(FIGS), f"pre view samples {sorted(a)}, expected {FIGS}"
+def test_same_seeds_repeat_other_seeds_differ(full_run, rundir):
+    d, s = full_run
+    same = FULL[:3]
+    a = _mc(rundir, same)                       # a start of its own, three samples
+    assert set(a) == set(s) == set(FIGS), f"pre view samples {sorted(a)}, expected {FIGS}"
+    n = len(FULL)
     for k in FIGS:
-        assert len(a[k]) == len(same) and all(math.isfinite(x) for x in a[k]), (k, a[k])
-        assert a[k] == b[k], f"{k}: seeds {same} gave {a[k]} then {b[k]}"
-        moved = [x != y for x, y in zip(a[k], c[k])]
-        assert all(moved), f"{k}: seeds {other} repeat seeds {same}: {a[k]} vs {c[k]}"
-    ta, tb = _tables(rundir / "a"), _tables(rundir / "b")
-    assert len(ta) == 3 * len(same), sorted(ta)
+        assert len(s[k]) == n + len(OTHER), (k, s[k])
+        assert all(math.isfinite(x) for x in s[k]), (k, s[k])
+        assert a[k] == s[k][:3], f"{k}: seeds {same} gave {a[k]} alone, {s[k][:3]} among {n + 3}"
+        moved = [x != y for x, y in zip(s[k][:3], s[k][n:])]
+        assert all(moved), f"{k}: seeds {OTHER} repeat seeds {same}: {s[k][:3]} vs {s[k][n:]}"
+    ta, tb = _tables(rundir, same), _tables(d, same)
     assert ta == tb, "same seeds, different tables: " + ", ".join(
-        n for n in ta if ta[n] != tb.get(n))
+        name for name in ta if ta[name] != tb[name])
 
 
 # ---- Pelgrom ----------------------------------------------------------------------------------
+# The second reading of A_VT (the sizing's is lna_fb.mismatch_coefficients): through the MC
+# section of the kit's sky130.lib.spice, as ngspice applies it.
 
 def _lib_section(lib: Path, section: str) -> str:
     text = lib.read_text()
@@ -81,7 +102,7 @@ def _param(text: str, name: str, where: Path) -> float:
 def kit_avt(section: str, model: str) -> dict:
     """A_VT of `model` in the kit's `section`: sw_mm_vth0_<model> x mismatch_factor x
     MC_MM_SWITCH, each read from the files the section includes; and the subckt's delvto
-    checked to scale it by AGAUSS(0,1,1) / sqrt(l w mult) (what the estimate assumes)."""
+    checked to scale it by AGAUSS(0,1,1) / sqrt(l w mult) (what the Pelgrom figure assumes)."""
     lib = kit.model_lib()
     body = _lib_section(lib, section)
     where = Path(f"{lib} [.lib {section}]")
@@ -106,47 +127,48 @@ def kit_avt(section: str, model: str) -> dict:
         pytest.fail(f"{lib}: no `.subckt {model}` in the files the `{section}` section includes")
     if term not in re.sub(r"\s+", "", sub[1]).lower():
         pytest.fail(f"{sub[0]}: the {model} subckt's delvto lacks `{term}`: the Pelgrom "
-                    "estimate below assumes it")
+                    "figure assumes it")
     return {"avt_v_um": sw * factor * switch, "sw_mm_vth0": sw, "mismatch_factor": factor,
             "mc_mm_switch": switch, "file": found[0]}
 
 
-def within_factor(measured: float, estimate: float, factor: float = FACTOR) -> bool:
-    return estimate / factor <= measured <= estimate * factor
-
-
-def _estimate() -> tuple[float, str]:
+def test_sizing_reads_the_a_vt_the_monte_carlo_section_applies(pdk):
     mn = cellparams.load(CELL)["devices"]["mn"]
-    a = kit_avt(SECTION, mn["model"])
-    w, l = float(mn["w"]), float(mn["l"])
-    est = a["avt_v_um"] / math.sqrt(w * l)
-    why = (f"A_VT = sw_mm_vth0 {a['sw_mm_vth0']:g} V um ({a['file']}) x mismatch_factor "
-           f"{a['mismatch_factor']:g} x MC_MM_SWITCH {a['mc_mm_switch']:g} ({SECTION}); "
-           f"input device {mn['model']} W = {w:g} um L = {l:g} um (params/{CELL}.yaml): "
-           f"estimate A_VT/sqrt(W L) = {est * 1e3:.4f} mV")
-    return est, why
+    mine = kit_avt(SECTION, mn["model"])
+    theirs = lna_fb.mismatch_coefficients()["a_vt_n"]
+    assert theirs == pytest.approx(mine["avt_v_um"], rel=1e-12), (
+        f"the sizing's A_VT {theirs:g} V um ({lna_fb.MISMATCH['a_vt_n']}), the {SECTION} "
+        f"section's for {mn['model']}: sw_mm_vth0 {mine['sw_mm_vth0']:g} ({mine['file']}) x "
+        f"mismatch_factor {mine['mismatch_factor']:g} x MC_MM_SWITCH {mine['mc_mm_switch']:g}")
 
 
-def test_vth_spread_is_pelgrom_mismatch(pdk, rundir):
-    seeds = mc.seeds(M, "full")
-    est, why = _estimate()
-    vth = _mc(rundir, seeds)["vth_v"]
-    assert len(vth) == len(seeds) and all(math.isfinite(v) for v in vth), vth
-    assert len(set(vth)) == len(vth), f"input device vth repeats across {len(seeds)} seeds: {vth}"
+def _sizing_pelgrom() -> tuple[dict, dict]:
+    """The sizing's sizes and its Pelgrom figures at typical 27 C (the code `make sizing` runs)."""
+    vdd = SPEC["conditions"]["supply_v"]
+    d = lna_fb.sizes(lna_fb.load_targets(), vdd, devices.PARAMS)
+    cur = lna_fb.current_model(d, vdd, "tt", 27, devices.PARAMS)
+    return d, lna_fb.pelgrom(d, cur, lna_fb.mismatch_coefficients())
+
+
+def test_vth_spread_is_the_sizings_pelgrom_figure(full_run):
+    _, s = full_run
+    vth = s["vth_v"][:len(FULL)]
+    assert all(math.isfinite(v) for v in vth), vth
+    assert len(set(vth)) == len(vth), f"input device vth repeats across {len(FULL)} seeds: {vth}"
+    d, pg = _sizing_pelgrom()
+    mn = cellparams.load(CELL)["devices"]["mn"]
+    assert (d["wn"], d["l_um"]) == (float(mn["w"]), float(mn["l"])), (
+        f"the sizing's MN (W {d['wn']} um, L {d['l_um']} um) is not params/{CELL}.yaml's "
+        f"(W {mn['w']} um, L {mn['l']} um), which the Monte Carlo draws")
+    est = pg["sigma_vt_mn_mv"] * 1e-3
     st = mc.stats(vth)
     ratio = st["sigma"] / est
-    msg = (f"{CELL} pre {SECTION} {TEMP} C, {len(seeds)} seeds: vth mean {st['mean']:.5f} V, "
-           f"sample sigma {st['sigma'] * 1e3:.4f} mV; {why}; ratio {ratio:.3f} "
-           f"(held within {FACTOR:g}x either way)")
+    msg = (f"{CELL} pre {SECTION} {TEMP} C, {len(FULL)} seeds: vth mean {st['mean']:.5f} V, "
+           f"sample sigma {st['sigma'] * 1e3:.4f} mV; the sizing's sigma of MN's Vth "
+           f"{pg['sigma_vt_mn_mv']:.4f} mV (W {d['wn']:g} um, L {d['l_um']:g} um); ratio "
+           f"{ratio:.3f} (held within {FACTOR:g}x either way)")
     print(msg)
-    assert within_factor(st["sigma"], est), msg
-
-
-def test_pelgrom_comparison_edges(pdk):
-    est, why = _estimate()
-    for f, ok in ((1.0, True), (FACTOR, True), (1 / FACTOR, True), (2.01, False),
-                  (1 / 2.01, False)):
-        assert within_factor(est * f, est) is ok, f"sigma {f:.4g} x estimate: {why}"
+    assert est / FACTOR <= st["sigma"] <= est * FACTOR, msg
 
 
 # ---- the gate's edges -------------------------------------------------------------------------

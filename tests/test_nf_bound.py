@@ -2,8 +2,10 @@
 simulation: at every corner-temperature CI runs, the simulated pre-layout NF over the band sits
 above the bound recomputed at the simulated operating point (the devices' gm, gds, Id, the
 corner's fitted gamma at the device's gm/Id, the temperature, the passives' values there), by a
-measurable margin; and each closed form against a nodal solve. One test for every rival: each
-sizing module names its operating-point probe (op_deck) and its bound (bound_factor)."""
+measurable margin; and each closed form against the product's nodal solve of the same stage
+(nf_bounds.*_nodal, its second route) and, at the notes' points, against the notes' closed
+figures and the familiar shunt-feedback approximation, computed here. One test for every rival:
+each sizing module names its operating-point probe (op_deck) and its bound (bound_factor)."""
 import importlib
 import json
 import math
@@ -16,11 +18,7 @@ from zaslimlna.sizing import nf_bounds as nb
 from conftest import BUILD, CASES, fail_unbuilt
 
 CELLS = list(rivals.load()["rivals"])
-
-
-def bound_holds(sim_nf_db: float, bound_db: float) -> bool:
-    """The comparison: the simulated NF at or above the bound (a bound above it is a defect)."""
-    return sim_nf_db >= bound_db
+MARGIN_DB = 0.1     # the bound is a bound, not a copy of the simulated NF: it sits this far below
 
 
 @pytest.mark.parametrize("point", [
@@ -96,8 +94,6 @@ def test_simulated_nf_sits_above_the_bound_at_every_ci_corner(cell, pdk, rundir)
         sim = min(json.loads(bench.read_text())["temps"][str(t)]["band"]["nf_db"])
         rows.append((corner, t, b, sim))
         assert math.isfinite(b), f"{cell} {corner} {t} C: bound {b}"
-        assert bound_holds(sim, b), f"{cell} {corner} {t} C: bound {b:.2f} dB above simulated {sim:.2f} dB"
-        # the comparison refuses a bound just above the simulated NF
-        assert not bound_holds(sim, sim + 0.01)
+        assert sim >= b, f"{cell} {corner} {t} C: bound {b:.2f} dB above simulated {sim:.2f} dB"
     # the bound is a bound, not a copy: it sits measurably below
-    assert all(sim - b > 0.1 for _, _, b, sim in rows), rows
+    assert all(sim - b > MARGIN_DB for _, _, b, sim in rows), rows
