@@ -1,10 +1,10 @@
 """The Monte Carlo (zaslimlna/mc.py, benches/bench_mc.spice.j2) repeats, draws real mismatch,
 and its gate bites at its edges.
 
-- Repeatability: a sample's figures are its seed's alone: the full form's seeds and three seeds
-  outside them run in one ngspice start, the first three seeds again in a start of their own give
-  the same samples to the last digit (the tables ngspice writes are byte-identical); the other
-  seeds move every figure.
+- Repeatability: a sample's figures are its seed's alone, not its place in the run: the full
+  form's seeds and three seeds outside them run in one ngspice start; its last three seeds, run
+  again first in a start of their own, give the same samples to the last digit (the tables
+  ngspice writes are byte-identical); the other seeds move every figure.
 - Pelgrom: the A_VT the sizing reads from the kit (zaslimlna/sizing/lna_fb.py,
   mismatch_coefficients) is the one the Monte Carlo section applies, read a second way here: the
   `.lib` section's own includes, mismatch_factor x MC_MM_SWITCH x sw_mm_vth0_<model>, and the
@@ -64,16 +64,17 @@ def full_run(pdk):
 
 def test_same_seeds_repeat_other_seeds_differ(full_run, rundir):
     d, s = full_run
-    same = FULL[:3]
-    a = _mc(rundir, same)                       # a start of its own, three samples
-    assert set(a) == set(s) == set(FIGS), f"pre view samples {sorted(a)}, expected {FIGS}"
     n = len(FULL)
+    same = FULL[-3:]
+    a = _mc(rundir, same)                       # first in a start of their own
+    assert set(a) == set(s) == set(FIGS), f"pre view samples {sorted(a)}, expected {FIGS}"
     for k in FIGS:
         assert len(s[k]) == n + len(OTHER), (k, s[k])
         assert all(math.isfinite(x) for x in s[k]), (k, s[k])
-        assert a[k] == s[k][:3], f"{k}: seeds {same} gave {a[k]} alone, {s[k][:3]} among {n + 3}"
-        moved = [x != y for x, y in zip(s[k][:3], s[k][n:])]
-        assert all(moved), f"{k}: seeds {OTHER} repeat seeds {same}: {s[k][:3]} vs {s[k][n:]}"
+        was = s[k][n - 3:n]
+        assert a[k] == was, f"{k}: seeds {same} gave {a[k]} alone, {was} after {n - 3} others"
+        moved = [x != y for x, y in zip(was, s[k][n:])]
+        assert all(moved), f"{k}: seeds {OTHER} repeat seeds {same}: {was} vs {s[k][n:]}"
     ta, tb = _tables(rundir, same), _tables(d, same)
     assert ta == tb, "same seeds, different tables: " + ", ".join(
         name for name in ta if ta[name] != tb[name])

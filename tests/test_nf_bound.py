@@ -2,7 +2,9 @@
 simulation: at every corner-temperature CI runs, the simulated pre-layout NF over the band sits
 above the bound recomputed at the simulated operating point (the devices' gm, gds, Id, the
 corner's fitted gamma at the device's gm/Id, the temperature, the passives' values there), by a
-measurable margin; and each closed form against the product's nodal solve of the same stage
+measurable margin, and within HAND_DB of the sizing record's bound at the hand operating point
+(build/<cell>/sizing.json, the tables' op point: a second route to the same figure, which a
+bound too low fails as one too high does); and each closed form against the product's nodal solve of the same stage
 (nf_bounds.*_nodal, its second route) and, at the notes' points, against the notes' closed
 figures and the familiar shunt-feedback approximation, computed here. One test for every rival:
 each sizing module names its operating-point probe (op_deck) and its bound (bound_factor)."""
@@ -19,6 +21,10 @@ from conftest import BUILD, CASES, fail_unbuilt
 
 CELLS = list(rivals.load()["rivals"])
 MARGIN_DB = 0.1     # the bound is a bound, not a copy of the simulated NF: it sits this far below
+# the bound at the simulated op point against the sizing record's at the hand (tables') op point:
+# the two op points' currents differ by the hand current model's tolerance (a few %); the bounds
+# have agreed within 0.06 dB at every short-form corner-temperature of the three rivals
+HAND_DB = 0.2
 
 
 @pytest.mark.parametrize("point", [
@@ -87,6 +93,8 @@ def test_simulated_nf_sits_above_the_bound_at_every_ci_corner(cell, pdk, rundir)
     spec = speclib.load()
     params = cellparams.load(cell)
     sizing = importlib.import_module(f"zaslimlna.sizing.{cell}")
+    rec = json.loads(fail_unbuilt(BUILD / cell / "sizing.json", cell).read_text())
+    hand = {(c["corner"], c["temp_c"]): c["nf_bound_db"] for c in rec["corners"]}
     rows = []
     for (corner, t), op in sorted(_op_points(cell, pdk, rundir).items()):
         b = nb.db(sizing.bound_factor(op, corner, t, params, spec))
@@ -95,5 +103,9 @@ def test_simulated_nf_sits_above_the_bound_at_every_ci_corner(cell, pdk, rundir)
         rows.append((corner, t, b, sim))
         assert math.isfinite(b), f"{cell} {corner} {t} C: bound {b}"
         assert sim >= b, f"{cell} {corner} {t} C: bound {b:.2f} dB above simulated {sim:.2f} dB"
+        assert (corner, t) in hand, f"{BUILD / cell / 'sizing.json'}: no {corner} {t} C corner"
+        assert abs(b - hand[(corner, t)]) <= HAND_DB, (
+            f"{cell} {corner} {t} C: bound {b:.3f} dB at the simulated op point, "
+            f"{hand[(corner, t)]:.3f} dB in the sizing record (hand op point)")
     # the bound is a bound, not a copy: it sits measurably below
     assert all(sim - b > MARGIN_DB for _, _, b, sim in rows), rows
