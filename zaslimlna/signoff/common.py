@@ -43,10 +43,44 @@ def need_file(path: Path, what: str) -> Path:
     return path
 
 
+def read_text(path: Path, what: str) -> str:
+    """The text of a file a check reads: missing, unreadable or not text is an error naming it."""
+    path = need_file(path, what)
+    try:
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise FlowError(f"{path}: unreadable {what} ({exc})") from None
+
+
+def need_layer(layout, cell, name: str, what: str, why: str = "the check reads it"):
+    """The merged region of drawing layer `name` (zaslimlna.layout.layers) in `cell`: a layer the
+    GDS lacks, or holds no shape of, is an error naming it and `what` (the GDS), never an empty
+    region that passes for an absent conductor."""
+    region = optional_layer(layout, cell, name)
+    if region.is_empty():
+        from ..layout import layers
+        lay, dt = layers.gds(name)
+        raise FlowError(f"{what}: no {name} ({lay}/{dt}) shapes: {why}")
+    return region
+
+
+def optional_layer(layout, cell, name: str):
+    """The merged region of a layer a check may legitimately find absent (each caller says why)."""
+    import klayout.db as kdb
+    from ..layout import layers
+    index = layout.find_layer(*layers.gds(name))
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
 def need_cell(gds: Path, cell: str) -> Path:
     """A tool asked for a missing cell makes an empty one and reports it clean: refuse first."""
     import gdstk
-    names = gdstk.read_rawcells(str(gds)).keys()
+    try:
+        names = gdstk.read_rawcells(str(gds)).keys()
+    except RuntimeError as exc:   # gdstk's answer to a truncated or corrupted file
+        raise FlowError(f"{gds}: unreadable GDS ({exc})") from None
     if cell not in names:
         raise FlowError(f"{gds}: no cell `{cell}` (has {', '.join(sorted(names)) or 'none'})")
     return gds

@@ -18,7 +18,8 @@ import time
 from pathlib import Path
 
 from .. import cellparams, kit
-from .common import cli, need_file, run, write_json
+from . import spice_read
+from .common import cli, need_file, read_text, run, write_json
 from ..errors import FlowError
 
 
@@ -53,7 +54,7 @@ def compare(layout: Path, schem: Path, cell: str, out_json: Path, views: list[Pa
     if not report_txt.is_file():
         raise FlowError(f"netgen wrote no report {report_txt}:\n{log[-2000:]}")
     # the console says what the report file may not (undefined subcircuits), so both are judged
-    result = judge(report_txt.read_text() + "\n" + log, cell)
+    result = judge(read_text(report_txt, "netgen report") + "\n" + log, cell)
     _add_port_order(result, order)
     result.update({"cell": cell, "layout": str(layout), "schematic": str(schem),
                    "report": str(report_txt), "seconds": round(time.monotonic() - t0, 2)})
@@ -62,49 +63,21 @@ def compare(layout: Path, schem: Path, cell: str, out_json: Path, views: list[Pa
 
 
 # ---------------------------------------------------------------- port order
-# A node name as a .subckt line may carry it: no `=` (a parameter), no brackets of an expression,
-# no comma or quote. Magic's own names (a_25881_17850#, X0/a_1_2#) pass.
-_NODE = re.compile(r"^[^\s=(){}\[\],;'\"]+$")
-_SUBCKT = re.compile(r"^\s*\.subckt\s", re.I)
-
-
 def cell_pins(cell: str, params: Path | None = None) -> tuple[list[str], str]:
     """`pins` of params/CELL.yaml (or `params`), in order, and the file they came from."""
     data = cellparams.load(cell, Path(params) if params else None)
     path = Path(params).resolve() if params else cellparams.ROOT / "params" / f"{cell}.yaml"
     path = str(path.relative_to(cellparams.ROOT) if path.is_relative_to(cellparams.ROOT) else path)
     pins = data["pins"]
-    if (not isinstance(pins, list) or not pins or not all(isinstance(p, str) and _NODE.match(p) for p in pins)
+    if (not isinstance(pins, list) or not pins
+            or not all(isinstance(p, str) and spice_read.NODE.match(p) for p in pins)
             or len(set(pins)) != len(pins)):
         raise FlowError(f"{path}: `pins` must be a list of distinct node names, is {pins!r}")
     return pins, path
 
 
-def read_ports(path: Path, cell: str) -> list[str]:
-    """The ports of the one `.subckt CELL` line of a SPICE netlist (`+` continuation lines joined);
-    FlowError naming the file when it is missing, unreadable, has no or several such lines, or a
-    port list that is not plain node names (empty, a parameter, a duplicate)."""
-    path = Path(path)
-    if not path.is_file():
-        raise FlowError(f"{path}: no such netlist")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as exc:
-        raise FlowError(f"{path}: unreadable netlist ({exc})") from None
-    text = re.sub(r"\n[ \t]*\+", " ", text)
-    lines = [line for line in text.splitlines()
-             if _SUBCKT.match(line) and len(line.split()) > 1 and line.split()[1] == cell]
-    if not lines:
-        raise FlowError(f"{path}: no `.subckt {cell}` line")
-    if len(lines) > 1:
-        raise FlowError(f"{path}: {len(lines)} `.subckt {cell}` lines, not one")
-    words = lines[0].split()[2:]
-    bad = [w for w in words if not _NODE.match(w)]
-    if not words or bad or len(set(words)) != len(words):
-        why = ("no ports" if not words else f"not node names: {' '.join(bad)}" if bad
-               else "a port listed twice")
-        raise FlowError(f"{path}: unreadable port list in `{lines[0].strip()[:120]}` ({why})")
-    return words
+# the one reader of a `.subckt CELL` line, shared with every other reader of a netlist
+read_ports = spice_read.read_ports
 
 
 def port_order(cell: str, netlists: list[Path], pins: list[str], pins_file: str = "params") -> dict:
@@ -197,7 +170,7 @@ def judge(text: str, cell: str) -> dict:
     pins_ok = _top_pins_ok(text, cell) and not pin_phrases
     boxes = sorted({n for m in _BLACK_BOX.finditer(text) for n in m.groups()
                     if n and not n.startswith(KIT_DEVICE)})
-    devices = _top_summary(text, cell)
+    devices, summary_problems = _top_summary(text, cell)
     reasons = []
     if not match:
         reasons.append("no unique match (final result: "
@@ -210,6 +183,8 @@ def judge(text: str, cell: str) -> dict:
                        + ")")
     if boxes:
         reasons.append("black box of own cell(s) " + ", ".join(boxes))
+    if summary_problems:
+        reasons.append("summary: " + "; ".join(summary_problems[:4]))
     ok = not reasons
     verdict = PASS_VERDICT if ok else "fail: " + "; ".join(reasons)
     return {"match": match, "property_errors": property_errors, "property_lines": prop_lines,
@@ -218,8 +193,13 @@ def judge(text: str, cell: str) -> dict:
 
 
 def judge_file(report: Path, cell: str) -> dict:
-    """`judge` on a saved netgen report (the OUT.txt `main` keeps, or a copy of it)."""
-    return judge(need_file(report, "netgen report").read_text(), cell)
+    """`judge` on a saved netgen report (the OUT.txt `main` keeps, or a copy of it); a verdict
+    that fails names the file."""
+    report = need_file(report, "netgen report")
+    result = judge(read_text(report, "netgen report"), cell)
+    if not result["pass"]:
+        result["verdict"] = f"{report}: {result['verdict']}"
+    return result
 
 
 def _top_pins_ok(text: str, cell: str) -> bool:
@@ -232,19 +212,48 @@ def _top_pins_ok(text: str, cell: str) -> bool:
     return "are equivalent" in last and "no matching pin" not in text
 
 
-def _top_summary(text: str, cell: str) -> dict:
-    """Device classes of the top cell from the last subcircuit summary: layout -> schematic."""
+_SUMMARY_ROW = re.compile(r"^(\S+) \((\d+)(?:->(\d+))?\)$")
+_SUMMARY_COUNT = re.compile(r"^Number of (devices|nets): (\d+)$")
+
+
+def _top_summary(text: str, cell: str) -> tuple[dict, list[str]]:
+    """Device classes of the top cell from the last subcircuit summary: layout -> schematic, and
+    what is wrong with it. No summary, a row or count line that does not read, or counts of
+    devices or nets that differ between the circuits is a reason: a verdict netgen did not reach
+    on the whole cell is no pass."""
     sections = re.findall(rf"Subcircuit summary:\nCircuit 1: {re.escape(cell)}\s[^\n]*\n-+\|-+\n(.*?)\n-+\|?-*\n",
                           text, re.S)
-    devices = {}
-    if sections:
-        for line in sections[-1].splitlines():
-            if "|" not in line or line.startswith("Number of"):
+    if not sections:
+        return {}, [f"no subcircuit summary of {cell} (an undecided report)"]
+    devices, counts, problems = {}, {}, []
+    for line in sections[-1].splitlines():
+        if "|" not in line:
+            problems.append(f"unreadable summary line `{line.strip()[:80]}`")
+            continue
+        left, right = (s.strip() for s in line.split("|", 1))
+        if line.startswith("Number of"):
+            m1, m2 = _SUMMARY_COUNT.match(left), _SUMMARY_COUNT.match(right)
+            if not (m1 and m2 and m1[1] == m2[1]):
+                problems.append(f"unreadable summary line `{line.strip()[:80]}`")
                 continue
-            left, right = (s.strip() for s in line.split("|", 1))
-            name = left.split(" (")[0] or right.split(" (")[0]
-            devices[name] = {"layout": left.partition(" ")[2], "schematic": right.partition(" ")[2]}
-    return devices
+            counts[m1[1]] = (int(m1[2]), int(m2[2]))
+            continue
+        m1, m2 = _SUMMARY_ROW.match(left), _SUMMARY_ROW.match(right)
+        if not (m1 and m2):
+            problems.append(f"unreadable summary row `{' '.join(line.split())[:80]}`")
+            continue
+        name = m1[1]
+        devices[name] = {"layout": left.partition(" ")[2], "schematic": right.partition(" ")[2]}
+        if m1[1] != m2[1] or int(m1[3] or m1[2]) != int(m2[3] or m2[2]):
+            problems.append(f"summary row `{' '.join(line.split())[:80]}` differs")
+    for what in ("devices", "nets"):
+        if what not in counts:
+            problems.append(f"no `Number of {what}` line in the summary of {cell}")
+        elif counts[what][0] != counts[what][1]:
+            problems.append(f"{counts[what][0]} against {counts[what][1]} {what} in the summary of {cell}")
+    if not devices:
+        problems.append(f"no device class in the summary of {cell}")
+    return devices, problems
 
 
 def main(layout, schem, cell, out_json, *views):
