@@ -5,14 +5,32 @@
           capacitance between two nets (attofarads).
 .res.ext: `rnode "G.n12" R C x y 0`, one line per node of extresist's network, with its place.
 Positions stay in Magic's internal units: only distances between them are used.
+
+Every line is read or is of a kind listed as ignored below (with why); any other line, a field
+that is not a number, a node listed twice, is an error naming file:line. Both files end with
+their `device` lines, one per device of the netlist written from them, so the count of those
+lines is returned for the caller to hold against the netlist: a file cut short has fewer.
 """
-import shlex
+import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import FlowError
+from .common import read_text
 
 ATTO = 1e-18
+
+# .ext line kinds rc_view needs nothing from: the file's header (timestamp, version, tech, style,
+# scale, resistclasses: the extraction style the flow chose, checked by extract.py), the device
+# parameter maps and the devices (the netlist carries the devices; only counted), the ports (the
+# netlist's `.subckt` line carries them, held by the LVS step).
+EXT_IGNORED = {"timestamp", "version", "tech", "style", "scale", "resistclasses", "parameters",
+               "port", "device"}
+# .res.ext line kinds: the resistors (the RC netlist carries extresist's network as written,
+# rc_view reads it there), the nodes extresist replaced (killnode: their names leave the netlist),
+# the scale (positions are compared with each other only) and the devices (counted).
+RES_EXT_IGNORED = {"scale", "killnode", "resist", "device"}
 
 
 @dataclass
@@ -21,6 +39,13 @@ class Ext:
     ground_cap: dict[str, float] = field(default_factory=dict)      # net -> F to substrate
     coupling: dict[tuple[str, str], float] = field(default_factory=dict)  # (a, b) sorted -> F
     position: dict[str, tuple[float, float]] = field(default_factory=dict)
+    devices: int = 0                                                 # `device` lines
+
+
+@dataclass
+class ResExt:
+    position: dict[str, tuple[float, float]] = field(default_factory=dict)  # rnode -> (x, y)
+    devices: int = 0
 
 
 def _name(token: str) -> str:
@@ -28,25 +53,65 @@ def _name(token: str) -> str:
     return token.rstrip("#")
 
 
+def _number(word: str) -> float:
+    v = float(word)
+    if not math.isfinite(v):
+        raise ValueError(f"{word!r} is not a finite number")
+    return v
+
+
+def _numbers(words: list[str]):
+    """The area/perimeter fields after a node's type: all numbers, else the line is garbled."""
+    for w in words:
+        _number(w)
+
+
+_WORD = re.compile(r'"([^"]*)"|([^\s"]+)')
+
+
+def _lines(path: Path, what: str):
+    """(line number, line, words) of each non-blank line, quotes taken off the quoted words;
+    FlowError naming file:line for an unclosed quote."""
+    for lineno, line in enumerate(read_text(path, what).splitlines(), 1):
+        if not line.strip():
+            continue
+        if line.count('"') % 2:
+            raise FlowError(f"{path}:{lineno}: cannot read `{line[:80]}`: an unclosed quote")
+        yield lineno, line, [q or w for q, w in _WORD.findall(line)]
+
+
 def read_ext(path: Path) -> Ext:
     path = Path(path)
-    if not path.is_file():
-        raise FlowError(f"{path}: no such Magic .ext file")
     ext = Ext()
-    for lineno, line in enumerate(path.read_text().splitlines(), 1):
-        if not line or line[0] not in "nsc":
-            continue
+    for lineno, line, words in _lines(path, "Magic .ext file"):
+        kind = words[0]
         try:
-            words = shlex.split(line)
-            if words[0] == "substrate":
+            if kind == "substrate":
+                if ext.substrate is not None:
+                    raise ValueError("a second `substrate` line")
+                if len(words) < 7:
+                    raise ValueError("a substrate line is `substrate NAME R C x y type ...`")
+                _numbers(words[2:6] + words[7:])
                 ext.substrate = _name(words[1])
-            elif words[0] == "node":
+            elif kind == "node":
+                if len(words) < 7:
+                    raise ValueError("a node line is `node NAME R C x y type ...`")
                 name = _name(words[1])
-                ext.ground_cap[name] = float(words[3]) * ATTO
-                ext.position[name] = (float(words[4]), float(words[5]))
-            elif words[0] == "cap":
+                if name in ext.ground_cap:
+                    raise ValueError(f"node `{name}` listed twice")
+                _numbers(words[2:3] + words[7:])
+                ext.ground_cap[name] = _number(words[3]) * ATTO
+                ext.position[name] = (_number(words[4]), _number(words[5]))
+            elif kind == "cap":
+                if len(words) != 4:
+                    raise ValueError("a cap line is `cap A B C`")
                 a, b = sorted((_name(words[1]), _name(words[2])))
-                ext.coupling[(a, b)] = ext.coupling.get((a, b), 0.0) + float(words[3]) * ATTO
+                ext.coupling[(a, b)] = ext.coupling.get((a, b), 0.0) + _number(words[3]) * ATTO
+            elif kind == "device":
+                ext.devices += 1
+            elif kind not in EXT_IGNORED:
+                raise ValueError(f"`{kind}` is no line kind rc_view reads or ignores "
+                                 f"(ignored: {', '.join(sorted(EXT_IGNORED))})")
         except (ValueError, IndexError) as exc:
             raise FlowError(f"{path}:{lineno}: cannot read `{line[:80]}`: {exc}") from None
     if ext.substrate is None:
@@ -54,18 +119,36 @@ def read_ext(path: Path) -> Ext:
     return ext
 
 
-def read_rnodes(path: Path) -> dict[str, tuple[float, float]]:
-    """extresist's node positions: name -> (x, y)."""
+def read_res_ext(path: Path) -> ResExt:
+    """extresist's node positions and the count of `device` lines."""
     path = Path(path)
-    if not path.is_file():
-        raise FlowError(f"{path}: no such Magic .res.ext file")
-    out = {}
-    for lineno, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.startswith("rnode"):
-            continue
+    out = ResExt()
+    for lineno, line, words in _lines(path, "Magic .res.ext file"):
+        kind = words[0]
         try:
-            words = shlex.split(line)
-            out[_name(words[1])] = (float(words[4]), float(words[5]))
+            if kind == "rnode":
+                if len(words) != 7:
+                    raise ValueError("an rnode line is `rnode NAME R C x y type`")
+                name = _name(words[1])
+                # extresist writes a net's own node once per port rectangle of the net (the
+                # label's point and the pin's corner, as the .ext's `port` lines): the last is
+                # kept. A subnode (<net>.n<k>, <net>.t<k>) is written once.
+                if name in out.position and "." in name:
+                    raise ValueError(f"rnode `{name}` listed twice")
+                _numbers(words[2:4] + words[6:])
+                out.position[name] = (_number(words[4]), _number(words[5]))
+            elif kind == "device":
+                out.devices += 1
+            elif kind not in RES_EXT_IGNORED:
+                raise ValueError(f"`{kind}` is no line kind rc_view reads or ignores "
+                                 f"(ignored: {', '.join(sorted(RES_EXT_IGNORED))})")
         except (ValueError, IndexError) as exc:
             raise FlowError(f"{path}:{lineno}: cannot read `{line[:80]}`: {exc}") from None
+    if not out.position:
+        raise FlowError(f"{path}: no `rnode` line")
     return out
+
+
+def read_rnodes(path: Path) -> dict[str, tuple[float, float]]:
+    """extresist's node positions: name -> (x, y)."""
+    return read_res_ext(path).position

@@ -78,7 +78,7 @@ def device_signatures(net: Netlist, node_net: dict[str, str] | None = None) -> C
     node_net = node_net or {n: base_name(n) for n in net.nodes()}
     sigs = Counter()
     for d in net.devices:
-        terms = [node_net.get(n, base_name(n)) for n in d.nodes]
+        terms = [node_net[n] for n in d.nodes]
         if len(terms) == 4:                      # MOS: d g s b
             key = (tuple(sorted((terms[0], terms[2]))), terms[1], terms[3])
         else:
@@ -94,15 +94,19 @@ def dc_resistance(net: Netlist, a_nodes: set[str], b_nodes: set[str]) -> float:
     for x, y, _ in net.resistors:
         index.setdefault(x, len(index))
         index.setdefault(y, len(index))
-    a = [index[n] for n in a_nodes if n in index]
-    b = [index[n] for n in b_nodes if n in index]
-    if not a or not b:
-        raise FlowError(f"{net.cell}: DC resistance needs resistive nodes on both sides "
-                        f"({len(a)} of {len(a_nodes)}, {len(b)} of {len(b_nodes)})")
+    # every node of either set must be on the network: one dropped would leave its path out
+    off = sorted(n for n in set(a_nodes) | set(b_nodes) if n not in index)
+    if off or not a_nodes or not b_nodes:
+        raise FlowError(f"{net.cell}: DC resistance needs every node of both sets on a resistor "
+                        f"({len(a_nodes)} and {len(b_nodes)} nodes; on no resistor: {off[:6]})")
+    a = [index[n] for n in a_nodes]
+    b = [index[n] for n in b_nodes]
     rows, cols, vals = [], [], []
     for x, y, r in net.resistors:
         if x == y:
             continue
+        if not r > 0:
+            raise FlowError(f"{net.cell}: resistor {x}-{y} of {r} ohm: no DC resistance through it")
         g, i, j = 1.0 / r, index[x], index[y]
         rows += [i, j, i, j]
         cols += [i, j, j, i]

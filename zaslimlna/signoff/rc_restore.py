@@ -32,12 +32,26 @@ from .spice_read import Netlist
 
 
 def restore(raw: Netlist, ext: Ext, rnode_xy: dict[str, tuple[float, float]]) -> Netlist:
+    """Magic's RC netlist `raw` with the .ext's capacitances put back (module docstring).
+
+    Fails closed: a net of the netlist the .ext has no `node` line for (its capacitance would be
+    lost), a net the .ext gives capacitance that has no node in the netlist, or no share at any of
+    its nodes (extresist spread nothing there: where its C sits is unknown), a negative
+    capacitance, a coupling of a net to itself, and a subnode without an `rnode` position are
+    errors naming the net. A zero capacitance places nothing and is passed over."""
     node_net = nets_of(raw)
     members = defaultdict(list)
     for node, net in node_net.items():
         members[net].append(node)
     for net in members:
         members[net].sort()
+    sub = ext.substrate
+    if sub not in members:
+        raise FlowError(f"{raw.cell}: substrate node `{sub}` is not in the RC netlist")
+    unknown = sorted(set(members) - set(ext.ground_cap) - {sub})
+    if unknown:
+        raise FlowError(f"{raw.cell}: nets {unknown[:6]} of the RC netlist have no `node` line in "
+                        f"the .ext: their capacitance would be lost")
 
     # extresist's share of each net's capacitance at each of its nodes
     share = defaultdict(float)
@@ -51,29 +65,34 @@ def restore(raw: Netlist, ext: Ext, rnode_xy: dict[str, tuple[float, float]]) ->
         if not nodes:
             raise FlowError(f"{raw.cell}: net `{net}` of the .ext is not in the RC netlist")
         total = sum(share[n] for n in nodes)
-        if total <= 0:                          # no share known: all at the net's own node
-            main = net if net in nodes else nodes[0]
-            return [(main, 1.0)]
+        if total <= 0:
+            raise FlowError(f"{raw.cell}: net `{net}` has capacitance in the .ext but extresist "
+                            f"put no share of it at any of its {len(nodes)} node(s) in the RC "
+                            f"netlist: where it sits is unknown")
         return [(n, share[n] / total) for n in nodes if share[n] > 0]
 
     def place(node: str, net: str) -> tuple[float, float]:
         if node in rnode_xy:
             return rnode_xy[node]
-        if net in ext.position:
+        if node == net and net in ext.position:   # a net extresist left whole: the .ext's node
             return ext.position[net]
-        raise FlowError(f"{raw.cell}: no position for node `{node}` of net `{net}`")
+        raise FlowError(f"{raw.cell}: no position for node `{node}` of net `{net}` "
+                        f"(no `rnode` line in the .res.ext)")
 
     caps = defaultdict(float)
-    sub = ext.substrate
-    if sub not in members:
-        raise FlowError(f"{raw.cell}: substrate node `{sub}` is not in the RC netlist")
     for net, c in ext.ground_cap.items():
-        if net == sub or c <= 0:
+        if c < 0:
+            raise FlowError(f"{raw.cell}: net `{net}` has a negative capacitance "
+                            f"{c * 1e15:.4g} fF to the substrate in the .ext")
+        if net == sub or c == 0:
             continue
         for node, w in weights(net):
             caps[(node, sub)] += c * w
     for (na, nb), c in ext.coupling.items():
-        if c <= 0 or na == nb:
+        if c < 0 or na == nb:
+            raise FlowError(f"{raw.cell}: coupling capacitance {c * 1e15:.4g} fF between `{na}` "
+                            f"and `{nb}` in the .ext is no coupling between two nets")
+        if c == 0:
             continue
         spread, near = (na, nb) if len(members.get(na, ())) >= len(members.get(nb, ())) else (nb, na)
         far_nodes = members.get(near) or []

@@ -29,17 +29,25 @@ def paths(styledir: Path, cell: str) -> dict[str, Path]:
 
 
 def supply_paths(net: spice_read.Netlist, node_net: dict[str, str]) -> dict[str, dict]:
-    """For each MOS model and supply port: its source terminals (drain/source on the port's net)."""
+    """For each MOS model and supply port: its source terminals (drain/source on the port's net).
+    A supply port missing from the `.subckt` line, or one no MOS terminal sits on, is an error:
+    its path would drop out of the report unmeasured."""
     out = {}
+    missing = [port for port in SUPPLY_PORTS if port not in net.ports]
+    if missing:
+        raise FlowError(f"{net.cell}: supply port(s) {', '.join(missing)} not among the RC view's "
+                        f"ports {' '.join(net.ports)}")
     for port in SUPPLY_PORTS:
-        if port not in net.ports:
-            continue
+        found = len(out)
         for model in MOS:
             terms = {n for d in net.devices if d.model == model
                      for n in (d.nodes[0], d.nodes[2]) if node_net.get(n) == port}
             if terms:
                 out[f"{model.split('__')[1]}:{port}"] = {"model": model, "port": port,
                                                          "sources": terms}
+        if len(out) == found:
+            raise FlowError(f"{net.cell}: no MOS drain or source of {', '.join(MOS)} on supply "
+                            f"port {port}")
     return out
 
 
@@ -47,13 +55,27 @@ def _table(tab: dict[tuple[str, str], float]) -> dict[str, float]:
     return {f"{a}|{b}": c for (a, b), c in sorted(tab.items())}
 
 
-def build(cell: str, styledir: Path) -> dict:
+def inputs(cell: str, styledir: Path) -> tuple:
+    """(Magic's RC netlist, the C-only netlist, the .ext, the .res.ext) as read, each file held
+    whole: both Magic files end with one `device` line per device of the netlist written from
+    them, so a file cut short, or one of another extraction, has another count."""
     p = paths(styledir, cell)
-    t0 = time.monotonic()
     raw = spice_read.read(p["raw"], cell)
     pex = spice_read.read(p["pex"], cell)
     ext = magic_ext.read_ext(p["rc_ext"])
-    full = rc_restore.restore(raw, ext, magic_ext.read_rnodes(p["res_ext"]))
+    res = magic_ext.read_res_ext(p["res_ext"])
+    for key, n in (("rc_ext", ext.devices), ("res_ext", res.devices)):
+        if n != len(raw.devices):
+            raise FlowError(f"{p[key]}: {n} `device` lines, {len(raw.devices)} devices in "
+                            f"{p['raw'].name}: not the whole extraction the netlist came from")
+    return raw, pex, ext, res
+
+
+def build(cell: str, styledir: Path) -> dict:
+    p = paths(styledir, cell)
+    t0 = time.monotonic()
+    raw, pex, ext, res = inputs(cell, styledir)
+    full = rc_restore.restore(raw, ext, res.position)
     reduced, stats = rc_reduce.reduce(full)
     header = (f"{cell}: RC post-layout view ({Path(styledir).name}), from Magic's extraction in "
               f"{styledir}\nresistors from extresist; capacitances from the .ext (rc_restore.py)")
