@@ -79,16 +79,58 @@ def _pick(variant: str, kind: str, wanted: dict[str, str]) -> dict[str, float]:
     return out
 
 
+# The extract section's line kinds that squares, gate_res and mim_plates need nothing from: the
+# style's scale and units (cscale, lambda, units, step), the halos and plane order and heights of
+# the capacitance model (sidehalo, fringeshieldhalo, planeorder, height, model), the antenna and
+# tie-down rules, the substrate and device definitions, and the capacitances other than the
+# met4-met3 overlap (defaultareacap, defaultperimeter, defaultsidewall, defaultsideoverlap).
+IGNORED = {"cscale", "lambda", "units", "step", "sidehalo", "fringeshieldhalo", "planeorder",
+           "height", "model", "antenna", "tiedown", "substrate", "device", "defaultareacap",
+           "defaultperimeter", "defaultsidewall", "defaultsideoverlap"}
+STYLE = "ngspice"   # the extraction style extract.tcl runs, `ngspice(<variant>)`
+
+
+class _TechError(ValueError):
+    def __init__(self, lineno: int | None, why: str):
+        super().__init__(why)
+        self.lineno = lineno
+
+
 def _parse(path: Path) -> dict[str, dict[str, list[tuple[frozenset, float]]]]:
-    """variant -> {"resist"|"contact": [(types, milliohm)]} from the `extract` section."""
+    """variant -> {"resist"|"contact"|"defaultoverlap": [(types, value)]} from the `extract`
+    section's `ngspice` style; an unreadable line is an error naming file:line."""
     try:
         text = Path(path).read_text()
-    except OSError as exc:
-        raise FlowError(f"{path}: cannot read the Magic tech file ({exc.strerror})") from exc
+    except (OSError, UnicodeDecodeError) as exc:
+        raise FlowError(f"{path}: cannot read the Magic tech file ({exc})") from exc
     try:
         return _table(text)
-    except ValueError as exc:
-        raise FlowError(f"{path}: {exc}") from None
+    except _TechError as exc:
+        where = f"{path}:{exc.lineno}" if exc.lineno else f"{path}"
+        raise FlowError(f"{where}: {exc}") from None
+
+
+def _joined(lines: list[str], start: int):
+    """(line number, comment-free text) of each line from `start`, `\\` continuations joined."""
+    buf, first = "", None
+    for i in range(start, len(lines)):
+        code = lines[i].split("#", 1)[0]
+        if code.rstrip().endswith("\\"):
+            first = first or i + 1
+            buf += code.rstrip()[:-1] + " "
+            continue
+        yield (first or i + 1), lines[i], buf + code
+        buf, first = "", None
+
+
+def _number(word: str, lineno: int, what: str) -> float:
+    try:
+        value = float(word)
+    except ValueError:
+        raise _TechError(lineno, f"{what} value {word!r} is not a number") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise _TechError(lineno, f"{what} value {word!r} is not a finite number")
+    return value
 
 
 @lru_cache(maxsize=4)  # keyed on the text, so an edited file is read afresh
@@ -97,41 +139,66 @@ def _table(text: str) -> dict[str, dict[str, list[tuple[frozenset, float]]]]:
     try:
         start = next(i for i, ln in enumerate(lines) if ln.strip() == "extract" and not ln[:1].isspace())
     except StopIteration:
-        raise ValueError("no `extract` section") from None
+        raise _TechError(None, "no `extract` section") from None
     table: dict[str, dict] = {}
     active: list[str] = []
-    for raw in lines[start + 1:]:
-        words = raw.split("#", 1)[0].split()
+    ours = None          # inside the ngspice style (True), another style (False), before any (None)
+    closed = False
+    for lineno, raw, code in _joined(lines, start + 1):
+        words = code.split()
         if not words:
             continue
-        if words[0] == "end" and not raw[:1].isspace():
+        kind = words[0]
+        if kind == "end" and not raw[:1].isspace():
+            closed = True
             break
-        if words[0] == "style" and "variants" in words:
-            names = _variant_names(words[words.index("variants") + 1:])
-            table = {v: {"resist": [], "contact": [], "defaultoverlap": []} for v in names}
-            active = list(table)
-        elif words[0] == "variants":
+        if kind == "style":
+            if len(words) < 2:
+                raise _TechError(lineno, "a `style` line names no style")
+            ours = words[1] == STYLE
+            if ours:
+                if table:
+                    raise _TechError(lineno, f"a second `style {STYLE}`")
+                names = (_variant_names(words[words.index("variants") + 1:])
+                         if "variants" in words else [""])
+                table = {v: {"resist": [], "contact": [], "defaultoverlap": []} for v in names}
+                active = list(table)
+            continue
+        if not ours:
+            continue     # another style's lines (or none yet): not the style the flow extracts in
+        if kind == "variants":
             active = list(table) if words[1:] == ["*"] else _variant_names(words[1:])
-        elif words[0] == "defaultoverlap" and len(words) == 6:
+            unknown = [v for v in active if v not in table]
+            if unknown or not active:
+                raise _TechError(lineno, f"variants {', '.join(f'({v})' for v in unknown) or 'none'} "
+                                         f"not among the style's ({', '.join(f'({v})' for v in table)})")
+        elif kind == "defaultoverlap":
             # defaultoverlap TYPES PLANE OTHERTYPES OTHERPLANE aF/um^2
-            try:
-                value = float(words[5])
-            except ValueError:
-                raise ValueError(f"defaultoverlap value {words[5]!r} is not a number: {raw.strip()}")
+            if len(words) != 6:
+                raise _TechError(lineno, f"a defaultoverlap line has 6 words, this one "
+                                         f"{len(words)}: {code.strip()[:80]}")
+            value = _number(words[5], lineno, "defaultoverlap")
             for v in active:
-                if v in table:
-                    table[v]["defaultoverlap"].append((tuple(words[1:5]), value))
-        elif words[0] in ("resist", "contact") and len(words) >= 3:
+                table[v]["defaultoverlap"].append((tuple(words[1:5]), value))
+        elif kind in ("resist", "contact"):
+            # resist TYPES/PLANE mOhm/sq [fraction], contact TYPES mOhm/cut
+            if not 3 <= len(words) <= (4 if kind == "resist" else 3):
+                raise _TechError(lineno, f"unreadable {kind} line: {code.strip()[:80]}")
+            if kind == "resist" and words[2] == "None":
+                continue     # `resist blocktypes None` etc.: types that conduct nothing
             types = frozenset(words[1].split("/")[0].strip("()").split(","))
-            try:
-                value = float(words[2])
-            except ValueError:
-                continue  # `resist blocktypes None`: not a conductor
+            value = _number(words[2], lineno, kind)
+            if len(words) == 4:
+                _number(words[3], lineno, kind)
             for v in active:
-                if v in table:
-                    table[v][words[0]].append((types, value))
+                table[v][kind].append((types, value))
+        elif kind not in IGNORED:
+            raise _TechError(lineno, f"`{kind}` is no extract line kind this reader reads or "
+                                     f"ignores: {code.strip()[:80]}")
+    if not closed:
+        raise _TechError(None, "the extract section has no `end`: a truncated tech file")
     if not table:
-        raise ValueError("the extract section names no `style ... variants`")
+        raise _TechError(None, f"the extract section has no `style {STYLE}`")
     return table
 
 
