@@ -162,7 +162,8 @@ def test_longer_line_fails_the_comparison(pdk, rundir):
 
 
 def test_wrong_device_type_is_an_error(pdk, rundir):
-    with pytest.raises(FlowError, match="no pfet source"):
+    # an nfet-only layout has no p+ implant: the pfet path's missing layer is named
+    with pytest.raises(FlowError, match=r"straight\.gds:top: no psdm \(94/20\) shapes: the pfet supply path"):
         supply_resistance(straight(rundir, 10.0), "top", "VSS", "pfet")
     with pytest.raises(FlowError, match="no pin `VDD`"):
         supply_resistance(straight(rundir, 10.0, "nopin"), "top", "VDD", "nfet")

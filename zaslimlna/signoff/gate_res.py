@@ -151,13 +151,14 @@ def rc_route(styledir: Path, cell: str, gate: dict, poly_ohm_sq: float) -> dict:
                         f"route A takes out")
     lump = sum(lumps) / n ** 2
     removed = sum(expect) / n ** 2          # the channel's share of the lump (module docstring)
+    rcx_file = styledir / f"{cell}.rcx.spice"
     in_channel = sum(poly_ohm_sq * (w / l) / ENDS_FACTOR[gate["ends"]]
-                     for w, l in (_size(d, styledir) for d in out["rcx"]["fingers"])) / n ** 2
+                     for w, l in (_size(d, rcx_file) for d in out["rcx"]["fingers"])) / n ** 2
     cap = out["rcx"]["plates"]
     network = out["rcx"]["ohm"] - removed
     return {
         "fingers": n, "plate_nodes": sorted({d.nodes[0] for d in cap}),
-        "plate_um2": round(sum(w * l for w, l in (_size(d, styledir) for d in cap)), 1),
+        "plate_um2": round(sum(w * l for w, l in (_size(d, rcx_file) for d in cap)), 1),
         "as_extracted_ohm": round(out["rcx"]["ohm"], 4),
         "as_extracted_full_ohm": round(out["rcx_full"]["ohm"], 4),
         "magic_gate_lump_ohm": round(lump, 4), "magic_lump_vs_half_finger": round(ratio, 4),
@@ -173,6 +174,8 @@ def _size(device, where) -> tuple[float, float]:
         return spice_read.value(device.params["w"]), spice_read.value(device.params["l"])
     except KeyError as exc:
         raise FlowError(f"{where}: {device.name} has no {exc.args[0]}= parameter") from None
+    except ValueError as exc:
+        raise FlowError(f"{where}: {device.name}: {exc}") from None
 
 
 def compare(a: float, b: float, tol: float = TOL) -> dict:

@@ -28,7 +28,7 @@ from scipy.sparse.linalg import spsolve
 from ..errors import FlowError
 from ..layout import layers
 from . import magic_tech
-from .common import need_cell, need_file
+from .common import need_cell, need_file, need_layer, optional_layer
 from .squares import CELL_MAX, CELL_MIN, DEVICES, _Grid, _rectangles, _split, _touching
 
 METALS = ("li", "met1", "met2", "met3", "met4")
@@ -57,18 +57,7 @@ def tech_values(variant: str = "") -> tuple[dict, dict]:
 
 def _need(layout: kdb.Layout, top: kdb.Cell, name: str, what: str) -> kdb.Region:
     """A layer the path cannot be counted without: absent or empty is an error, never a zero."""
-    pair = layers.gds(name)
-    index = layout.find_layer(*pair)
-    region = kdb.Region(top.begin_shapes_rec(index)).merged() if index is not None else kdb.Region()
-    if region.is_empty():
-        raise FlowError(f"{what}: no {name} ({pair[0]}/{pair[1]}) shapes: the gate path "
-                        f"needs it")
-    return region
-
-
-def _optional(layout: kdb.Layout, top: kdb.Cell, name: str) -> kdb.Region:
-    index = layout.find_layer(*layers.gds(name))
-    return kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index)).merged()
+    return need_layer(layout, top, name, what, "the gate path needs it")
 
 
 def _label_point(layout: kdb.Layout, top: kdb.Cell, net: str, what: str) -> tuple[str, kdb.Point]:
@@ -103,9 +92,15 @@ class Geometry:
         typed = reg["diff"] & reg[sdm]
         if device == "pfet":
             typed = typed & _need(layout, top, "nwell", what)
-        else:
-            typed = typed - _optional(layout, top, "nwell")
-        poly = reg["poly"] - _optional(layout, top, "rpm")
+        else:  # no nwell takes no nsdm-typed diffusion away (n+ in nwell is tap, not diff)
+            typed = typed - optional_layer(layout, top, "nwell")
+        # rpm marks a poly resistor's body, left out of the wiring; a layout without poly
+        # resistors has none, one whose body marker (66/13) is drawn must have it
+        rpm = (need_layer(layout, top, "rpm", what, "poly resistor bodies (poly_res_marker) are "
+                          "drawn and their poly is no wiring")
+               if not optional_layer(layout, top, "poly_res_marker").is_empty()
+               else optional_layer(layout, top, "rpm"))
+        poly = reg["poly"] - rpm
         channel = poly & typed
         plate = reg["met4"] & reg["capm"]
         # pieces per layer: (region, class); classes are the layer name, CHANNEL or "plate"

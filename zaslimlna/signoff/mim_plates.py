@@ -20,10 +20,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import magic_tech, rc_network, spice_read
-from .common import cli, need_file, write_json
+from . import magic_ext, magic_tech, rc_network, spice_read
+from .common import cli, need_cell, need_file, need_layer, read_text, write_json
 from ..errors import FlowError
-from ..layout import layers
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 PLATE_OVERLAP = ("allm4", "metal4", "allm3", "metal3")
@@ -50,6 +49,8 @@ def mim_devices(netlist: Path, cell: str) -> list[dict]:
             w, l = (float(spice_read.value(d.params[k])) for k in ("w", "l"))
         except KeyError as exc:
             raise FlowError(f"{netlist}: MiM {d.name} has no {exc.args[0]}") from None
+        except ValueError as exc:
+            raise FlowError(f"{netlist}: MiM {d.name}: {exc}") from None
         out.append({"name": d.name, "top": rc_network.base_name(d.nodes[0]),
                     "bottom": rc_network.base_name(d.nodes[1]), "w": w, "l": l})
     if not out:
@@ -58,22 +59,31 @@ def mim_devices(netlist: Path, cell: str) -> list[dict]:
 
 
 def mim_places(ext: Path) -> list[dict]:
-    """The MiMs of a Magic .ext: lower-left corner (um), top and bottom nets, w and l (um)."""
-    text = need_file(ext, "Magic .ext file").read_text().splitlines()
+    """The MiMs of a Magic .ext: lower-left corner (um), top and bottom nets, w and l (um).
+    A MiM line that does not read (a field not a number, a net or size missing) is an error
+    naming file:line, as is no MiM line at all."""
+    text = read_text(ext, "Magic .ext file").splitlines()
     unit = None
     out = []
-    for line in text:
+    for lineno, line in enumerate(text, 1):
         words = line.split()
-        if words[:1] == ["scale"]:
-            unit = float(words[3]) * 1e-8          # lscale: internal units (0.005 um) in 1e-8 um
-        if words[:3] == ["device", "csubckt", MIM]:
-            if unit is None:
-                raise FlowError(f"{ext}: a device line before the `scale` line")
-            quoted = [w.strip('"') for w in words if w.startswith('"')]
-            size = {k: float(v) * unit for k, v in (w.split("=") for w in words if w[:2] in ("w=", "l="))}
-            out.append({"x": float(words[3]) * unit, "y": float(words[4]) * unit,
-                        "top": rc_network.base_name(quoted[1]),
-                        "bottom": rc_network.base_name(quoted[2]), **size})
+        try:
+            if words[:1] == ["scale"]:
+                unit = float(words[3]) * 1e-8          # lscale: internal units (0.005 um) in 1e-8 um
+            if words[:3] == ["device", "csubckt", MIM]:
+                if unit is None:
+                    raise ValueError("a device line before the `scale` line")
+                quoted = [w.strip('"') for w in words if w.startswith('"')]
+                size = {k: float(v) * unit for k, v in (w.split("=") for w in words if w[:2] in ("w=", "l="))}
+                if sorted(size) != ["l", "w"] or len(quoted) < 3:
+                    raise ValueError("a MiM line needs w=, l= and its substrate, top and bottom nets")
+                out.append({"x": float(words[3]) * unit, "y": float(words[4]) * unit,
+                            "top": rc_network.base_name(quoted[1]),
+                            "bottom": rc_network.base_name(quoted[2]), **size})
+        except (ValueError, IndexError) as exc:
+            raise FlowError(f"{ext}:{lineno}: cannot read `{line[:80]}`: {exc}") from None
+    if not out:
+        raise FlowError(f"{ext}: no `device csubckt {MIM}` line")
     return out
 
 
@@ -87,19 +97,13 @@ def geometry_route(gds: Path, cell: str, devices: list[dict], plate_f_um2: float
     Each capm polygon is given to the device of its size (w, l); where two devices on different
     net pairs share that size, to the one of `places` (mim_places) whose corner lies on the
     polygon; a polygon still matching none or several pairs is an error."""
+    gds = need_cell(need_file(gds, "GDS file"), cell)
     layout = kdb.Layout()
-    layout.read(str(need_file(gds, "GDS file")))
+    layout.read(str(gds))
     top = layout.cell(cell)
-    if top is None:
-        raise FlowError(f"{gds}: no cell {cell}")
-
-    def region(name):
-        r = kdb.Region(top.begin_shapes_rec(layout.layer(*layers.DRAWING[name])))
-        r.merge()
-        return r
-    capm, met4 = region("capm"), region("met4")
-    if capm.is_empty():
-        raise FlowError(f"{gds}: no capm ({layers.DRAWING['capm']}) in {cell}")
+    what = f"{gds}:{cell}"
+    capm = need_layer(layout, top, "capm", what, "the MiM plates are counted on it")
+    met4 = need_layer(layout, top, "met4", what, "the top plates' met4 is counted over capm")
     dbu = layout.dbu
     out: dict[tuple[str, str], dict] = {}
     for poly in capm.each():
@@ -145,7 +149,17 @@ def run(gds: Path, cell: str, styledir: Path, style: str) -> dict:
     d = Path(styledir)
     plate = magic_tech.overlap_cap(magic_tech.variant(style), *PLATE_OVERLAP)
     devices = mim_devices(d / f"{cell}.lvs.spice", cell)
-    geom = geometry_route(gds, cell, devices, plate, mim_places(d / f"{cell}.c.ext"))
+    c_ext = d / f"{cell}.c.ext"
+    # the .ext read whole (every line of a known kind) and of the netlist's extraction: one
+    # `device` line per device of the LVS netlist, one MiM line per MiM
+    n_lines = magic_ext.read_ext(c_ext).devices
+    n_devices = len(spice_read.read(d / f"{cell}.lvs.spice", cell).devices)
+    places = mim_places(c_ext)
+    if n_lines != n_devices or len(places) != len(devices):
+        raise FlowError(f"{c_ext}: {n_lines} device lines ({len(places)} MiM), {n_devices} devices "
+                        f"({len(devices)} MiM) in {cell}.lvs.spice: not the whole extraction the "
+                        f"netlist came from")
+    geom = geometry_route(gds, cell, devices, plate, places)
     magic = magic_route(d / f"{cell}.kit_pex.spice", d / f"{cell}.pex.spice", cell)
     res = {"cell": cell, "style": style, "plate_f_per_um2": plate, "devices": devices,
            **compare(magic, geom)}

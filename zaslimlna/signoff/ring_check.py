@@ -2,24 +2,32 @@
 
 Passes when the p+ substrate ring is closed on every layer that makes it (tap & psdm, and li),
 i.e. one merged polygon with a hole, and the hole holds every NMOS gate (poly & diff & nsdm
-outside nwell): the input device sits inside an unbroken ring.
+outside nwell): the input device sits inside an unbroken ring. A layer it reads that the GDS
+lacks is an error naming it and the GDS (nwell alone may be absent: see NEEDED).
 """
 import time
 from pathlib import Path
 
 import klayout.db as kdb
 
-from ..layout import layers
-from .common import cli, need_cell, need_file, write_json
+from .common import cli, need_cell, need_file, need_layer, optional_layer, write_json
 from ..errors import FlowError
 
 
 def region(layout: kdb.Layout, cell: kdb.Cell, name: str) -> kdb.Region:
-    lay, dt = layers.gds(name)
-    index = layout.find_layer(lay, dt)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+    """The merged shapes of a layer; an absent layer is an empty region (for callers that hold
+    the result to something else; the check itself reads through `need`)."""
+    return optional_layer(layout, cell, name)
+
+
+# What the check reads and must find drawn: the NMOS gates' layers and the ring's. nwell is read
+# to take PMOS diffusion away from the gate set; without it no nsdm-typed diffusion is taken away
+# (n+ in nwell is tap, not diff), so an absent nwell can only make the check stricter.
+NEEDED = ("poly", "diff", "nsdm", "tap", "psdm", "li")
+
+
+def need(layout: kdb.Layout, cell: kdb.Cell, name: str, what: str) -> kdb.Region:
+    return need_layer(layout, cell, name, what, "the guard-ring check reads it")
 
 
 def enclosing_rings(ring_layer: kdb.Region, inside: kdb.Region) -> list[kdb.Polygon]:
@@ -42,12 +50,13 @@ def check(gds: Path, cell_name: str, out_json: Path) -> dict:
     layout = kdb.Layout()
     layout.read(str(gds))
     cell = layout.cell(cell_name)
-    gates = (region(layout, cell, "poly") & region(layout, cell, "diff")
-             & region(layout, cell, "nsdm")) - region(layout, cell, "nwell")
+    what = f"{gds}:{cell_name}"
+    reg = {name: need(layout, cell, name, what) for name in NEEDED}
+    gates = (reg["poly"] & reg["diff"] & reg["nsdm"]) - region(layout, cell, "nwell")
     if gates.is_empty():
-        raise FlowError(f"{cell_name}: no NMOS gate found to guard")
-    ptap = region(layout, cell, "tap") & region(layout, cell, "psdm")
-    li = region(layout, cell, "li")
+        raise FlowError(f"{what}: no NMOS gate found to guard")
+    ptap = reg["tap"] & reg["psdm"]
+    li = reg["li"]
     tap_rings = enclosing_rings(ptap, gates)
     # The li ring must be the one over the p+ tap, not some other li loop. Judged against the tap
     # shapes, not the closed tap ring, so an li gap and a tap gap are told apart.

@@ -9,6 +9,10 @@ channel is not a conductor; nfet = diff in nsdm outside nwell, pfet = diff in ps
 Left out on purpose: the tap diffusion and the substrate/well (the p+/n+ tap rings run in parallel
 with the met1 ring at ~1000x its sheet resistance: 197 and 120 ohm/sq against 0.125), poly, and
 the MiM top plate capm (a via3 that lands on capm is not a met3-met4 connection).
+Layers: a layer the count reads and does not find is an error naming it and the GDS, never an
+empty region (`_layers`): the diffusion, poly, the device's implant and li, licon, mcon, met1
+always; the stack above met1 as far as it is drawn, with no gap; nwell for a pfet; capm where
+via3s are drawn. Only an nfet's nwell may be absent (it takes no nfet diffusion away).
 Cuts: licon on the source/drain diffusion (per-cut licon_ndiff / licon_pdiff), mcon, via, via2,
 via3, via4; each drawn cut polygon is one cut (the generators draw only standard-size cuts).
 
@@ -47,7 +51,7 @@ from scipy.sparse.linalg import spsolve
 from ..errors import FlowError
 from ..layout import layers
 from . import magic_tech
-from .common import cli, need_cell, need_file, write_json
+from .common import cli, need_cell, need_file, need_layer, optional_layer, write_json
 
 CELL_MAX = 1.0  # um, largest cell side
 CELL_MIN = 0.1  # um, smallest cell length along a sliver
@@ -69,11 +73,40 @@ def agrees(a: float, b: float, tol: float = 0.30) -> bool:
     return abs(a - b) <= tol * abs(b)
 
 
-def _region(layout: kdb.Layout, cell: kdb.Cell, name: str) -> kdb.Region:
-    index = layout.find_layer(*layers.gds(name))
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+# The metal stack from li up, each conductor with the cut above it: the layers a layout holds must
+# be a run of it from li with no gap, ending on a conductor. A missing layer between two present
+# ones (a via2 with met2 and met3 drawn, a met3 under via3s) or a cut with nothing drawn above it
+# is an error naming the layer: counted as absent, it would leave a path out of the figure.
+STACK = ("li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5")
+# The supply path cannot start without these (the source diffusion, its contacts, the first metal).
+BASE = ("diff", "poly", "li", "licon", "mcon", "met1")
+
+
+def _layers(layout: kdb.Layout, cell: kdb.Cell, device: str, what: str) -> dict[str, kdb.Region]:
+    """Each layer the count reads, held to the rules above; FlowError naming the layer and GDS."""
+    sdm = DEVICES[device][1]
+    reg = {n: need_layer(layout, cell, n, what, f"the {device} supply path needs it")
+           for n in (*BASE, sdm)}
+    present = {n: optional_layer(layout, cell, n) for n in STACK if n not in reg}
+    reg.update(present)
+    have = [not reg[n].is_empty() for n in STACK]
+    top = max(i for i, h in enumerate(have) if h)
+    gap = [n for n, h in zip(STACK[:top], have) if not h]
+    if gap or STACK[top] in (c for c, *_ in CUTS):
+        missing = gap[0] if gap else STACK[top + 1]
+        lay, dt = layers.gds(missing)
+        raise FlowError(f"{what}: no {missing} ({lay}/{dt}) shapes, but {STACK[top]} is drawn: "
+                        f"the metal stack has a gap")
+    # nwell: a pfet's diffusion lies in it; an nfet's is the diffusion outside it, and without an
+    # nwell no diffusion of an nsdm-typed source is taken away (n+ in nwell is tap, not diff)
+    reg["nwell"] = (need_layer(layout, cell, "nwell", what, "a pfet lies in it")
+                    if device == "pfet" else optional_layer(layout, cell, "nwell"))
+    # capm: a via3 on it is a MiM top-plate contact, not a met3-met4 joint; it cannot be told
+    # apart without capm, so a layout with via3 and no capm is refused
+    reg["capm"] = (need_layer(layout, cell, "capm", what, "via3s are drawn and a via3 on a MiM "
+                              "top plate is no met3-met4 joint")
+                   if not reg["via3"].is_empty() else optional_layer(layout, cell, "capm"))
+    return reg
 
 
 def _rectangles(region: kdb.Region, what: str) -> list[kdb.Box]:
@@ -160,7 +193,7 @@ def find_pin(layout: kdb.Layout, cell: kdb.Cell, pin: str, what: str) -> tuple[s
     """(routing layer, pin rectangle) of a text label `pin` on a `.pin`/`.label` datatype
     that sits on a pin shape of the same layer."""
     for name in layers.ROUTING:
-        shapes = _region(layout, cell, f"{name}.pin")
+        shapes = optional_layer(layout, cell, f"{name}.pin")  # pins sit on some layers only
         for purpose in ("pin", "label"):
             index = layout.find_layer(*layers.gds(f"{name}.{purpose}"))
             if index is None:
@@ -208,8 +241,7 @@ def supply_resistance(gds, cell: str, pin: str, device: str, variant: str = "") 
     layout = kdb.Layout()
     layout.read(str(gds))
     top = layout.cell(cell)
-    reg = {n: _region(layout, top, n) for n in
-           ("diff", "poly", "nwell", "nsdm", "psdm", "capm", *METALS, *(c for c, *_ in CUTS))}
+    reg = _layers(layout, top, device, what)
     typed = reg["diff"] & reg[sdm]
     typed = typed & reg["nwell"] if device == "pfet" else typed - reg["nwell"]
     conductors = {"sd": typed - reg["poly"], **{m: reg[m] for m in METALS}}
