@@ -8,7 +8,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from .common import cli, magic, need_cell, need_file, write_json
+from .common import cli, magic, need_cell, need_file, read_text, write_json
 from ..errors import FlowError
 
 _RULE = re.compile(r"^(\d+)\t(.+)$")
@@ -41,9 +41,9 @@ def judge(report: Path) -> dict:
     A missing or garbled `total` line, or any line of another shape, fails naming the file:
     an unreadable report is not a clean one.
     """
-    report = Path(report)
+    report = need_file(report, "Magic DRC report")
     rules, totals, garbled = {}, [], []
-    for lineno, line in enumerate(report.read_text().splitlines(), 1):
+    for lineno, line in enumerate(read_text(report, "Magic DRC report").splitlines(), 1):
         if not line.strip():
             continue
         if m := _TOTAL.match(line):

@@ -33,19 +33,28 @@ def device_types(net: spice_read.Netlist) -> dict[str, int]:
 
 
 def compare_types(schem: Path, extracted: Path, cell: str) -> dict:
-    """Device types of the schematic netlist against the extracted one (two files, no tool run)."""
+    """Device types of the schematic netlist against the extracted one (two files, no tool run);
+    an extraction with no device is an error naming it."""
     want = device_types(spice_read.read(schem, cell))
     got = device_types(spice_read.read(extracted, cell))
-    return {"schematic_devices": want, "extracted_devices": got,
+    if not any(k not in ("R", "C") for k in got):
+        raise FlowError(f"{extracted}: no device in `.subckt {cell}`")
+    return {"extracted_netlist": str(extracted), "schematic_devices": want, "extracted_devices": got,
             "missing_types": sorted(set(want) - set(got)),
             "extra_types": sorted(set(got) - set(want) - {"R", "C"})}
 
 
 def require_types(types: dict, cell: str):
-    """FlowError naming every schematic device type the extraction lost (e.g. a dropped resistor)."""
+    """FlowError naming every schematic device type the extraction lost (e.g. a dropped resistor)
+    and every device type it found that the schematic has not (a misread or garbled model)."""
     if types["missing_types"]:
-        raise FlowError(f"{cell}: extraction lost device type(s) {', '.join(types['missing_types'])} "
+        raise FlowError(f"{types['extracted_netlist']}: extraction of {cell} lost device type(s) "
+                        f"{', '.join(types['missing_types'])} "
                         f"(extracted {types['extracted_devices']})")
+    if types["extra_types"]:
+        raise FlowError(f"{types['extracted_netlist']}: extraction of {cell} found device type(s) "
+                        f"{', '.join(types['extra_types'])} "
+                        f"the schematic has not (schematic {types['schematic_devices']})")
 
 
 def check_types(schem: Path, extracted: Path, cell: str) -> dict:
