@@ -58,6 +58,18 @@ def _cut_short(path: Path, keep: float = 0.5, before: str | None = None) -> Path
     return path
 
 
+def _cut_bytes(path: Path, keep: int = 20000) -> Path:
+    """Deliberate test fault: a binary copy (a GDS) cut short after `keep` bytes."""
+    path.write_bytes(path.read_bytes()[:keep])
+    return path
+
+
+def _append(path: Path, text: str) -> Path:
+    """Deliberate test fault: `text` added at the end of a copy."""
+    path.write_text(path.read_text() + text)
+    return path
+
+
 def _not_text(path: Path) -> Path:
     """Deliberate test fault: the copy's bytes made binary garbage (no text encoding reads it)."""
     path.write_bytes(b"\xff\xfe\x00\x80garbage\xc3\x28\n")
@@ -99,6 +111,15 @@ def test_magic_drc_report_not_text_fails(rundir, cell):
     report = _not_text(_copy(built("drc_magic.txt", cell), rundir))
     with _raises(report, "unreadable Magic DRC report"):
         drc_magic.judge(report)
+
+
+@per_cell
+def test_magic_drc_report_rule_line_with_count_zero_fails(rundir, cell):
+    """The Tcl writes a rule line only for a rule that has boxes: a count of 0 is a garbled one."""
+    report = _append(_copy(built("drc_magic.txt", cell), rundir),
+                     "0\tDiffusion contact to gate < 0.055um (licon.11)\n")
+    verdict = drc_magic.judge(report)
+    assert not verdict["pass"] and "rule errors: 0 Diffusion contact" in verdict["reason"], verdict
 
 
 # ---------------------------------------------------------------- KLayout report database
@@ -285,8 +306,7 @@ def test_ring_gds_removed_fails(pdk, rundir, cell):
 def test_ring_gds_garbled_fails(pdk, rundir, cell, case):
     gds = rundir / f"{cell}.gds"
     if case == "cut_short":
-        _copy(built(f"{cell}.gds", cell), rundir)
-        gds.write_bytes(gds.read_bytes()[:20000])
+        _cut_bytes(_copy(built(f"{cell}.gds", cell), rundir))
         words = ["unreadable GDS"]
     else:
         _gds_without(cell, case, gds)
@@ -512,8 +532,7 @@ def test_squares_gds_layer_missing_fails(pdk, rundir, cell, layer):
 
 @per_cell
 def test_squares_gds_cut_short_fails(pdk, rundir, cell):
-    gds = _copy(built(f"{cell}.gds", cell), rundir)
-    gds.write_bytes(gds.read_bytes()[:20000])
+    gds = _cut_bytes(_copy(built(f"{cell}.gds", cell), rundir))
     with _raises(gds, "unreadable GDS"):
         squares.supply_resistance(gds, cell, "VSS", "nfet")
 
@@ -536,6 +555,16 @@ TECH_GARBLES = {  # case: (old regex, new, words)
 }
 
 
+def _cut_before_extract_end(tech: Path) -> Path:
+    """Deliberate test fault: a tech-file copy cut short just before its extract section's `end`."""
+    lines = tech.read_text().splitlines(keepends=True)
+    start = next(i for i, ln in enumerate(lines) if ln.strip() == "extract")
+    end = next(i for i in range(start + 1, len(lines))
+               if lines[i].split()[:1] == ["end"] and not lines[i][:1].isspace())
+    tech.write_text("".join(lines[:end]))
+    return tech
+
+
 @pytest.mark.parametrize("case", sorted(TECH_GARBLES))
 def test_tech_file_garbled_fails(pdk, rundir, monkeypatch, case):
     """The sheet and contact resistances squares, gate_res and mim_plates read: every line of the
@@ -543,11 +572,7 @@ def test_tech_file_garbled_fails(pdk, rundir, monkeypatch, case):
     tech = _copy(magic_tech.tech_file(), rundir, "garbled.tech")
     old, new, words = TECH_GARBLES[case]
     if case == "cut_short":
-        lines = tech.read_text().splitlines(keepends=True)
-        start = next(i for i, ln in enumerate(lines) if ln.strip() == "extract")
-        end = next(i for i in range(start + 1, len(lines)) if lines[i].split()[:1] == ["end"]
-                   and not lines[i][:1].isspace())
-        tech.write_text("".join(lines[:end]))   # deliberate test fault: cut before the end line
+        _cut_before_extract_end(tech)
     else:
         _replace(tech, old, new, regex=True)
     monkeypatch.setattr(magic_tech, "tech_file", lambda: tech)   # the copy in the kit's place

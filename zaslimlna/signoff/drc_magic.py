@@ -57,8 +57,8 @@ def judge(report: Path) -> dict:
         reasons.append(f"{report}: {'no' if not totals else len(totals)} `total N` line(s)")
     elif totals[0]:
         reasons.append(f"total {totals[0]} error areas")
-    if any(rules.values()):
-        reasons.append("rule errors: " + ", ".join(f"{n} {why}" for why, n in sorted(rules.items()) if n))
+    if rules:  # the Tcl writes a rule line only for a rule with boxes: even a count of 0 is one
+        reasons.append("rule errors: " + ", ".join(f"{n} {why}" for why, n in sorted(rules.items())))
     if garbled:
         reasons.append(f"{report}: unreadable " + "; ".join(garbled[:3]))
     return {"errors": sum(rules.values()), "error_areas": totals[0] if len(totals) == 1 else None,
