@@ -8,7 +8,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from .common import cli, magic, need_cell, need_file, write_json
+from .common import cli, magic, need_cell, need_file, read_text, write_json
 from ..errors import FlowError
 
 _RULE = re.compile(r"^(\d+)\t(.+)$")
@@ -41,9 +41,9 @@ def judge(report: Path) -> dict:
     A missing or garbled `total` line, or any line of another shape, fails naming the file:
     an unreadable report is not a clean one.
     """
-    report = Path(report)
+    report = need_file(report, "Magic DRC report")
     rules, totals, garbled = {}, [], []
-    for lineno, line in enumerate(report.read_text().splitlines(), 1):
+    for lineno, line in enumerate(read_text(report, "Magic DRC report").splitlines(), 1):
         if not line.strip():
             continue
         if m := _TOTAL.match(line):
@@ -57,8 +57,8 @@ def judge(report: Path) -> dict:
         reasons.append(f"{report}: {'no' if not totals else len(totals)} `total N` line(s)")
     elif totals[0]:
         reasons.append(f"total {totals[0]} error areas")
-    if any(rules.values()):
-        reasons.append("rule errors: " + ", ".join(f"{n} {why}" for why, n in sorted(rules.items()) if n))
+    if rules:  # the Tcl writes a rule line only for a rule with boxes: even a count of 0 is one
+        reasons.append("rule errors: " + ", ".join(f"{n} {why}" for why, n in sorted(rules.items())))
     if garbled:
         reasons.append(f"{report}: unreadable " + "; ".join(garbled[:3]))
     return {"errors": sum(rules.values()), "error_areas": totals[0] if len(totals) == 1 else None,
