@@ -27,8 +27,8 @@ GDS     := $(B)/$(CELL).gds
 EXT     := $(B)/ext
 BENCH_SRC := benches/lna_benches.yaml benches/bench_smallsig.spice.j2 benches/bench_two_tone.spice.j2 spec/lna.yaml zaslimlna/bench.py zaslimlna/rf.py zaslimlna/noise.py
 LAYOUT_SRC := $(wildcard zaslimlna/layout/*.py) params/$(CELL).yaml
-EXTRACT_SRC := zaslimlna/signoff/extract.py zaslimlna/signoff/extract.tcl zaslimlna/signoff/stacked_tech.py
-RC_SRC  := $(addprefix zaslimlna/signoff/,rc_view.py rc_restore.py rc_reduce.py rc_network.py magic_ext.py spice_read.py)
+EXTRACT_SRC := $(addprefix zaslimlna/signoff/,extract.py extract.tcl stacked_tech.py spice_read.py magic_tech.py common.py)
+RC_SRC  := $(addprefix zaslimlna/signoff/,rc_view.py rc_restore.py rc_reduce.py rc_network.py magic_ext.py spice_read.py common.py)
 
 # FORMS (what FORM may name), RC_<corner> (the extraction style spec/lna.yaml pairs with each model
 # section), RC_STYLES, DEV_CORNERS_<form> and DEVICES (the single-device benches), SKEWED_<form>
@@ -117,13 +117,13 @@ $(B)/layout.json: $(GDS)
 	$(PY) -m zaslimlna.layout_figures $< $(CELL) $@
 
 drc: $(B)/drc_magic.json $(B)/drc_klayout.json
-$(B)/drc_magic.json: $(GDS) zaslimlna/signoff/drc_magic.py zaslimlna/signoff/drc_magic.tcl
+$(B)/drc_magic.json: $(GDS) zaslimlna/signoff/drc_magic.py zaslimlna/signoff/drc_magic.tcl zaslimlna/signoff/common.py
 	$(PY) -m zaslimlna.signoff.drc_magic $< $(CELL) $@
-$(B)/drc_klayout.json: $(GDS) zaslimlna/signoff/drc_klayout.py
+$(B)/drc_klayout.json: $(GDS) zaslimlna/signoff/drc_klayout.py zaslimlna/signoff/common.py
 	$(PY) -m zaslimlna.signoff.drc_klayout $< $(CELL) $@
 
 ring: $(B)/ring.json
-$(B)/ring.json: $(GDS) zaslimlna/signoff/ring_check.py
+$(B)/ring.json: $(GDS) zaslimlna/signoff/ring_check.py zaslimlna/signoff/common.py
 	$(PY) -m zaslimlna.signoff.ring_check $< $(CELL) $@
 
 # Extraction in its own Magic process per RC-corner style (after DRC in the same process, Magic
@@ -135,7 +135,7 @@ $(EXT)/%/$(CELL).lvs.spice $(EXT)/%/$(CELL).pex.spice $(EXT)/%/$(CELL).kit_pex.s
 # the MiM plate correction by two routes (Magic with the kit's tech file against the stacked
 # one; met4-over-capm area x the tech file's plate capacitance), per RC-corner style
 plates: $(foreach s,$(RC_STYLES),$(EXT)/$(s)/$(CELL).plates.json)
-$(EXT)/%/$(CELL).plates.json: $(EXT)/%/$(CELL).kit_pex.spice $(GDS) zaslimlna/signoff/mim_plates.py zaslimlna/signoff/magic_tech.py
+$(EXT)/%/$(CELL).plates.json: $(EXT)/%/$(CELL).kit_pex.spice $(GDS) $(addprefix zaslimlna/signoff/,mim_plates.py magic_tech.py magic_ext.py spice_read.py rc_network.py common.py)
 	$(PY) -m zaslimlna.signoff.mim_plates $(GDS) $(CELL) $(EXT)/$* $*
 $(EXT)/%/$(CELL).rcx.spice: $(EXT)/%/$(CELL).magic_rc.spice $(RC_SRC)
 	$(PY) -m zaslimlna.signoff.rc_view $(CELL) $(EXT)/$*
@@ -144,12 +144,12 @@ $(EXT)/%/$(CELL).rcx.spice: $(EXT)/%/$(CELL).magic_rc.spice $(RC_SRC)
 # netlist (LVS, C-only and RC view of each style) against params/$(CELL).yaml `pins`
 LVS_VIEWS = $(foreach s,$(RC_STYLES),$(foreach v,lvs pex rcx,$(EXT)/$(s)/$(CELL).$(v).spice))
 lvs: $(B)/lvs.json
-$(B)/lvs.json: $(EXT)/nom/$(CELL).lvs.spice $(SCHEM) $(LVS_VIEWS) params/$(CELL).yaml zaslimlna/signoff/lvs.py
+$(B)/lvs.json: $(EXT)/nom/$(CELL).lvs.spice $(SCHEM) $(LVS_VIEWS) params/$(CELL).yaml $(addprefix zaslimlna/signoff/,lvs.py spice_read.py common.py)
 	$(PY) -m zaslimlna.signoff.lvs $< $(SCHEM) $(CELL) $@ $(LVS_VIEWS)
 
 # second route for the supply-path resistance: squares of the drawn metal x the tech's sheet R
 squares: $(B)/squares.json
-$(B)/squares.json: $(GDS) zaslimlna/signoff/squares.py zaslimlna/signoff/magic_tech.py spec/lna.yaml
+$(B)/squares.json: $(GDS) zaslimlna/signoff/squares.py zaslimlna/signoff/magic_tech.py zaslimlna/signoff/common.py spec/lna.yaml
 	$(PY) -m zaslimlna.signoff.squares $(GDS) $(CELL) $@
 
 # the input devices' gate paths by two routes, the RC view of every style and squares on the GDS
@@ -157,7 +157,7 @@ $(B)/squares.json: $(GDS) zaslimlna/signoff/squares.py zaslimlna/signoff/magic_t
 # gate path: build/<cell>/gate_res.json says "pass"
 gate_res: $(B)/gate_res.json
 $(B)/gate_res.json: $(GDS) $(foreach s,$(RC_STYLES),$(EXT)/$(s)/$(CELL).rcx.spice) spec/lna.yaml $(B)/sizing.json \
-                    $(addprefix zaslimlna/signoff/,gate_res.py gate_squares.py squares.py magic_tech.py)
+                    $(addprefix zaslimlna/signoff/,gate_res.py gate_squares.py squares.py magic_tech.py spice_read.py rc_network.py common.py)
 	$(PY) -m zaslimlna.signoff.gate_res $(GDS) $(CELL) $(EXT) $(B)/sizing.json $@
 
 # NF per ohm in each gate path and per 0.1 pF at IN: the small-signal bench on copies of the
