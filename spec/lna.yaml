@@ -119,7 +119,7 @@ rows:
     name: Reverse isolation |V(IN)/V(OUT)|, output driven, 0.9 GHz
     unit: dB
     dir: max
-    limit: null                # the brief names the row without a figure
+    limit: null                # the specification names the row without a figure
     stretch: true
   - id: psrr_db
     bench: smallsig
@@ -167,7 +167,7 @@ milestone:
     gain_db:
       decision: confirmed
       reason: >-
-        Reachable by hand and in simulation (worst lna_fb 16.68 dB, lna_cs 15.02 dB at SS 125 C);
+        Reachable in the hand analysis and in simulation (worst lna_fb 16.68 dB, lna_cs 15.02 dB at SS 125 C);
         lna_cg's 12.57 dB at SS 125 C is its headroom-limited finding (gain = (1 + eta) (gm/Id)
         V_RL with the gate at 1.2 V), not a reason to revise.
     idd_ma:
@@ -183,6 +183,7 @@ milestone:
     area_mm2:
       decision: confirmed
       reason: >-
-        lna_fb is laid out at 0.01784 mm2 with its guard ring and bypass (issue 7), inside the
+        lna_fb as laid out when this was decided (commit c0c79c1; `make layout CELL=lna_fb`,
+        build/lna_fb/layout.json) measured 0.01784 mm2 with its guard ring and bypass, inside the
         limit; the other rivals' MiM plates (lna_cs 18.0 pF in 0.0089 mm2, lna_cg 29.1 pF in
-        0.0145 mm2, against lna_fb's 33.7 pF in 0.0168 mm2) leave their layouts room to meet it.
+        0.0145 mm2, against that layout's 33.7 pF in 0.0168 mm2) leave their layouts room to meet it.

@@ -141,7 +141,7 @@ def test_sid_by_a_drain_resistor_agrees_with_the_ccvs_route(second_route):
     for r in second_route:
         p = r["p"]
         assert r["vdr"] == pytest.approx(p["vds"], abs=5e-3), "drain not at the fitted Vds"
-        # the 5%, and a 10% offset fails
+        # the gate's 5% (benches/devices.yaml gates.second_route_rel), and a 10% offset fails
         assert_agrees(r["sid"], p["sid_a2_hz"], GATES["second_route_rel"],
                       f"Sid {p['device']} L={p['l_um']}: drain resistor against CCVS")
 

@@ -1,4 +1,4 @@
-"""Every sign-off gate bites just past its edge (issue 8).
+"""Every sign-off gate bites just past its edge.
 
 Report gates: a real clean report (tests/fixtures/, README there) is copied into the test's run
 folder, ONE line of it is changed, and the copy goes to the parser the gate uses; the verdict must

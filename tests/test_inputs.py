@@ -9,17 +9,17 @@ from zaslimlna.errors import FlowError
 from conftest import CASES, env_without_kit
 
 
-def test_spec_has_every_row_of_the_brief():
+def test_spec_has_every_row_of_the_specification():
     data = spec.load()
     ids = [r["id"] for r in data["rows"]]
     assert set(spec.BRIEF_ROWS) <= set(ids)
     binding = {r["id"] for r in data["rows"] if not r["stretch"]}
     assert binding == {"nf_db", "s11_db", "gain_db", "idd_ma", "iip3_dbm", "area_mm2"}
-    brief = {"nf_db": 5.5, "s11_db": -10, "gain_db": 14, "idd_ma": 3, "iip3_dbm": -10,
+    specified = {"nf_db": 5.5, "s11_db": -10, "gain_db": 14, "idd_ma": 3, "iip3_dbm": -10,
              "area_mm2": 0.02, "f3db_hi_ghz": 1.2}
     for r in data["rows"]:
-        if r["id"] in brief:
-            assert r["limit"] == brief[r["id"]], r["id"]
+        if r["id"] in specified:
+            assert r["limit"] == specified[r["id"]], r["id"]
 
 
 def test_spec_missing_row_names_file_and_row():

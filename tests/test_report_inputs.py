@@ -266,7 +266,7 @@ def test_milestone_of_the_copy_is_the_build_s(ms):
     text = milestone.render(SPEC, RIVALS, ms)
     assert text == milestone.render(SPEC, RIVALS, BUILD)
     rows = {ln.split("|")[1].strip(): ln for ln in text.splitlines() if ln.startswith("| ")}
-    # the rivals spec/rivals.yaml says are not laid out; no figure by hand for IIP3 or area
+    # the rivals spec/rivals.yaml says are not laid out; no hand figure for IIP3 or area
     assert rows["area_mm2"].count("| not laid out |") == len(OTHERS)
     assert "none (the hand models are small-signal)" in rows["iip3_dbm"]
     assert "none (the hand models draw no layout)" in rows["area_mm2"]

@@ -1,6 +1,7 @@
 """Every rival sized as code: the committed params are the code's, a hand-edited field is caught,
-the hand current model's claimed range holds every simulated corner-temperature, and bad input
-is named (lna_fb's cases)."""
+the hand current model's claimed range holds the current the short form simulates at its 9
+corner-temperatures (TT/SS/FF x -40/27/125 C; in each view the cell has, pre and, laid out, post),
+and bad input is named (lna_fb's cases)."""
 import copy
 import importlib
 import json

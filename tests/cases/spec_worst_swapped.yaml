@@ -83,7 +83,7 @@ rows:
     name: Reverse isolation |V(IN)/V(OUT)|, output driven, 0.9 GHz
     unit: dB
     dir: max
-    limit: null                # the brief names the row without a figure
+    limit: null                # the specification names the row without a figure
     stretch: true
   - id: psrr_db
     bench: smallsig

@@ -7,10 +7,11 @@ CS with a 50 ohm shunt termination, inverter-based resistive shunt feedback (`ln
 gates, the NMOS a copy of a reference diode fed by parallel poly resistors (the current follows
 the poly corner as the devices do), the PMOS gate on a divider from VDD to the output (it carries
 what the NMOS sets), the feedback resistor DC-blocked by a MiM), and
-common gate with 1/gm = 50 ohm. Each cell is to be drawn here (gdstk), signed off with Magic and
-the kit's KLayout deck, matched in netgen LVS, extracted, and re-simulated in ngspice; today
-`lna_fb` is, `lna_cs` and `lna_cg` are sized and simulated pre layout. What is not yet built or
-met stands in the one list below.
+common gate with 1/gm = 50 ohm. The flow draws a cell with its own generators (gdstk), signs it
+off with Magic and the kit's KLayout deck, matches it in netgen LVS, extracts it and simulates it
+again in ngspice. Today only `lna_fb` is laid out and signed off; `lna_cs` and `lna_cg` are sized
+and simulated pre layout only, with no layout, no sign-off and no area (`laid_out` in
+`spec/rivals.yaml`). What is not yet built or met stands in the one list below.
 
 ## Set-up (a fresh machine of the `chip` kind: Python 3.11, ngspice, Magic, netgen, KLayout, $PDK_ROOT/sky130A)
 
