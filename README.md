@@ -15,8 +15,9 @@ and simulated pre layout only, with no layout, no sign-off and no area (`laid_ou
 
 ## Set-up (a fresh machine of the `chip` kind: Python 3.11, ngspice, Magic, netgen, KLayout, $PDK_ROOT/sky130A)
 
-    make          # the main job: installs the Python packages, runs the full-form flow of every
-                  # cell, the tests, and prints the one list of what is unmet (full form)
+    make          # the main job: installs the Python packages, runs the full-form flow (lna_fb
+                  # from layout to sign-off, the other rivals pre layout), the tests, and prints
+                  # the one list of what is unmet (full form)
     make test     # the tests: short-form sign-off, the spec check, then pytest (what CI runs)
 
 `make` with no target is the main job (`.DEFAULT_GOAL := all`; `tests/test_default_goal.py` asks

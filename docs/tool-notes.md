@@ -73,7 +73,7 @@ On today's lna_fb (moves upward, the smallest drawable step past, the largest in
 
 ## Single-device noise and gm/Id benches
 - ngspice 45 resistor temperature for noise: `dtemp=D` (kelvin above the circuit temperature) is honoured exactly; `temp=T` on the instance gives the noise of T + 27 C whatever `option temp` is. `ngspice -b` on a deck of `R1 a 0 50 temp=125`, a 1 Tohm feed from an AC source and `noise v(a) V1 lin 2 1e6 2e6` at `option temp=27` prints onoise^2 / (4 k 50) = 425.15 K; with `dtemp=98` instead 398.15 K. The flow uses `dtemp` (`tests/test_noise.py::test_two_pad_cascade_matches_friis` holds a hot pad by it).
-- BSIM4 `.noise` per-device contributions of a kit FET: `onoise.m.xm1.m<model>.id` (channel thermal), `.1overf`, `.rd`, `.rs`, `.rbpb`... (rbodymod = 1 body resistors), `.igs`/`.igd`/`.igb`; all densities (V/sqrt(Hz)), summed in squares. Both nfet_01v8_lvt and pfet_01v8_lvt use tnoimod = 1 in every bin; the flicker exponent EF is 1.2 (nfet) and 0.88 (pfet) (`grep -n -i "tnoimod\|^+ *ef " $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice`, the nlowvt_model and plowvt_model bins).
+- BSIM4 `.noise` per-device contributions of a kit FET: `onoise.m.xm1.m<model>.id` (channel thermal), `.1overf`, `.rd`, `.rs`, `.rbpb`... (rbodymod = 1 body resistors), `.igs`/`.igd`/`.igb`; all densities (V/sqrt(Hz)), summed in squares. Both nfet_01v8_lvt and pfet_01v8_lvt use tnoimod = 1 in every bin; the flicker exponent EF is 1.2 (nfet) and 0.88 (pfet) (`grep -n "^\.model [np]lowvt_model\|tnoimod\| ef = " $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice`: 40 nlowvt_model and 42 plowvt_model bins).
 - The kit pfet's drain noise in moderate and weak inversion is about q Id, half the shot noise 2 q Id that the long-channel floor gamma_gm = n/2 assumes: at gm/Id = 20 and 27 C its gamma_gm is 0.50-0.52 (Sid 0.51-0.54 x 2 q Id; 0.44 at -40 C, 0.62-0.67 at 125 C). The nfet's gamma_gm is 1.50 there, 1.55 x 2 q Id (`make gamma FORM=full` → params/devices/gamma.yaml, every section and both lengths; Sid / (2 q Id) = 2 gamma_gm (gm/Id) kT/q).
 - `save <@device params>` alone drops node voltages and the noise vectors (`onoise_spectrum` "invalid"): write `save all @m...[gm] ...`.
 - `meas dc X when vec=val fall=last` on a vector made by `let` in the DC plot works; a failed meas leaves a preset `let X = 999` alone (test it with `if X < 900`). After `op`/`noise` the current plot changes: keep the DC plot name (`set dcplot = $curplot`) and `setplot $dcplot` before the next meas.
