@@ -3,7 +3,7 @@
 `python -m zaslimlna.report_data` made every report under reports/ and copied the build files its
 writer read into reports/<dir>/data/<stem>/ (made.json names the command). Here each writer runs
 again in a copy of the tracked tree whose build/ holds that data and nothing else: a report edited
-by hand, a figure from a file that is not committed, or a writer changed since differs and fails.
+outside its writer, a figure from a file that is not committed, or a writer changed since differs and fails.
 """
 import difflib
 import json

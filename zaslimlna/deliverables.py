@@ -2,8 +2,8 @@
 
 An entry is built when every artifact exists and its proof holds: every gate JSON says
 "pass": true, every test pattern matches at least one test of the last pytest report (JUnit XML,
-`make test` writes build/pytest.xml) and every match passed. Nothing here is a flag typed by
-hand: the file names where to look, the code looks.
+`make test` writes build/pytest.xml) and every match passed. Nothing here is a typed flag: the
+file names where to look, the code looks.
 """
 import json
 import re

@@ -8,7 +8,7 @@ print). When the first OUT lies under reports/, every file under build/ that the
 copied into reports/<dir>/data/<stem>/ (the same relative paths), with made.json naming the
 command, the outputs and those files. tests/test_report_data.py renders each committed report
 again from that data alone, in a copy of the tracked tree, and fails if one byte differs: a report
-edited by hand, or made from data that is not committed, fails.
+edited outside its writer, or made from data that is not committed, fails.
 """
 import json
 import os

@@ -2,8 +2,8 @@
 
 Why: Magic 8.3's extresist adds every coupling capacitance of a net to that net's capacitance to
 the substrate before it spreads it over the net's new subnodes (resis/ResReadExt.c, "coupling
-capacitors are added twice, moving the capacitance to the substrate"; RTimothyEdwards/magic
-issue 550). ext2spice then drops the coupling capacitors of a net whose node was replaced
+capacitors are added twice, moving the capacitance to the substrate"; Magic's tracker, "extresist converts
+coupling capacitance to substrate capacitance"). ext2spice then drops the coupling capacitors of a net whose node was replaced
 (killnode) and keeps, on top of the lumped share, those of a net whose node kept its name. On
 lna_fb that turned the 0.84 pF IN-G plate coupling into 0.84 pF from IN to ground and left
 OUT's and VDD's couplings counted twice (docs/tool-notes.md).
