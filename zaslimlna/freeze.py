@@ -4,8 +4,9 @@
     python -m zaslimlna.freeze              (compare spec/lna.yaml with the frozen limits)
 
 spec/lna.limits.frozen holds, per row, the direction and the specification's figure (a limit
-never changes), and a sha256 digest over them. spec.load() holds spec/lna.yaml to it once the table names its
-milestone: a limit edited afterwards, by any amount, is refused, naming the row.
+never changes), and a sha256 digest over them. spec.load() holds spec/lna.yaml to it, and refuses
+the table without its `milestone` block: a limit edited afterwards, by any amount, is refused,
+naming the row.
 """
 import hashlib
 import json
@@ -41,12 +42,16 @@ def render(spec: dict) -> str:
     return "\n".join(out) + "\n"
 
 
-def check(spec: dict, spec_path: Path, frozen: Path = FROZEN) -> None:
+def check(spec: dict, spec_path: Path, frozen: Path | None = None) -> None:
     """FlowError naming each row whose limits changed since the freeze (or a tampered digest)."""
+    frozen = frozen or FROZEN
     data = yamlio.load_file(frozen, "frozen limits", " (written by `python -m zaslimlna.freeze "
                                                      "--write` at the milestone)")
     if not isinstance(data, dict) or not isinstance(data.get("rows"), list) or "sha256" not in data:
         raise FlowError(f"{frozen}: needs `rows` and `sha256`")
+    for i, r in enumerate(data["rows"]):
+        if not (isinstance(r, list) and len(r) == 4 and isinstance(r[0], str)):
+            raise FlowError(f"{frozen}: row {i} is not [id, dir, limit, stretch]: {r!r}")
     frozen_rows = [list(r) for r in data["rows"]]
     if digest(frozen_rows) != data["sha256"]:
         raise FlowError(f"{frozen}: its rows no longer match its sha256: the frozen limits were edited")

@@ -1,4 +1,5 @@
 """The specification table (spec/lna.yaml): load it and refuse a malformed one."""
+import math
 from pathlib import Path
 
 
@@ -24,13 +25,17 @@ BRIEF_ROWS = ("nf_db", "s11_db", "gain_db", "idd_ma", "iip3_dbm", "area_mm2",
 
 
 def load(path: Path = SPEC, check_frozen: bool = True) -> dict:
-    """The table, checked. spec/lna.yaml itself, once it names its milestone, is also held to the
-    limits the milestone froze (zaslimlna/freeze.py); a copy elsewhere (a test case) is not."""
+    """The table, checked. spec/lna.yaml itself must name its milestone and is held to the limits
+    the milestone froze (zaslimlna/freeze.py); a copy elsewhere (a test case) is not."""
     data = yamlio.load_file(path, "specification file")
     if not isinstance(data, dict) or "rows" not in data or "conditions" not in data:
         raise FlowError(f"{path}: needs `conditions` and `rows`")
+    if not isinstance(data["rows"], list) or not isinstance(data["conditions"], dict):
+        raise FlowError(f"{path}: `rows` must be a list and `conditions` a mapping")
     ids = []
     for i, row in enumerate(data["rows"]):
+        if not isinstance(row, dict):
+            raise FlowError(f"{path}: row {i} is not a mapping: {row!r}")
         missing = ROW_KEYS - set(row)
         if missing:
             raise FlowError(f"{path}: row {i} ({row.get('id', '?')}) lacks {sorted(missing)}")
@@ -40,6 +45,13 @@ def load(path: Path = SPEC, check_frozen: bool = True) -> dict:
             raise FlowError(f"{path}: row {row['id']}: dir must be min or max, not {row['dir']!r}")
         if row["limit"] is None and not row["stretch"]:
             raise FlowError(f"{path}: binding row {row['id']} has no limit")
+        lim = row["limit"]
+        if lim is not None and (isinstance(lim, bool) or not isinstance(lim, (int, float))
+                                or not math.isfinite(lim)):
+            raise FlowError(f"{path}: row {row['id']}: limit {lim!r} is not a finite number")
+        if not isinstance(row["stretch"], bool):
+            raise FlowError(f"{path}: row {row['id']}: stretch must be true or false, not "
+                            f"{row['stretch']!r}")
         if row["id"] in BAND_ROWS or "worst" in row:
             _check_worst(path, row)
         if "revised" in row:
@@ -52,8 +64,14 @@ def load(path: Path = SPEC, check_frozen: bool = True) -> dict:
     _check_conditions(path, data["conditions"])
     if "milestone" in data:
         _check_milestone(path, data)
-        if check_frozen and Path(path).resolve() == SPEC.resolve():
-            from . import freeze
+    if Path(path).resolve() == SPEC.resolve():
+        # the project's table has passed its first milestone: without the block there would be no
+        # decisions and no freeze, so deleting it is refused, never a way to edit a limit
+        from . import freeze
+        if "milestone" not in data:
+            raise FlowError(f"{path}: no `milestone` block: the table's first milestone (its "
+                            f"decisions) is required, and its limits are held to {freeze.FROZEN}")
+        if check_frozen:
             freeze.check(data, path)
     return data
 
