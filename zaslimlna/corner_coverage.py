@@ -18,6 +18,7 @@ REPORT = ROOT / "reports" / "lna_fb" / "signoff.md"
 # the C-only view is a diagnostic the check does not hold.
 VIEW_LABELS = {"pre": "pre", "post RC": "post", "post": "post", "post C-only": None}
 HELD = ("pre", "post")
+NOT_RUN = "-"          # the report's cell for a figure the form does not run at that pair
 _PAIR = re.compile(r"(\w+)\s+([+-]?\d+)\s*C")
 
 
@@ -52,13 +53,18 @@ def figures(report_text: str, where: str = "signoff report") -> dict:
             continue
         vals = {}
         for name, cell in zip(cols[2:], cells[2:]):
+            if cell == NOT_RUN:
+                continue                               # a figure the form does not run there
             try:
-                v = float(cell)
+                vals[name] = float(cell)               # nan kept: _worst refuses it on a held row
             except ValueError:
-                continue                               # `-`: a figure the form does not run there
-            if math.isfinite(v):
-                vals[name] = v
-        table[(m.group(1), int(m.group(2)), view)] = vals
+                raise FlowError(f"{where}: {name} at {cells[0]} {cells[1]} is `{cell}`, not a "
+                                f"number (nor `{NOT_RUN}`, a figure the form does not run "
+                                "there)") from None
+        key = (m.group(1), int(m.group(2)), view)
+        if key in table:
+            raise FlowError(f"{where}: two {cells[1]} rows for {cells[0]}: {ln}")
+        table[key] = vals
     return table
 
 
@@ -78,10 +84,18 @@ def _worst(report_text: str, spec: dict, where: str) -> dict:
     out = {}
     for row in _binding_rows(spec):
         rid = row["id"]
-        seen = [((c, t, v), table[(c, t, v)][rid]) for c, t in full for v in HELD
-                if rid in table[(c, t, v)]]
-        if not seen:
-            raise FlowError(f"{where}: no figure for binding row {rid} in the figures table")
+        pairs = speclib.corner_list(spec, "full", row["bench"])
+        # each pair the full form runs the row's bench at must hold a finite figure
+        for c, t in pairs:
+            for v in HELD:
+                got = table[(c, t, v)].get(rid)
+                if got is None:
+                    raise FlowError(f"{where}: no {rid} figure at {c} {t:+d} C {v} (the full "
+                                    "form runs it there)")
+                if not math.isfinite(got):
+                    raise FlowError(f"{where}: {rid} at {c} {t:+d} C {v} is {got}, not a "
+                                    "finite figure")
+        seen = [((c, t, v), table[(c, t, v)][rid]) for c, t in pairs for v in HELD]
         pick = min if row["dir"] == "min" else max
         value = pick(v for _, v in seen)
         out[rid] = (value, [at for at, v in seen if v == value])
@@ -110,11 +124,18 @@ def missed(report_text: str, spec: dict, where: str = "signoff report") -> list[
     return out
 
 
-if __name__ == "__main__":
+def main() -> int:
     try:
+        if not REPORT.is_file():
+            raise FlowError(f"{REPORT}: the committed full-form report is missing "
+                            "(`make signoff FORM=full` writes it)")
         gaps = missed(REPORT.read_text(), speclib.load(), str(REPORT))
     except (OSError, FlowError) as exc:
         print(f"error: {exc}", file=sys.stderr)
-        sys.exit(1)
+        return 1
     print("\n".join(gaps) or f"{REPORT}: the short form runs every binding row's worst pair")
-    sys.exit(1 if gaps else 0)
+    return 1 if gaps else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
