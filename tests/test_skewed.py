@@ -3,11 +3,12 @@ temperature, reported in a table of their own beside the binding one, and gating
 import json
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 import yaml
 
-from zaslimlna import ROOT, bench, check, corner_coverage, mc, signoff_report, spec as speclib
+from zaslimlna import ROOT, bench, check, corner_coverage, mc, signoff_report, skewed, spec as speclib
 from zaslimlna.bench_conditions import view_pairs
 from zaslimlna.errors import FlowError
 from conftest import CASES, CELL, built
@@ -209,9 +210,19 @@ def test_skewed_figures_open_no_row(tmp_path, spec, capsys):
     text = check.report(res, CELL, "full")
     assert "Skewed sections, informative, gate nothing (sf: fast NMOS, slow PMOS" in text
     assert check.main(["--cell", CELL, "--form", "full", "--build", str(tmp_path), "--release"]) == 0
-    # nor does a skewed result that did not run: it is named, the check passes
+    # a skewed result the form runs but that is missing fails the check, naming the file
     (tmp_path / CELL / "bench-full" / "post" / "fs.json").unlink()
     res = check.evaluate(CELL, "full", spec, tmp_path)
-    assert res["missing"] == [] and any("post/fs.json" in m for m in res["skewed"]["missing"])
-    assert check.main(["--cell", CELL, "--form", "full", "--build", str(tmp_path), "--release"]) == 0
+    assert res["open_rows"] == [] and res["skewed"] is None
+    assert any("post/fs.json: bench result is missing" in m for m in res["missing"]), res["missing"]
+    assert check.main(["--cell", CELL, "--form", "full", "--build", str(tmp_path), "--release"]) == 1
     capsys.readouterr()
+
+
+def test_a_form_without_skewed_sections_says_not_run(spec):
+    """The short form runs no skewed section: the table records why, and the check prints it."""
+    res = skewed.table(Path("no-such-bench-dir"), spec, "short")
+    assert res["rows"] == [] and res["sections"] == []
+    assert res["not_run"] == "not run in the short form (spec/lna.yaml forms.short.skewed: none)"
+    text = "\n".join(check.skewed_report(res, "short"))
+    assert "not run in the short form (spec/lna.yaml forms.short.skewed: none)" in text

@@ -34,6 +34,9 @@ def load_settings(path: Path = BENCHES / "lna_benches.yaml") -> dict:
 
 
 VIEWS = ("pre", "post", "post_c")
+# the stretch figures that are NaN when their edge lies beyond the sweep (no -3 dB edge, no 1 dB
+# compression inside it): every other figure must be finite
+NAN_BEYOND_SWEEP = ("f3db_hi_ghz", "p1db_dbm")
 VIEW_NETLIST = {"post": "rcx", "post_c": "pex"}   # the RC view; the C-only view (diagnostic)
 
 
@@ -181,9 +184,8 @@ def run(cell: str, netlist: Path, view: str, corner: str, form: str, out: Path,
     for t in sorted({*small, *tone}, key=int):
         figures[t] = {**small.get(t, {}), **tone.get(t, {})}
     for t, fig in figures.items():
-        # stretch figures may be nan (no -3 dB edge, no 1 dB compression inside the sweep)
         bad = [k for k, v in fig.items() if isinstance(v, float) and not np.isfinite(v)
-               and k not in ("f3db_hi_ghz", "p1db_dbm")]
+               and k not in NAN_BEYOND_SWEEP]
         if bad:
             raise FlowError(f"{cell} {view} {corner} {t} C: measurement NaN/inf: {bad} (run folder {rundir})")
     result = {"cell": cell, "view": view, "corner": corner, "form": form, "netlist": str(dut),

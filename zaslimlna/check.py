@@ -10,10 +10,14 @@ corner-temperature and value.
 Stretch rows are printed and gate nothing. Until the first release open rows do not fail the
 check; from the first release on (a file RELEASE at the top, or --release) they do, except a row
 with three recorded attempts and an out-of-reach analysis (reports/<cell>/attempts.yaml). The one
-list of everything unmet, deliverables too, is zaslimlna/unmet.py. A figure that is NaN, or a
-bench file that is absent for a corner of the form, always fails.
+list of everything unmet, deliverables too, is zaslimlna/unmet.py. A figure that is NaN,
+non-finite or not a number, a bench or layout file that is absent or unreadable for a pair of the
+form, and a figure absent from a result where the form runs its bench, always fail, each named
+with its file. The pairs a bench does not run in the form (spec/lna.yaml forms) are printed as
+not run, by design.
 The skewed model sections (spec/lna.yaml skewed_corners; the full form runs them) are printed
-after the open rows, worst per figure, as information: they never open a row nor fail the check.
+after the open rows, worst per figure, as information: they never open a row; a form that runs
+none says so; in a form that runs them, a skewed result that is missing or unreadable fails.
 
 A laid-out cell is also held at its Monte Carlo runs (zaslimlna/mc.py: mean - 3 sigma for a min
 row, mean + 3 sigma for a max row, per view); a miss there opens the row like any corner, named
@@ -40,27 +44,44 @@ VIEWS = ("pre", "post")
 NOT_LAID_OUT = "not laid out"
 
 
+def _read_json(path: Path, what: str) -> tuple[dict | None, str | None]:
+    """(data, None), or (None, why): a missing file, or one that is not a JSON mapping."""
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        return None, f"{path}: missing ({what})"
+    except (OSError, ValueError) as exc:
+        return None, f"{path}: cannot read {what}: {exc}"
+    if not isinstance(data, dict):
+        return None, f"{path}: {what} is not a JSON mapping"
+    return data, None
+
+
 def load_figures(cell: str, form: str, spec: dict, build: Path = BUILD,
                  views: tuple = VIEWS, laid_out: bool = True) -> tuple[dict, list]:
-    """{view: {(corner, temp): figures}}, and the list of missing bench results."""
-    figs, missing = {}, []
+    """{view: {(corner, temp): figures}} (and figs["paths"]: {(view, corner, temp): the file}),
+    and the list of bench results missing or unreadable, each naming its file."""
+    figs, missing = {"paths": {}}, []
     for view in views:
         figs[view] = {}
         for corner, temp in speclib.all_pairs(spec, form):
             path = build / cell / f"bench-{form}" / view / f"{corner}.json"
-            try:
-                data = json.loads(path.read_text())
-            except (OSError, ValueError):
-                missing.append(f"{path} ({corner} {temp} C)")
+            data, why = _read_json(path, f"bench result, {corner} {temp} C")
+            if why:
+                missing.append(why)
                 continue
-            if str(temp) in data.get("temps", {}):
-                figs[view][(corner, temp)] = data["temps"][str(temp)]
+            fig = data.get("temps", {}).get(str(temp)) if isinstance(data.get("temps"), dict) else None
+            if isinstance(fig, dict):
+                figs[view][(corner, temp)] = fig
+                figs["paths"][(view, corner, temp)] = path
             else:
-                missing.append(f"{path} ({corner} {temp} C)")
+                missing.append(f"{path}: no figures at {temp} C ({corner} {temp} C)")
     lay = build / cell / "layout.json"
-    layout = json.loads(lay.read_text()) if lay.is_file() else None
-    if layout is None and laid_out:
-        missing.append(f"{lay} (area)")
+    layout = None
+    if laid_out:
+        layout, why = _read_json(lay, "layout figures (area)")
+        if why:
+            missing.append(why)
     figs["layout"] = layout
     return figs, missing
 
@@ -69,17 +90,29 @@ def judge(value, row) -> str:
     lim = speclib.limit(row)
     if value is None:
         return "unmeasured"
-    if isinstance(value, float) and math.isnan(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return "not a number"
+    if math.isnan(value):
         return "nan"
+    if not math.isfinite(value):
+        return "non-finite"
     if lim is None:
         return "info"
     ok = value >= lim if row["dir"] == "min" else value <= lim
     return "pass" if ok else "MISS"
 
 
+def _number(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool)
+
+
+# the statuses that fail the check whatever the release: a figure that is there but unusable
+BROKEN = ("nan", "non-finite", "not a number")
+
+
 def worst(values: list[tuple[str, float]], row) -> tuple[str, float] | None:
     """The (where, value) farthest on the failing side of the row's limit."""
-    vals = [(w, v) for w, v in values if v is not None and not (isinstance(v, float) and math.isnan(v))]
+    vals = [(w, v) for w, v in values if _number(v) and not math.isnan(v)]
     if not vals:
         return None
     return (min if row["dir"] == "min" else max)(vals, key=lambda wv: wv[1])
@@ -90,7 +123,7 @@ def evaluate(cell: str, form: str, spec: dict, build: Path = BUILD,
     riv = rivals_data or rivals.load()
     views, laid_out = rivals.views(cell, riv), rivals.entry(cell, riv)["laid_out"]
     figs, missing = load_figures(cell, form, spec, build, views, laid_out)
-    lines, open_rows, nans, mc_bad = [], [], [], []
+    lines, open_rows, nans, mc_bad, bad_figs = [], [], [], [], []
     mc_found, mc_rows = [], []
     if laid_out:
         mc_found, mc_missing = mc.results(cell, form, spec, build)
@@ -100,16 +133,29 @@ def evaluate(cell: str, form: str, spec: dict, build: Path = BUILD,
         rid = row["id"]
         statuses, seen = [], []
         if row["bench"] != "layout":
+            # the pairs the row's bench runs in the form; the others are listed as not run
             for corner, temp in speclib.corner_list(spec, form, row["bench"]):
                 vals = {v: figs.get(v, {}).get((corner, temp), {}).get(rid) for v in VIEWS}
+                for v in views:
+                    path = figs["paths"].get((v, corner, temp))
+                    if path is not None and figs[v][(corner, temp)].get(rid) is None:
+                        # the result is there and the form runs the row there: a lost figure
+                        missing.append(f"{path}: no {rid} figure at {temp} C (the {form} form "
+                                       f"runs {row['bench']} at {corner} {temp} C)")
                 st = {v: judge(vals[v], row) if v in views else NOT_LAID_OUT for v in VIEWS}
                 statuses += [st[v] for v in views]
                 where = f"{corner} {temp:+d}C"
                 seen += [(f"{where} {v}", vals[v]) for v in views]
                 lines.append((rid, where, vals["pre"], vals["post"], row, st))
+                bad_figs += [f"{figs['paths'][(v, corner, temp)]}: {rid} at {temp} C is "
+                             f"{vals[v]!r} ({st[v]})" for v in views if st[v] in BROKEN]
         else:
             val = (figs["layout"] or {}).get(rid)
+            if laid_out and figs["layout"] is not None and val is None:
+                missing.append(f"{build / cell / 'layout.json'}: no {rid} figure")
             st = judge(val, row) if laid_out else NOT_LAID_OUT
+            if st in BROKEN:
+                bad_figs.append(f"{build / cell / 'layout.json'}: {rid} is {val!r} ({st})")
             statuses.append(st)
             seen.append(("layout", val))
             lines.append((rid, "layout", val, val, row, {"pre": st, "post": st}))
@@ -127,19 +173,25 @@ def evaluate(cell: str, form: str, spec: dict, build: Path = BUILD,
                 lines.append((rid, where, vals["pre"], vals["post"], row, st))
                 mc_bad += [f"{rid} {where} {v}: {g[v][1]['why']}" for v in g
                            if st[v] in ("nan", "short")]
-        if "nan" in statuses:
+        if any(s in BROKEN for s in statuses):
             nans.append(rid)
         if not row["stretch"] and any(s != "pass" for s in statuses):
             why = sorted({s for s in statuses if s != "pass"})
             open_rows.append((rid, row["name"], ", ".join(why), worst(seen, row)))
-    # information only: kept apart from lines/open_rows/missing/nans, which decide the exit
-    skew = skewed.table(build / cell / f"bench-{form}", spec, form, strict=False)
+    # information only; but a skewed result the form runs and the check cannot read fails it
+    try:
+        skew = skewed.table(build / cell / f"bench-{form}", spec, form)
+    except FlowError as exc:
+        skew = None
+        missing.append(f"skewed sections: {exc}")
     res = {"lines": lines, "open_rows": open_rows, "missing": missing, "nans": nans,
+           "bad_figures": bad_figs, "not_run": not_run(spec, form),
            "skewed": skew, "delivered": rivals.is_delivered(cell, riv), "findings": [],
            "uncaused": [], "mc_bad": mc_bad}
     if not res["delivered"]:
         # a rival's misses are findings, each with its stated cause; none opens a row
-        causes = _causes(build / cell / "sizing.json")
+        explain = [r for r in open_rows if r[2] != NOT_LAID_OUT]
+        causes = _causes(build / cell / "sizing.json") if explain else {}
         for rid, name, why, w in open_rows:
             cause = (f"{NOT_LAID_OUT} (spec/rivals.yaml laid_out: false)" if why == NOT_LAID_OUT
                      else causes.get(rid))
@@ -151,16 +203,45 @@ def evaluate(cell: str, form: str, spec: dict, build: Path = BUILD,
 
 
 def _causes(path: Path) -> dict:
-    """The rows a rival's sizing record explains: {row id: cause}; {} if there is no record."""
+    """The rows a rival's sizing record explains: {row id: cause}. A record that is missing or
+    unreadable is an error naming the file (its findings could not be explained); one without
+    `causes` explains none."""
     try:
-        return json.loads(path.read_text()).get("causes") or {}
-    except (OSError, ValueError):
-        return {}
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise FlowError(f"{path}: the sizing record is missing: the rival's findings need the "
+                        "causes it states (`make sizing`)") from None
+    except (OSError, ValueError) as exc:
+        raise FlowError(f"{path}: cannot read the sizing record: {exc}") from None
+    causes = data.get("causes", {}) if isinstance(data, dict) else None
+    if not isinstance(causes, dict) or not all(
+            isinstance(k, str) and isinstance(v, str) and v.strip() for k, v in causes.items()):
+        raise FlowError(f"{path}: `causes` must map each row id to a written cause, not {causes!r}")
+    return causes
+
+
+def not_run(spec: dict, form: str) -> list[str]:
+    """Per bench, the (corner, temperature) pairs of the table the form does not run (by design,
+    spec/lna.yaml forms.<form>.<bench>), as the check prints them."""
+    out = []
+    c = spec["conditions"]
+    every = [(k, int(t)) for k in c["corners"] for t in c["temps_c"]]
+    for bench in ("smallsig", "two_tone"):
+        ran = speclib.corner_list(spec, form, bench)
+        skip = [p for p in every if p not in ran]
+        rows = [r["id"] for r in spec["rows"] if r["bench"] == bench]
+        if skip and rows:
+            out.append(f"{', '.join(rows)}: not run in the {form} form at "
+                       f"{', '.join(f'{k} {t:+d}C' for k, t in skip)} (spec/lna.yaml "
+                       f"forms.{form}.{bench})")
+    return out
 
 
 def fmt(v) -> str:
     if v is None:
         return "-"
+    if not _number(v):
+        return repr(v)[:9]             # a garbled figure is shown as it is (and fails the check)
     return f"{v:.3f}" if abs(v) >= 0.01 or v == 0 else f"{v:.2e}"
 
 
@@ -199,10 +280,15 @@ def report(res: dict, cell: str, form: str) -> str:
             out.append(f"      cause: {cause or 'NONE STATED: a miss without a cause fails the check'}")
         if not res["findings"]:
             out.append("  (none)")
+    if res["not_run"]:
+        out += ["", "Not run by design (the form's pairs, spec/lna.yaml forms):"]
+        out += [f"  - {n}" for n in res["not_run"]]
     if res["missing"]:
-        out += ["", "Missing figures (a bench that did not run):"] + [f"  - {m}" for m in res["missing"]]
+        out += ["", "Missing or unreadable figures (each fails the check):"]
+        out += [f"  - {m}" for m in res["missing"]]
     if res["nans"]:
-        out += ["", f"NaN figures: {res['nans']}"]
+        out += ["", f"NaN, non-finite or non-numeric figures (each fails the check): {res['nans']}"]
+        out += [f"  - {b}" for b in res["bad_figures"]]
     if res["mc_bad"]:
         out += ["", "Monte Carlo runs that fail by themselves (a NaN sample, too few samples):"]
         out += [f"  - {b}" for b in res["mc_bad"]]
@@ -216,19 +302,18 @@ def _at(w) -> str:
 
 def skewed_report(skew: dict, form: str) -> list[str]:
     """The skewed sections' worst figures: information, never a row of the open-rows list."""
+    if skew is None:
+        return ["Skewed sections: unreadable (listed with the missing figures above)"]
     if not skew["heading"]:
         return []                      # the table names no skewed section
     head = f"Skewed sections, informative, gate nothing ({skew['heading']})"
-    if not skew["sections"]:
-        return [f"{head}: the {form} form runs none (spec/lna.yaml forms.{form}.skewed)"]
+    if skew["not_run"]:
+        return [f"{head}: {skew['not_run']}"]
     out = [f"{head}: worst over sections x temperatures, beside the binding corners' worst"]
     hdr = f"  {'row':<12} {'binding worst':<28} {'skewed pre':<24} {'skewed post':<24}"
     out += [hdr, "  " + "-" * (len(hdr) - 2)]
     for row, bind, views in skew["rows"]:
         out.append(f"  {row['id']:<12} {_at(bind):<28} {_at(views['pre']):<24} {_at(views['post']):<24}")
-    if skew["missing"]:
-        out += ["  not run (information only, the check does not fail for it):"]
-        out += [f"    - {m}" for m in skew["missing"]]
     return out
 
 
@@ -254,7 +339,7 @@ def main(argv=None) -> int:
         (outdir / "open_rows.json").write_text(json.dumps(res["open_rows"], indent=1))
     else:
         (outdir / "findings.json").write_text(json.dumps(res["findings"], indent=1))
-    if res["missing"] or res["nans"] or res["uncaused"] or res["mc_bad"]:
+    if res["missing"] or res["nans"] or res["bad_figures"] or res["uncaused"] or res["mc_bad"]:
         return 1
     released = a.release or (ROOT / "RELEASE").is_file()
     if released and res["open_rows"]:
