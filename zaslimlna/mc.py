@@ -81,6 +81,9 @@ def process_pairs(cell: str, spec: dict, m: dict, report: Path | None = None) ->
     worst = worst_pairs(report.read_text(), spec, str(report))
     out = []
     for rid in m["rows"]:
+        if rid not in worst:
+            raise FlowError(f"{BENCHES / 'lna_benches.yaml'}: mc row {rid} is not a binding row "
+                            f"measured per corner, so {report} names no worst pair for it")
         corner, temp, value = worst[rid]
         out.append({"row": rid, "corner": corner, "temp": int(temp), "value": value,
                     "margin": _margin(value, rows[rid])})
@@ -101,6 +104,9 @@ def plan(cell: str, form: str, spec: dict | None = None, report: Path | None = N
         pairs = pairs[:1]
     seen = set()
     for p in pairs:
+        if p["corner"] not in m["process_sections"]:
+            raise FlowError(f"{BENCHES / 'lna_benches.yaml'}: mc process_sections has no kit "
+                            f"section for {p['corner']} (where {p['row']} is worst)")
         section = m["process_sections"][p["corner"]]
         k = (section, p["temp"])
         if k in seen or k == (mis["section"], int(mis["temp"])):
@@ -191,6 +197,8 @@ def gate(values, row: dict, n_expected: int, sigmas: float = 3.0) -> dict:
         return {"status": "short", "n": len(v), "why": f"{len(v)} samples, the form runs {n_expected}"}
     if any(math.isnan(x) for x in v):
         return {"status": "nan", "n": len(v), "why": "a NaN sample"}
+    if any(not math.isfinite(x) for x in v):
+        return {"status": "nan", "n": len(v), "why": "an infinite sample"}
     st = stats(v)
     lim = speclib.limit(row)
     if row["dir"] == "max":
@@ -213,14 +221,34 @@ def results(cell: str, form: str, spec: dict, build: Path = BUILD) -> tuple[list
     found, missing = [], []
     for e in plan(cell, form, spec):
         path = build / cell / f"mc-{form}" / e["view"] / f"{e['key']}.json"
-        try:
-            data = json.loads(path.read_text())
-        except (OSError, ValueError):
-            missing.append(f"{path} (Monte Carlo {e['key']} {e['view']})")
+        if not path.is_file():
+            missing.append(f"{path} (Monte Carlo {e['key']} {e['view']}: not run)")
             continue
+        samples = read_samples(path, m["rows"])
         for rid in m["rows"]:
-            found.append((e, rid, gate(data["samples"].get(rid, []), rows[rid], n, m["sigmas"])))
+            found.append((e, rid, gate(samples[rid], rows[rid], n, m["sigmas"])))
     return found, missing
+
+
+def read_samples(path: Path, rows: list[str]) -> dict:
+    """{row: samples} of a run's JSON; a run that is unreadable, lacks a row's samples or holds
+    a sample that is not a number is an error naming the file (a null sample is a NaN one: the
+    gate fails it)."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as exc:
+        raise FlowError(f"{path}: cannot read the Monte Carlo run: {exc}") from None
+    samples = data.get("samples") if isinstance(data, dict) else None
+    if not isinstance(samples, dict):
+        raise FlowError(f"{path}: no `samples` mapping in the Monte Carlo run")
+    for rid in rows:
+        got = samples.get(rid)
+        if not isinstance(got, list):
+            raise FlowError(f"{path}: no {rid} samples (a list) in the Monte Carlo run")
+        for i, x in enumerate(got):
+            if x is not None and (isinstance(x, bool) or not isinstance(x, (int, float))):
+                raise FlowError(f"{path}: {rid} sample {i} is {x!r}, not a number")
+    return samples
 
 
 def main(argv=None) -> int:

@@ -7,7 +7,6 @@ benches/lna_benches.yaml) and writes a small SVG that is byte-identical from run
 a fixed hash salt for its ids): the full form's goes to reports/<cell>/mc_hist.svg, the short
 form's to build/<cell>/mc_hist-short.svg (`out_path`).
 """
-import json
 import sys
 from pathlib import Path
 
@@ -42,15 +41,12 @@ def load(cell: str, form: str, build: Path = BUILD) -> dict:
     out = {}
     for view in mc.VIEWS:
         path = build / cell / f"mc-{form}" / view / f"{k}.json"
-        try:
-            data = json.loads(path.read_text())
-        except (OSError, ValueError) as exc:
-            raise FlowError(f"{path}: cannot read the Monte Carlo run ({exc}); run `python -m "
-                            f"zaslimlna.mc run ... --view {view} --key {k} --form {form}`"
-                            ) from None
-        s = data.get("samples", {})
+        if not path.is_file():
+            raise FlowError(f"{path}: the Monte Carlo run is missing; run `python -m "
+                            f"zaslimlna.mc run ... --view {view} --key {k} --form {form}`")
+        s = mc.read_samples(path, FIGS)       # unreadable, a row lacking, a sample not a number
         for fig in FIGS:
-            v = np.asarray([np.nan if x is None else x for x in s.get(fig, [])], float)
+            v = np.asarray([np.nan if x is None else x for x in s[fig]], float)
             if v.size != n or not np.isfinite(v).all():
                 raise FlowError(f"{path}: {fig} has {v.size} samples (the {form} form runs {n}) "
                                 "or a NaN sample")
