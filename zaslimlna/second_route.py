@@ -140,7 +140,7 @@ def _record(rundir: Path, table: str, record_s: float, tstep: float) -> dict:
     n = int(round(record_s / tstep))
     if len(t["time"]) < n:
         raise FlowError(f"{rundir / table}: {len(t['time'])} samples, a record needs {n}")
-    return {k: v[:n] for k, v in t.items()}
+    return ngspice.Table(t.path, {k: v[:n] for k, v in t.items()})
 
 
 def analyse(rundir: Path, p: dict, worst: dict) -> dict:
@@ -148,12 +148,18 @@ def analyse(rundir: Path, p: dict, worst: dict) -> dict:
     rundir = Path(rundir)
     fs = 1.0 / p["tstep"]
     freqs = np.array(p["band_tones"])
-    # S11 from the simulator's S-parameters
     sp = ngspice.read_table(rundir / "sp.txt")
-    s11 = 20 * np.log10(np.abs(sp["s11re"] + 1j * sp["s11im"]))
-    # NF: the DUT's own output noise against the source's share at T0, 4 k T0 Rs |H|^2
     h = ngspice.read_table(rundir / "h.txt")
     nd = ngspice.read_table(rundir / "ndut.txt")
+    # every band table at the band points, before any arithmetic mixes them
+    for name, data in (("sp.txt", sp["frequency"]), ("h.txt", h["frequency"]),
+                       ("ndut.txt", nd["frequency"])):
+        if len(data) != len(freqs) or not np.allclose(data, freqs, rtol=1e-9):
+            raise FlowError(f"{rundir / name}: frequencies {list(data)} are not the band points "
+                            f"{list(freqs)}")
+    # S11 from the simulator's S-parameters
+    s11 = 20 * np.log10(np.abs(sp["s11re"] + 1j * sp["s11im"]))
+    # NF: the DUT's own output noise against the source's share at T0, 4 k T0 Rs |H|^2
     h2 = h["hre"] ** 2 + h["him"] ** 2
     src = 4 * K_BOLTZMANN * float(p["nf_ref_k"]) * float(p["rs"]) * h2
     nf = 10 * np.log10(1 + nd["ndut"] ** 2 / src)
@@ -180,12 +186,14 @@ def analyse(rundir: Path, p: dict, worst: dict) -> dict:
         im3.append(20 * math.log10(a_3))
         iip3.append(pin + (fund[-1] - im3[-1]) / 2)
     dp = p["iip3_dbm"][1] - p["iip3_dbm"][0]
-    for name, data in (("sp.txt", sp["frequency"]), ("h.txt", h["frequency"]),
-                       ("ndut.txt", nd["frequency"])):
-        if len(data) != len(freqs) or not np.allclose(data, freqs, rtol=1e-9):
-            raise FlowError(f"{rundir / name}: frequencies {list(data)} are not the band points "
-                            f"{list(freqs)}")
     bands = {"s11_db": s11, "gain_db": gain, "nf_db": nf}
+    for k, v in bands.items():
+        if not np.all(np.isfinite(v)):
+            raise FlowError(f"{rundir}: the second route's {k} is not finite at every band point "
+                            f"({list(v)})")
+    for k, v in (("idd_ma", [idd_ma]), ("iip3_dbm", iip3)):
+        if not np.all(np.isfinite(v)):
+            raise FlowError(f"{rundir}: the second route's {k} is not finite ({v})")
     out = {"f_hz": freqs.tolist(), "band": {k: v.tolist() for k, v in bands.items()}}
     for k, v in bands.items():
         out[k] = band.fold(v, worst[k])
@@ -230,14 +238,73 @@ def run(cell: str, netlist: Path, view: str, out: Path) -> dict:
 
 # ---- the comparison --------------------------------------------------------------------------
 
-def first_route(cell: str, form: str, view: str, s: dict, build: Path = BUILD) -> dict:
-    """The bench's figures at the second route's model section and temperature."""
-    path = build / cell / f"bench-{form}" / view / f"{s['corner']}.json"
+def _read_json(path: Path, what: str) -> dict:
     try:
-        data = json.loads(path.read_text())
-        return data["temps"][str(s["temp"])]
-    except (OSError, ValueError, KeyError):
-        raise FlowError(f"{path}: no {s['corner']} {s['temp']} C figures (run the bench first)") from None
+        data = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise FlowError(f"{path}: {what} is missing") from None
+    except (OSError, ValueError) as exc:
+        raise FlowError(f"{path}: cannot read {what}: {exc}") from None
+    if not isinstance(data, dict):
+        raise FlowError(f"{path}: {what} is not a JSON mapping")
+    return data
+
+
+def _finite(path: Path, what: str, v) -> float:
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        raise FlowError(f"{path}: {what} is {v!r}, not a finite number")
+    return float(v)
+
+
+def first_route(cell: str, form: str, view: str, s: dict, build: Path = BUILD) -> dict:
+    """The bench's figures at the second route's model section and temperature; each figure the
+    comparison reads must be there and a finite number (an error naming the file otherwise)."""
+    path = build / cell / f"bench-{form}" / view / f"{s['corner']}.json"
+    data = _read_json(path, "bench result (run the bench first)")
+    fig = data.get("temps", {}).get(str(s["temp"])) if isinstance(data.get("temps"), dict) else None
+    if not isinstance(fig, dict):
+        raise FlowError(f"{path}: no {s['corner']} {s['temp']} C figures (run the bench first)")
+    for k in (*BAND_FIGURES, "iip3_dbm", "idd_ma"):
+        _finite(path, f"{k} at {s['temp']} C", fig.get(k))
+    b = fig.get("band")
+    if not isinstance(b, dict) or any(not isinstance(b.get(k), list) for k in ("f_hz", *BAND_FIGURES)):
+        raise FlowError(f"{path}: no band vectors (f_hz, {', '.join(BAND_FIGURES)}) at {s['temp']} C")
+    for k in ("f_hz", *BAND_FIGURES):
+        for i, v in enumerate(b[k]):
+            _finite(path, f"band {k}[{i}] at {s['temp']} C", v)
+    return fig
+
+
+def second_figures(path: Path, spec: dict) -> dict:
+    """A view's second-route figures, derived again from the tables of its run folder (beside the
+    JSON: params.json and ngspice's tables): a table deleted or garbled is an error naming it, and
+    a JSON whose figures are not its tables' is refused."""
+    data = _read_json(path, "second-route result")
+    rundir = Path(path).with_suffix("")
+    p = _read_json(rundir / "params.json", "the second route's deck parameters")
+    lacking = [k for k in ANALYSIS_PARAMS if k not in p]
+    if lacking:
+        raise FlowError(f"{rundir / 'params.json'}: lacks {lacking}")
+    fig = analyse(rundir, p, band.worst_of(spec))
+    said = {k: data.get(k) for k in (*BAND_FIGURES, "idd_ma")}
+    said["iip3_dbm"] = (data.get("iip3") or {}).get("iip3_dbm") if isinstance(data.get("iip3"), dict) else None
+    got = {**{k: fig[k] for k in (*BAND_FIGURES, "idd_ma")}, "iip3_dbm": fig["iip3"]["iip3_dbm"]}
+    for k, v in got.items():
+        w = said[k]
+        same = (np.allclose(w, v, rtol=1e-9, atol=0) if isinstance(w, list) and len(w) == len(v)
+                else _number(w) and math.isclose(w, v, rel_tol=1e-9))
+        if not same:
+            raise FlowError(f"{path}: {k} is {w!r}, its run folder's tables ({rundir}) give {v!r}")
+    return fig
+
+
+# what analyse() reads of the deck parameters
+ANALYSIS_PARAMS = ("tstep", "band_tones", "nf_ref_k", "rs", "gain_record", "iip3_record", "f1",
+                   "f2", "iip3_dbm")
+
+
+def _number(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool)
 
 
 def compare(first: dict, second: dict, tol: dict) -> list[dict]:
@@ -307,11 +374,12 @@ def report(cell: str, form: str, build: Path = BUILD) -> tuple[str, bool]:
              "|---|---|---|---|---|---|---|---|---|---|"]
     every_ok = True
     notes = []
+    spec = speclib.load()
     for view in VIEWS:
         path = build / cell / f"second-{form}" / f"{view}.json"
         if not path.is_file():
             raise FlowError(f"{path}: missing (run `make second_route FORM={form} CELL={cell}`)")
-        second = json.loads(path.read_text())
+        second = second_figures(path, spec)
         rows = compare(first_route(cell, form, view, s, build), second, tol)
         for r in rows:
             a, b = ROUTES[r["figure"]]
@@ -331,7 +399,8 @@ def report(cell: str, form: str, build: Path = BUILD) -> tuple[str, bool]:
     gds = build / cell / f"{cell}.gds"
     if not lay.is_file():
         raise FlowError(f"{lay}: missing (run `make layout` first)")
-    r = compare_area(json.loads(lay.read_text())["area_mm2"], area_mm2(gds, cell), tol["area_rel"])
+    first_area = _finite(lay, "area_mm2", _read_json(lay, "layout figures").get("area_mm2"))
+    r = compare_area(first_area, area_mm2(gds, cell), tol["area_rel"])
     a, b = ROUTES["area_mm2"]
     lines.append(f"| layout | area_mm2 | {a} | {b} | {r['first']:.5f} | {r['second']:.5f} "
                  f"| {r['delta']:+.2e} | - | {_fmt_tol(r)} | {'yes' if r['agree'] else 'NO: ' + r['why']} |")

@@ -192,7 +192,7 @@ def check(route_dir: Path, spec: dict, cell: str, build: Path = BUILD) -> list[s
             path = vdir / f"{name}.spice"
             try:
                 deck = read_deck(path)
-            except OSError as exc:
+            except (OSError, UnicodeDecodeError) as exc:
                 out.append(f"{path}: cannot read the deck: {exc}")
                 continue
             problems = []
@@ -209,8 +209,15 @@ def check(route_dir: Path, spec: dict, cell: str, build: Path = BUILD) -> list[s
         except (OSError, ValueError) as exc:
             out.append(f"{pj}: cannot read the analysis parameters: {exc}")
             continue
+        if not isinstance(p, dict):
+            out.append(f"{pj}: the analysis parameters are not a JSON mapping")
+            continue
         for key, spec_key in (("nf_ref_k", "nf_reference_k"), ("rs", "source_ohm")):
-            if not _same(float(p[key]), float(cond[spec_key])):
+            v = p.get(key)
+            if isinstance(v, bool) or not isinstance(v, (int, float)):
+                out.append(f"{pj}: the analysis parameter {key} is {v!r}, not a number")
+                continue
+            if not _same(float(v), float(cond[spec_key])):
                 out.append(f"{pj}: the analysis took {key} = {p[key]}, spec/lna.yaml {spec_key} "
                            f"is {cond[spec_key]}")
     return out
