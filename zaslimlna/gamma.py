@@ -118,13 +118,21 @@ def gate(points: list[dict], windows: dict | None = None) -> list[str]:
     for p in points:
         where = (f"{p['device']} L={p['l_um']} {p['corner']} {p['temp_c']} C "
                  f"gm/Id={p['gm_id_target']}")
-        v = p["gamma_gd0"]
-        if not (math.isfinite(v) and lo <= v <= hi):
+        v = p.get("gamma_gd0")
+        if not _number(v):
+            bad.append(f"{where}: gamma_gd0 is {v!r}, not a number")
+        elif not (math.isfinite(v) and lo <= v <= hi):
             bad.append(f"{where}: gamma_gd0 = {v:.3g} outside [{lo}, {hi}]")
-        g = p["gamma_gm"]
-        if not (math.isfinite(g) and g > 0):
+        g = p.get("gamma_gm")
+        if not _number(g):
+            bad.append(f"{where}: gamma_gm is {g!r}, not a number")
+        elif not (math.isfinite(g) and g > 0):
             bad.append(f"{where}: gamma_gm = {g:.3g} is not finite and positive")
     return bad
+
+
+def _number(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool)
 
 
 def merge(form: str, parts: list[Path], yaml_out: Path, md_out: Path) -> dict:
@@ -132,9 +140,16 @@ def merge(form: str, parts: list[Path], yaml_out: Path, md_out: Path) -> dict:
     spec = speclib.load()
     points, unreachable = [], []
     for part in parts:
-        data = json.loads(Path(part).read_text())
+        try:
+            data = json.loads(Path(part).read_text())
+        except (OSError, ValueError) as exc:
+            raise FlowError(f"{part}: cannot read the gamma run: {exc}") from None
+        if not isinstance(data, dict):
+            raise FlowError(f"{part}: not a gamma run (a JSON mapping)")
         if data.get("form") != form:
             raise FlowError(f"{part}: made by the {data.get('form')} form, not {form}")
+        if not isinstance(data.get("points"), list) or not isinstance(data.get("unreachable"), list):
+            raise FlowError(f"{part}: needs `points` and `unreachable` lists")
         points += data["points"]
         unreachable += data["unreachable"]
     order = {n: k for k, n in enumerate(spec["conditions"]["corners"])}
