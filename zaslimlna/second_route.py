@@ -16,7 +16,8 @@ area    gdstk bounding box of the GDS top cell                KLayout's bounding
 The second route's arithmetic is its own (a single-bin DFT here, not rf.tone_amplitudes; S11
 from the simulator, not from scikit-rf), so a slip in one route's code shows as a disagreement.
 Settings and tolerances: benches/second_route.yaml. The decks and tables stay in the
-run folder beside the JSON (<out without .json>/) so the tests can feed a copy a wrong input.
+run folder beside the JSON (<out without .json>/): the report derives the second figures from
+them again (a table deleted or garbled fails it), and the tests feed a copy a wrong input.
 """
 import argparse
 import json
