@@ -237,9 +237,11 @@ $(SECOND)/pre.json: $(SCHEM) $(SECOND_SRC)
 	$(PY) -m zaslimlna.second_route run --cell $(CELL) --netlist $(SCHEM) --view pre --out $@
 $(SECOND)/post.json: $(EXT)/$$(RC_$$(SECOND_CORNER))/$(CELL).rcx.spice $(SECOND_SRC)
 	$(PY) -m zaslimlna.second_route run --cell $(CELL) --netlist $< --view post --out $@
-$(SECOND_MD): $(SECOND)/pre.json $(SECOND)/post.json $(BENCH)/pre/$$(SECOND_CORNER).json \
-              $(BENCH)/post/$$(SECOND_CORNER).json $(B)/layout.json $(GDS)
-	$(REPORT_DATA) $@ -- zaslimlna.second_route report --cell $(CELL) --form $(FORM) --out $@
+$(SECOND)/compare.json: $(SECOND)/pre.json $(SECOND)/post.json $(BENCH)/pre/$$(SECOND_CORNER).json \
+              $(BENCH)/post/$$(SECOND_CORNER).json $(B)/layout.json $(GDS) $(SECOND_SRC)
+	$(PY) -m zaslimlna.second_route compare --cell $(CELL) --form $(FORM) --out $@
+$(SECOND_MD): $(SECOND)/compare.json zaslimlna/second_route.py
+	$(REPORT_DATA) $@ -- zaslimlna.second_route report --data $< --out $@
 
 # the two-tone bench tightened 10x in reltol at the pair where its IM3 products split most
 # (lna_benches.yaml two_tone.convergence; tests/test_two_tone_convergence.py holds it)

@@ -12,7 +12,7 @@ from conftest import CASES, env_without_kit
 def test_spec_has_every_row_of_the_specification():
     data = spec.load()
     ids = [r["id"] for r in data["rows"]]
-    assert set(spec.BRIEF_ROWS) <= set(ids)
+    assert set(spec.SPECIFIED_ROWS) <= set(ids)
     binding = {r["id"] for r in data["rows"] if not r["stretch"]}
     assert binding == {"nf_db", "s11_db", "gain_db", "idd_ma", "iip3_dbm", "area_mm2"}
     specified = {"nf_db": 5.5, "s11_db": -10, "gain_db": 14, "idd_ma": 3, "iip3_dbm": -10,

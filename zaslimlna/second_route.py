@@ -2,7 +2,8 @@
 
     python -m zaslimlna.second_route run --cell lna_fb --netlist build/lna_fb/lna_fb.spice \
         --view pre --out build/lna_fb/second-short/pre.json
-    python -m zaslimlna.second_route report --cell lna_fb --form short --out build/lna_fb/second_route-short.md
+    python -m zaslimlna.second_route compare --cell lna_fb --form short --out build/lna_fb/second-short/compare.json
+    python -m zaslimlna.second_route report --data build/lna_fb/second-short/compare.json --out build/lna_fb/second_route-short.md
 
 figure  first route (bench.py, layout_figures.py)            second route (here)
 S11     Zin = V(IN)/I(RS) from .ac, through scikit-rf         ngspice's .sp analysis (S_1_1)
@@ -31,6 +32,7 @@ import numpy as np
 from . import BUILD, band, kit, ngspice, spec as speclib, yamlio
 from .bench import BENCHES, check_dut, common_params, load_settings
 from .errors import FlowError
+from .report_data import made_at
 from .netlist import render_template
 from .noise import K_BOLTZMANN
 
@@ -363,51 +365,74 @@ def _fmt_tol(r: dict) -> str:
     return f"{r['tol']:.0%}" if r["figure"] in ("idd_ma", "area_mm2") else f"{r['tol']:g} dB"
 
 
-def report(cell: str, form: str, build: Path = BUILD) -> tuple[str, bool]:
+def compare_all(cell: str, form: str, build: Path = BUILD) -> dict:
+    """Both views' second figures (derived again from their run folders' tables) against the
+    first routes, and the area by KLayout against layout.json: the data the report renders."""
     s = settings()
     tol = s["tolerance"]
-    lines = [f"# Second routes: {cell}, {s['corner']} {s['temp']} C ({form} form)", "",
-             "Each reported figure by a second, independent method "
-             "(`python -m zaslimlna.second_route`); tolerances in benches/second_route.yaml. "
-             "Band figures agree at every band point as well as at their worst.", "",
-             "| view | figure | first route | second route | first | second | delta | "
-             "band max \\|delta\\| | tolerance | agree |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
-    every_ok = True
-    notes = []
     spec = speclib.load()
+    views = {}
     for view in VIEWS:
         path = build / cell / f"second-{form}" / f"{view}.json"
         if not path.is_file():
             raise FlowError(f"{path}: missing (run `make second_route FORM={form} CELL={cell}`)")
         second = second_figures(path, spec)
-        rows = compare(first_route(cell, form, view, s, build), second, tol)
-        for r in rows:
-            a, b = ROUTES[r["figure"]]
-            a = a.format(pin=s["two_tone"]["pin_dbm"])
-            b = b.format(p0=s["iip3_dbm"][0], p1=s["iip3_dbm"][1])
-            pts = f"{r['band_max_delta']:.4f}" if "band_max_delta" in r else "-"
-            lines.append(f"| {view} | {r['figure']} | {a} | {b} | {r['first']:.3f} | {r['second']:.3f} "
-                         f"| {r['delta']:+.4f} | {pts} | {_fmt_tol(r)} "
-                         f"| {'yes' if r['agree'] else 'NO: ' + r['why']} |")
-            every_ok &= r["agree"]
-        ip = second["iip3"]
-        notes.append(f"- {view}: IIP3 extrapolated from {ip['pin_dbm'][0]} and {ip['pin_dbm'][1]} dBm: "
-                     f"{ip['iip3_dbm'][0]:.2f} and {ip['iip3_dbm'][1]:.2f} dBm; IM3 slope "
-                     f"{ip['im3_slope']:.3f} dB/dB, fundamental slope {ip['fund_slope']:.4f} dB/dB "
-                     "(compression not started)")
+        views[view] = {"rows": compare(first_route(cell, form, view, s, build), second, tol),
+                       "iip3": second["iip3"]}
     lay = build / cell / "layout.json"
     gds = build / cell / f"{cell}.gds"
     if not lay.is_file():
         raise FlowError(f"{lay}: missing (run `make layout` first)")
     first_area = _finite(lay, "area_mm2", _read_json(lay, "layout figures").get("area_mm2"))
-    r = compare_area(first_area, area_mm2(gds, cell), tol["area_rel"])
-    a, b = ROUTES["area_mm2"]
-    lines.append(f"| layout | area_mm2 | {a} | {b} | {r['first']:.5f} | {r['second']:.5f} "
-                 f"| {r['delta']:+.2e} | - | {_fmt_tol(r)} | {'yes' if r['agree'] else 'NO: ' + r['why']} |")
-    every_ok &= r["agree"]
+    return {"cell": cell, "form": form, "views": views,
+            "area": compare_area(first_area, area_mm2(gds, cell), tol["area_rel"])}
+
+
+def render(data: dict, path: Path | str = "the comparison") -> tuple[str, bool]:
+    """The report of compare_all's data, and whether every pair agrees."""
+    s = settings()
+    try:
+        cell, form, views, area = data["cell"], data["form"], data["views"], data["area"]
+        lines = [f"# Second routes: {cell}, {s['corner']} {s['temp']} C ({form} form)", "",
+                 "Each reported figure by a second, independent method "
+                 f"(`make second_route CELL={cell} FORM={form}`, `python -m zaslimlna.second_route`) "
+                 f"at {made_at()}; tolerances in benches/second_route.yaml. "
+                 "Band figures agree at every band point as well as at their worst.", "",
+                 "| view | figure | first route | second route | first | second | delta | "
+                 "band max \\|delta\\| | tolerance | agree |",
+                 "|---|---|---|---|---|---|---|---|---|---|"]
+        every_ok = True
+        notes = []
+        for view in VIEWS:
+            for r in views[view]["rows"]:
+                a, b = ROUTES[r["figure"]]
+                a = a.format(pin=s["two_tone"]["pin_dbm"])
+                b = b.format(p0=s["iip3_dbm"][0], p1=s["iip3_dbm"][1])
+                pts = (f"{r['band_max_delta']:.4f}" if "band_max_delta" in r
+                       else "none (a single figure, not a band)")
+                lines.append(f"| {view} | {r['figure']} | {a} | {b} | {r['first']:.3f} | "
+                             f"{r['second']:.3f} | {r['delta']:+.4f} | {pts} | {_fmt_tol(r)} "
+                             f"| {'yes' if r['agree'] else 'NO: ' + r['why']} |")
+                every_ok &= r["agree"]
+            ip = views[view]["iip3"]
+            notes.append(f"- {view}: IIP3 extrapolated from {ip['pin_dbm'][0]} and {ip['pin_dbm'][1]} "
+                         f"dBm: {ip['iip3_dbm'][0]:.2f} and {ip['iip3_dbm'][1]:.2f} dBm; IM3 slope "
+                         f"{ip['im3_slope']:.3f} dB/dB, fundamental slope {ip['fund_slope']:.4f} dB/dB "
+                         "(compression not started)")
+        r = area
+        a, b = ROUTES["area_mm2"]
+        lines.append(f"| layout | area_mm2 | {a} | {b} | {r['first']:.5f} | {r['second']:.5f} "
+                     f"| {r['delta']:+.2e} | none (a single figure, not a band) | {_fmt_tol(r)} | "
+                     f"{'yes' if r['agree'] else 'NO: ' + r['why']} |")
+        every_ok &= r["agree"]
+    except (KeyError, IndexError, TypeError, ValueError) as exc:
+        raise FlowError(f"{path}: the second routes' comparison is garbled ({exc!r})") from None
     lines += ["", *notes, ""]
     return "\n".join(lines), every_ok
+
+
+def report(cell: str, form: str, build: Path = BUILD) -> tuple[str, bool]:
+    return render(compare_all(cell, form, build))
 
 
 def main(argv=None) -> int:
@@ -418,11 +443,14 @@ def main(argv=None) -> int:
     r.add_argument("--netlist", required=True, type=Path)
     r.add_argument("--view", required=True, choices=list(VIEWS))
     r.add_argument("--out", required=True, type=Path)
-    c = sub.add_parser("report", help="compare both views (and the area) with the first routes")
+    c = sub.add_parser("compare", help="compare both views (and the area) with the first routes")
     c.add_argument("--cell", required=True)
     c.add_argument("--form", default="short", choices=list(speclib.FORMS))
     c.add_argument("--out", required=True, type=Path)
     c.add_argument("--build", type=Path, default=BUILD)
+    w = sub.add_parser("report", help="the report of a comparison (compare's JSON)")
+    w.add_argument("--data", required=True, type=Path)
+    w.add_argument("--out", required=True, type=Path)
     a = ap.parse_args(argv)
     try:
         if a.cmd == "run":
@@ -431,13 +459,24 @@ def main(argv=None) -> int:
                 f"{k} {res[k]:.3f}" for k in (*BAND_FIGURES, "idd_ma"))
                 + f", IIP3 {res['iip3']['iip3_dbm']}, IM3 slope {res['iip3']['im3_slope']:.3f}")
             return 0
-        text, ok = report(a.cell, a.form, a.build)
+        if a.cmd == "compare":
+            data = compare_all(a.cell, a.form, a.build)
+            a.out.parent.mkdir(parents=True, exist_ok=True)
+            a.out.write_text(json.dumps(data, indent=1))
+            text, ok = render(data, a.out)
+        else:
+            try:
+                data = json.loads(a.data.read_text())
+            except (OSError, ValueError) as exc:
+                raise FlowError(f"{a.data}: the second routes' comparison is missing or garbled "
+                                f"({exc})") from None
+            text, ok = render(data, a.data)
+            a.out.parent.mkdir(parents=True, exist_ok=True)
+            a.out.write_text(text)
+            print(text)
     except FlowError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
-    a.out.parent.mkdir(parents=True, exist_ok=True)
-    a.out.write_text(text)
-    print(text)
     if not ok:
         print(f"error: a second route disagrees with its first ({a.out})", file=sys.stderr)
         return 1

@@ -20,7 +20,7 @@ DEVICE_KINDS = ("nfet", "pfet")
 # forms.<form>.skewed: whether the form runs the skewed sections (both benches, every temperature)
 SKEWED_RUNS = ("all", "none")
 # The specification's table, by id: a row missing from the YAML is an error, not a silent pass.
-BRIEF_ROWS = ("nf_db", "s11_db", "gain_db", "idd_ma", "iip3_dbm", "area_mm2",
+SPECIFIED_ROWS = ("nf_db", "s11_db", "gain_db", "idd_ma", "iip3_dbm", "area_mm2",
               "f3db_hi_ghz", "rev_iso_db", "psrr_db", "p1db_dbm")
 
 
@@ -58,7 +58,7 @@ def load(path: Path = SPEC, check_frozen: bool = True) -> dict:
             raise FlowError(f"{path}: row {row['id']}: a `revised` field; a limit never changes, "
                             "the specification's figure (`limit`) is the limit")
         ids.append(row["id"])
-    absent = [r for r in BRIEF_ROWS if r not in ids]
+    absent = [r for r in SPECIFIED_ROWS if r not in ids]
     if absent:
         raise FlowError(f"{path}: rows of the specification's table are missing: {absent}")
     _check_conditions(path, data["conditions"])
