@@ -55,9 +55,11 @@ flow stops with `nokit: <why>` and a non-zero exit.
 | `make signoff` | all of the above and `reports/lna_fb/signoff.md` (full form; short form stays in build/) |
 | `make second_route` | every reported figure again by a second, independent method at TT 27 C, pre and post (table below): `build/lna_fb/second-<form>/`, the comparison in `reports/lna_fb/second_route.md` (full form; short form stays in build/); fails when a pair disagrees |
 | `make mc CELL=lna_fb` | fixed-seed Monte Carlo (seeds in `benches/lna_benches.yaml` `mc`), pre and on the RC view, one ngspice start per run: mismatch only (`tt_mm`, 27 C) and process plus mismatch (`<corner>_mm`) where the committed full form is worst; 30 samples in the full form, 8 in CI (the least-margin pair only); gain, NF, S11 and current held at mean -/+ 3 sigma |
-| `make two_tone_study` | the two-tone bench's .tran under other solver settings (reltol, trtol, settling, step; `benches/two_tone_study.yaml`) at the pair whose IM3 products split most: `reports/lna_fb/two_tone_study.md` (on demand, several minutes a variant); `tests/test_two_tone_convergence.py` holds the bench's two IM3 products within 0.5 dB there and its IIP3 within 0.1 dB of a 10x tighter reltol |
+| `make two_tone_study` | the two-tone bench's .tran under other solver settings (reltol, trtol, settling, step; `benches/two_tone_study.yaml`) at the pair whose IM3 products split most: `build/lna_fb/two_tone_study.json` (`two_tone_study run`, minutes a variant), then `reports/lna_fb/two_tone_study.md` (`report`); `tests/test_two_tone_convergence.py` holds the bench's two IM3 products within 0.5 dB there and its IIP3 within 0.1 dB of a 10x tighter reltol |
 | `make check` | every figure against `spec/lna.yaml`: the table, then the open rows with each row's worst corner-temperature and the one list of what is unmet (the delivered LNA), or a rival's findings with their causes |
 | `make pre check sizing_report CELL=lna_cs` (or `lna_cg`) | a rival without a layout: its pre-layout benches, its findings, `reports/<cell>/sizing.md` (full form) |
+| `make rivals [FORM=...]` | the same for every rival beside the delivered LNA (`spec/rivals.yaml`) |
+| `make milestone` | `reports/milestone1.md` from the full-form build of every rival (run after `make rivals FORM=full`) |
 | `make gamma` | channel-noise gamma (vs gm and gd0), alpha and 1/f corner of nfet/pfet_01v8_lvt at L = 0.35, 0.7 um over gm/Id 5-20 S/A: `params/devices/gamma.yaml`, `reports/devices/gamma.md`; prints the typical table |
 | `make devices` | gm/Id tables (Id/W, gm/Id, gm/gds, fT, Vdsat, Cgg vs Vgs) of the same devices at every corner-temperature: `params/devices/*.csv`, read by `zaslimlna/devices.py` (width for a gm at a gm/Id). Cgg by .ac (Im(Y11)/omega, overlaps included; fT from it) beside BSIM4's op cgg and its overlaps, held to each other within 5% |
 
@@ -157,6 +159,22 @@ temperature (`zaslimlna/noise.py`: also kT, noise bandwidth, Friis, pads, shot n
   a gate, the feedback resistor opened, the guard ring broken, a device at a quarter of its
   fingers; `zaslimlna/` holds no fault code and no test-only parameter,
   `tests/test_no_fault_code_in_product.py`), `reports/` committed reports.
+- Every committed report is made through `python -m zaslimlna.report_data OUT -- WRITER ARGS`
+  (the Make rules call it): it writes `build/commit.json` (the commit the report names, with any
+  modified tracked source), runs the writer and copies the build files the writer read beside the
+  report, in `reports/<dir>/data/<stem>/` with `made.json` (command, outputs, files).
+  `tests/test_report_data.py` makes each committed report again from that data alone, in a copy
+  of the tracked tree, and fails on any byte of difference (a report edited outside its writer, a
+  figure from data that is not committed, a writer changed since the report was made).
+- Every gate fails closed: a missing tool, file, figure, report section or layer, an unparsed
+  line, a non-numeric value or an undecided result is an error naming the file and what is wrong
+  (`tests/test_garbled_signoff_inputs.py`, `tests/test_garbled_analysis_inputs.py`,
+  `tests/test_report_inputs.py`, `tests/test_make_fails_closed.py`: each gate's input removed and
+  garbled). A value absent by design (a bench the short form does not run) is said so from
+  `spec/lna.yaml` `forms`, and the reports print that reason.
+- Every worst, least or greatest value judged or reported is tested with unequal inputs fed in both
+  orders (`tests/test_both_orders_*.py`); `tests/test_words.py` holds every tracked file to the
+  project's terms and to the one installed process kit named (sky130A).
 - Never committed: GDS, waveforms, extraction output, logs (`.gitignore`).
 
 ## Packages
