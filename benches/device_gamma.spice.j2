@@ -34,7 +34,15 @@ foreach t {{ temps | join(' ') }}
   foreach q {{ targets | join(' ') }}
     setplot $dcplot
     let vq = 999
-    meas dc vq when gmid=$q fall=last
+* meas only where the sweep crosses the target falling (a target above the peak, as the FF pfet
+* hot has, would print an error line, which fails the run): vq stays 999 and the code says so
+    let gpk = vecmax(gmid)
+    let gend = gmid[length(gmid) - 1]
+    if gpk > $q
+      if gend < $q
+        meas dc vq when gmid=$q fall=last
+      end
+    end
     if vq < 900
       alter VG{{ i }} dc = $&vq
       op
