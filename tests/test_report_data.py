@@ -83,8 +83,12 @@ def test_every_committed_report_has_its_data():
     assert not missing, f"committed reports with no data beside them: {missing}"
 
 
-@pytest.mark.parametrize("made_json", MADE, ids=[str(m.parent.relative_to(REPORTS)) for m in MADE])
+# no committed data at all is a failure of its own case, never an empty (skipped) set
+@pytest.mark.parametrize("made_json", MADE or [None],
+                         ids=[str(m.parent.relative_to(REPORTS)) for m in MADE] or ["no data"])
 def test_report_renders_again_from_its_data(made_json, tree):
+    if made_json is None:
+        pytest.fail("no reports/**/data/*/made.json: no report is made from committed data")
     proc = regenerate(made_json, tree)
     assert proc.returncode == 0, f"{made_json}: the writer failed on its data:\n{proc.stderr[-3000:]}"
     bad = differences(tree, made(made_json)["outputs"])
@@ -98,7 +102,7 @@ def _first(pattern: str = "signoff") -> Path:
     return hits[0]
 
 
-def test_a_report_edited_by_hand_differs(tree, tmp_path):
+def test_a_report_edited_outside_its_writer_differs(tree, tmp_path):
     """Deliberate test edit: one figure of a committed report changed in a copy of the tree."""
     m = _first()
     proc = regenerate(m, tree)
