@@ -7,6 +7,7 @@ outside its writer, a figure from a file that is not committed, or a writer chan
 """
 import difflib
 import json
+import os
 import shutil
 import subprocess
 import sys
@@ -50,8 +51,11 @@ def regenerate(made_json: Path, tree: Path) -> subprocess.CompletedProcess:
             raise FlowError(f"{made_json}: data file {rel} is missing beside it")
         (build / rel).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(src, build / rel)
+    # the outputs stay in place (the Monte Carlo plan reads the committed sign-off report); the
+    # copy's files are stamped old, so one the writer does not write again is seen
     for out in d["outputs"]:
-        (tree / out).unlink(missing_ok=True)
+        if (tree / out).is_file():
+            os.utime(tree / out, ns=(0, 0))
     return subprocess.run([sys.executable, "-m", *d["command"]], cwd=tree, capture_output=True,
                           text=True, env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(tree),
                                           "HOME": str(tree), "MPLBACKEND": "Agg"})
@@ -62,7 +66,7 @@ def differences(tree: Path, outputs: list[str], root: Path = ROOT) -> list[str]:
     bad = []
     for out in outputs:
         new, old = tree / out, root / out
-        if not new.is_file():
+        if not new.is_file() or new.stat().st_mtime_ns == 0:
             bad.append(f"{out}: not made again")
         elif new.read_bytes() != old.read_bytes():
             diff = difflib.unified_diff(old.read_text().splitlines(), new.read_text().splitlines(),
