@@ -180,7 +180,7 @@ def evaluate(cell: str, form: str, spec: dict, build: Path = BUILD,
             open_rows.append((rid, row["name"], ", ".join(why), worst(seen, row)))
     # information only; but a skewed result the form runs and the check cannot read fails it
     try:
-        skew = skewed.table(build / cell / f"bench-{form}", spec, form)
+        skew = skewed.table(build / cell / f"bench-{form}", spec, form, rivals.views(cell, riv))
     except FlowError as exc:
         skew = None
         missing.append(f"skewed sections: {exc}")
@@ -313,7 +313,8 @@ def skewed_report(skew: dict, form: str) -> list[str]:
     hdr = f"  {'row':<12} {'binding worst':<28} {'skewed pre':<24} {'skewed post':<24}"
     out += [hdr, "  " + "-" * (len(hdr) - 2)]
     for row, bind, views in skew["rows"]:
-        out.append(f"  {row['id']:<12} {_at(bind):<28} {_at(views['pre']):<24} {_at(views['post']):<24}")
+        post = _at(views["post"]) if "post" in views else "none (not laid out)"
+        out.append(f"  {row['id']:<12} {_at(bind):<28} {_at(views['pre']):<24} {post:<24}")
     return out
 
 

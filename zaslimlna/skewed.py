@@ -50,11 +50,11 @@ def not_run(spec: dict, form: str) -> str | None:
     return f"not run in the {form} form (spec/lna.yaml forms.{form}.skewed: none)"
 
 
-def load(bench_dir: Path, spec: dict, form: str) -> dict:
-    """{view: {(section, temp): (path, figures)}} of the skewed pairs `form` runs; every one must
-    be there (a FlowError naming the file otherwise)."""
-    figs = {v: {} for v in VIEWS}
-    for view in VIEWS:
+def load(bench_dir: Path, spec: dict, form: str, views: tuple = VIEWS) -> dict:
+    """{view: {(section, temp): (path, figures)}} of the skewed pairs `form` runs in each of the
+    cell's views; every one must be there (a FlowError naming the file otherwise)."""
+    figs = {v: {} for v in views}
+    for view in views:
         for section in speclib.skewed_sections(spec, form):
             path = Path(bench_dir) / view / f"{section}.json"
             data = _read(path)
@@ -96,10 +96,12 @@ def worst_of(by_where: dict, row: dict) -> tuple[float, str]:
     return (min if row["dir"] == "min" else max)(finite, key=lambda vw: vw[0])
 
 
-def binding_worst(bench_dir: Path, spec: dict, form: str, row: dict) -> tuple[float, str]:
-    """The worst of a row over the binding pairs its bench runs in `form`, pre and post RC."""
+def binding_worst(bench_dir: Path, spec: dict, form: str, row: dict,
+                  views: tuple = VIEWS) -> tuple[float, str]:
+    """The worst of a row over the binding pairs its bench runs in `form`, in each of the cell's
+    views (pre, and post RC once laid out)."""
     by_where = {}
-    for view in VIEWS:
+    for view in views:
         for corner, temp in speclib.corner_list(spec, form, row["bench"]):
             path = Path(bench_dir) / view / f"{corner}.json"
             fig = _at(path, _read(path), temp, f"the {form} form runs {row['bench']} there")
@@ -107,17 +109,18 @@ def binding_worst(bench_dir: Path, spec: dict, form: str, row: dict) -> tuple[fl
     return worst_of(by_where, row)
 
 
-def table(bench_dir: Path, spec: dict, form: str) -> dict:
+def table(bench_dir: Path, spec: dict, form: str, views: tuple = VIEWS) -> dict:
     """{"rows": [(row, binding worst, {view: worst})], "sections": the form's skewed sections,
-    "heading": which device each slows, "not_run": the reason when the form runs none}."""
+    "heading": which device each slows, "not_run": the reason when the form runs none}; `views`
+    the cell's (a rival not laid out has no post view: rivals.views)."""
     reason = not_run(spec, form)
     rows = []
     if reason is None:
-        figs = load(bench_dir, spec, form)
+        figs = load(bench_dir, spec, form, views)
         for row in figure_rows(spec):
-            rows.append((row, binding_worst(bench_dir, spec, form, row),
+            rows.append((row, binding_worst(bench_dir, spec, form, row, views),
                          {v: worst_of({where(k, t): pf for (k, t), pf in figs[v].items()}, row)
-                          for v in VIEWS}))
+                          for v in views}))
     return {"rows": rows, "sections": speclib.skewed_sections(spec, form),
             "heading": heading(spec), "not_run": reason}
 
