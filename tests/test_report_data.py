@@ -57,8 +57,15 @@ def regenerate(made_json: Path, tree: Path) -> subprocess.CompletedProcess:
         if (tree / out).is_file():
             os.utime(tree / out, ns=(0, 0))
     return subprocess.run([sys.executable, "-m", *d["command"]], cwd=tree, capture_output=True,
-                          text=True, env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(tree),
-                                          "HOME": str(tree), "MPLBACKEND": "Agg"})
+                          text=True, env=_env(tree))
+
+
+def _env(tree: Path) -> dict:
+    """A bare environment: the tree's code, and the kit (a writer may read a kit constant, the
+    MiM's capacitance per area say; the kit is the machine's, not data)."""
+    env = {"PATH": "/usr/bin:/bin", "PYTHONPATH": str(tree), "HOME": str(tree), "MPLBACKEND": "Agg"}
+    env.update({k: os.environ[k] for k in ("PDK_ROOT", "PDK") if k in os.environ})
+    return env
 
 
 def differences(tree: Path, outputs: list[str], root: Path = ROOT) -> list[str]:

@@ -1,11 +1,11 @@
 # Channel-noise gamma of nfet_01v8_lvt and pfet_01v8_lvt
 
-Made by `make gamma FORM=full` (zaslimlna/gamma.py, benches/device_gamma.spice.j2). Single device, W = 10 um in 2 fingers, |Vds| = 0.6 V, drain current noise sensed through a 0 V source by a noiseless CCVS, read at 100 MHz. gamma_gm = Sid/(4kT gm); gamma = Sid/(4kT gd0), alpha = gm/gd0 with gd0 at |Vds| = 0 V and the same Vgs; T is the device temperature; gm, gd0 are BSIM4's operating-point values (intrinsic: the terminal ones are 1-1.5% lower). f_c: 1/f corner (flicker part of Sid equals the white part).
+Made by `make gamma FORM=full` at commit 710583a4b1b0 (zaslimlna/gamma.py, benches/device_gamma.spice.j2). Single device, W = 10 um in 2 fingers, |Vds| = 0.6 V, drain current noise sensed through a 0 V source by a noiseless CCVS, read at 100 MHz. gamma_gm = Sid/(4kT gm); gamma = Sid/(4kT gd0), alpha = gm/gd0 with gd0 at |Vds| = 0 V and the same Vgs; T is the device temperature; gm, gd0 are BSIM4's operating-point values (intrinsic, inside the source and drain resistances; tests/test_gamma.py holds the terminal values, by finite differences, to them). f_c: 1/f corner (flicker part of Sid equals the white part).
 
 - nfet_01v8_lvt, tt: gamma_gm (mean over gm/Id at 27 C) 1.67 at L = 0.35, 1.71 at L = 0.7 um; at L = 0.35 um 1.65 at gm/Id <= 7.5 (strong inversion) against 1.57 at gm/Id >= 17.5 (weak); over temperature 1.58 at -40 C, 1.67 at 27 C, 1.70 at 125 C.
 - pfet_01v8_lvt, tt: gamma_gm (mean over gm/Id at 27 C) 0.69 at L = 0.35, 0.71 at L = 0.7 um; at L = 0.35 um 0.86 at gm/Id <= 7.5 (strong inversion) against 0.52 at gm/Id >= 17.5 (weak); over temperature 0.68 at -40 C, 0.69 at 27 C, 0.74 at 125 C.
 
-alpha = gm/gd0 above 1 (the pfet at L = 0.35 um up to 3.4 in weak inversion) is drain-induced barrier lowering: at Vds = 0 the drain does not lower the barrier, so gd0 at the same Vgs belongs to a smaller current than Id at the bench's Vds, and gamma against gd0 rises with alpha.
+alpha = gm/gd0 above 1 (pfet_01v8_lvt at L = 0.35 um up to 3.8, at gm/Id 20.0 S/A, ff -40 C) is drain-induced barrier lowering: at Vds = 0 the drain does not lower the barrier, so gd0 at the same Vgs belongs to a smaller current than Id at the bench's Vds, and gamma against gd0 rises with alpha.
 
 Gate: every gamma (Sid = 4 k T gamma gd0, RF Integrated Circuits: Notes, Unit 3, section 1.2) finite and in [0.5, 4]; gamma_gm finite and positive, reported with no window of its own.
 

@@ -1,6 +1,6 @@
 # lna_cs: sizing from theory (a rival, pre-layout)
 
-Made by `make sizing CELL=lna_cs` (zaslimlna/sizing/lna_cs.py writes params/lna_cs.yaml and build/lna_cs/sizing.json) and this report by `python -m zaslimlna.sizing.report_lna_cs full reports/lna_cs/sizing.md` (measured columns: the schematic's benches, full form; this rival has no layout in this issue, so there are no post-layout columns and no area). Design choices, each with its reason: params/sizing/lna_cs.yaml. Device data: params/devices/ (gm/Id tables, fitted gamma, poly-resistor tables), all at the corner-temperature named.
+Made at commit ae527e753eea: `make sizing CELL=lna_cs` (zaslimlna/sizing/lna_cs.py writes params/lna_cs.yaml and build/lna_cs/sizing.json) and this report by `python -m zaslimlna.sizing.report_lna_cs full reports/lna_cs/sizing.md` (measured columns: the schematic's benches, full form; this rival is not laid out (spec/rivals.yaml laid_out: false), so there are no post-layout columns and no area). Design choices, each with its reason: params/sizing/lna_cs.yaml. Device data: params/devices/ (gm/Id tables, fitted gamma, poly-resistor tables), all at the corner-temperature named.
 
 ## Topology
 
@@ -14,7 +14,7 @@ The same search (gm/Id of the devices and R1, the same current budget, S11 and g
 |---|---|---|---|---|---|---|---|---|---|
 | inverter: NMOS and PMOS both driven (current reuse), RL + CRL to VSS | 10, 7 | 160, 460 | 72.5 | 411 | 2.29 | 37.3 | 1.29 | 5.95 | 7.45 |
 | nmos_pmos_load: NMOS driven, PMOS current source (gate at AC ground) as the DC load, RL + CRL | 16, 9 | 520, 780 | 80 | 2143 | 2.04 | 34.7 | 1.54 | 7.05 | 8.83 |
-| nmos_res_load: NMOS driven, RL to VDD carries the current (no PMOS) | 13, - | 380, 0 | 77.5 | 286 | 2.76 | 35.9 | 1.35 | 6.59 | 8.36 |
+| nmos_res_load: NMOS driven, RL to VDD carries the current (no PMOS) | 13, no PMOS | 380, 0 | 77.5 | 286 | 2.76 | 35.9 | 1.35 | 6.59 | 8.36 |
 
 The current-reuse pair wins by 0.90 dB of worst-corner bound over the next (nmos_res_load). At one current the pair delivers Gm = (gm/Id_n + gm/Id_p) Id while its drain noise is gamma_n gmn + gamma_p gmp, and the fitted PMOS gamma_gm (0.85 at TT 27 C) is about half the NMOS's (1.74): the bound's device term (gamma_n gmn + gamma_p gmp)/Gm^2 falls below gamma_n/gmn of the NMOS alone. A PMOS current-source load carries the same PMOS noise without its gain; RL to VDD spends the 1.2 V on the resistor; and either NMOS-only stage needs a wider NMOS for its Gm, with more Miller capacitance (Cgd per um: NMOS 0.26 fF, PMOS 0.02 fF), which pulls R1 down for the match.
 
@@ -24,13 +24,13 @@ Low frequency (coupling capacitors short, device capacitances open):
 
 - Input match: Rin = R1 || RB/(1 + A0) ~ R1. R1 = 72.5 ohm at TT 27 C (4 fingers of res_high_po_2p85, l = 1.29 um, in parallel), above Rs = 50 ohm: |S11| at low frequency = (R1 - Rs)/(R1 + Rs) = -14.7 dB; RB/(1 + A0) = 2.00 kohm.
 - Voltage gain: A0 = Gm / (gdsn + gdsp + 1/RL) = 37.3 mS / (1.77 + 2.43) mS = 8.86 (18.9 dB) at TT 27 C.
-- NF bound (zaslimlna/sizing/nf_bounds.py cs_shunt_factor, the notes' figure 1.1 bound with R1 != Rs, an inverter's Gm = gmn + gmp and the load's noise): F = 1 + (T/T0) [Rs/R1 + (gamma_n gmn + gamma_p gmp + g_load) Rs/(Gm Rp)^2], Rp = Rs || R1, g_load = Re(1/(RL + 1/(j w CRL))) at 0.3 GHz, where it is least. With R1 = Rs and one device it is the notes' F = 2 + 4 gamma/(gm Rs): never below 3 dB. At TT 27 C: Rs/R1 = 0.69, Rp = 29.6 ohm, device term 2.10, load term 0.05: 5.95 dB. Assumptions: no gate noise, no Miller, coupling dividers lossless, RB/RBP and the reference left out, drain noise 4kT gamma_gm gm with the fitted gamma of the corner at the device's gm/Id, the source at 290 K: a lower bound.
-- In the band (the nodal model, `nodal`): GN, GP, OUT solved with V(IN) = 1, each gate with its coupling capacitor, its gate capacitance (the tables' .ac Cgg, overlaps included) and Cgd to OUT, RB, RBP, the load branch, the drain capacitances and the bench's 200 fF; Zin gives S11, V(OUT) the gain. Cgd (1 - A) with A lagging puts a conductance at the input that grows with frequency (the notes' phase-lag argument): at 0.9 GHz, TT 27 C, Zin = 53.4 -25.7j ohm against R1 = 72.5, with 1.29 pF of shunt capacitance (the rule of thumb: -10 dB at about 2.4 pF with R1 = Rs).
+- NF bound (zaslimlna/sizing/nf_bounds.py cs_shunt_factor, the bound of the notes' figure 1.1 (RF Integrated Circuits: Notes, Unit 3, section 2.2) with R1 != Rs, an inverter's Gm = gmn + gmp and the load's noise): F = 1 + (T/T0) [Rs/R1 + (gamma_n gmn + gamma_p gmp + g_load) Rs/(Gm Rp)^2], Rp = Rs || R1, g_load = Re(1/(RL + 1/(j w CRL))) at 0.3 GHz, where it is least. With R1 = Rs and one device it is the notes' F = 2 + 4 gamma/(gm Rs): never below 3 dB. At TT 27 C: Rs/R1 = 0.69, Rp = 29.6 ohm, device term 2.10, load term 0.05: 5.95 dB. Assumptions: no gate noise, no Miller, coupling dividers lossless, RB/RBP and the reference left out, drain noise 4kT gamma_gm gm with the fitted gamma of the corner at the device's gm/Id, the source at 290 K: a lower bound.
+- In the band (the nodal model, `nodal`): GN, GP, OUT solved with V(IN) = 1, each gate with its coupling capacitor, its gate capacitance (the tables' .ac Cgg, overlaps included) and Cgd to OUT, RB, RBP, the load branch, the drain capacitances and the bench's 200 fF; Zin gives S11, V(OUT) the gain. Cgd (1 - A) with A lagging puts a conductance at the input that grows with frequency (the notes' phase-lag argument): at 0.9 GHz, TT 27 C, Zin = 53.4 -25.7j ohm against R1 = 72.5, with 1.29 pF of shunt capacitance (with R1 = Rs, -10 dB at 0.9 GHz takes 2.36 pF in shunt).
 - Current (hand model, tables only, lna_fb's bias): Iref = (VDD - Vgs(MNR)) / RREF; MN2 into MPR with (Vds(MN2) - Vds(MNR)) gds/Id; MPR into MP (x k) with (Vsd(MP) - Vsd(MPR)) gds/Id, Vsd(MPR) = Vsg(MPR), Vsd(MP) = VDD - Vout, Vout = Vgs(MN).
 
 ## Search
 
-gm/Id of MN and MP and the termination R1 searched. Each gm/Id pair is sized at the core current that puts the hand model's worst corner-temperature at 96% of the current limit; RL is then chosen so that the worst corner-temperature's hand gain at 0.9 GHz is 15.5 dB (the 14 dB row with margin); CIN and CP put 90% of V(IN) on their gates. Kept: the hand S11 at or below -11.5 dB over the band at every corner-temperature (the -10 dB row with margin). Chosen: the lowest worst-corner NF bound. The bound falls as R1 rises and S11 rises with it, so each pair's best is its highest R1 on target; the table gives that bound (dB) and R1 (ohm) per pair, the chosen one in bold; '-' = no R1 of the search on target (too much input capacitance); 'x' = a corner-temperature leaves the tables or the fitted gamma (e.g. the PMOS below gm/Id 5 at FF 125 C), or the gain target is out of reach.
+gm/Id of MN and MP and the termination R1 searched. Each gm/Id pair is sized at the core current that puts the hand model's worst corner-temperature at 96% of the current limit; RL is then chosen so that the worst corner-temperature's hand gain at 0.9 GHz is 15.5 dB (the 14 dB row with margin); CIN and CP put 90% of V(IN) on their gates. Kept: the hand S11 at or below -11.5 dB over the band at every corner-temperature (the -10 dB row with margin). Chosen: the lowest worst-corner NF bound. The bound falls as R1 rises and S11 rises with it, so each pair's best is its highest R1 on target; the table gives that bound (dB) and R1 (ohm) per pair, the chosen one in bold; '-' = no R1 of the search on target (too much input capacitance); 'x' = a corner-temperature leaves the tables or the fitted gamma, or the gain target is out of reach (32 of 617 points; e.g. gm/Id 8, 5: gm/Id = 4.31434 S/A is outside the fitted points of pfet_01v8_lvt L = 0.35 um (5 to 20 S/A)).
 
 | gm/Id n \ p | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
 |---|---|---|---|---|---|---|---|
@@ -86,7 +86,7 @@ Skewed model sections (informative, they gate nothing; spec/lna.yaml skewed_corn
 
 ## Supply current: the claimed range
 
-Claimed: the hand model's range over the corner-temperatures widened by its stated accuracy (8%): **1.679 to 3.111 mA** (tests/test_sizing.py holds every simulated corner-temperature inside it). Simulated: 1.914 to 2.916 mA.
+Claimed: the hand model's range over the corner-temperatures widened by its stated accuracy (8%): **1.679 to 3.111 mA** (tests/test_sizing.py holds the supply current the short form's small-signal bench simulates, pre layout, inside it at each of its 9 corner-temperatures (spec/lna.yaml forms.short.smallsig)). Simulated: 1.914 to 2.916 mA.
 
 ## The notes' bound against the simulated NF
 
@@ -111,7 +111,7 @@ The bound at this design's hand operating point, with the fitted gamma_gm of the
 - gain_db: simulated worst 15.01 dB against >= 14: met
 - idd_ma: simulated worst 2.92 mA against <= 3: met
 - iip3_dbm: simulated worst -5.90 dBm against >= -10: met
-- area_mm2: not laid out in this issue.
+- area_mm2: not laid out (spec/rivals.yaml laid_out: false): no area.
 
 **nf_db**: the notes' low-frequency bound, F >= 1 + (T/T0) [Rs/R1 + (gamma_n gmn + gamma_p gmp + g_load) Rs/(Gm Rp)^2], is above 5.5 dB at 6 of 9 corner-temperatures (TT 27 C, TT 125 C, SS 27 C, SS 125 C, FF 27 C, FF 125 C), worst 7.45 dB at SS 125 C: 1 + 1.37 x (0.67 from R1 = 74.9 ohm + 2.59 from the drains at Gm = 31.5 mS + 0.07 from RL). R1 is as high as the match allows (hand S11 -11.5 dB at FF 125 C with 1.35 pF at the input at 0.9 GHz); the limit there needs Gm >= 73 mS (5.1 mA in the pair, over the 3 mA row) or R1 >= 177 ohm (S11 -5.1 dB even at low frequency). With R1 = Rs the notes' 2 + 4 gamma/(gm Rs) is 3 dB before any device noise.
 

@@ -1,6 +1,6 @@
 # lna_fb: sign-off report (full form)
 
-Made by `make signoff CELL=lna_fb FORM=full`; figures from the JSON files in build/lna_fb/.
+Made by `make signoff CELL=lna_fb FORM=full` at commit 710583a4b1b0; figures from the JSON files in build/lna_fb/.
 
 ## Layout
 
@@ -8,7 +8,7 @@ Made by `make signoff CELL=lna_fb FORM=full`; figures from the JSON files in bui
 - Magic DRC, full deck: 0 errors
 - KLayout sky130A_mr.drc (feol, beol, offgrid): 0 errors
 - Guard ring closed around the input device: yes
-- LVS (netgen, extracted vs schematic): pass: circuits match uniquely, no property errors, pins matched, no own black box; property errors: none; pins: matched
+- LVS (netgen, extracted vs schematic): pass: circuits match uniquely, no property errors, pins matched, no own black box, ports in the order of params/lna_fb.yaml pins (10 netlists); property errors: none; pins: matched
 
 Extracted devices (fingers extract as nf=1 devices; netgen merges them):
 
@@ -95,7 +95,7 @@ Capacitance per net (nom, fF): the C-only extraction, Magic's RC netlist as writ
 
 ## Pre- and post-layout figures
 
-Worst over 0.3-0.9 GHz. post C-only = the benches on Magic's C-only netlist (diagnostic); post RC = on the RC view above (the view the check holds). A `-` is a figure the form does not run there (spec/lna.yaml forms).
+Worst over 0.3-0.9 GHz. post C-only = the benches on Magic's C-only netlist (diagnostic); post RC = on the RC view above (the view the check holds).
 
 | corner | view | idd_ma | gain_db | s11_db | nf_db | iip3_dbm | f3db_hi_ghz | psrr_db | rev_iso_db | p1db_dbm |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -138,7 +138,7 @@ On the RC view at SS +125 C (hrhc), the small-signal bench on copies (zaslimlna/
 |---|---|---|---|---|---|
 | 5 ohm in GN (MN, at CIN's plate) | 5.451 | +0.142 dB | 0.0283 dB/ohm | 0.0355 dB/ohm | 0.0227 dB/ohm |
 | 5 ohm in GP (MP, at CP's plate) | 5.346 | +0.036 dB | 0.0073 dB/ohm | 0.0070 dB/ohm | 0.0038 dB/ohm |
-| 0.1 pF IN to ground | 5.370 | +0.061 dB | 0.0611 dB per 0.1 pF | - | - |
+| 0.1 pF IN to ground | 5.370 | +0.061 dB | 0.0611 dB per 0.1 pF | not made (the route is the added resistors') | none (a capacitor adds no noise) |
 
 ## Monte Carlo
 
@@ -189,8 +189,8 @@ ss_mm +125 C: process plus mismatch where nf_db is worst (5.31, margin +3.5%).
 | figure | unit | mean | sigma | min | max | held | limit | verdict | worst sample |
 |---|---|---|---|---|---|---|---|---|---|
 | gain_db | dB | 16.259 | 0.059 | 16.169 | 16.393 | mean - 3 sigma = 16.082 | >= 14 | pass | 16.169 |
-| nf_db | dB | 5.317 | 0.024 | 5.262 | 5.353 | mean + 3 sigma = 5.389 | <= 5.5 | pass | 5.353 |
-| s11_db | dB | -11.021 | 0.088 | -11.168 | -10.775 | mean + 3 sigma = -10.757 | <= -10 | pass | -10.775 |
+| nf_db | dB | 5.316 | 0.024 | 5.262 | 5.353 | mean + 3 sigma = 5.389 | <= 5.5 | pass | 5.353 |
+| s11_db | dB | -11.021 | 0.088 | -11.167 | -10.775 | mean + 3 sigma = -10.757 | <= -10 | pass | -10.775 |
 | idd_ma | mA | 2.618 | 0.035 | 2.556 | 2.700 | mean + 3 sigma = 2.724 | <= 3 | pass | 2.700 |
 
 ff_mm +125 C: process plus mismatch where idd_ma is worst (2.82, margin +6.0%).
@@ -216,6 +216,6 @@ The kit's skewed model sections sf, fs at -40, +27, +125 C, both benches, pre an
 | idd_ma | mA | <= 3 | 2.82 (ff +125 C post) | 2.79 (sf +125 C) | 2.83 (sf +125 C) |
 | iip3_dbm | dBm | >= -10 | -6.26 (ss -40 C pre) | -8.63 (sf -40 C) | -8.39 (sf -40 C) |
 | f3db_hi_ghz | GHz | >= 1.2 | 1.14 (ss +125 C post) | 1.42 (sf +125 C) | 1.23 (sf +125 C) |
-| rev_iso_db | dB | - | -21.41 (ss -40 C post) | -21.74 (sf -40 C) | -21.51 (sf -40 C) |
-| psrr_db | dB | - | 9.09 (ss -40 C pre) | 8.96 (sf -40 C) | 9.07 (sf -40 C) |
-| p1db_dbm | dBm | - | -18.16 (ss -40 C pre) | -19.34 (sf -40 C) | -19.53 (sf -40 C) |
+| rev_iso_db | dB | none in the specification | -21.41 (ss -40 C post) | -21.74 (sf -40 C) | -21.51 (sf -40 C) |
+| psrr_db | dB | none in the specification | 9.09 (ss -40 C pre) | 8.96 (sf -40 C) | 9.07 (sf -40 C) |
+| p1db_dbm | dBm | none in the specification | -18.16 (ss -40 C pre) | -19.34 (sf -40 C) | -19.53 (sf -40 C) |

@@ -1,6 +1,6 @@
 # lna_fb: sizing from theory
 
-Made by `make sizing CELL=lna_fb` (zaslimlna/sizing/lna_fb.py writes params/lna_fb.yaml and build/lna_fb/sizing.json) and this report by `make signoff FORM=full` (measured columns from the full form). Design choices, each with its reason: params/sizing/lna_fb.yaml. Device data: params/devices/ (gm/Id tables, fitted gamma, poly-resistor tables), all at the corner-temperature named.
+Made at commit 710583a4b1b0: `make sizing CELL=lna_fb` (zaslimlna/sizing/lna_fb.py writes params/lna_fb.yaml and build/lna_fb/sizing.json) and this report by `make signoff FORM=full` (measured columns from the full form). Design choices, each with its reason: params/sizing/lna_fb.yaml. Device data: params/devices/ (gm/Id tables, fitted gamma, poly-resistor tables), all at the corner-temperature named.
 
 ## Topology
 
@@ -41,7 +41,7 @@ Inverter with resistive shunt feedback, split gates, each device biased on its o
 
 ## Supply current: the claimed range against the simulation
 
-Claimed: the hand model's range widened by its stated accuracy (2%): **2.334 to 2.855 mA** (tests/test_sizing.py holds every measured corner-temperature inside it).
+Claimed: the hand model's range widened by its stated accuracy (2%): **2.334 to 2.855 mA** (tests/test_sizing.py holds the supply current the short form's small-signal bench simulates, pre layout and post layout (RC view), inside it at each of its 9 corner-temperatures (spec/lna.yaml forms.short.smallsig)).
 
 | corner | T C | hand mA | pre mA | post (RC) mA | pre / hand |
 |---|---|---|---|---|---|
@@ -75,11 +75,9 @@ Fixed-seed Monte Carlo (the kit's <corner>_mm sections, process and mismatch; si
 
 | view | section | T C | n | Idd mean mA | sigma mA | sigma % | hand sigma % | mean + 3 sigma mA | NF mean dB | NF mean + 3 sigma dB | gain mean - 3 sigma dB |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| post | ff_mm | -40 | 30 | 2.627 | 0.0505 | 1.92 | 3.07 | 2.778 | 2.686 | 2.748 | 19.12 |
 | post | ff_mm | 125 | 30 | 2.809 | 0.0392 | 1.39 | 2.18 | 2.926 | 5.045 | 5.121 | 16.30 |
-| post | ss_mm | 125 | 30 | 2.618 | 0.0353 | 1.35 | 2.11 | 2.724 | 5.317 | 5.389 | 16.08 |
+| post | ss_mm | 125 | 30 | 2.618 | 0.0353 | 1.35 | 2.11 | 2.724 | 5.316 | 5.389 | 16.08 |
 | post | tt_mm | 27 | 30 | 2.638 | 0.0429 | 1.63 | 2.58 | 2.767 | 3.763 | 3.832 | 17.88 |
-| pre | ff_mm | -40 | 30 | 2.575 | 0.0673 | 2.61 | 3.07 | 2.777 | 2.516 | 2.601 | 19.94 |
 | pre | ff_mm | 125 | 30 | 2.773 | 0.0521 | 1.88 | 2.18 | 2.929 | 4.782 | 4.887 | 17.09 |
 | pre | ss_mm | 125 | 30 | 2.617 | 0.0480 | 1.83 | 2.11 | 2.761 | 4.822 | 4.922 | 17.77 |
 | pre | tt_mm | 27 | 30 | 2.611 | 0.0578 | 2.21 | 2.58 | 2.784 | 3.470 | 3.565 | 19.03 |
@@ -98,7 +96,7 @@ Each row of sides simulated pre layout at SS 125 C (the small-signal bench, wors
 
 ## NF budget of the layout
 
-The layout's share at SS 125 C: 5.5 dB - 0.15 dB kept back - 4.815 dB pre layout = **0.535 dB**, allotted with the old layout's measured post-layout sensitivities (its RC view at SS 125 C: 0.061 dB per ohm in GN's path, 0.007 dB per ohm in GP's, 0.056 dB per 0.1 pF at IN).
+The layout's share at SS 125 C: 5.5 dB - 0.15 dB kept back - 4.815 dB pre layout = **0.535 dB**, allotted with the old layout's post-layout sensitivities (params/sizing/lna_fb.yaml `budget`: its RC view at SS 125 C: 0.061 dB per ohm in GN's path, 0.007 dB per ohm in GP's, 0.056 dB per 0.1 pF at IN).
 
 | item | budget | NF share dB |
 |---|---|---|
